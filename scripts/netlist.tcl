@@ -27,7 +27,7 @@ set env(HOME) [file join $work home]
 
 # xschem exits 10 on a clean batch netlist, so judge it by its output
 catch {
-    exec xschem -n -s -q -x --rcfile $rcfile --tcl {set undo_type memory} \
+    exec xschem -n -s -q -x --rcfile $rcfile --tcl "set undo_type memory\; append XSCHEM_LIBRARY_PATH :[file normalize [file dirname $schematic]]" \
         -o $work [file normalize $schematic] 2>@1
 } log
 set raw [file join $work $cell.spice]
@@ -36,21 +36,31 @@ if {![file exists $raw]} {
     exit 1
 }
 
-# top level becomes a subcircuit
+# top level becomes a subcircuit, child definitions are dropped
+# because every leaf comes from its own netlist in build/cells
 set in [open $raw]
 set text [read $in]
 close $in
 set lines {}
 set subckt 0
 set ends 0
+set child 0
 foreach line [split $text \n] {
-    if {[regexp {^\*\*\.subckt } $line]} {
+    if {[regexp {^\.subckt } $line]} {
+        set child 1
+        continue
+    } elseif {$child} {
+        if {[regexp {^\.ends} $line]} {
+            set child 0
+        }
+        continue
+    } elseif {[regexp {^\*\*\.subckt } $line]} {
         set line [string range $line 2 end]
         incr subckt
     } elseif {[regexp {^\*\*\.ends} $line]} {
         set line .ends
         incr ends
-    } elseif {$line eq ".end"} {
+    } elseif {$line eq ".end" || [regexp {^\*\* s(ch|ym)_path|^\* expanding} $line]} {
         continue
     }
     lappend lines $line
