@@ -1,0 +1,30 @@
+#==============================================================================
+# trim.mk    Trim logic synthesis and tests
+#==============================================================================
+
+TRIM_NETLIST := build/trim/qs_trim_synth.v
+TRIM_CELLS   := build/trim/sg13g2_cells_icarus.v
+
+BUILD += $(TRIM_NETLIST)
+TESTS += trim-test trim-gates
+
+.PHONY: trim-test trim-gates
+
+$(TRIM_NETLIST): rtl/qs_trim.sv scripts/trim_synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp TRIM_OUT=$@ yosys -q -c scripts/trim_synth.tcl -l build/trim/synth.log > /dev/null
+
+$(TRIM_CELLS): scripts/icarus_cells.tcl
+	tclsh scripts/icarus_cells.tcl $@
+
+# failures and unknowns must both be zero
+define trim_judge
+	tclsh bench/logic.tcl $(1) | tee $(2) && grep -qx 'failures = 0' $(2) && grep -qx 'reset_unknowns = 0' $(2)
+endef
+
+trim-test: rtl/qs_trim.sv tests/qs_trim_tb.sv tests/cases/trim_cases.txt
+	@mkdir -p build/trim
+	$(call trim_judge,,build/trim/logic.txt)
+
+trim-gates: $(TRIM_NETLIST) $(TRIM_CELLS) tests/qs_trim_tb.sv tests/cases/trim_cases.txt
+	$(call trim_judge,$(TRIM_NETLIST) $(TRIM_CELLS),build/trim/gates.txt)

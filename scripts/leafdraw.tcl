@@ -1,0 +1,267 @@
+#==============================================================================
+# leafdraw.tcl    Write-path leaf schematics from device tables
+#==============================================================================
+# usage: tclsh scripts/leafdraw.tcl [CELL ...]    (default: every cell below)
+#
+# Rows of a table: n|p NAME D G S W L REASON (bulk at vss or vdd) and
+# c NAME PLUS MINUS W L REASON (PLUS is the top plate).
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+#------------------------------------------------------------------------------
+# Drawing
+#------------------------------------------------------------------------------
+
+proc pin {x y lab side} {
+    global pinCount
+    incr pinCount
+    set flip [expr {$side eq "right" ? 1 : 0}]
+    return "C {devices/lab_pin.sym} $x $y 0 $flip {name=p$pinCount lab=$lab}"
+}
+
+proc mos {kind name d g s w l x y} {
+    set model sg13_lv_${kind}mos
+    set body [expr {$kind eq "n" ? "vss" : "vdd"}]
+    set lines [list "C {sg13g2_pr/$model.sym} $x $y 0 0 {name=$name\nw=$w\nl=$l\nng=1\nm=1\nmodel=$model\nspiceprefix=X\n}"]
+    if {$kind eq "n"} {
+        lappend lines [pin [expr {$x+20}] [expr {$y-30}] $d right]
+        lappend lines [pin [expr {$x+20}] [expr {$y+30}] $s right]
+    } else {
+        lappend lines [pin [expr {$x+20}] [expr {$y-30}] $s right]
+        lappend lines [pin [expr {$x+20}] [expr {$y+30}] $d right]
+    }
+    lappend lines [pin [expr {$x-20}] $y $g left]
+    lappend lines [pin [expr {$x+20}] $y $body right]
+    return $lines
+}
+
+proc cap {name plus minus w l x y} {
+    set lines [list "C {sg13g2_pr/cap_cmim.sym} $x $y 0 0 {name=$name\nmodel=cap_cmim\nw=$w\nl=$l\nm=1\nspiceprefix=X\n}"]
+    lappend lines [pin $x [expr {$y-30}] $plus right]
+    lappend lines [pin $x [expr {$y+30}] $minus right]
+    return $lines
+}
+
+proc draw {cell title ports rows} {
+    global root pinCount
+    set pinCount 0
+    set out [list "v {xschem version=3.4.8RC file_version=1.3}" "G {}" "K {}" "V {}" "S {}" "E {}"]
+    lappend out "T {$cell    $title} -400 -480 0 0 0.4 0.4 {}"
+
+    # ports in order
+    set y -400
+    foreach port $ports {
+        lappend out "C {devices/iopin.sym} -400 $y 0 0 {name=p[incr pinCount] lab=$port}"
+        incr y 30
+    }
+
+    # devices on a grid, three to a row
+    set i 0
+    foreach row $rows {
+        set x [expr {($i % 3) * 560}]
+        set y [expr {($i / 3) * 200}]
+        set kind [lindex $row 0]
+        if {$kind eq "c"} {
+            lassign $row kind name plus minus w l reason
+            lappend out {*}[cap $name $plus $minus $w $l $x $y]
+        } else {
+            lassign $row kind name d g s w l reason
+            lappend out {*}[mos $kind $name $d $g $s $w $l $x $y]
+        }
+        lappend out "T {$reason} [expr {$x+110}] [expr {$y-40}] 0 0 0.2 0.2 {}"
+        incr i
+    }
+
+    set f [open [file join $root xschem $cell.sch] w]
+    puts $f [join $out \n]
+    close $f
+}
+
+#------------------------------------------------------------------------------
+# Precharge and equaliser
+#------------------------------------------------------------------------------
+
+set cells(qs_precharge) {
+    "Bitline precharge and equaliser"
+    {bl blb pch_n vdd}
+    {
+        {p PBL  bl  pch_n vdd 0.60u 0.13u "lifts a -0.3 V bitline of 30 fF to vdd within 2 ns at ss 0.95 V"}
+        {p PBLB blb pch_n vdd 0.60u 0.13u "same as PBL, the pair stays symmetric for reads"}
+        {p PEQ  bl  pch_n blb 0.30u 0.13u "equaliser, half a precharge device is enough once both rails pull"}
+    }
+}
+
+#------------------------------------------------------------------------------
+# Write driver
+#------------------------------------------------------------------------------
+
+set cells(qs_wdrv) {
+    "Write driver with kick release"
+    {bl blb d wen kick vdd vss}
+    {
+        {n NDI   d_n    d      vss   0.15u 0.13u "data inverter, minimum"}
+        {p PDI   d_n    d      vdd   0.30u 0.20u "0.2 um channel for leakage, d is static in standby"}
+        {n NWI   wen_n  wen    vss   0.15u 0.13u "off in standby, minimum width for leakage"}
+        {p PWI   wen_n  wen    vdd   0.30u 0.13u "on in standby"}
+        {n NS0A  sel_bl d      vss   0.20u 0.13u "select of bl: d low and wen high"}
+        {n NS0B  sel_bl wen_n  vss   0.20u 0.13u "parallel pull-down of the NOR"}
+        {p PS0A  sel_bl wen_n  s0m   0.60u 0.20u "series pair, 0.2 um channel because wen_n holds it off in standby"}
+        {p PS0B  s0m    d      vdd   0.60u 0.20u "series pair"}
+        {n NS1A  sel_blb d_n   vss   0.20u 0.13u "select of blb: d high and wen high"}
+        {n NS1B  sel_blb wen_n vss   0.20u 0.13u "parallel pull-down of the NOR"}
+        {p PS1A  sel_blb wen_n s1m   0.60u 0.20u "series pair, off in standby"}
+        {p PS1B  s1m    d_n    vdd   0.60u 0.20u "series pair"}
+        {n NGA   go     wen_n  vss   0.30u 0.13u "go = wen and not kick"}
+        {n NGB   go     kick   vss   0.30u 0.13u "kick turns the pull-downs off one gate after its edge"}
+        {p PGA   go     wen_n  gm    0.80u 0.20u "series pair driving two pull-down gates, off in standby"}
+        {p PGB   gm     kick   vdd   0.80u 0.13u "series pair"}
+        {n NPS0  bl     sel_bl p0m   1.20u 0.13u "stacked pull-down, 30 fF to ground in 0.4 ns at ss 0.95 V"}
+        {n NPG0  p0m    go     vss   1.20u 0.13u "released by kick; two off devices in standby for leakage"}
+        {n NPS1  blb    sel_blb p1m  1.20u 0.13u "as NPS0"}
+        {n NPG1  p1m    go     vss   1.20u 0.13u "as NPG0"}
+        {p PHW0  h0m    wen_n  vdd   0.50u 0.13u "holds the high bitline against the cell's low node"}
+        {p PHS0  bl     sel_bl h0m   0.50u 0.13u "series with PHW0, on unless bl itself is written low"}
+        {p PHW1  h1m    wen_n  vdd   0.50u 0.13u "as PHW0"}
+        {p PHS1  blb    sel_blb h1m  0.50u 0.13u "series with PHW1, on unless blb itself is written low"}
+    }
+}
+
+#------------------------------------------------------------------------------
+# Boost bank
+#------------------------------------------------------------------------------
+
+set cells(qs_boost) {
+    "Kick capacitor bank on both bitlines"
+    {bl blb d kick code0 code1 vdd vss}
+    {
+        {n NKI   kick_n  kick    vss  0.15u 0.13u "kick inverter, minimum"}
+        {p PKI   kick_n  kick    vdd  0.30u 0.13u "on in standby"}
+        {n NDI   d_n     d       vss  0.15u 0.13u "data inverter, minimum"}
+        {p PDI   d_n     d       vdd  0.30u 0.20u "0.2 um channel for leakage, d is static in standby"}
+        {n NK0A  ks_bl   kick_n  vss  0.20u 0.13u "ks_bl = kick and not d: bl is the low side"}
+        {n NK0B  ks_bl   d       vss  0.20u 0.13u "parallel pull-down of the NOR"}
+        {p PK0A  ks_bl   kick_n  k0m  0.60u 0.20u "series pair, off in standby"}
+        {p PK0B  k0m     d       vdd  0.60u 0.20u "series pair"}
+        {n NK1A  ks_blb  kick_n  vss  0.20u 0.13u "ks_blb = kick and d: blb is the low side"}
+        {n NK1B  ks_blb  d_n     vss  0.20u 0.13u "parallel pull-down of the NOR"}
+        {p PK1A  ks_blb  kick_n  k1m  0.60u 0.20u "series pair, off in standby"}
+        {p PK1B  k1m     d_n     vdd  0.60u 0.20u "series pair"}
+        {n NA0   pa_bl   ks_bl   a0m  0.30u 0.13u "stack drops the 1-unit plate in 0.1 ns at ss 0.95 V"}
+        {n NA0C  a0m     code0   vss  0.30u 0.13u "code bit in the stack keeps an unselected unit at vdd"}
+        {p PA0   pa_bl   ks_bl   vdd  0.30u 0.13u "restores the plate after the wordline closes"}
+        {p PA0C  pa_bl   code0   vdd  0.30u 0.13u "holds an unselected plate at vdd"}
+        {n NB0   pb_bl   ks_bl   b0m  0.60u 0.13u "twice the 1-unit driver for the 2-unit plate"}
+        {n NB0C  b0m     code1   vss  0.60u 0.13u "code bit in the stack"}
+        {p PB0   pb_bl   ks_bl   vdd  0.60u 0.13u "restores the plate"}
+        {p PB0C  pb_bl   code1   vdd  0.30u 0.13u "holds an unselected plate at vdd"}
+        {n NA1   pa_blb  ks_blb  a1m  0.30u 0.13u "as NA0"}
+        {n NA1C  a1m     code0   vss  0.30u 0.13u "as NA0C"}
+        {p PA1   pa_blb  ks_blb  vdd  0.30u 0.13u "as PA0"}
+        {p PA1C  pa_blb  code0   vdd  0.30u 0.13u "as PA0C"}
+        {n NB1   pb_blb  ks_blb  b1m  0.60u 0.13u "as NB0"}
+        {n NB1C  b1m     code1   vss  0.60u 0.13u "as NB0C"}
+        {p PB1   pb_blb  ks_blb  vdd  0.60u 0.13u "as PB0"}
+        {p PB1C  pb_blb  code1   vdd  0.30u 0.13u "as PB0C"}
+        {c CA0   bl      pa_bl   1.14u 1.14u "one minimum unit, about 2.1 fF"}
+        {c CB0A  bl      pb_bl   1.14u 1.14u "2-unit weight as two minimum units, for matching"}
+        {c CB0B  bl      pb_bl   1.14u 1.14u "second half of the 2-unit weight"}
+        {c CP0   bl      vss     2.80u 2.80u "padding, about 12 fF: code-3 ratio 0.19 on the finished bitline"}
+        {c CA1   blb     pa_blb  1.14u 1.14u "as CA0"}
+        {c CB1A  blb     pb_blb  1.14u 1.14u "as CB0A"}
+        {c CB1B  blb     pb_blb  1.14u 1.14u "as CB0B"}
+        {c CP1   blb     vss     2.80u 2.80u "as CP0"}
+    }
+}
+
+#------------------------------------------------------------------------------
+# Wordline driver
+#------------------------------------------------------------------------------
+
+set cells(qs_wldrv) {
+    "Wordline driver, active-low input"
+    {in wl vdd vss}
+    {
+        {n N1  n1  in  vss  0.30u 0.13u "first stage, one fan-in load to the decode gate"}
+        {p P1  n1  in  vdd  0.30u 0.30u "off in standby, long channel for leakage"}
+        {n N2  n2  n1  vss  0.40u 0.13u "off in standby, minimum channel leaks least on lv nmos"}
+        {p P2  n2  n1  vdd  0.80u 0.13u "closes the wordline through P3's gate"}
+        {n N3  wl  n2  vss  0.60u 0.13u "closes a 20 fF row within 0.1 ns"}
+        {p P3  wl  n2  vdd  2.00u 0.30u "opens a 20 fF row in about 0.15 ns at ss 0.95 V, long channel for leakage"}
+    }
+}
+
+#------------------------------------------------------------------------------
+# Write pulse timer
+#------------------------------------------------------------------------------
+
+set cells(qs_wtimer) {
+    "Self-timed write sequence: wen, kick, wordline"
+    {start tmode wen kick wlw vdd vss}
+    {
+        {n NA1  a1   start vss  0.15u 0.50u "kick delay, long channel and a cap per stage"}
+        {p PA1  a1   start vdd  0.30u 0.50u "kick delay"}
+        {c CA1  a1   vss   1.40u 1.40u "kick delay load, about 3 fF"}
+        {n NA2  a2   a1    vss  0.15u 0.50u "kick delay"}
+        {p PA2  a2   a1    vdd  0.30u 0.50u "kick delay"}
+        {c CA2  a2   vss   1.40u 1.40u "kick delay load"}
+        {n NA3  a3   a2    vss  0.15u 0.50u "kick delay"}
+        {p PA3  a3   a2    vdd  0.30u 0.50u "kick delay"}
+        {c CA3  a3   vss   1.40u 1.40u "kick delay load"}
+        {n NA4  a4   a3    vss  0.15u 0.50u "kick delay"}
+        {p PA4  a4   a3    vdd  0.30u 0.50u "kick delay"}
+        {c CA4  a4   vss   1.40u 1.40u "kick delay load"}
+        {n NK1  k1   a4    vss  0.30u 0.13u "kick buffer"}
+        {p PK1  k1   a4    vdd  0.60u 0.13u "kick buffer"}
+        {n NK2  kick k1    vss  1.00u 0.13u "kick drives 16 columns, about 40 fF"}
+        {p PK2  kick k1    vdd  2.00u 0.13u "kick drives 16 columns, about 40 fF"}
+        {n NB1  b1   k1    vss  0.30u 0.13u "pulse delay, fast reset"}
+        {p PB1  b1   k1    vdd  0.15u 1.00u "pulse delay, starved rise"}
+        {c CB1  b1   vss   1.80u 1.80u "pulse delay load, about 5 fF"}
+        {n NB2  b2   b1    vss  0.15u 1.00u "pulse delay, starved fall"}
+        {p PB2  b2   b1    vdd  0.30u 0.13u "pulse delay, fast reset"}
+        {c CB2  b2   vss   1.80u 1.80u "pulse delay load"}
+        {n NB3  b3   b2    vss  0.30u 0.13u "pulse delay, fast reset"}
+        {p PB3  b3   b2    vdd  0.15u 1.00u "pulse delay, starved rise"}
+        {c CB3  b3   vss   1.80u 1.80u "pulse delay load"}
+        {n NB4  b4   b3    vss  0.15u 1.00u "pulse delay, starved fall"}
+        {p PB4  b4   b3    vdd  0.30u 0.13u "pulse delay, fast reset"}
+        {c CB4  b4   vss   1.80u 1.80u "pulse delay load"}
+        {n NB5  b5   b4    vss  0.30u 0.13u "pulse delay, fast reset"}
+        {p PB5  b5   b4    vdd  0.15u 1.00u "pulse delay, starved rise"}
+        {c CB5  b5   vss   1.80u 1.80u "pulse delay load"}
+        {n NDT  dn1  tmode vss  0.30u 0.13u "trim tap enable"}
+        {n NDS  done_n b1  dn1  0.30u 0.13u "trim tap ends the pulse after one stage"}
+        {n NDL  done_n b5  vss  0.30u 0.13u "normal tap ends the pulse after five stages"}
+        {p PDL  dpm  b5    vdd  0.60u 0.13u "series with the trim pair"}
+        {p PDT  done_n tmode dpm 0.60u 0.13u "trim pair"}
+        {p PDS  done_n b1  dpm  0.60u 0.13u "trim pair"}
+        {n NW1  wlw_n start w1m 0.60u 0.13u "wordline enable gate, three-high stack"}
+        {n NW2  w1m  kick  w2m  0.60u 0.13u "wordline enable gate"}
+        {n NW3  w2m  done_n vss 0.60u 0.13u "wordline enable gate"}
+        {p PW1  wlw_n start vdd 0.30u 0.13u "wordline enable gate"}
+        {p PW2  wlw_n kick  vdd 0.30u 0.13u "wordline enable gate"}
+        {p PW3  wlw_n done_n vdd 0.30u 0.13u "wordline enable gate"}
+        {n NWO  wlw  wlw_n vss  0.60u 0.13u "drives the final decode gates of 17 rows"}
+        {p PWO  wlw  wlw_n vdd  1.20u 0.13u "drives the final decode gates of 17 rows"}
+        {n NE1  wen_n start vss 0.30u 0.13u "wen stays up until kick falls"}
+        {n NE2  wen_n kick vss  0.30u 0.13u "parallel pull-down of the NOR"}
+        {p PE1  wen_n start e1m 0.60u 0.13u "series pair"}
+        {p PE2  e1m  kick  vdd  0.60u 0.13u "series pair"}
+        {n NEO  wen  wen_n vss  0.60u 0.13u "wen drives 16 columns"}
+        {p PEO  wen  wen_n vdd  1.20u 0.13u "wen drives 16 columns"}
+    }
+}
+
+#------------------------------------------------------------------------------
+# Main
+#------------------------------------------------------------------------------
+
+set wanted [expr {[llength $argv] ? $argv : [lsort [array names cells]]}]
+foreach cell $wanted {
+    if {![info exists cells($cell)]} {
+        puts stderr "leafdraw: no table for $cell"
+        exit 1
+    }
+    lassign $cells($cell) title ports rows
+    draw $cell $title $ports $rows
+}

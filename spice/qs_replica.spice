@@ -1,0 +1,45 @@
+* ============================================================================
+* qs_replica.spice    Replica bitline and its sense inverter
+* ============================================================================
+
+* The replica column carries the same cells, boost bank, padding and wire as
+* a data column. Four replica cells at the far end discharge rbl, so it
+* crosses the sense inverter while a data bitline has fallen by about vdd/8.
+* rbl is precharged whenever rwl is low.
+
+.subckt qs_replica rwl trip vdd vss
+
+* cells, row 0 nearest the periphery
+Xc0   rbl rblb vss vdd vss qs_bitcell
+Xc1   rbl rblb vss vdd vss qs_bitcell
+Xc2   rbl rblb vss vdd vss qs_bitcell
+Xc3   rbl rblb vss vdd vss qs_bitcell
+Xc4   rbl rblb vss vdd vss qs_bitcell
+Xc5   rbl rblb vss vdd vss qs_bitcell
+Xc6   rbl rblb vss vdd vss qs_bitcell
+Xc7   rbl rblb vss vdd vss qs_bitcell
+Xc8   rbl rblb vss vdd vss qs_bitcell
+Xc9   rbl rblb vss vdd vss qs_bitcell
+Xc10  rbl rblb vss vdd vss qs_bitcell
+Xc11  rbl rblb vss vdd vss qs_bitcell
+Xc12  rbl rblb vss vdd vss qs_bitcell
+Xc13  rbl rblb rwl vdd vss qs_rcell
+Xc14  rbl rblb rwl vdd vss qs_rcell
+Xc15  rbl rblb rwl vdd vss qs_rcell
+Xc16  rbl rblb rwl vdd vss qs_rcell
+
+* bitline wire and shield, as on a data column
+Xwbl  rbl  vss cparasitic c=11f
+Xwblb rblb vss cparasitic c=11f
+
+* periphery loads
+Xpre  rbl rblb rwl vdd                     qs_precharge
+Xbst  rbl rblb vss vss vss vss vdd vss     qs_boost
+
+* sense inverter, trips near vdd/2
+Xsen  rbl trip vdd vss qs_inv
+
+* replica wordline carries 8 pass gates where a data row carries 32
+Xcrwl rwl vss cparasitic c=14f
+
+.ends qs_replica

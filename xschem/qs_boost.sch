@@ -1,0 +1,459 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {qs_boost    Kick capacitor bank on both bitlines} -400 -480 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=bl}
+C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=blb}
+C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=d}
+C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=kick}
+C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=code0}
+C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=code1}
+C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -400 -190 0 0 {name=p8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=NKI
+w=0.15u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=p9 lab=kick_n}
+C {devices/lab_pin.sym} 20 30 0 1 {name=p10 lab=vss}
+C {devices/lab_pin.sym} -20 0 0 0 {name=p11 lab=kick}
+C {devices/lab_pin.sym} 20 0 0 1 {name=p12 lab=vss}
+T {kick inverter, minimum} 110 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=PKI
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -30 0 1 {name=p13 lab=vdd}
+C {devices/lab_pin.sym} 580 30 0 1 {name=p14 lab=kick_n}
+C {devices/lab_pin.sym} 540 0 0 0 {name=p15 lab=kick}
+C {devices/lab_pin.sym} 580 0 0 1 {name=p16 lab=vdd}
+T {on in standby} 670 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 0 0 0 {name=NDI
+w=0.15u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 -30 0 1 {name=p17 lab=d_n}
+C {devices/lab_pin.sym} 1140 30 0 1 {name=p18 lab=vss}
+C {devices/lab_pin.sym} 1100 0 0 0 {name=p19 lab=d}
+C {devices/lab_pin.sym} 1140 0 0 1 {name=p20 lab=vss}
+T {data inverter, minimum} 1230 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=PDI
+w=0.30u
+l=0.20u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 170 0 1 {name=p21 lab=vdd}
+C {devices/lab_pin.sym} 20 230 0 1 {name=p22 lab=d_n}
+C {devices/lab_pin.sym} -20 200 0 0 {name=p23 lab=d}
+C {devices/lab_pin.sym} 20 200 0 1 {name=p24 lab=vdd}
+T {0.2 um channel for leakage, d is static in standby} 110 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 200 0 0 {name=NK0A
+w=0.20u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 170 0 1 {name=p25 lab=ks_bl}
+C {devices/lab_pin.sym} 580 230 0 1 {name=p26 lab=vss}
+C {devices/lab_pin.sym} 540 200 0 0 {name=p27 lab=kick_n}
+C {devices/lab_pin.sym} 580 200 0 1 {name=p28 lab=vss}
+T {ks_bl = kick and not d: bl is the low side} 670 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 200 0 0 {name=NK0B
+w=0.20u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 170 0 1 {name=p29 lab=ks_bl}
+C {devices/lab_pin.sym} 1140 230 0 1 {name=p30 lab=vss}
+C {devices/lab_pin.sym} 1100 200 0 0 {name=p31 lab=d}
+C {devices/lab_pin.sym} 1140 200 0 1 {name=p32 lab=vss}
+T {parallel pull-down of the NOR} 1230 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=PK0A
+w=0.60u
+l=0.20u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 370 0 1 {name=p33 lab=k0m}
+C {devices/lab_pin.sym} 20 430 0 1 {name=p34 lab=ks_bl}
+C {devices/lab_pin.sym} -20 400 0 0 {name=p35 lab=kick_n}
+C {devices/lab_pin.sym} 20 400 0 1 {name=p36 lab=vdd}
+T {series pair, off in standby} 110 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 400 0 0 {name=PK0B
+w=0.60u
+l=0.20u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 370 0 1 {name=p37 lab=vdd}
+C {devices/lab_pin.sym} 580 430 0 1 {name=p38 lab=k0m}
+C {devices/lab_pin.sym} 540 400 0 0 {name=p39 lab=d}
+C {devices/lab_pin.sym} 580 400 0 1 {name=p40 lab=vdd}
+T {series pair} 670 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 400 0 0 {name=NK1A
+w=0.20u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 370 0 1 {name=p41 lab=ks_blb}
+C {devices/lab_pin.sym} 1140 430 0 1 {name=p42 lab=vss}
+C {devices/lab_pin.sym} 1100 400 0 0 {name=p43 lab=kick_n}
+C {devices/lab_pin.sym} 1140 400 0 1 {name=p44 lab=vss}
+T {ks_blb = kick and d: blb is the low side} 1230 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=NK1B
+w=0.20u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 570 0 1 {name=p45 lab=ks_blb}
+C {devices/lab_pin.sym} 20 630 0 1 {name=p46 lab=vss}
+C {devices/lab_pin.sym} -20 600 0 0 {name=p47 lab=d_n}
+C {devices/lab_pin.sym} 20 600 0 1 {name=p48 lab=vss}
+T {parallel pull-down of the NOR} 110 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 600 0 0 {name=PK1A
+w=0.60u
+l=0.20u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 570 0 1 {name=p49 lab=k1m}
+C {devices/lab_pin.sym} 580 630 0 1 {name=p50 lab=ks_blb}
+C {devices/lab_pin.sym} 540 600 0 0 {name=p51 lab=kick_n}
+C {devices/lab_pin.sym} 580 600 0 1 {name=p52 lab=vdd}
+T {series pair, off in standby} 670 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 600 0 0 {name=PK1B
+w=0.60u
+l=0.20u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 570 0 1 {name=p53 lab=vdd}
+C {devices/lab_pin.sym} 1140 630 0 1 {name=p54 lab=k1m}
+C {devices/lab_pin.sym} 1100 600 0 0 {name=p55 lab=d_n}
+C {devices/lab_pin.sym} 1140 600 0 1 {name=p56 lab=vdd}
+T {series pair} 1230 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=NA0
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 770 0 1 {name=p57 lab=pa_bl}
+C {devices/lab_pin.sym} 20 830 0 1 {name=p58 lab=a0m}
+C {devices/lab_pin.sym} -20 800 0 0 {name=p59 lab=ks_bl}
+C {devices/lab_pin.sym} 20 800 0 1 {name=p60 lab=vss}
+T {stack drops the 1-unit plate in 0.1 ns at ss 0.95 V} 110 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 800 0 0 {name=NA0C
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 770 0 1 {name=p61 lab=a0m}
+C {devices/lab_pin.sym} 580 830 0 1 {name=p62 lab=vss}
+C {devices/lab_pin.sym} 540 800 0 0 {name=p63 lab=code0}
+C {devices/lab_pin.sym} 580 800 0 1 {name=p64 lab=vss}
+T {code bit in the stack keeps an unselected unit at vdd} 670 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 800 0 0 {name=PA0
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 770 0 1 {name=p65 lab=vdd}
+C {devices/lab_pin.sym} 1140 830 0 1 {name=p66 lab=pa_bl}
+C {devices/lab_pin.sym} 1100 800 0 0 {name=p67 lab=ks_bl}
+C {devices/lab_pin.sym} 1140 800 0 1 {name=p68 lab=vdd}
+T {restores the plate after the wordline closes} 1230 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=PA0C
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 970 0 1 {name=p69 lab=vdd}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=p70 lab=pa_bl}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=p71 lab=code0}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=p72 lab=vdd}
+T {holds an unselected plate at vdd} 110 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1000 0 0 {name=NB0
+w=0.60u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 970 0 1 {name=p73 lab=pb_bl}
+C {devices/lab_pin.sym} 580 1030 0 1 {name=p74 lab=b0m}
+C {devices/lab_pin.sym} 540 1000 0 0 {name=p75 lab=ks_bl}
+C {devices/lab_pin.sym} 580 1000 0 1 {name=p76 lab=vss}
+T {twice the 1-unit driver for the 2-unit plate} 670 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1000 0 0 {name=NB0C
+w=0.60u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 970 0 1 {name=p77 lab=b0m}
+C {devices/lab_pin.sym} 1140 1030 0 1 {name=p78 lab=vss}
+C {devices/lab_pin.sym} 1100 1000 0 0 {name=p79 lab=code1}
+C {devices/lab_pin.sym} 1140 1000 0 1 {name=p80 lab=vss}
+T {code bit in the stack} 1230 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=PB0
+w=0.60u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=p81 lab=vdd}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=p82 lab=pb_bl}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=p83 lab=ks_bl}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=p84 lab=vdd}
+T {restores the plate} 110 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 1200 0 0 {name=PB0C
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 1170 0 1 {name=p85 lab=vdd}
+C {devices/lab_pin.sym} 580 1230 0 1 {name=p86 lab=pb_bl}
+C {devices/lab_pin.sym} 540 1200 0 0 {name=p87 lab=code1}
+C {devices/lab_pin.sym} 580 1200 0 1 {name=p88 lab=vdd}
+T {holds an unselected plate at vdd} 670 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1200 0 0 {name=NA1
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 1170 0 1 {name=p89 lab=pa_blb}
+C {devices/lab_pin.sym} 1140 1230 0 1 {name=p90 lab=a1m}
+C {devices/lab_pin.sym} 1100 1200 0 0 {name=p91 lab=ks_blb}
+C {devices/lab_pin.sym} 1140 1200 0 1 {name=p92 lab=vss}
+T {as NA0} 1230 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=NA1C
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=p93 lab=a1m}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=p94 lab=vss}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=p95 lab=code0}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=p96 lab=vss}
+T {as NA0C} 110 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 1400 0 0 {name=PA1
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 1370 0 1 {name=p97 lab=vdd}
+C {devices/lab_pin.sym} 580 1430 0 1 {name=p98 lab=pa_blb}
+C {devices/lab_pin.sym} 540 1400 0 0 {name=p99 lab=ks_blb}
+C {devices/lab_pin.sym} 580 1400 0 1 {name=p100 lab=vdd}
+T {as PA0} 670 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1400 0 0 {name=PA1C
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 1370 0 1 {name=p101 lab=vdd}
+C {devices/lab_pin.sym} 1140 1430 0 1 {name=p102 lab=pa_blb}
+C {devices/lab_pin.sym} 1100 1400 0 0 {name=p103 lab=code0}
+C {devices/lab_pin.sym} 1140 1400 0 1 {name=p104 lab=vdd}
+T {as PA0C} 1230 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=NB1
+w=0.60u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=p105 lab=pb_blb}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=p106 lab=b1m}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=p107 lab=ks_blb}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=p108 lab=vss}
+T {as NB0} 110 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1600 0 0 {name=NB1C
+w=0.60u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 1570 0 1 {name=p109 lab=b1m}
+C {devices/lab_pin.sym} 580 1630 0 1 {name=p110 lab=vss}
+C {devices/lab_pin.sym} 540 1600 0 0 {name=p111 lab=code1}
+C {devices/lab_pin.sym} 580 1600 0 1 {name=p112 lab=vss}
+T {as NB0C} 670 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1600 0 0 {name=PB1
+w=0.60u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 1570 0 1 {name=p113 lab=vdd}
+C {devices/lab_pin.sym} 1140 1630 0 1 {name=p114 lab=pb_blb}
+C {devices/lab_pin.sym} 1100 1600 0 0 {name=p115 lab=ks_blb}
+C {devices/lab_pin.sym} 1140 1600 0 1 {name=p116 lab=vdd}
+T {as PB0} 1230 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=PB1C
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=p117 lab=vdd}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=p118 lab=pb_blb}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=p119 lab=code1}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=p120 lab=vdd}
+T {as PB0C} 110 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 560 1800 0 0 {name=CA0
+model=cap_cmim
+w=1.14u
+l=1.14u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 560 1770 0 1 {name=p121 lab=bl}
+C {devices/lab_pin.sym} 560 1830 0 1 {name=p122 lab=pa_bl}
+T {one minimum unit, about 2.1 fF} 670 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 1800 0 0 {name=CB0A
+model=cap_cmim
+w=1.14u
+l=1.14u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 1770 0 1 {name=p123 lab=bl}
+C {devices/lab_pin.sym} 1120 1830 0 1 {name=p124 lab=pb_bl}
+T {2-unit weight as two minimum units, for matching} 1230 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CB0B
+model=cap_cmim
+w=1.14u
+l=1.14u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 0 1970 0 1 {name=p125 lab=bl}
+C {devices/lab_pin.sym} 0 2030 0 1 {name=p126 lab=pb_bl}
+T {second half of the 2-unit weight} 110 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 560 2000 0 0 {name=CP0
+model=cap_cmim
+w=2.80u
+l=2.80u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 560 1970 0 1 {name=p127 lab=bl}
+C {devices/lab_pin.sym} 560 2030 0 1 {name=p128 lab=vss}
+T {padding, about 12 fF: code-3 ratio 0.19 on the finished bitline} 670 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 2000 0 0 {name=CA1
+model=cap_cmim
+w=1.14u
+l=1.14u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 1970 0 1 {name=p129 lab=blb}
+C {devices/lab_pin.sym} 1120 2030 0 1 {name=p130 lab=pa_blb}
+T {as CA0} 1230 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CB1A
+model=cap_cmim
+w=1.14u
+l=1.14u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 0 2170 0 1 {name=p131 lab=blb}
+C {devices/lab_pin.sym} 0 2230 0 1 {name=p132 lab=pb_blb}
+T {as CB0A} 110 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 560 2200 0 0 {name=CB1B
+model=cap_cmim
+w=1.14u
+l=1.14u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 560 2170 0 1 {name=p133 lab=blb}
+C {devices/lab_pin.sym} 560 2230 0 1 {name=p134 lab=pb_blb}
+T {as CB0B} 670 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 2200 0 0 {name=CP1
+model=cap_cmim
+w=2.80u
+l=2.80u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 2170 0 1 {name=p135 lab=blb}
+C {devices/lab_pin.sym} 1120 2230 0 1 {name=p136 lab=vss}
+T {as CP0} 1230 2160 0 0 0.2 0.2 {}
