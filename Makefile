@@ -6,14 +6,15 @@ SHELL   := /bin/bash
 export PDK := ihp-sg13g2
 CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # fragments add to BUILD and TESTS
 BUILD   :=
 TESTS   :=
 
-.PHONY: all cells test clean
+.PHONY: all cells generated test unit signoff clean
 
-all: cells build-extra
+all: cells generated build-extra
 
 # leaf schematics
 cells: $(NETLIST)
@@ -21,12 +22,32 @@ cells: $(NETLIST)
 build/cells/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $< $@
 
+# regular netlists and decks are typed out by script and committed; under
+# CI the build writes them again and stops if they differ from the commit
+GENERATED := spice/qs_macro.spice spice/qs_decoder.spice bench/function.sp \
+             bench/access.sp bench/leakage.sp bench/energy.sp \
+             bench/reset_write.sp
+generated:
+	tclsh scripts/gen_macro.tcl spice
+	tclsh scripts/gen_benches.tcl bench
+	@if [ -n "$$CI" ] && ! git diff --quiet -- $(GENERATED); then \
+	    echo "generated netlists differ from the committed ones"; exit 1; fi
+
 include $(wildcard mk/*.mk)
 
 .PHONY: build-extra
 build-extra: $(BUILD)
 
-test: all $(TESTS)
+# unit tests, then the whole sign-off of every configuration
+test: unit signoff
+
+unit: all $(TESTS)
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build

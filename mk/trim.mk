@@ -28,3 +28,20 @@ trim-test: rtl/qs_trim.sv tests/qs_trim_tb.sv tests/cases/trim_cases.txt
 
 trim-gates: $(TRIM_NETLIST) $(TRIM_CELLS) tests/qs_trim_tb.sv tests/cases/trim_cases.txt
 	$(call trim_judge,$(TRIM_NETLIST) $(TRIM_CELLS),build/trim/gates.txt)
+
+# stock flow, about a minute; signoff runs it as the flow bench
+.PHONY: trim-flow
+trim-flow: rtl/qs_trim.sv flow/qs_trim/config.mk flow/qs_trim/constraint.sdc
+	tclsh bench/flow.tcl
+
+# views for the transistor benches
+TRIM_SPICE := build/trim/qs_trim_synth.spice
+TRIM_COSIM := build/trim/qs_trim_cosim.vvp
+BUILD += $(TRIM_SPICE) $(TRIM_COSIM)
+
+$(TRIM_SPICE): $(TRIM_NETLIST) scripts/trim_spice.tcl
+	tclsh scripts/trim_spice.tcl $< $@
+
+$(TRIM_COSIM): rtl/qs_trim.sv rtl/qs_trim_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s qs_trim_cosim $^

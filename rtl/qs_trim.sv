@@ -9,10 +9,10 @@ module qs_trim (
     input  logic        rst_n,
     input  logic        rsel,
     input  logic [15:0] rdata,
-    output logic        trim_mode,
-    output logic        access_en,
+    output logic        trim_sel,
+    output logic        trim_en,
     output logic        trim_we,
-    output logic [15:0] trim_din,
+    output logic        trim_pat,
     output logic [1:0]  code,
     output logic        trim_done,
     output logic        trim_fail
@@ -41,7 +41,6 @@ module qs_trim (
     logic [1:0]  range_sync;
     logic        run_n;
     logic        range_now;
-    logic        pattern_a;
 
     // ------------------------------------------------------------------------
     // Reset and range synchronisers
@@ -117,18 +116,19 @@ module qs_trim (
     // each side of the rising edge that closes the input latches.
     // CHECK rewrites the complement at code 3 while the last read is judged,
     // so a failed trial leaves the next one a row that every write must flip.
+    // trim_pat high selects WORD_A, which the macro's mux expands.
     always_ff @(negedge clk or negedge run_n)
         if (!run_n) begin
-            trim_mode <= 1'b1;
-            access_en <= 1'b0;
+            trim_sel  <= 1'b1;
+            trim_en   <= 1'b0;
             trim_we   <= 1'b0;
-            pattern_a <= 1'b1;
+            trim_pat  <= 1'b1;
             code      <= 2'd3;
         end else begin
-            trim_mode <= (step != DONE);
-            access_en <= !(step == CHECK && trial == 2'd3);
+            trim_sel  <= (step != DONE);
+            trim_en   <= !(step == CHECK && trial == 2'd3);
             trim_we   <= (step == INIT || step == WRITE_5 || step == WRITE_A || step == CHECK);
-            pattern_a <= (step != WRITE_5 && step != READ_5);
+            trim_pat  <= (step != WRITE_5 && step != READ_5);
             if (step == DONE)
                 code <= range_now ? code_retention : code_normal;
             else if (step == WRITE_5 || step == WRITE_A)
@@ -136,7 +136,5 @@ module qs_trim (
             else
                 code <= 2'd3;
         end
-
-    assign trim_din = pattern_a ? WORD_A : WORD_5;
 
 endmodule

@@ -180,9 +180,9 @@ proc check_reads {accesses first} {
                 set t "[expr {$k + 1}].5*per-0.2n"
                 append text "let t = $t\nmeas tran r${k}_$i find v(dout$i) at=\$&t\n"
                 if {[bit $word $i]} {
-                    append text "let errors = errors + (r${k}_$i < half)\n"
+                    append text "let errors = errors + (r${k}_$i lt half)\n"
                 } else {
-                    append text "let errors = errors + (r${k}_$i > half)\n"
+                    append text "let errors = errors + (r${k}_$i gt half)\n"
                 }
                 append text "let compared = compared + 1\n"
             }
@@ -205,7 +205,7 @@ proc check_writes {accesses first} {
             for {set i 0} {$i < 16} {incr i} {
                 append text "meas tran hi${k}_$i max v(dout$i) from=\$&t1 to=\$&t2\n"
                 append text "meas tran lo${k}_$i min v(dout$i) from=\$&t1 to=\$&t2\n"
-                append text "let errors = errors + ((hi${k}_$i - lo${k}_$i) > half)\n"
+                append text "let errors = errors + ((hi${k}_$i - lo${k}_$i) gt half)\n"
             }
         }
         incr k
@@ -224,9 +224,9 @@ proc check_unwritten {accesses preset end} {
         for {set c 0} {$c < 16} {incr c} {
             append text "meas tran u${r}_$c find v([cellq $c $r]) at=\$&t\n"
             if {[bit $word $c]} {
-                append text "let errors = errors + (u${r}_$c < half)\n"
+                append text "let errors = errors + (u${r}_$c lt half)\n"
             } else {
-                append text "let errors = errors + (u${r}_$c > half)\n"
+                append text "let errors = errors + (u${r}_$c gt half)\n"
             }
             append text "let compared = compared + 1\n"
         }
@@ -266,10 +266,10 @@ Xltf tfl trim_fail vdrv vss sg13g2_inv_1
 [macro]
 * preset user rows
 [initial $preset]
-.tran 50p {[expr {$cycles}]*per} 0 0.5n
+.tran 50p {[expr {$cycles}]*per} 0 0.5n uic
 
 .control
-save clk rst_n trim_done trim_fail tc0 tc1 t_sel t_en xm.sae xm.wl_en xm.kick dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
+save vdd clk rst_n trim_done trim_fail tc0 tc1 t_sel t_en xm.sae xm.wl_en xm.kick dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 "
 for {set r 0} {$r < 16} {incr r} {
     for {set c 0} {$c < 16} {incr c} { append deck "save v([cellq $c $r])\n" }
@@ -277,7 +277,7 @@ for {set r 0} {$r < 16} {incr r} {
 append deck "run
 let half = v(vdd)\[0\]/2
 let per = 10n
-if v(vdd)\[0\] < 1.08
+if v(vdd)\[0\] lt 1.08
   let per = 20n
 end
 let errors = 0
@@ -286,12 +286,12 @@ let compared = 0
 * trim finished before the pattern
 let t = $user*per
 meas tran done find v(trim_done) at=\$&t
-let errors = errors + (done < half)
+let errors = errors + (done lt half)
 meas tran code0 find v(tc0) at=\$&t
 meas tran code1 find v(tc1) at=\$&t
 meas tran failed find v(trim_fail) at=\$&t
-let code = (code0 > half) + 2*(code1 > half)
-let trim_failed = failed > half
+let code = (code0 gt half) + 2*(code1 gt half)
+let trim_failed = failed gt half
 
 [check_reads $pattern $user]
 [check_writes $pattern $user]
@@ -339,10 +339,10 @@ Xbtc1 tc1 tc1_src vdrv vss sg13g2_buf_1
 [macro]
 * preset user rows
 [initial $preset]
-.tran 20p {[expr {$cycles}]*per} 0 0.2n
+.tran 20p {[expr {$cycles}]*per} 0 0.2n uic
 
 .control
-save clk xm.sae dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
+save vdd clk xm.sae dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 "
 foreach r {5 10} {
     for {set c 0} {$c < 16} {incr c} { append deck "save v([cellq $c $r])\n" }
@@ -350,7 +350,7 @@ foreach r {5 10} {
 append deck "run
 let half = v(vdd)\[0\]/2
 let per = 10n
-if v(vdd)\[0\] < 1.08
+if v(vdd)\[0\] lt 1.08
   let per = 20n
 end
 let errors = 0
@@ -362,10 +362,10 @@ foreach access $access_pattern {
     lassign $access kind address word
     if {$kind eq "R" && $k > $first + 2} {
         # every bit moves, so its first crossing after the edge is the access
-        append deck "let t = $k.5*per-1n\nmeas tran edge$k when v(clk)=half rise=1 td=\$&t\n"
+        append deck "let t = $k.5*per-1n\nmeas tran edge$k when v(clk)=\$&half rise=1 td=\$&t\n"
         for {set i 0} {$i < 16} {incr i} {
-            append deck "meas tran a${k}_$i when v(dout$i)=half cross=1 td=\$&t\n"
-            append deck "let access = (a${k}_$i - edge$k) > access ? (a${k}_$i - edge$k) : access\n"
+            append deck "meas tran a${k}_$i when v(dout$i)=\$&half cross=1 td=\$&t\n"
+            append deck "let delay = a${k}_$i - edge$k\nlet access = access + (delay - access)*(delay gt access)\n"
         }
     }
     incr k
@@ -376,7 +376,7 @@ append deck "
 let t1 = $first.5*per
 let t2 = [expr {$first + 2}].5*per
 meas tran sae_write max v(xm.sae) from=\$&t1 to=\$&t2
-let sense_in_write = sae_write > half
+let sense_in_write = sae_write gt half
 
 * the cells read keep their words
 let t = $cycles*per-0.1n
@@ -387,16 +387,16 @@ foreach r {5 10} {
     for {set c 0} {$c < 16} {incr c} {
         append deck "meas tran f${r}_$c find v([cellq $c $r]) at=\$&t\n"
         if {[bit $word $c]} {
-            append deck "let read_flips = read_flips + (f${r}_$c < half)\n"
+            append deck "let read_flips = read_flips + (f${r}_$c lt half)\n"
         } else {
-            append deck "let read_flips = read_flips + (f${r}_$c > half)\n"
+            append deck "let read_flips = read_flips + (f${r}_$c gt half)\n"
         }
     }
 }
 append deck "
 let access_ns = access*1e9
 print errors sense_in_write read_flips
-if errors = 0
+if errors eq 0
   print access_ns
 end
 .endc
@@ -434,7 +434,7 @@ Xltf tfl trim_fail vdrv vss sg13g2_inv_1
 [macro]
 * checkerboard
 [initial $checker]
-.tran 0.1n 300n
+.tran 0.1n 300n 0 1n uic
 
 .control
 save i(Vdd) i(Vddt) t_en t_sel
@@ -476,10 +476,10 @@ Xltf tfl trim_fail vdrv vss sg13g2_inv_1
 [macro]
 * preset user rows
 [initial $preset]
-.tran 50p {[expr {$cycles}]*per} 0 0.5n
+.tran 50p {[expr {$cycles}]*per} 0 0.5n uic
 
 .control
-save i(Vdd) trim_done dout0 dout1
+save vdd i(Vdd) trim_done dout0 dout1
 run
 let half = v(vdd)\[0\]/2
 let t = $user*per
@@ -488,10 +488,99 @@ let t1 = $user*per
 let t2 = [expr {$user + [llength $energy_pattern]}]*per
 meas tran charge integ i(Vdd) from=\$&t1 to=\$&t2
 let energy_pj = -charge*v(vdd)\[0\]/[llength $energy_pattern]*1e12
-if done > half
+if done gt half
   print energy_pj
 end
 .endc
 .end
 "
 write_file energy.sp $deck
+
+#------------------------------------------------------------------------------
+# reset_write.sp
+#------------------------------------------------------------------------------
+# Reset falls 0.2, 0.8, 1.5 and 2.5 ns into a write of word 5. The trim port
+# is held static except t_en, which falls with reset as the logic's
+# asynchronous reset does and returns two cycles after the release.
+set delays {0.2 0.8 1.5 2.5}
+set events {2 6 10 14}
+set cycles 18
+set words  {0x00FF 0xFF00 0x00FF 0xFF00}
+set accesses {}
+set k 2
+foreach event $events word $words {
+    while {$k < $event} { lappend accesses {R 0 0}; incr k }
+    lappend accesses [list W 5 $word]
+    incr k
+}
+# idle reads of word 0 between events keep the wordline of word 5 closed
+set rst "Vrst_n rst_n_src 0 PWL(0 0 {1.125*per-tr/2} 0 {1.125*per+tr/2} {vdd}"
+set en  "Vt_en t_en_src 0 PWL(0 0 {1.125*per-tr/2} 0 {1.125*per+tr/2} {vdd}"
+foreach event $events delay $delays {
+    set fall "$event.5*per+${delay}n"
+    append rst "\n+ {$fall-tr/2} {vdd} {$fall+tr/2} 0"
+    append rst " {[expr {$event + 2}].125*per-tr/2} 0 {[expr {$event + 2}].125*per+tr/2} {vdd}"
+    append en  "\n+ {$fall-tr/2} {vdd} {$fall+tr/2} 0"
+    append en  " {[expr {$event + 3}].125*per-tr/2} 0 {[expr {$event + 3}].125*per+tr/2} {vdd}"
+}
+set deck [header "reset_write.sp    Reset falling during a write"]
+append deck "\n[clock]
+* reset and the access enable that the trim logic drops with it
+$rst)
+Xbrst_n rst_n rst_n_src vdrv vss sg13g2_buf_1
+$en)
+Xbt_en t_en t_en_src vdrv vss sg13g2_buf_1
+Vtsel t_sel_src 0 0
+Xbtsel t_sel t_sel_src vdrv vss sg13g2_buf_1
+Vtwe t_we_src 0 0
+Xbtwe t_we t_we_src vdrv vss sg13g2_buf_1
+Vtpat t_pat_src 0 0
+Xbtpat t_pat t_pat_src vdrv vss sg13g2_buf_1
+Vtc0 tc0_src 0 {vdd}
+Xbtc0 tc0 tc0_src vdrv vss sg13g2_buf_1
+Vtc1 tc1_src 0 {vdd}
+Xbtc1 tc1 tc1_src vdrv vss sg13g2_buf_1
+
+* pins
+[stimulus $cycles $accesses 2]
+[macro]
+* preset user rows
+[initial $preset]
+.tran 20p {$cycles*per} 0 0.25n uic
+
+.control
+save vdd
+"
+for {set r 0} {$r < 16} {incr r} {
+    for {set c 0} {$c < 16} {incr c} { append deck "save v([cellq $c $r])\n" }
+}
+append deck "run
+let half = v(vdd)\[0\]/2
+let per = 10n
+if v(vdd)\[0\] lt 1.08
+  let per = 20n
+end
+let errors = 0
+let compared = 0
+
+* the interrupted write completes on word 5
+"
+foreach event $events word $words {
+    append deck "let t = [expr {$event + 1}]*per\n"
+    for {set c 0} {$c < 16} {incr c} {
+        append deck "meas tran w${event}_$c find v([cellq $c 5]) at=\$&t\n"
+        if {[bit $word $c]} {
+            append deck "let errors = errors + (w${event}_$c lt half)\n"
+        } else {
+            append deck "let errors = errors + (w${event}_$c gt half)\n"
+        }
+        append deck "let compared = compared + 1\n"
+    }
+}
+append deck "
+[check_unwritten {{W 5 0}} $preset "$cycles*per-0.1n"]
+print errors compared
+.endc
+.end
+"
+write_file reset_write.sp $deck

@@ -176,7 +176,7 @@ Xctl   clk_b en_l we_l tsel_l trip pch_n wl_en rwl wen kick sae vdd vss qs_ctrl
 Xdec   a0_l a1_l a2_l a3_l tsel_l wl_en
 +      [names wl 17]
 +      vdd vss qs_decoder
-Xrep   rwl trip vdd vss qs_replica
+Xrep   rwl pch_n trip vdd vss qs_replica
 
 * row wire across 16 columns and the replica, about 40 um at 0.15 fF/um
 "

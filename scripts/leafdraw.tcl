@@ -13,10 +13,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 #------------------------------------------------------------------------------
 
 proc pin {x y lab side} {
-    global pinCount
-    incr pinCount
+    global pin_count
+    incr pin_count
     set flip [expr {$side eq "right" ? 1 : 0}]
-    return "C {devices/lab_pin.sym} $x $y 0 $flip {name=p$pinCount lab=$lab}"
+    return "C {devices/lab_pin.sym} $x $y 0 $flip {name=p$pin_count lab=$lab}"
 }
 
 proc mos {kind name d g s w l x y} {
@@ -43,15 +43,15 @@ proc cap {name plus minus w l x y} {
 }
 
 proc draw {cell title ports rows} {
-    global root pinCount
-    set pinCount 0
+    global root pin_count
+    set pin_count 0
     set out [list "v {xschem version=3.4.8RC file_version=1.3}" "G {}" "K {}" "V {}" "S {}" "E {}"]
     lappend out "T {$cell    $title} -400 -480 0 0 0.4 0.4 {}"
 
     # ports in order
     set y -400
     foreach port $ports {
-        lappend out "C {devices/iopin.sym} -400 $y 0 0 {name=p[incr pinCount] lab=$port}"
+        lappend out "C {devices/iopin.sym} -400 $y 0 0 {name=p[incr pin_count] lab=$port}"
         incr y 30
     }
 
@@ -113,8 +113,8 @@ set cells(qs_wdrv) {
         {p PS1B  s1m    d_n    vdd   0.60u 0.20u "series pair"}
         {n NGA   go     wen_n  vss   0.30u 0.13u "go = wen and not kick"}
         {n NGB   go     kick   vss   0.30u 0.13u "kick turns the pull-downs off one gate after its edge"}
-        {p PGA   go     wen_n  gm    0.80u 0.20u "series pair driving two pull-down gates, off in standby"}
-        {p PGB   gm     kick   vdd   0.80u 0.13u "series pair"}
+        {p PGA   go     wen_n  gm    1.20u 0.20u "series pair driving two pull-down gates, off in standby"}
+        {p PGB   gm     kick   vdd   1.20u 0.13u "series pair"}
         {n NPS0  bl     sel_bl p0m   1.20u 0.13u "stacked pull-down, 30 fF to ground in 0.4 ns at ss 0.95 V"}
         {n NPG0  p0m    go     vss   1.20u 0.13u "released by kick; two off devices in standby for leakage"}
         {n NPS1  blb    sel_blb p1m  1.20u 0.13u "as NPS0"}
@@ -141,11 +141,11 @@ set cells(qs_boost) {
         {n NK0A  ks_bl   kick_n  vss  0.20u 0.13u "ks_bl = kick and not d: bl is the low side"}
         {n NK0B  ks_bl   d       vss  0.20u 0.13u "parallel pull-down of the NOR"}
         {p PK0A  ks_bl   kick_n  k0m  0.60u 0.20u "series pair, off in standby"}
-        {p PK0B  k0m     d       vdd  0.60u 0.20u "series pair"}
+        {p PK0B  k0m     d       vdd  0.60u 0.13u "series pair"}
         {n NK1A  ks_blb  kick_n  vss  0.20u 0.13u "ks_blb = kick and d: blb is the low side"}
         {n NK1B  ks_blb  d_n     vss  0.20u 0.13u "parallel pull-down of the NOR"}
         {p PK1A  ks_blb  kick_n  k1m  0.60u 0.20u "series pair, off in standby"}
-        {p PK1B  k1m     d_n     vdd  0.60u 0.20u "series pair"}
+        {p PK1B  k1m     d_n     vdd  0.60u 0.13u "series pair"}
         {n NA0   pa_bl   ks_bl   a0m  0.30u 0.13u "stack drops the 1-unit plate in 0.1 ns at ss 0.95 V"}
         {n NA0C  a0m     code0   vss  0.30u 0.13u "code bit in the stack keeps an unselected unit at vdd"}
         {p PA0   pa_bl   ks_bl   vdd  0.30u 0.13u "restores the plate after the wordline closes"}
@@ -165,11 +165,11 @@ set cells(qs_boost) {
         {c CA0   bl      pa_bl   1.14u 1.14u "one minimum unit, about 2.1 fF"}
         {c CB0A  bl      pb_bl   1.14u 1.14u "2-unit weight as two minimum units, for matching"}
         {c CB0B  bl      pb_bl   1.14u 1.14u "second half of the 2-unit weight"}
-        {c CP0   bl      vss     2.80u 2.80u "padding, about 12 fF: code-3 ratio 0.19 on the finished bitline"}
+        {c CP0   bl      vss     2.60u 2.60u "padding, about 10.6 fF: code-3 ratio 0.19 on the finished bitline"}
         {c CA1   blb     pa_blb  1.14u 1.14u "as CA0"}
         {c CB1A  blb     pb_blb  1.14u 1.14u "as CB0A"}
         {c CB1B  blb     pb_blb  1.14u 1.14u "as CB0B"}
-        {c CP1   blb     vss     2.80u 2.80u "as CP0"}
+        {c CP1   blb     vss     2.60u 2.60u "as CP0"}
     }
 }
 
@@ -200,16 +200,16 @@ set cells(qs_wtimer) {
     {
         {n NA1  a1   start vss  0.15u 0.50u "kick delay, long channel and a cap per stage"}
         {p PA1  a1   start vdd  0.30u 0.50u "kick delay"}
-        {c CA1  a1   vss   1.40u 1.40u "kick delay load, about 3 fF"}
+        {c CA1  a1   vss   1.14u 1.14u "kick delay load, one minimum unit"}
         {n NA2  a2   a1    vss  0.15u 0.50u "kick delay"}
         {p PA2  a2   a1    vdd  0.30u 0.50u "kick delay"}
-        {c CA2  a2   vss   1.40u 1.40u "kick delay load"}
-        {n NA3  a3   a2    vss  0.15u 0.50u "kick delay"}
-        {p PA3  a3   a2    vdd  0.30u 0.50u "kick delay"}
-        {c CA3  a3   vss   1.40u 1.40u "kick delay load"}
-        {n NA4  a4   a3    vss  0.15u 0.50u "kick delay"}
-        {p PA4  a4   a3    vdd  0.30u 0.50u "kick delay"}
-        {c CA4  a4   vss   1.40u 1.40u "kick delay load"}
+        {c CA2  a2   vss   1.14u 1.14u "kick delay load"}
+        {n NA3  a3   a2    vss  0.15u 0.50u "kick delay, starved fall"}
+        {p PA3  a3   a2    vdd  0.30u 0.13u "fast rise, so kick falls early after start"}
+        {c CA3  a3   vss   1.14u 1.14u "kick delay load"}
+        {n NA4  a4   a3    vss  0.30u 0.13u "fast fall, so kick falls early after start"}
+        {p PA4  a4   a3    vdd  0.30u 0.50u "kick delay, starved rise"}
+        {c CA4  a4   vss   1.14u 1.14u "kick delay load"}
         {n NK1  k1   a4    vss  0.30u 0.13u "kick buffer"}
         {p PK1  k1   a4    vdd  0.60u 0.13u "kick buffer"}
         {n NK2  kick k1    vss  1.00u 0.13u "kick drives 16 columns, about 40 fF"}
@@ -229,12 +229,17 @@ set cells(qs_wtimer) {
         {n NB5  b5   b4    vss  0.30u 0.13u "pulse delay, fast reset"}
         {p PB5  b5   b4    vdd  0.15u 1.00u "pulse delay, starved rise"}
         {c CB5  b5   vss   1.80u 1.80u "pulse delay load"}
+        {n NTR  tr_n kick  vss  0.15u 0.80u "trim delay, starved nmos so the pulse stretches with the slow write at sf"}
+        {p PTR  tr_n kick  vdd  0.30u 0.13u "fast reset when kick falls"}
+        {c CTR  tr_n vss   2.60u 2.60u "trim delay load, about 10.6 fF"}
+        {n NTI  tr   tr_n  vss  0.30u 0.13u "squares the slow trim edge"}
+        {p PTI  tr   tr_n  vdd  0.60u 0.13u "squares the slow trim edge"}
         {n NDT  dn1  tmode vss  0.30u 0.13u "trim tap enable"}
-        {n NDS  done_n b1  dn1  0.30u 0.13u "trim tap ends the pulse after one stage"}
+        {n NDS  done_n tr  dn1  0.30u 0.13u "trim tap ends the short pulse"}
         {n NDL  done_n b5  vss  0.30u 0.13u "normal tap ends the pulse after five stages"}
         {p PDL  dpm  b5    vdd  0.60u 0.13u "series with the trim pair"}
         {p PDT  done_n tmode dpm 0.60u 0.13u "trim pair"}
-        {p PDS  done_n b1  dpm  0.60u 0.13u "trim pair"}
+        {p PDS  done_n tr  dpm  0.60u 0.13u "trim pair"}
         {n NW1  wlw_n start w1m 0.60u 0.13u "wordline enable gate, three-high stack"}
         {n NW2  w1m  kick  w2m  0.60u 0.13u "wordline enable gate"}
         {n NW3  w2m  done_n vss 0.60u 0.13u "wordline enable gate"}

@@ -5,28 +5,40 @@
 .subckt qs_ctrl clk en we tsel trip pch_n wl_en rwl wen kick sae vdd vss
 
 * ----------------------------------------------------------------------------
-* access phase, clock high with the latched enable
+* access kind, settled while the input latches are open
 * ----------------------------------------------------------------------------
-Xnacc  clk en acc_n       vdd vss qs_nand2
-Xiacc  acc_n acc          vdd vss qs_inv
-Xpch   acc pch_n          vdd vss qs_drv
-Xiwe   we we_n            vdd vss qs_inv
-Xnrd   acc we_n rdacc_n   vdd vss qs_nand2
-Xnwr   acc we wracc_n     vdd vss qs_nand2
-Xiwr   wracc_n start      vdd vss qs_inv
+Xiwe   we we_n                vdd vss qs_inv
+Xnrd   en we_n rden_n         vdd vss qs_nand2
+Xird   rden_n rden            vdd vss qs_inv
+Xnwr   en we wren_n           vdd vss qs_nand2
+Xiwr   wren_n wren            vdd vss qs_inv
 
 * ----------------------------------------------------------------------------
-* read: replica trip latched until the clock falls
+* precharge off for the whole clock-high phase of an access
 * ----------------------------------------------------------------------------
-Xsr1   rdacc_n rdone_n rdone  vdd vss qs_nor2
-Xsr2   trip rdone rdone_n     vdd vss qs_nor2
-Xwlr   rdacc_n rdone wlr      vdd vss qs_nor2
-Xsae   rdone_n rdacc_n sae_i  vdd vss qs_nor2
-Xsaed  sae_i sae              vdd vss qs_drv
+Xnacc  clk en acc_n           vdd vss qs_nand2
+Xiacc  acc_n acc              vdd vss qs_inv
+Xpch   acc pch_n              vdd vss qs_drv
+
+* ----------------------------------------------------------------------------
+* read: wordline open from the clock edge until the replica trips
+* ----------------------------------------------------------------------------
+* The replica bitline stays low until precharge, so trip holds sae high and
+* the wordline closed for the rest of the phase without a latch.
+Xitr   trip trip_n            vdd vss qs_inv
+Xnrw   clk rden trip_n rd_n   vdd vss qs_nand3
+* sae carries the 16 sense-amplifier tails, about 250 fF, so four drivers
+* share it, one for every four columns
+Xsae0  trip sae               vdd vss qs_drv
+Xsae1  trip sae               vdd vss qs_drv
+Xsae2  trip sae               vdd vss qs_drv
+Xsae3  trip sae               vdd vss qs_drv
 
 * ----------------------------------------------------------------------------
 * write pulse
 * ----------------------------------------------------------------------------
+Xnst   clk wren start_n       vdd vss qs_nand2
+Xist   start_n start          vdd vss qs_inv
 Xtim   start tsel wen_i kick_i wlw vdd vss qs_wtimer
 Xwend  wen_i wen              vdd vss qs_drv
 Xkicd  kick_i kick            vdd vss qs_drv
@@ -34,9 +46,8 @@ Xkicd  kick_i kick            vdd vss qs_drv
 * ----------------------------------------------------------------------------
 * wordline enable, read or write
 * ----------------------------------------------------------------------------
-Xiwlr  wlr wlr_n              vdd vss qs_inv
 Xiwlw  wlw wlw_n              vdd vss qs_inv
-Xnwl   wlr_n wlw_n wl_or      vdd vss qs_nand2
+Xnwl   rd_n wlw_n wl_or       vdd vss qs_nand2
 Xwld   wl_or wl_en            vdd vss qs_drv
 
 * ----------------------------------------------------------------------------
@@ -45,8 +56,7 @@ Xwld   wl_or wl_en            vdd vss qs_drv
 * The OR gate and the row gate are repeated with their write and address
 * inputs tied on, so the replica wordline opens on reads only and still
 * tracks the data wordline.
-Xriwl  wlr rwlr_n             vdd vss qs_inv
-Xrnwl  rwlr_n vdd rwl_or      vdd vss qs_nand2
+Xrnwl  rd_n vdd rwl_or        vdd vss qs_nand2
 Xrwld  rwl_or rwl_en          vdd vss qs_drv
 Xcren  rwl_en vss cparasitic c=6f
 Xrrow  vdd vdd rwl_en rrow_n  vdd vss qs_nand3

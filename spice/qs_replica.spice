@@ -5,9 +5,10 @@
 * The replica column carries the same cells, boost bank, padding and wire as
 * a data column. Four replica cells at the far end discharge rbl, so it
 * crosses the sense inverter while a data bitline has fallen by about vdd/8.
-* rbl is precharged whenever rwl is low.
+* rbl is precharged with the data bitlines, so it stays low once tripped and
+* holds sae until the clock falls.
 
-.subckt qs_replica rwl trip vdd vss
+.subckt qs_replica rwl pch_n trip vdd vss
 
 * cells, row 0 nearest the periphery
 Xc0   rbl rblb vss vdd vss qs_bitcell
@@ -28,12 +29,15 @@ Xc14  rbl rblb rwl vdd vss qs_rcell
 Xc15  rbl rblb rwl vdd vss qs_rcell
 Xc16  rbl rblb rwl vdd vss qs_rcell
 
-* bitline wire and shield, as on a data column
-Xwbl  rbl  vss cparasitic c=11f
-Xwblb rblb vss cparasitic c=11f
+* bitline wire and shield, the totals of a data column in one piece each
+Xgl   rbl  vss  cparasitic c=7.96f
+Xgr   rblb vss  cparasitic c=7.96f
+Xvl   rbl  vdd  cparasitic c=2.34f
+Xvr   rblb vdd  cparasitic c=2.34f
+Xx    rbl  rblb cparasitic c=0.94f
 
 * periphery loads
-Xpre  rbl rblb rwl vdd                     qs_precharge
+Xpre  rbl rblb pch_n vdd                   qs_precharge
 Xbst  rbl rblb vss vss vss vss vdd vss     qs_boost
 
 * sense inverter, trips near vdd/2

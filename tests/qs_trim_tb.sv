@@ -16,7 +16,7 @@ module qs_trim_tb;
     logic        rst_n = 1'b1;
     logic        rsel = 1'b0;
     logic [15:0] rdata;
-    logic        trim_mode, access_en, trim_we, trim_done, trim_fail;
+    logic        trim_sel, trim_en, trim_we, trim_pat, trim_done, trim_fail;
     logic [15:0] trim_din;
     logic [1:0]  code;
     real         period = 10.0;
@@ -26,16 +26,19 @@ module qs_trim_tb;
         .rst_n     (rst_n),
         .rsel      (rsel),
         .rdata     (rdata),
-        .trim_mode (trim_mode),
-        .access_en (access_en),
+        .trim_sel  (trim_sel),
+        .trim_en   (trim_en),
         .trim_we   (trim_we),
-        .trim_din  (trim_din),
+        .trim_pat  (trim_pat),
         .code      (code),
         .trim_done (trim_done),
         .trim_fail (trim_fail)
     );
 
     always #(period / 2.0) clk = ~clk;
+
+    // the macro's mux gives odd bits trim_pat and even bits its complement
+    assign trim_din = {8{trim_pat, ~trim_pat}};
 
     // ------------------------------------------------------------------------
     // Trim row stand-in
@@ -66,7 +69,7 @@ module qs_trim_tb;
 
     always @(posedge clk) begin
         edge_count = edge_count + 1;
-        if (rst_n && trim_mode && access_en) begin
+        if (rst_n && trim_sel && trim_en) begin
             if (slots < 64) begin
                 slot_edge[slots] = edge_count;
                 slot_we[slots]   = trim_we;
@@ -104,15 +107,15 @@ module qs_trim_tb;
     // every output known from the first reset on
     always @(negedge rst_n) #(0.1) armed = 1;
 
-    always #0.25 if (armed && (^{trim_mode, access_en, trim_we, trim_din,
+    always #0.25 if (armed && (^{trim_sel, trim_en, trim_we, trim_pat,
                                  code, trim_done, trim_fail}) === 1'bx) begin
         reset_unknowns = reset_unknowns + 1;
         if (reset_unknowns <= 5 || reset_unknowns % 5000 == 0)
-            $display("FAIL %s: unknown output at %0.2f ns: %b %b %b %h %b %b %b", name, $realtime, trim_mode, access_en, trim_we, trim_din, code, trim_done, trim_fail);
+            $display("FAIL %s: unknown output at %0.2f ns: %b %b %b %b %b %b %b", name, $realtime, trim_sel, trim_en, trim_we, trim_pat, code, trim_done, trim_fail);
     end
 
     // the bus may move only while the input latches are open
-    always @(trim_mode or access_en or trim_we or trim_din or code)
+    always @(trim_sel or trim_en or trim_we or trim_pat or code)
         if (launched && rst_n && clk === 1'b1)
             fail($sformatf("trim bus moved with clk high at %0.2f ns", $realtime));
 
@@ -124,7 +127,7 @@ module qs_trim_tb;
         @(posedge clk);
         #(period / 5.0) rst_n = 1'b0;
         #(0.5);
-        if (trim_mode !== 1'b1 || access_en !== 1'b0 || code !== 2'd3 ||
+        if (trim_sel !== 1'b1 || trim_en !== 1'b0 || code !== 2'd3 ||
             trim_done !== 1'b0 || trim_fail !== 1'b0)
             fail("outputs not in their reset state 0.5 ns after reset");
         repeat (2) @(posedge clk);
@@ -220,7 +223,7 @@ module qs_trim_tb;
         // user cycles, then the other range reads back its reset code
         repeat (2) @(posedge clk);
         #(0.1);
-        if (trim_mode !== 1'b0 || access_en !== 1'b1)
+        if (trim_sel !== 1'b0 || trim_en !== 1'b1)
             fail("trim bus still holds the macro after trim_done");
         if (code !== stored[1:0])
             fail($sformatf("code %0d in the trimmed range, expected %0d", code, stored));

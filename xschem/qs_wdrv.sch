@@ -195,7 +195,7 @@ C {devices/lab_pin.sym} 540 800 0 0 {name=p62 lab=kick}
 C {devices/lab_pin.sym} 580 800 0 1 {name=p63 lab=vss}
 T {kick turns the pull-downs off one gate after its edge} 670 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 800 0 0 {name=PGA
-w=0.80u
+w=1.20u
 l=0.20u
 ng=1
 m=1
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 1100 800 0 0 {name=p66 lab=wen_n}
 C {devices/lab_pin.sym} 1140 800 0 1 {name=p67 lab=vdd}
 T {series pair driving two pull-down gates, off in standby} 1230 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=PGB
-w=0.80u
+w=1.20u
 l=0.13u
 ng=1
 m=1

@@ -40,14 +40,14 @@ C {devices/lab_pin.sym} 580 0 0 1 {name=p15 lab=vdd}
 T {kick delay} 670 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=CA1
 model=cap_cmim
-w=1.40u
-l=1.40u
+w=1.14u
+l=1.14u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=p16 lab=a1}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=p17 lab=vss}
-T {kick delay load, about 3 fF} 1230 -40 0 0 0.2 0.2 {}
+T {kick delay load, one minimum unit} 1230 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=NA2
 w=0.15u
 l=0.50u
@@ -76,8 +76,8 @@ C {devices/lab_pin.sym} 580 200 0 1 {name=p25 lab=vdd}
 T {kick delay} 670 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 200 0 0 {name=CA2
 model=cap_cmim
-w=1.40u
-l=1.40u
+w=1.14u
+l=1.14u
 m=1
 spiceprefix=X
 }
@@ -96,10 +96,10 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=p28 lab=a3}
 C {devices/lab_pin.sym} 20 430 0 1 {name=p29 lab=vss}
 C {devices/lab_pin.sym} -20 400 0 0 {name=p30 lab=a2}
 C {devices/lab_pin.sym} 20 400 0 1 {name=p31 lab=vss}
-T {kick delay} 110 360 0 0 0.2 0.2 {}
+T {kick delay, starved fall} 110 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 400 0 0 {name=PA3
 w=0.30u
-l=0.50u
+l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -109,11 +109,11 @@ C {devices/lab_pin.sym} 580 370 0 1 {name=p32 lab=vdd}
 C {devices/lab_pin.sym} 580 430 0 1 {name=p33 lab=a3}
 C {devices/lab_pin.sym} 540 400 0 0 {name=p34 lab=a2}
 C {devices/lab_pin.sym} 580 400 0 1 {name=p35 lab=vdd}
-T {kick delay} 670 360 0 0 0.2 0.2 {}
+T {fast rise, so kick falls early after start} 670 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 400 0 0 {name=CA3
 model=cap_cmim
-w=1.40u
-l=1.40u
+w=1.14u
+l=1.14u
 m=1
 spiceprefix=X
 }
@@ -121,8 +121,8 @@ C {devices/lab_pin.sym} 1120 370 0 1 {name=p36 lab=a3}
 C {devices/lab_pin.sym} 1120 430 0 1 {name=p37 lab=vss}
 T {kick delay load} 1230 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=NA4
-w=0.15u
-l=0.50u
+w=0.30u
+l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=p38 lab=a4}
 C {devices/lab_pin.sym} 20 630 0 1 {name=p39 lab=vss}
 C {devices/lab_pin.sym} -20 600 0 0 {name=p40 lab=a3}
 C {devices/lab_pin.sym} 20 600 0 1 {name=p41 lab=vss}
-T {kick delay} 110 560 0 0 0.2 0.2 {}
+T {fast fall, so kick falls early after start} 110 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 600 0 0 {name=PA4
 w=0.30u
 l=0.50u
@@ -145,11 +145,11 @@ C {devices/lab_pin.sym} 580 570 0 1 {name=p42 lab=vdd}
 C {devices/lab_pin.sym} 580 630 0 1 {name=p43 lab=a4}
 C {devices/lab_pin.sym} 540 600 0 0 {name=p44 lab=a3}
 C {devices/lab_pin.sym} 580 600 0 1 {name=p45 lab=vdd}
-T {kick delay} 670 560 0 0 0.2 0.2 {}
+T {kick delay, starved rise} 670 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 600 0 0 {name=CA4
 model=cap_cmim
-w=1.40u
-l=1.40u
+w=1.14u
+l=1.14u
 m=1
 spiceprefix=X
 }
@@ -388,124 +388,20 @@ spiceprefix=X
 C {devices/lab_pin.sym} 0 1970 0 1 {name=p112 lab=b5}
 C {devices/lab_pin.sym} 0 2030 0 1 {name=p113 lab=vss}
 T {pulse delay load} 110 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 2000 0 0 {name=NDT
-w=0.30u
-l=0.13u
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2000 0 0 {name=NTR
+w=0.15u
+l=0.80u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 1970 0 1 {name=p114 lab=dn1}
+C {devices/lab_pin.sym} 580 1970 0 1 {name=p114 lab=tr_n}
 C {devices/lab_pin.sym} 580 2030 0 1 {name=p115 lab=vss}
-C {devices/lab_pin.sym} 540 2000 0 0 {name=p116 lab=tmode}
+C {devices/lab_pin.sym} 540 2000 0 0 {name=p116 lab=kick}
 C {devices/lab_pin.sym} 580 2000 0 1 {name=p117 lab=vss}
-T {trim tap enable} 670 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2000 0 0 {name=NDS
-w=0.30u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 1970 0 1 {name=p118 lab=done_n}
-C {devices/lab_pin.sym} 1140 2030 0 1 {name=p119 lab=dn1}
-C {devices/lab_pin.sym} 1100 2000 0 0 {name=p120 lab=b1}
-C {devices/lab_pin.sym} 1140 2000 0 1 {name=p121 lab=vss}
-T {trim tap ends the pulse after one stage} 1230 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=NDL
-w=0.30u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 2170 0 1 {name=p122 lab=done_n}
-C {devices/lab_pin.sym} 20 2230 0 1 {name=p123 lab=vss}
-C {devices/lab_pin.sym} -20 2200 0 0 {name=p124 lab=b5}
-C {devices/lab_pin.sym} 20 2200 0 1 {name=p125 lab=vss}
-T {normal tap ends the pulse after five stages} 110 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 2200 0 0 {name=PDL
-w=0.60u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 580 2170 0 1 {name=p126 lab=vdd}
-C {devices/lab_pin.sym} 580 2230 0 1 {name=p127 lab=dpm}
-C {devices/lab_pin.sym} 540 2200 0 0 {name=p128 lab=b5}
-C {devices/lab_pin.sym} 580 2200 0 1 {name=p129 lab=vdd}
-T {series with the trim pair} 670 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2200 0 0 {name=PDT
-w=0.60u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 2170 0 1 {name=p130 lab=dpm}
-C {devices/lab_pin.sym} 1140 2230 0 1 {name=p131 lab=done_n}
-C {devices/lab_pin.sym} 1100 2200 0 0 {name=p132 lab=tmode}
-C {devices/lab_pin.sym} 1140 2200 0 1 {name=p133 lab=vdd}
-T {trim pair} 1230 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=PDS
-w=0.60u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 2370 0 1 {name=p134 lab=dpm}
-C {devices/lab_pin.sym} 20 2430 0 1 {name=p135 lab=done_n}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=p136 lab=b1}
-C {devices/lab_pin.sym} 20 2400 0 1 {name=p137 lab=vdd}
-T {trim pair} 110 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 2400 0 0 {name=NW1
-w=0.60u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 580 2370 0 1 {name=p138 lab=wlw_n}
-C {devices/lab_pin.sym} 580 2430 0 1 {name=p139 lab=w1m}
-C {devices/lab_pin.sym} 540 2400 0 0 {name=p140 lab=start}
-C {devices/lab_pin.sym} 580 2400 0 1 {name=p141 lab=vss}
-T {wordline enable gate, three-high stack} 670 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2400 0 0 {name=NW2
-w=0.60u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 2370 0 1 {name=p142 lab=w1m}
-C {devices/lab_pin.sym} 1140 2430 0 1 {name=p143 lab=w2m}
-C {devices/lab_pin.sym} 1100 2400 0 0 {name=p144 lab=kick}
-C {devices/lab_pin.sym} 1140 2400 0 1 {name=p145 lab=vss}
-T {wordline enable gate} 1230 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=NW3
-w=0.60u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 2570 0 1 {name=p146 lab=w2m}
-C {devices/lab_pin.sym} 20 2630 0 1 {name=p147 lab=vss}
-C {devices/lab_pin.sym} -20 2600 0 0 {name=p148 lab=done_n}
-C {devices/lab_pin.sym} 20 2600 0 1 {name=p149 lab=vss}
-T {wordline enable gate} 110 2560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 2600 0 0 {name=PW1
+T {trim delay, starved nmos so the pulse stretches with the slow write at sf} 670 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2000 0 0 {name=PTR
 w=0.30u
 l=0.13u
 ng=1
@@ -513,38 +409,126 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 2570 0 1 {name=p150 lab=vdd}
-C {devices/lab_pin.sym} 580 2630 0 1 {name=p151 lab=wlw_n}
-C {devices/lab_pin.sym} 540 2600 0 0 {name=p152 lab=start}
-C {devices/lab_pin.sym} 580 2600 0 1 {name=p153 lab=vdd}
-T {wordline enable gate} 670 2560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2600 0 0 {name=PW2
+C {devices/lab_pin.sym} 1140 1970 0 1 {name=p118 lab=vdd}
+C {devices/lab_pin.sym} 1140 2030 0 1 {name=p119 lab=tr_n}
+C {devices/lab_pin.sym} 1100 2000 0 0 {name=p120 lab=kick}
+C {devices/lab_pin.sym} 1140 2000 0 1 {name=p121 lab=vdd}
+T {fast reset when kick falls} 1230 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CTR
+model=cap_cmim
+w=2.60u
+l=2.60u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 0 2170 0 1 {name=p122 lab=tr_n}
+C {devices/lab_pin.sym} 0 2230 0 1 {name=p123 lab=vss}
+T {trim delay load, about 10.6 fF} 110 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2200 0 0 {name=NTI
 w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 2170 0 1 {name=p124 lab=tr}
+C {devices/lab_pin.sym} 580 2230 0 1 {name=p125 lab=vss}
+C {devices/lab_pin.sym} 540 2200 0 0 {name=p126 lab=tr_n}
+C {devices/lab_pin.sym} 580 2200 0 1 {name=p127 lab=vss}
+T {squares the slow trim edge} 670 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2200 0 0 {name=PTI
+w=0.60u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 2570 0 1 {name=p154 lab=vdd}
-C {devices/lab_pin.sym} 1140 2630 0 1 {name=p155 lab=wlw_n}
-C {devices/lab_pin.sym} 1100 2600 0 0 {name=p156 lab=kick}
-C {devices/lab_pin.sym} 1140 2600 0 1 {name=p157 lab=vdd}
-T {wordline enable gate} 1230 2560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=PW3
+C {devices/lab_pin.sym} 1140 2170 0 1 {name=p128 lab=vdd}
+C {devices/lab_pin.sym} 1140 2230 0 1 {name=p129 lab=tr}
+C {devices/lab_pin.sym} 1100 2200 0 0 {name=p130 lab=tr_n}
+C {devices/lab_pin.sym} 1140 2200 0 1 {name=p131 lab=vdd}
+T {squares the slow trim edge} 1230 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=NDT
 w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=p132 lab=dn1}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=p133 lab=vss}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=p134 lab=tmode}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=p135 lab=vss}
+T {trim tap enable} 110 2360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2400 0 0 {name=NDS
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 2370 0 1 {name=p136 lab=done_n}
+C {devices/lab_pin.sym} 580 2430 0 1 {name=p137 lab=dn1}
+C {devices/lab_pin.sym} 540 2400 0 0 {name=p138 lab=tr}
+C {devices/lab_pin.sym} 580 2400 0 1 {name=p139 lab=vss}
+T {trim tap ends the short pulse} 670 2360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2400 0 0 {name=NDL
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 2370 0 1 {name=p140 lab=done_n}
+C {devices/lab_pin.sym} 1140 2430 0 1 {name=p141 lab=vss}
+C {devices/lab_pin.sym} 1100 2400 0 0 {name=p142 lab=b5}
+C {devices/lab_pin.sym} 1140 2400 0 1 {name=p143 lab=vss}
+T {normal tap ends the pulse after five stages} 1230 2360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=PDL
+w=0.60u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2770 0 1 {name=p158 lab=vdd}
-C {devices/lab_pin.sym} 20 2830 0 1 {name=p159 lab=wlw_n}
-C {devices/lab_pin.sym} -20 2800 0 0 {name=p160 lab=done_n}
-C {devices/lab_pin.sym} 20 2800 0 1 {name=p161 lab=vdd}
-T {wordline enable gate} 110 2760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 2800 0 0 {name=NWO
+C {devices/lab_pin.sym} 20 2570 0 1 {name=p144 lab=vdd}
+C {devices/lab_pin.sym} 20 2630 0 1 {name=p145 lab=dpm}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=p146 lab=b5}
+C {devices/lab_pin.sym} 20 2600 0 1 {name=p147 lab=vdd}
+T {series with the trim pair} 110 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 2600 0 0 {name=PDT
+w=0.60u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 2570 0 1 {name=p148 lab=dpm}
+C {devices/lab_pin.sym} 580 2630 0 1 {name=p149 lab=done_n}
+C {devices/lab_pin.sym} 540 2600 0 0 {name=p150 lab=tmode}
+C {devices/lab_pin.sym} 580 2600 0 1 {name=p151 lab=vdd}
+T {trim pair} 670 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2600 0 0 {name=PDS
+w=0.60u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 2570 0 1 {name=p152 lab=dpm}
+C {devices/lab_pin.sym} 1140 2630 0 1 {name=p153 lab=done_n}
+C {devices/lab_pin.sym} 1100 2600 0 0 {name=p154 lab=tr}
+C {devices/lab_pin.sym} 1140 2600 0 1 {name=p155 lab=vdd}
+T {trim pair} 1230 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=NW1
 w=0.60u
 l=0.13u
 ng=1
@@ -552,12 +536,90 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 2770 0 1 {name=p162 lab=wlw}
-C {devices/lab_pin.sym} 580 2830 0 1 {name=p163 lab=vss}
-C {devices/lab_pin.sym} 540 2800 0 0 {name=p164 lab=wlw_n}
-C {devices/lab_pin.sym} 580 2800 0 1 {name=p165 lab=vss}
-T {drives the final decode gates of 17 rows} 670 2760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2800 0 0 {name=PWO
+C {devices/lab_pin.sym} 20 2770 0 1 {name=p156 lab=wlw_n}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=p157 lab=w1m}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=p158 lab=start}
+C {devices/lab_pin.sym} 20 2800 0 1 {name=p159 lab=vss}
+T {wordline enable gate, three-high stack} 110 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2800 0 0 {name=NW2
+w=0.60u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 2770 0 1 {name=p160 lab=w1m}
+C {devices/lab_pin.sym} 580 2830 0 1 {name=p161 lab=w2m}
+C {devices/lab_pin.sym} 540 2800 0 0 {name=p162 lab=kick}
+C {devices/lab_pin.sym} 580 2800 0 1 {name=p163 lab=vss}
+T {wordline enable gate} 670 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2800 0 0 {name=NW3
+w=0.60u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 2770 0 1 {name=p164 lab=w2m}
+C {devices/lab_pin.sym} 1140 2830 0 1 {name=p165 lab=vss}
+C {devices/lab_pin.sym} 1100 2800 0 0 {name=p166 lab=done_n}
+C {devices/lab_pin.sym} 1140 2800 0 1 {name=p167 lab=vss}
+T {wordline enable gate} 1230 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=PW1
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=p168 lab=vdd}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=p169 lab=wlw_n}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=p170 lab=start}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=p171 lab=vdd}
+T {wordline enable gate} 110 2960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 3000 0 0 {name=PW2
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 2970 0 1 {name=p172 lab=vdd}
+C {devices/lab_pin.sym} 580 3030 0 1 {name=p173 lab=wlw_n}
+C {devices/lab_pin.sym} 540 3000 0 0 {name=p174 lab=kick}
+C {devices/lab_pin.sym} 580 3000 0 1 {name=p175 lab=vdd}
+T {wordline enable gate} 670 2960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3000 0 0 {name=PW3
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 2970 0 1 {name=p176 lab=vdd}
+C {devices/lab_pin.sym} 1140 3030 0 1 {name=p177 lab=wlw_n}
+C {devices/lab_pin.sym} 1100 3000 0 0 {name=p178 lab=done_n}
+C {devices/lab_pin.sym} 1140 3000 0 1 {name=p179 lab=vdd}
+T {wordline enable gate} 1230 2960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=NWO
+w=0.60u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 3170 0 1 {name=p180 lab=wlw}
+C {devices/lab_pin.sym} 20 3230 0 1 {name=p181 lab=vss}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=p182 lab=wlw_n}
+C {devices/lab_pin.sym} 20 3200 0 1 {name=p183 lab=vss}
+T {drives the final decode gates of 17 rows} 110 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 3200 0 0 {name=PWO
 w=1.20u
 l=0.13u
 ng=1
@@ -565,12 +627,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 2770 0 1 {name=p166 lab=vdd}
-C {devices/lab_pin.sym} 1140 2830 0 1 {name=p167 lab=wlw}
-C {devices/lab_pin.sym} 1100 2800 0 0 {name=p168 lab=wlw_n}
-C {devices/lab_pin.sym} 1140 2800 0 1 {name=p169 lab=vdd}
-T {drives the final decode gates of 17 rows} 1230 2760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=NE1
+C {devices/lab_pin.sym} 580 3170 0 1 {name=p184 lab=vdd}
+C {devices/lab_pin.sym} 580 3230 0 1 {name=p185 lab=wlw}
+C {devices/lab_pin.sym} 540 3200 0 0 {name=p186 lab=wlw_n}
+C {devices/lab_pin.sym} 580 3200 0 1 {name=p187 lab=vdd}
+T {drives the final decode gates of 17 rows} 670 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 3200 0 0 {name=NE1
 w=0.30u
 l=0.13u
 ng=1
@@ -578,12 +640,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2970 0 1 {name=p170 lab=wen_n}
-C {devices/lab_pin.sym} 20 3030 0 1 {name=p171 lab=vss}
-C {devices/lab_pin.sym} -20 3000 0 0 {name=p172 lab=start}
-C {devices/lab_pin.sym} 20 3000 0 1 {name=p173 lab=vss}
-T {wen stays up until kick falls} 110 2960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 3000 0 0 {name=NE2
+C {devices/lab_pin.sym} 1140 3170 0 1 {name=p188 lab=wen_n}
+C {devices/lab_pin.sym} 1140 3230 0 1 {name=p189 lab=vss}
+C {devices/lab_pin.sym} 1100 3200 0 0 {name=p190 lab=start}
+C {devices/lab_pin.sym} 1140 3200 0 1 {name=p191 lab=vss}
+T {wen stays up until kick falls} 1230 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=NE2
 w=0.30u
 l=0.13u
 ng=1
@@ -591,12 +653,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 2970 0 1 {name=p174 lab=wen_n}
-C {devices/lab_pin.sym} 580 3030 0 1 {name=p175 lab=vss}
-C {devices/lab_pin.sym} 540 3000 0 0 {name=p176 lab=kick}
-C {devices/lab_pin.sym} 580 3000 0 1 {name=p177 lab=vss}
-T {parallel pull-down of the NOR} 670 2960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3000 0 0 {name=PE1
+C {devices/lab_pin.sym} 20 3370 0 1 {name=p192 lab=wen_n}
+C {devices/lab_pin.sym} 20 3430 0 1 {name=p193 lab=vss}
+C {devices/lab_pin.sym} -20 3400 0 0 {name=p194 lab=kick}
+C {devices/lab_pin.sym} 20 3400 0 1 {name=p195 lab=vss}
+T {parallel pull-down of the NOR} 110 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 3400 0 0 {name=PE1
 w=0.60u
 l=0.13u
 ng=1
@@ -604,12 +666,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 2970 0 1 {name=p178 lab=e1m}
-C {devices/lab_pin.sym} 1140 3030 0 1 {name=p179 lab=wen_n}
-C {devices/lab_pin.sym} 1100 3000 0 0 {name=p180 lab=start}
-C {devices/lab_pin.sym} 1140 3000 0 1 {name=p181 lab=vdd}
-T {series pair} 1230 2960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=PE2
+C {devices/lab_pin.sym} 580 3370 0 1 {name=p196 lab=e1m}
+C {devices/lab_pin.sym} 580 3430 0 1 {name=p197 lab=wen_n}
+C {devices/lab_pin.sym} 540 3400 0 0 {name=p198 lab=start}
+C {devices/lab_pin.sym} 580 3400 0 1 {name=p199 lab=vdd}
+T {series pair} 670 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3400 0 0 {name=PE2
 w=0.60u
 l=0.13u
 ng=1
@@ -617,12 +679,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 3170 0 1 {name=p182 lab=vdd}
-C {devices/lab_pin.sym} 20 3230 0 1 {name=p183 lab=e1m}
-C {devices/lab_pin.sym} -20 3200 0 0 {name=p184 lab=kick}
-C {devices/lab_pin.sym} 20 3200 0 1 {name=p185 lab=vdd}
-T {series pair} 110 3160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 3200 0 0 {name=NEO
+C {devices/lab_pin.sym} 1140 3370 0 1 {name=p200 lab=vdd}
+C {devices/lab_pin.sym} 1140 3430 0 1 {name=p201 lab=e1m}
+C {devices/lab_pin.sym} 1100 3400 0 0 {name=p202 lab=kick}
+C {devices/lab_pin.sym} 1140 3400 0 1 {name=p203 lab=vdd}
+T {series pair} 1230 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=NEO
 w=0.60u
 l=0.13u
 ng=1
@@ -630,12 +692,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 3170 0 1 {name=p186 lab=wen}
-C {devices/lab_pin.sym} 580 3230 0 1 {name=p187 lab=vss}
-C {devices/lab_pin.sym} 540 3200 0 0 {name=p188 lab=wen_n}
-C {devices/lab_pin.sym} 580 3200 0 1 {name=p189 lab=vss}
-T {wen drives 16 columns} 670 3160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3200 0 0 {name=PEO
+C {devices/lab_pin.sym} 20 3570 0 1 {name=p204 lab=wen}
+C {devices/lab_pin.sym} 20 3630 0 1 {name=p205 lab=vss}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=p206 lab=wen_n}
+C {devices/lab_pin.sym} 20 3600 0 1 {name=p207 lab=vss}
+T {wen drives 16 columns} 110 3560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 3600 0 0 {name=PEO
 w=1.20u
 l=0.13u
 ng=1
@@ -643,8 +705,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 3170 0 1 {name=p190 lab=vdd}
-C {devices/lab_pin.sym} 1140 3230 0 1 {name=p191 lab=wen}
-C {devices/lab_pin.sym} 1100 3200 0 0 {name=p192 lab=wen_n}
-C {devices/lab_pin.sym} 1140 3200 0 1 {name=p193 lab=vdd}
-T {wen drives 16 columns} 1230 3160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 580 3570 0 1 {name=p208 lab=vdd}
+C {devices/lab_pin.sym} 580 3630 0 1 {name=p209 lab=wen}
+C {devices/lab_pin.sym} 540 3600 0 0 {name=p210 lab=wen_n}
+C {devices/lab_pin.sym} 580 3600 0 1 {name=p211 lab=vdd}
+T {wen drives 16 columns} 670 3560 0 0 0.2 0.2 {}

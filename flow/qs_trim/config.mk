@@ -22,3 +22,7 @@ export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
 
 export USE_FILL = 1
+
+# tracks on the cells' grid, so detailed routing converges quickly
+export MAKE_TRACKS   = $(QS_ROOT)/flow/qs_trim/make_tracks.tcl
+export FASTROUTE_TCL = $(QS_ROOT)/flow/qs_trim/fastroute.tcl

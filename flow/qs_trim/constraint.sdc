@@ -15,7 +15,7 @@ set_input_delay  4.0 -clock clk [get_ports rdata*]
 set_input_delay  2.0 -clock clk [get_ports {rsel rst_n}]
 
 # trim bus into the input latches, which close at the rising edge
-set_output_delay 1.0 -clock clk [get_ports {trim_mode access_en trim_we trim_din* code*}]
+set_output_delay 1.0 -clock clk [get_ports {trim_sel trim_en trim_we trim_pat code*}]
 set_output_delay 2.0 -clock clk [get_ports {trim_done trim_fail}]
 
 set_driving_cell -lib_cell sg13g2_buf_1 [all_inputs -no_clocks]
