@@ -124,6 +124,8 @@ Xbst3  bl3 blb3 d3 kick code code vdd 0 qs_boost
 .ic v(xcol3.xc15.q)={vdd-d3*vdd} v(xcol3.xc15.qb)={d3*vdd}
 .ic v(xcol3.xc16.q)={vdd-d3*vdd} v(xcol3.xc16.qb)={d3*vdd}
 
+* kick depth needs the tighter tolerance
+.option reltol=1e-4
 .tran 10p {t_stop}
 
 .control
@@ -133,6 +135,9 @@ set num_threads=1
 compose side1   values 0 1 0 1
 compose middle  values 0 1 1 0
 compose side3   values 0 1 0 1
+let data1 = 0
+let data2 = 0
+let data3 = 0
 let flips_total = 0
 let missed_total = 0
 let bad_measures = 0
@@ -198,12 +203,14 @@ foreach k 0 1 2 3
     let missed_total = missed_total + missed
 
     echo "bl_min_mv = $&bl_min_mv"
-    echo "bl_at_release_mv = $&bl_at_release_mv"
-    echo "t_release_ns = $&t_release_ns"
-    echo "t_kick_ns = $&t_kick_ns"
-    echo "t_plate_ns = $&t_plate_ns"
-    echo "t_wl_ns = $&t_wl_ns"
-    echo "kick_before_wl = $&kick_before_wl"
+    if bad_measures = 0
+        echo "bl_at_release_mv = $&bl_at_release_mv"
+        echo "t_release_ns = $&t_release_ns"
+        echo "t_kick_ns = $&t_kick_ns"
+        echo "t_plate_ns = $&t_plate_ns"
+        echo "t_wl_ns = $&t_wl_ns"
+        echo "kick_before_wl = $&kick_before_wl"
+    end
 end
 
 if bad_measures = 0

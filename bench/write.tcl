@@ -105,6 +105,10 @@ proc netlist {} {
     # some samples then find no operating point. A 1 Tohm shunt on every
     # node, far below any current in the bench, lets it converge.
     lappend rows ".option rshunt=1e12"
+
+    # Flip times move by a quarter at the looser tolerance of the
+    # whole-macro benches, so this bench keeps its own.
+    lappend rows ".option reltol=1e-4"
     lappend rows {*}[kit_cells {sg13g2_buf_1 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_or2_1}]
     lappend rows ""
     lappend rows ".param vr=1.2 tmode=1 trim=1 qt=1 qu=0"
@@ -304,7 +308,7 @@ proc control {} {
     lappend c {*}[cycles {{0 3} {1 0} {0 0} {1 1} {0 1}} 1 0 $stop]
     lappend c {*}[judge $trim_row 1 0 $top]
     lappend c "let offset = m_close - $t_edge"
-    lappend c {*}[flip $trim_row 1 0 $top unused]
+    lappend c {*}[flip $trim_row 1 0 $top flip_complement]
     lappend c "let trim_pulse = m_close - t_wl"
     lappend c {*}[judge_pair $trim_row 2 $top pass_code0]
     lappend c {*}[judge_pair $trim_row 4 $top pass_code1]

@@ -2,7 +2,7 @@
 # write.mk    Write path: leaf tables and bench tests
 #==============================================================================
 
-.PHONY: write-leaves test-write
+.PHONY: write-leaves write-bitcol test-write
 
 # retype the write-path schematics from their device tables
 write-leaves:
@@ -12,3 +12,7 @@ test-write:
 	tclsh tests/write_bench.tcl
 
 TESTS += test-write
+
+# retype the array column netlist
+write-bitcol:
+	tclsh scripts/bitcol.tcl > spice/qs_bitcol.spice

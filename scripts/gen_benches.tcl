@@ -339,6 +339,8 @@ Xbtc1 tc1 tc1_src vdrv vss sg13g2_buf_1
 [macro]
 * preset user rows
 [initial $preset]
+* access figures need the tighter tolerance
+.option reltol=1e-4
 .tran 20p {[expr {$cycles}]*per} 0 0.2n uic
 
 .control

@@ -198,7 +198,7 @@ set cells(qs_wtimer) {
     "Self-timed write sequence: wen, kick, wordline"
     {start tmode wen kick wlw vdd vss}
     {
-        {n NA1  a1   start vss  0.15u 0.50u "kick delay, long channel and a cap per stage"}
+        {n NA1  a1   start vss  0.15u 0.50u "kick about 0.3 to 0.5 ns after the low bitline reaches ground"}
         {p PA1  a1   start vdd  0.30u 0.50u "kick delay"}
         {c CA1  a1   vss   1.14u 1.14u "kick delay load, one minimum unit"}
         {n NA2  a2   a1    vss  0.15u 0.50u "kick delay"}
@@ -216,22 +216,22 @@ set cells(qs_wtimer) {
         {p PK2  kick k1    vdd  2.00u 0.13u "kick drives 16 columns, about 40 fF"}
         {n NB1  b1   k1    vss  0.30u 0.13u "pulse delay, fast reset"}
         {p PB1  b1   k1    vdd  0.15u 1.00u "pulse delay, starved rise"}
-        {c CB1  b1   vss   1.80u 1.80u "pulse delay load, about 5 fF"}
+        {c CB1  b1   vss   1.90u 1.90u "about 5.7 fF: normal pulse 2.78 ns at ff 1.32 V"}
         {n NB2  b2   b1    vss  0.15u 1.00u "pulse delay, starved fall"}
         {p PB2  b2   b1    vdd  0.30u 0.13u "pulse delay, fast reset"}
-        {c CB2  b2   vss   1.80u 1.80u "pulse delay load"}
+        {c CB2  b2   vss   1.90u 1.90u "pulse delay load"}
         {n NB3  b3   b2    vss  0.30u 0.13u "pulse delay, fast reset"}
         {p PB3  b3   b2    vdd  0.15u 1.00u "pulse delay, starved rise"}
-        {c CB3  b3   vss   1.80u 1.80u "pulse delay load"}
+        {c CB3  b3   vss   1.90u 1.90u "pulse delay load"}
         {n NB4  b4   b3    vss  0.15u 1.00u "pulse delay, starved fall"}
         {p PB4  b4   b3    vdd  0.30u 0.13u "pulse delay, fast reset"}
-        {c CB4  b4   vss   1.80u 1.80u "pulse delay load"}
+        {c CB4  b4   vss   1.90u 1.90u "pulse delay load"}
         {n NB5  b5   b4    vss  0.30u 0.13u "pulse delay, fast reset"}
         {p PB5  b5   b4    vdd  0.15u 1.00u "pulse delay, starved rise"}
-        {c CB5  b5   vss   1.80u 1.80u "pulse delay load"}
+        {c CB5  b5   vss   1.90u 1.90u "pulse delay load"}
         {n NTR  tr_n kick  vss  0.15u 0.80u "trim delay, starved nmos so the pulse stretches with the slow write at sf"}
         {p PTR  tr_n kick  vdd  0.30u 0.13u "fast reset when kick falls"}
-        {c CTR  tr_n vss   2.60u 2.60u "trim delay load, about 10.6 fF"}
+        {c CTR  tr_n vss   2.60u 2.60u "about 10.6 fF: trim pulse 0.28 ns at ff 1.32 V to 0.83 ns at ss 1.08 V"}
         {n NTI  tr   tr_n  vss  0.30u 0.13u "squares the slow trim edge"}
         {p PTI  tr   tr_n  vdd  0.60u 0.13u "squares the slow trim edge"}
         {n NDT  dn1  tmode vss  0.30u 0.13u "trim tap enable"}

@@ -1,6 +1,7 @@
 *==============================================================================
 * qs_bitcol.spice    One array column with estimated bitline wire
 *==============================================================================
+* typed out by scripts/bitcol.tcl
 
 * Wire estimate for a logic-rule cell 2.4 um tall along the bitline, Metal2
 * bitlines 0.2 um wide. Per um of bitline: 0.09 fF to the grounded shield
@@ -32,7 +33,7 @@ XC15  bl blb wl15  vdd vss qs_bitcell
 XC16  bl blb wl16  vdd vss qs_bitcell
 
 *------------------------------------------------------------------------------
-* Bitline wire, 6 um lead from the periphery then one segment per row
+* Bitline wire, a 6.0 um lead from the periphery then one segment per row
 *------------------------------------------------------------------------------
 XGLLD   bl   vss cparasitic c=1.020f
 XGRLD   blb  vss cparasitic c=1.020f

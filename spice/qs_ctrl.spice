@@ -14,11 +14,14 @@ Xnwr   en we wren_n           vdd vss qs_nand2
 Xiwr   wren_n wren            vdd vss qs_inv
 
 * ----------------------------------------------------------------------------
-* precharge off for the whole clock-high phase of an access
+* precharge off for the clock-high phase of an access
 * ----------------------------------------------------------------------------
+* A slow write at 100 MHz can hold wen past the falling clock edge, so
+* precharge also waits for wen to fall.
 Xnacc  clk en acc_n           vdd vss qs_nand2
-Xiacc  acc_n acc              vdd vss qs_inv
-Xpch   acc pch_n              vdd vss qs_drv
+Xiwen  wen_i wen_n            vdd vss qs_inv
+Xnpch  acc_n wen_n pch_i      vdd vss qs_nand2
+Xpch   pch_i pch_n            vdd vss qs_drv
 
 * ----------------------------------------------------------------------------
 * read: wordline open from the clock edge until the replica trips

@@ -67,7 +67,7 @@ set period 10e-9
 set wordline "0 0 0.9n 0 1.1n 1 2.9n 1 3.1n 0"
 
 # falling node below 10 % at 1.3 ns, rising node above 90 % at 1.5 ns
-set rising_late  "0 0 1.1n 0 1.6n 1"
+set rising_late  "0 0 1.1n 0 1.5n 0.9 1.6n 1"
 set falling_mid  "0 1 1.2n 1 1.3222222n 0.1 1.4n 0"
 check "flip, rising node last" \
     [measure $wordline $rising_late $falling_mid [flip 15 1 1 1.0 answer]] 0.5e-9 1e-12

@@ -13,7 +13,7 @@ C {devices/iopin.sym} -600 -440 0 0 {name=p5 lab=qb_n}
 C {devices/iopin.sym} -600 -410 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -600 -380 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -520 0 0 {name=T1
-w=1.00u
+w=3.00u
 l=0.13u
 ng=1
 m=1
@@ -24,9 +24,9 @@ C {devices/lab_pin.sym} 20 -550 0 1 {name=p8 lab=tail}
 C {devices/lab_pin.sym} -20 -520 0 0 {name=p9 lab=sae}
 C {devices/lab_pin.sym} 20 -490 0 1 {name=p10 lab=ts}
 C {devices/lab_pin.sym} 20 -520 0 1 {name=p11 lab=vss}
-T {tail stack, 0.41 ns resolution at ss, 1.08 V, 80 mV input} 80 -570 0 0 0.2 0.2 {}
+T {tail stack, sets the 0.25 ns resolution at ss, -40 C, 1.08 V} 80 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -370 0 0 {name=T2
-w=1.00u
+w=3.00u
 l=0.13u
 ng=1
 m=1
@@ -37,9 +37,9 @@ C {devices/lab_pin.sym} 20 -400 0 1 {name=p12 lab=ts}
 C {devices/lab_pin.sym} -20 -370 0 0 {name=p13 lab=sae}
 C {devices/lab_pin.sym} 20 -340 0 1 {name=p14 lab=vss}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=p15 lab=vss}
-T {second tail device, stacked so the standby leak stays near 0.4 nA} 80 -420 0 0 0.2 0.2 {}
+T {second tail device, the stack cuts the off current fivefold} 80 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -220 0 0 {name=IA1
-w=2.40u
+w=5.00u
 l=0.35u
 ng=1
 m=1
@@ -50,9 +50,9 @@ C {devices/lab_pin.sym} 20 -250 0 1 {name=p16 lab=p}
 C {devices/lab_pin.sym} -20 -220 0 0 {name=p17 lab=bl}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=p18 lab=tail}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=p19 lab=vss}
-T {input half A1, 1.7 um2 a side, the gain over the latch sets the offset} 80 -270 0 0 0.2 0.2 {}
+T {input half A1, wide for a low overdrive and gain over NA} 80 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -70 0 0 {name=IB1
-w=2.40u
+w=5.00u
 l=0.35u
 ng=1
 m=1
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 20 -40 0 1 {name=p22 lab=tail}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=p23 lab=vss}
 T {input half B1, mirror of A1} 80 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=IB2
-w=2.40u
+w=5.00u
 l=0.35u
 ng=1
 m=1
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 20 110 0 1 {name=p26 lab=tail}
 C {devices/lab_pin.sym} 20 80 0 1 {name=p27 lab=vss}
 T {input half B2, drawn diagonal to B1} 80 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 230 0 0 {name=IA2
-w=2.40u
+w=5.00u
 l=0.35u
 ng=1
 m=1
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 20 260 0 1 {name=p30 lab=tail}
 C {devices/lab_pin.sym} 20 230 0 1 {name=p31 lab=vss}
 T {input half A2, drawn diagonal to A1} 80 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=NA
-w=2.00u
+w=4.00u
 l=0.50u
 ng=1
 m=1
@@ -102,9 +102,9 @@ C {devices/lab_pin.sym} 20 350 0 1 {name=p32 lab=q_n}
 C {devices/lab_pin.sym} -20 380 0 0 {name=p33 lab=qb_n}
 C {devices/lab_pin.sym} 20 410 0 1 {name=p34 lab=p}
 C {devices/lab_pin.sym} 20 380 0 1 {name=p35 lab=vss}
-T {latch nmos, long and wide: at 0.6/0.13 the offset sigma was 38 mV} 80 330 0 0 0.2 0.2 {}
+T {latch nmos, the largest offset term, 2 um2 holds it near 3 mV} 80 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 530 0 0 {name=NB
-w=2.00u
+w=4.00u
 l=0.50u
 ng=1
 m=1
@@ -117,8 +117,8 @@ C {devices/lab_pin.sym} 20 560 0 1 {name=p38 lab=pb}
 C {devices/lab_pin.sym} 20 530 0 1 {name=p39 lab=vss}
 T {latch nmos, mirror} 80 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -520 0 0 {name=PA
-w=1.60u
-l=0.40u
+w=2.40u
+l=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -128,10 +128,10 @@ C {devices/lab_pin.sym} 720 -550 0 1 {name=p40 lab=vdd}
 C {devices/lab_pin.sym} 680 -520 0 0 {name=p41 lab=qb_n}
 C {devices/lab_pin.sym} 720 -490 0 1 {name=p42 lab=q_n}
 C {devices/lab_pin.sym} 720 -520 0 1 {name=p43 lab=vdd}
-T {latch pmos, sized with the nmos for the same reason} 780 -570 0 0 0.2 0.2 {}
+T {latch pmos, short for a quick winner recovery after the common dip} 780 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -370 0 0 {name=PB
-w=1.60u
-l=0.40u
+w=2.40u
+l=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 720 -250 0 1 {name=p48 lab=vdd}
 C {devices/lab_pin.sym} 680 -220 0 0 {name=p49 lab=sae}
 C {devices/lab_pin.sym} 720 -190 0 1 {name=p50 lab=q_n}
 C {devices/lab_pin.sym} 720 -220 0 1 {name=p51 lab=vdd}
-T {output precharge, large area since its turn-off mismatch adds offset} 780 -270 0 0 0.2 0.2 {}
+T {output precharge, kept long: a faster turn-off raises the NA offset term} 780 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -70 0 0 {name=RB
 w=0.50u
 l=0.40u
@@ -169,8 +169,8 @@ C {devices/lab_pin.sym} 720 -40 0 1 {name=p54 lab=qb_n}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=p55 lab=vdd}
 T {output precharge, mirror} 780 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 80 0 0 {name=RC
-w=0.50u
-l=0.40u
+w=1.00u
+l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -180,10 +180,10 @@ C {devices/lab_pin.sym} 720 50 0 1 {name=p56 lab=vdd}
 C {devices/lab_pin.sym} 680 80 0 0 {name=p57 lab=sae}
 C {devices/lab_pin.sym} 720 110 0 1 {name=p58 lab=p}
 C {devices/lab_pin.sym} 720 80 0 1 {name=p59 lab=vdd}
-T {inner precharge, clears the last decision, sized as RA} 780 30 0 0 0.2 0.2 {}
+T {inner precharge, also recharges the tail through the input pair} 780 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 230 0 0 {name=RD
-w=0.50u
-l=0.40u
+w=1.00u
+l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -194,3 +194,16 @@ C {devices/lab_pin.sym} 680 230 0 0 {name=p61 lab=sae}
 C {devices/lab_pin.sym} 720 260 0 1 {name=p62 lab=pb}
 C {devices/lab_pin.sym} 720 230 0 1 {name=p63 lab=vdd}
 T {inner precharge, mirror} 780 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 380 0 0 {name=RE
+w=0.50u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 350 0 1 {name=p64 lab=q_n}
+C {devices/lab_pin.sym} 680 380 0 0 {name=p65 lab=sae}
+C {devices/lab_pin.sym} 720 410 0 1 {name=p66 lab=qb_n}
+C {devices/lab_pin.sym} 720 380 0 1 {name=p67 lab=vdd}
+T {output equaliser, leaves no trace of the last decision} 780 330 0 0 0.2 0.2 {}

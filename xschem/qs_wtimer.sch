@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=p8 lab=a1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=p9 lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p10 lab=start}
 C {devices/lab_pin.sym} 20 0 0 1 {name=p11 lab=vss}
-T {kick delay, long channel and a cap per stage} 110 -40 0 0 0.2 0.2 {}
+T {kick about 0.3 to 0.5 ns after the low bitline reaches ground} 110 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=PA1
 w=0.30u
 l=0.50u
@@ -236,14 +236,14 @@ C {devices/lab_pin.sym} 1140 1000 0 1 {name=p71 lab=vdd}
 T {pulse delay, starved rise} 1230 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CB1
 model=cap_cmim
-w=1.80u
-l=1.80u
+w=1.90u
+l=1.90u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 1170 0 1 {name=p72 lab=b1}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=p73 lab=vss}
-T {pulse delay load, about 5 fF} 110 1160 0 0 0.2 0.2 {}
+T {about 5.7 fF: normal pulse 2.78 ns at ff 1.32 V} 110 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1200 0 0 {name=NB2
 w=0.15u
 l=1.00u
@@ -272,8 +272,8 @@ C {devices/lab_pin.sym} 1140 1200 0 1 {name=p81 lab=vdd}
 T {pulse delay, fast reset} 1230 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CB2
 model=cap_cmim
-w=1.80u
-l=1.80u
+w=1.90u
+l=1.90u
 m=1
 spiceprefix=X
 }
@@ -308,8 +308,8 @@ C {devices/lab_pin.sym} 1140 1400 0 1 {name=p91 lab=vdd}
 T {pulse delay, starved rise} 1230 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CB3
 model=cap_cmim
-w=1.80u
-l=1.80u
+w=1.90u
+l=1.90u
 m=1
 spiceprefix=X
 }
@@ -344,8 +344,8 @@ C {devices/lab_pin.sym} 1140 1600 0 1 {name=p101 lab=vdd}
 T {pulse delay, fast reset} 1230 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CB4
 model=cap_cmim
-w=1.80u
-l=1.80u
+w=1.90u
+l=1.90u
 m=1
 spiceprefix=X
 }
@@ -380,8 +380,8 @@ C {devices/lab_pin.sym} 1140 1800 0 1 {name=p111 lab=vdd}
 T {pulse delay, starved rise} 1230 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CB5
 model=cap_cmim
-w=1.80u
-l=1.80u
+w=1.90u
+l=1.90u
 m=1
 spiceprefix=X
 }
@@ -423,7 +423,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 2170 0 1 {name=p122 lab=tr_n}
 C {devices/lab_pin.sym} 0 2230 0 1 {name=p123 lab=vss}
-T {trim delay load, about 10.6 fF} 110 2160 0 0 0.2 0.2 {}
+T {about 10.6 fF: trim pulse 0.28 ns at ff 1.32 V to 0.83 ns at ss 1.08 V} 110 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 2200 0 0 {name=NTI
 w=0.30u
 l=0.13u

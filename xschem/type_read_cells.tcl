@@ -14,67 +14,66 @@ set cells(qs_sa) {
     title {StrongARM sense latch, bitlines on the gates}
     ports {bl blb sae q_n qb_n vdd vss}
     devices {
-        T1  n 1.00 0.13 tail  sae  ts    vss  {tail stack, 0.41 ns resolution at ss, 1.08 V, 80 mV input}
-        T2  n 1.00 0.13 ts    sae  vss   vss  {second tail device, stacked so the standby leak stays near 0.4 nA}
-        IA1 n 2.40 0.35 p     bl   tail  vss  {input half A1, 1.7 um2 a side, the gain over the latch sets the offset}
-        IB1 n 2.40 0.35 pb    blb  tail  vss  {input half B1, mirror of A1}
-        IB2 n 2.40 0.35 pb    blb  tail  vss  {input half B2, drawn diagonal to B1}
-        IA2 n 2.40 0.35 p     bl   tail  vss  {input half A2, drawn diagonal to A1}
-        NA  n 2.00 0.50 q_n   qb_n p     vss  {latch nmos, long and wide: at 0.6/0.13 the offset sigma was 38 mV}
-        NB  n 2.00 0.50 qb_n  q_n  pb    vss  {latch nmos, mirror}
-        PA  p 1.60 0.40 q_n   qb_n vdd   vdd  {latch pmos, sized with the nmos for the same reason}
-        PB  p 1.60 0.40 qb_n  q_n  vdd   vdd  {latch pmos, mirror}
-        RA  p 0.50 0.40 q_n   sae  vdd   vdd  {output precharge, large area since its turn-off mismatch adds offset}
+        T1  n 3.00 0.13 tail  sae  ts    vss  {tail stack, sets the 0.25 ns resolution at ss, -40 C, 1.08 V}
+        T2  n 3.00 0.13 ts    sae  vss   vss  {second tail device, the stack cuts the off current fivefold}
+        IA1 n 5.00 0.35 p     bl   tail  vss  {input half A1, wide for a low overdrive and gain over NA}
+        IB1 n 5.00 0.35 pb    blb  tail  vss  {input half B1, mirror of A1}
+        IB2 n 5.00 0.35 pb    blb  tail  vss  {input half B2, drawn diagonal to B1}
+        IA2 n 5.00 0.35 p     bl   tail  vss  {input half A2, drawn diagonal to A1}
+        NA  n 4.00 0.50 q_n   qb_n p     vss  {latch nmos, the largest offset term, 2 um2 holds it near 3 mV}
+        NB  n 4.00 0.50 qb_n  q_n  pb    vss  {latch nmos, mirror}
+        PA  p 2.40 0.15 q_n   qb_n vdd   vdd  {latch pmos, short for a quick winner recovery after the common dip}
+        PB  p 2.40 0.15 qb_n  q_n  vdd   vdd  {latch pmos, mirror}
+        RA  p 0.50 0.40 q_n   sae  vdd   vdd  {output precharge, kept long: a faster turn-off raises the NA offset term}
         RB  p 0.50 0.40 qb_n  sae  vdd   vdd  {output precharge, mirror}
-        RC  p 0.50 0.40 p     sae  vdd   vdd  {inner precharge, clears the last decision, sized as RA}
-        RD  p 0.50 0.40 pb    sae  vdd   vdd  {inner precharge, mirror}
+        RC  p 1.00 0.13 p     sae  vdd   vdd  {inner precharge, also recharges the tail through the input pair}
+        RD  p 1.00 0.13 pb    sae  vdd   vdd  {inner precharge, mirror}
+        RE  p 0.50 0.13 qb_n  sae  q_n   vdd  {output equaliser, leaves no trace of the last decision}
     }
 }
 
 set cells(qs_dout) {
-    title {Read data latches and pin driver}
+    title {Read data latch, pin latch and pin driver}
     ports {q_n qb_n user rst_n rd dout vdd vss}
     devices {
-        SP  p 0.20 0.30 set    q_n    vdd  vdd  {weak long pull-up puts the trip near vdd/3, past the common dip}
-        SN  n 0.60 0.13 set    q_n    vss  vss  {strong pull-down for the low trip point}
-        RP  p 0.20 0.30 reset  qb_n   vdd  vdd  {as XSP}
-        RN  n 0.60 0.13 reset  qb_n   vss  vss  {as XSN}
-        B1P p 0.30 0.13 b1     set    vdd  vdd  {on in standby, minimum length}
-        B2P p 0.30 0.30 rd_b   rd_q   b1   vdd  {off in standby in one state, long channel}
-        B1N n 0.30 0.13 rd_b   set    b3   vss  {set stack, off in standby}
-        B2N n 0.30 0.13 b3     set    vss  vss  {set stack, second device}
-        B3N n 0.15 0.13 rd_b   rd_q   b4   vss  {feedback stack, only holds the state}
-        B4N n 0.15 0.13 b4     rd_q   vss  vss  {feedback stack, second device}
-        Q1P p 0.30 0.13 q1     reset  vdd  vdd  {as XB1P}
-        Q2P p 0.30 0.30 rd_q   rd_b   q1   vdd  {as XB2P}
-        Q1N n 0.30 0.13 rd_q   reset  q3   vss  {reset stack, off in standby}
-        Q2N n 0.30 0.13 q3     reset  vss  vss  {reset stack, second device}
-        Q3N n 0.15 0.13 rd_q   rd_b   q4   vss  {as XB3N}
-        Q4N n 0.15 0.13 q4     rd_b   vss  vss  {as XB4N}
-        OP  p 0.30 0.30 rd     rd_b   vdd  vdd  {rd buffer, long channel for standby}
-        O1N n 0.30 0.13 rd     rd_b   o1   vss  {rd buffer stack}
-        O2N n 0.30 0.13 o1     rd_b   vss  vss  {rd buffer stack, second device}
-        D1N n 0.60 0.13 dout_b rst_n  d1   vss  {on in standby, wide for the four-high set path}
-        D2N n 0.60 0.13 d1     set    d2   vss  {set stack, off in standby}
-        D3N n 0.60 0.13 d2     set    d3   vss  {set stack, second device}
-        D4N n 0.60 0.13 d3     user   vss  vss  {user gate, pin updates on user reads only}
-        D5N n 0.15 0.13 d1     dout_q d5   vss  {feedback stack, only holds the state}
-        D6N n 0.15 0.13 d5     dout_q vss  vss  {feedback stack, second device}
-        D1P p 0.15 0.30 dout_b rst_n  vdd  vdd  {reset pull-up, slow is fine, long channel}
-        D2P p 0.45 0.13 d8     set    vdd  vdd  {on in standby, wide for the dout fall}
-        D3P p 0.30 0.30 d8     user   vdd  vdd  {user level is static, long channel}
-        D4P p 0.45 0.30 dout_b dout_q d8   vdd  {feedback, drives the pin driver gates on a fall}
-        E1N n 0.30 0.13 dout_q reset  e1   vss  {reset stack, off in standby}
-        E2N n 0.30 0.13 e1     reset  e2   vss  {reset stack, second device}
-        E3N n 0.30 0.13 e2     user   vss  vss  {user gate}
-        E4N n 0.15 0.13 dout_q dout_b e4   vss  {feedback stack, only holds the state}
-        E5N n 0.15 0.13 e4     dout_b vss  vss  {feedback stack, second device}
-        E1P p 0.15 0.13 e6     reset  vdd  vdd  {on in standby, minimum}
-        E2P p 0.15 0.30 e6     user   vdd  vdd  {user level is static, long channel}
-        E3P p 0.15 0.30 dout_q dout_b e6   vdd  {feedback, light node}
-        FP  p 1.00 0.30 dout   dout_b vdd  vdd  {pin pull-up, 15 fF, long channel for standby}
-        F1N n 0.80 0.13 dout   dout_b f1   vss  {pin pull-down stack, 15 fF}
-        F2N n 0.80 0.13 f1     dout_b vss  vss  {pin pull-down stack, second device}
+        UP1 p 0.15 0.30 ue_b   user   vdd  vdd  {pin enable nand, static, long channel}
+        UP2 p 0.15 0.30 ue_b   rst_n  vdd  vdd  {pin enable nand, static, long channel}
+        UN1 n 0.15 0.13 ue_b   user   u1   vss  {pin enable nand stack}
+        UN2 n 0.15 0.13 u1     rst_n  vss  vss  {pin enable nand stack}
+        TP  p 0.15 0.30 rst    rst_n  vdd  vdd  {reset inverter, static, long channel}
+        TN1 n 0.15 0.13 rst    rst_n  t1   vss  {reset inverter stack, off in standby}
+        TN2 n 0.15 0.13 t1     rst_n  vss  vss  {reset inverter stack, second device}
+        RA1 p 0.15 0.30 ra     q_n    vdd  vdd  {read data nand, weak pull-up puts the trip below the common dip}
+        RA2 p 0.15 0.30 ra     rb     vdd  vdd  {read data nand, holds the state}
+        RA4 n 0.15 0.13 ra     rb     r1   vss  {feedback stack, off in standby in one state}
+        RA5 n 0.15 0.13 r1     rb     r2   vss  {feedback stack, second device}
+        RA3 n 0.15 0.13 r2     q_n    vss  vss  {at the rail, so the load on q_n does not depend on the stored bit}
+        RB1 p 0.15 0.30 rb     qb_n   vdd  vdd  {as RA1}
+        RB2 p 0.15 0.30 rb     ra     vdd  vdd  {as RA2}
+        RB4 n 0.15 0.13 rb     ra     r3   vss  {as RA4}
+        RB5 n 0.15 0.13 r3     ra     r4   vss  {as RA5}
+        RB3 n 0.15 0.13 r4     qb_n   vss  vss  {as RA3}
+        OP  p 0.30 0.30 rd     rb     vdd  vdd  {rd buffer, long channel for standby}
+        O1N n 0.30 0.13 rd     rb     o1   vss  {rd buffer stack}
+        O2N n 0.30 0.13 o1     rb     vss  vss  {rd buffer stack, second device}
+        AP1 p 5.00 0.13 a1     ue_b   vdd  vdd  {user gate of the set pull-up, static and wide so it adds no delay}
+        AP2 p 1.60 0.20 dout_q q_n    a1   vdd  {set pull-up, with AN1 puts the trip near vdd/4, past the common dip}
+        AP3 p 0.15 0.30 dout_q dout_b vdd  vdd  {pin latch feedback, only holds the state}
+        AN3 n 0.30 0.13 dout_q dout_b a3   vss  {pin latch feedback stack, off in standby in one state}
+        AN5 n 0.30 0.13 a3     dout_b a2   vss  {pin latch feedback stack, second device}
+        AN1 n 0.80 0.13 a2     q_n    vss  vss  {skew pull-down at the rail, keeps the load on q_n independent of dout}
+        AN2 n 0.15 0.13 a2     ue_b   vss  vss  {holds the latch while user is low}
+        AN4 n 0.30 0.13 dout_q rst    a4   vss  {reset clears the pin latch}
+        AN6 n 0.30 0.13 a4     rst    vss  vss  {reset stack, off in standby}
+        BP1 p 5.00 0.13 b1     ue_b   vdd  vdd  {as AP1}
+        BP2 p 1.60 0.20 dout_b qb_n   b1   vdd  {reset pull-up, as AP2, drives the pin driver directly}
+        BP3 p 0.15 0.30 dout_b dout_q vdd  vdd  {pin latch feedback, pulls dout_b up in reset}
+        BN3 n 1.60 0.13 dout_b dout_q b3   vss  {set path into the pin driver, stacked for the standby leak}
+        BN5 n 1.60 0.13 b3     dout_q b2   vss  {set path, second device}
+        BN1 n 0.80 0.13 b2     qb_n   vss  vss  {as AN1}
+        BN2 n 0.15 0.13 b2     ue_b   vss  vss  {as AN2}
+        FP  p 1.60 0.20 dout   dout_b vdd  vdd  {pin pull-up, 15 fF, 0.2 um trades 0.14 ns for a quarter of the leak}
+        FN  n 1.00 0.13 dout   dout_b vss  vss  {pin pull-down, 15 fF, a single device leaks less than a wide stack's gates}
     }
 }
 

@@ -1,0 +1,82 @@
+# Quell-Store
+
+Quell-Store is a synchronous single-port SRAM macro of 16 words by 16 bits on
+IHP SG13G2, built from sg13_lv devices on one supply. It serves as the packet
+and coefficient buffer in the baseband of a low-power radio and runs in two
+supply ranges: normal (1.08 to 1.32 V at 100 MHz) and receive-and-retention
+(0.95 to 1.08 V at 50 MHz), from -40 to 85 C.
+
+The bitcell is a dense 6T cell with its pull-up as wide as its pass gate. A
+write pulls the low bitline to ground, releases it and kicks it below ground
+through a switched cap_cmim bank. A 2-bit code sets the kick depth, and a trim
+search in SystemVerilog picks the code for the selected range after every
+reset. Reads use a StrongARM sense amplifier timed by a replica bitline.
+
+## 1 Block diagram
+
+```
+            addr, we, din             rsel   clk  rst_n
+                 |                      |     |     |
+           +-----v------+  trim bus  +--v-----v-----v----+
+           | trim mux,  |<-----------| qs_trim (SV)      |--> trim_done, trim_fail
+           | input latch|  code[1:0] +-------------------+
+           +--+------+--+                 ^ rd[15:0]
+              |      |                    |
+  +-----------v+   +-v--------------------+-------------------------+
+  | qs_decoder |   | qs_ctrl: pch_n wl_en wen kick sae               |
+  | qs_wldrv   |   +-----+------------------------------+------------+
+  +-----+------+         |                              |
+        | wl[16:0] +-----v------------------------------v--+  +------------+
+        +--------->| 16 x qs_column: 17 qs_bitcell,        |  | qs_replica |
+                   | shield at every column boundary       |  | 4 qs_rcell |--> trip
+                   +---------------------------------------+  +------------+
+                   | qs_colio: qs_precharge, qs_wdrv,      |
+                   | qs_boost, qs_sa                       |
+                   +-------------------+-------------------+
+                                       | qs_dout --> dout[15:0]
+```
+
+Row 16 is the trim row, at the far end of the bitlines, reached only by the
+trim search.
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Use
+
+The main job, the whole macro at the typical corner (reset, trim, then eight
+writes and eight reads), with a plot of its waveforms in
+`build/function_tt.png`:
+
+    make function-tt
+
+The tests: the unit tests (noise-margin extraction, trim logic, write-bench
+measurement), then `signoff run` on every configuration in `signoff/`:
+
+    make test
+
+`.ci/run` installs what is missing, builds everything from source, runs
+`make test` and prints `signoff/pending`.
+
+## 4 Tools
+
+The project needs ngspice (45, with XSPICE and d_cosim), xschem, Icarus
+Verilog, Yosys, Tcl 8.6 with tcltest, the IHP SG13G2 kit under `$PDK_ROOT`,
+the stock OpenROAD flow for the trim logic, and `signoff`, the sign-off
+command, which judges every row of the specification. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. Items not met yet are listed in
+`signoff/pending`, which CI prints.
+
+## 5 Layout of the sources
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | Leaf cells, netlisted by `make` into `build/cells/` |
+| `spice/` | Hand-written and generated SPICE above the leaves |
+| `rtl/` | Trim logic |
+| `bench/` | ngspice decks and Tcl command benches |
+| `scripts/` | Netlisting, generators, noise-margin extraction, synthesis |
+| `signoff/` | Sign-off configuration, locked limits, pending list |
+| `tests/` | Unit tests, their cases and the planted faults |
+| `doc/` | Design review and design failures |
