@@ -51,3 +51,12 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# main job: the whole macro at the typical corner, with its waveforms
+WAVES := build/signoff/quell.sim.function/spec/function/tt/function_waves.txt
+.PHONY: function-tt
+function-tt: all
+	signoff sim signoff/quell.toml function --corner tt -j 1
+	tclsh scripts/plot.tcl $(WAVES) build/function_tt.png \
+	    "Whole macro at tt, 1.2 V, 25 C, schematic" \
+	    clk rst_n trim_done t_sel wl_en sae kick dout0 dout1

@@ -57,3 +57,103 @@ had no pin directions. The synthesis script reads the Liberty with
 Detailed routing kept two Metal3 spacing violations for 27 iterations, about
 4 minutes. Routing tracks on the cells' grid (0.48 um and 0.42 um) and a
 layer adjustment of 0.3 let the flow converge in 59 s with no violation.
+
+8. Write pull-down against the precharge
+=========================================
+
+Kick fell 1.1 ns after the clock while wen was still high, so the write
+pull-down turned on again against the precharge and the bitline dipped to
+0.82 V (tt, 1.32 V). The kick delay chain now has a fast fall, and the
+precharge starts only after wen falls.
+
+9. Trim pulse tracking the wrong corner
+=======================================
+
+The first trim-mode pulse was tapped from the PMOS-starved normal chain. It
+lasted 1.1 to 1.9 ns, longest at fs, where writes are fastest, and shortest at
+sf. The trim pulse now comes from its own NMOS-starved delay after kick.
+
+10. Trim pulse too short
+========================
+
+The second try gave 0.04 to 0.28 ns, because the path from kick to the
+wordline ate the delay. A 0.8 um channel and a 10.6 fF cap_cmim load bring
+it to 0.28 ns at ff, 1.32 V and 0.83 ns at ss, 1.08 V.
+
+11. Kick too shallow, then too deep
+===================================
+
+With 12.2 fF of padding the code-3 ratio was 0.182, giving -173 mV at sf,
+0.95 V, so the padding went down to 10.6 fF. The sense amplifier's input
+gates were then found to add about 6.5 fF to each bitline, which the column
+bench had left out, and the three-column bench with the sense amplifiers in
+place gave -149 mV at tt, 0.95 V, against the -150 mV limit. The padding was
+cut again, and the boost units were resized to the bitline with its sense
+amplifier.
+
+12. Normal write pulse near its minimum
+=======================================
+
+The normal pulse was 2.60 ns at ff, 1.32 V, against 2.5 ns. Stage loads of
+5.7 fF bring it to 2.78 ns.
+
+13. Write bench without an operating point
+==========================================
+
+Two of 40 samples at sf, 0.95 V found no operating point, because the off
+stacks leave nodes that only femtoamperes can settle. The write deck sets
+``rshunt=1e12``, a shunt far below any current in the bench.
+
+14. Repeated write trial with another flip time
+===============================================
+
+Running one code twice gave flips 0.8 ps apart when the two transients had
+different stop times. Both runs now have the same stop time and a fixed
+400 ps step ceiling.
+
+15. Sense amplifier offset
+==========================
+
+With a 0.6/0.13 um latch pair and 0.3/0.13 um precharge devices the offset
+sigma at tt, 0.95 V was 38 mV, set by the latch. Longer and wider latch
+devices, larger precharge devices and input halves of 2.4/0.35 um bring it to
+7.3 mV at tt and 8.7 mV at fs over 40 samples.
+
+16. Read bench start-up
+=======================
+
+The read deck found no operating point at ss, -40 C. It now starts with
+``uic`` from the cells' ``.ic`` states, and the first clock edge comes at half
+a period.
+
+17. Comparisons in ngspice control scripts
+==========================================
+
+In an ngspice ``let`` or ``if``, ``<`` and ``>`` are taken as file
+redirection, so the first benches wrote files named after their thresholds
+and counted nothing. Comparisons use ``lt`` and ``gt``.
+
+18. Slow read path in the first control block
+=============================================
+
+The first control block latched the replica trip in a NOR latch and reached
+the wordline enable through seven gates. At tt, 1.08 V the wordline opened
+1.43 ns after the clock and sae fired 2.52 ns after it, for an access of
+4.14 ns. The replica is now precharged with the data bitlines, so its trip
+holds until the clock falls and no latch is needed, and the read wordline
+comes from one three-input NAND of clock, read enable and the inverted trip.
+The wordline now opens after 1.0 ns.
+
+19. Slow sense enable
+=====================
+
+The sense enable rose over 0.8 ns, because one driver carried the tails of
+16 sense amplifiers, about 250 fF. Four drivers now share the line.
+
+20. Standby leakage of the kit-cell trim logic
+==============================================
+
+The first leakage run at ff, 85 C, 1.32 V gave 6.97 nA per bit: 1,032 nA in
+the macro and 752 nA in the synthesised trim logic, 90 kit cells. The trim
+logic alone is 2.9 nA per bit, twice the limit, so the row cannot be met while
+the kit-cell logic stays powered in standby.

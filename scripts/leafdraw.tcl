@@ -165,11 +165,11 @@ set cells(qs_boost) {
         {c CA0   bl      pa_bl   1.14u 1.14u "one minimum unit, about 2.1 fF"}
         {c CB0A  bl      pb_bl   1.14u 1.14u "2-unit weight as two minimum units, for matching"}
         {c CB0B  bl      pb_bl   1.14u 1.14u "second half of the 2-unit weight"}
-        {c CP0   bl      vss     2.60u 2.60u "padding, about 10.6 fF: code-3 ratio 0.19 on the finished bitline"}
+        {c CP0   bl      vss     1.60u 1.60u "padding, about 4.1 fF: code-3 ratio 0.19 with the sense amplifier inputs"}
         {c CA1   blb     pa_blb  1.14u 1.14u "as CA0"}
         {c CB1A  blb     pb_blb  1.14u 1.14u "as CB0A"}
         {c CB1B  blb     pb_blb  1.14u 1.14u "as CB0B"}
-        {c CP1   blb     vss     2.60u 2.60u "as CP0"}
+        {c CP1   blb     vss     1.60u 1.60u "as CP0"}
     }
 }
 

@@ -409,14 +409,14 @@ C {devices/lab_pin.sym} 0 2030 0 1 {name=p126 lab=pb_bl}
 T {second half of the 2-unit weight} 110 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 560 2000 0 0 {name=CP0
 model=cap_cmim
-w=2.60u
-l=2.60u
+w=1.60u
+l=1.60u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 560 1970 0 1 {name=p127 lab=bl}
 C {devices/lab_pin.sym} 560 2030 0 1 {name=p128 lab=vss}
-T {padding, about 10.6 fF: code-3 ratio 0.19 on the finished bitline} 670 1960 0 0 0.2 0.2 {}
+T {padding, about 4.1 fF: code-3 ratio 0.19 with the sense amplifier inputs} 670 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 2000 0 0 {name=CA1
 model=cap_cmim
 w=1.14u
@@ -449,8 +449,8 @@ C {devices/lab_pin.sym} 560 2230 0 1 {name=p134 lab=pb_blb}
 T {as CB0B} 670 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 2200 0 0 {name=CP1
 model=cap_cmim
-w=2.60u
-l=2.60u
+w=1.60u
+l=1.60u
 m=1
 spiceprefix=X
 }

@@ -1,0 +1,137 @@
+===================================
+Quell-Store design review findings
+===================================
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. Each serious finding is listed below with its fix
+and the test or run that covers it. Results name the run that made them; all
+are schematic figures with estimated wire loads unless stated otherwise.
+
+1 Serious findings
+==================
+
+The table gives each finding, its severity, the fix and its coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R1
+     - Code 3 on a bare 17-cell bitline takes it to -414 mV at 1.32 V
+     - serious
+     - cap_cmim padding to vss on every data and replica bitline
+     - ``bitline`` row, every corner at 0.95 and 1.32 V. R1_RESULT
+   * - R2
+     - Facing bitlines kicked together lose their coupling from Cbl
+     - serious
+     - grounded shield track at every column boundary
+     - ``bitline`` bench, three columns, patterns 0x0000, 0xFFFF, 0x5555
+       and 0xAAAA. R2_RESULT
+   * - R3
+     - Wordline open between release and kick lets the cell's pull-up
+       charge the floating bitline
+     - serious
+     - one local kick edge releases the pull-down and drops the plates
+       before the wordline opens
+     - ``bitline`` bench prints the release, kick and wordline times and
+       ``kick_before_wl``. R3_RESULT
+   * - R4
+     - One code step is no larger than the spread between trim cell and
+       user cell
+     - serious
+     - trim judges its writes with a shortened trim-mode wordline pulse
+     - ``write`` row, each sample prints code, trim-cell flip and the user
+       cell's own lowest passing code; ``write_directed`` row, trim cell
+       40 mV strong and user cell 40 mV weak. R4_RESULT
+   * - R5
+     - Reset falling during a write hands the decoder another address
+     - serious
+     - trim mux ahead of the input latches, registered select, reset
+       clears no address, data or we latch
+     - ``reset_write`` row, reset falling 0.2, 0.8, 1.5 and 2.5 ns into a
+       write at tt and ff. R5_RESULT
+   * - R6
+     - Replica and sae fire on writes and change dout
+     - serious
+     - replica wordline and sae on reads only, own write pulse timer
+     - ``function`` bench checks every dout bit through every write
+       cycle; ``access`` bench prints ``sense_in_write``. R6_RESULT
+   * - R7
+     - Power-up contents of the trim row reach dout
+     - serious
+     - internal access enable, dout held at 0 until the first user read
+     - ``logic_reset`` row, Icarus with the trim row starting unknown,
+       dout, trim_done and trim_fail checked every cycle. R7_RESULT
+   * - R8
+     - CPU figures of the plan do not hold
+     - serious
+     - own input latches, short function pattern, write bench without
+       sense path, faults aimed at short benches
+     - CPU seconds recorded in section 3. R8_RESULT
+   * - R9
+     - Kit flops and minimum-length drivers leak 1.6 to 2.6 nA per bit
+     - serious
+     - long channels or stacks on standby-off devices, own input latches,
+       trim logic counted as its synthesised netlist
+     - ``leakage`` row, the bench prints the macro's and the trim logic's
+       idle current apart. R9_RESULT
+
+2 Cases from the second review
+==============================
+
+Two cases were raised later from the plan and the requirements alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run, result
+   * - 1
+     - The single code step is spent twice, on cell spread and on supply
+       movement within a range, because the write row searched and wrote
+       at the same supply
+     - the write bench trims at the top of each range (1.08 V for the
+       retention range, 1.32 V for the normal range) and measures the flip
+       at its bottom with the same mismatch sample
+     - ``write`` row at 0.95 and 1.08 V. CASE1_RESULT
+   * - 2
+     - No run includes mismatch in the read path, so the sense amplifier's
+       offset is never checked
+     - fixed-seed mismatch benches at 0.95 V: the sense amplifier's offset,
+       and reads of one cell through precharge, replica timing and the
+       sense amplifier
+     - ``sa_offset`` row (at most 30 mV at mean plus and minus 3 sigma,
+       40 samples) and ``sa_read`` row (no wrong read, 10 samples).
+       CASE2_RESULT
+
+3 CPU and wall time
+===================
+
+CPU_TABLE
+
+4 Changes since the plan
+========================
+
+The following changes were made during the first cut. They have not yet had
+an independent review of their own.
+
+* The trim search takes 23 clock edges from the release of reset, one more
+  than planned, because a failed code is followed by a rewrite of the
+  complement word at code 3.
+* The trim logic samples its read data one clock edge after the read's own
+  edge, and the next access is always a write.
+* The replica bitline is precharged with the data bitlines, so once tripped it
+  holds sae high and the read wordline closed for the rest of the clock-high
+  phase. The read path needs no latch.
+* Precharge waits for the write enable to fall as well as for the clock, so a
+  slow write at 100 MHz never meets the precharge devices.
+* The trim logic's share of the standby current is set by the kit's cells and
+  is above the plan's budget (section 1, R9).
