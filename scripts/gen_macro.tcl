@@ -125,23 +125,36 @@ Xckl   clk_n lat_en           vdd vss qs_drv
 Xrst   rst_n rst_b            vdd vss qs_drv
 
 [rule]
+* trim bus hold delay
+[rule]
+* The trim logic's reset is asynchronous, so its bus can change just after a
+* rising clock edge. The delay keeps each change away from the input latches
+* until they have closed, and a started access finishes as it began.
+Xhsel  t_sel t_sel_h          vdd vss qs_hold
+Xhen   t_en t_en_h            vdd vss qs_hold
+Xhwe   t_we t_we_h            vdd vss qs_hold
+Xhpat  t_pat t_pat_h          vdd vss qs_hold
+Xhc0   tcode0 tcode0_h        vdd vss qs_hold
+Xhc1   tcode1 tcode1_h        vdd vss qs_hold
+
+[rule]
 * trim mux ahead of the input latches
 [rule]
 * t_sel comes from a register of the trim logic that changes on the falling
 * clock edge, so the mux settles while the latches are open.
-Xtsn   t_sel t_sel_n          vdd vss qs_inv
-Xtpn   t_pat t_pat_n          vdd vss qs_inv
-Xtse   t_sel t_sel_b          vdd vss qs_drv
+Xtsn   t_sel_h t_sel_n        vdd vss qs_inv
+Xtpn   t_pat_h t_pat_n        vdd vss qs_inv
+Xtse   t_sel_h t_sel_b        vdd vss qs_drv
 Xtsnb  t_sel_n t_sel_nb       vdd vss qs_drv
 
 Xmwp   we t_sel_nb mwe_p      vdd vss qs_nand2
-Xmwt   t_we t_sel_b mwe_t     vdd vss qs_nand2
+Xmwt   t_we_h t_sel_b mwe_t   vdd vss qs_nand2
 Xmwo   mwe_p mwe_t we_m       vdd vss qs_nand2
 
 * test word: even bits take the complement of t_pat
 "
 foreach i [range 16] {
-    set pattern [expr {$i % 2 ? "t_pat" : "t_pat_n"}]
+    set pattern [expr {$i % 2 ? "t_pat_h" : "t_pat_n"}]
     append text [format "Xmp%-3d din%-2d t_sel_nb md_p%-2d  vdd vss qs_nand2\n" $i $i $i]
     append text [format "Xmt%-3d %-7s t_sel_b md_t%-2d  vdd vss qs_nand2\n" $i $pattern $i]
     append text [format "Xmo%-3d md_p%-2d md_t%-2d d_m%-2d  vdd vss qs_nand2\n" $i $i $i $i]
@@ -155,10 +168,10 @@ Xla1   a1 lat_en a1_l         vdd vss qs_latch
 Xla2   a2 lat_en a2_l         vdd vss qs_latch
 Xla3   a3 lat_en a3_l         vdd vss qs_latch
 Xlwe   we_m lat_en we_l       vdd vss qs_latch
-Xlen   t_en lat_en en_l       vdd vss qs_latch
-Xlts   t_sel lat_en tsel_l    vdd vss qs_latch
-Xlc0   tcode0 lat_en code0_l  vdd vss qs_latch
-Xlc1   tcode1 lat_en code1_l  vdd vss qs_latch
+Xlen   t_en_h lat_en en_l     vdd vss qs_latch
+Xlts   t_sel_h lat_en tsel_l  vdd vss qs_latch
+Xlc0   tcode0_h lat_en code0_l vdd vss qs_latch
+Xlc1   tcode1_h lat_en code1_l vdd vss qs_latch
 "
 foreach i [range 16] {
     append text [format "Xld%-3d d_m%-2d lat_en d_l%-2d   vdd vss qs_latch\n" $i $i $i]

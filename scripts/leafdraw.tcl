@@ -1,5 +1,5 @@
 #==============================================================================
-# leafdraw.tcl    Write-path leaf schematics from device tables
+# leafdraw.tcl    Leaf schematics from device tables
 #==============================================================================
 # usage: tclsh scripts/leafdraw.tcl [CELL ...]    (default: every cell below)
 #
@@ -47,6 +47,7 @@ proc draw {cell title ports rows} {
     set pin_count 0
     set out [list "v {xschem version=3.4.8RC file_version=1.3}" "G {}" "K {}" "V {}" "S {}" "E {}"]
     lappend out "T {$cell    $title} -400 -480 0 0 0.4 0.4 {}"
+    lappend out "T {typed out by scripts/leafdraw.tcl from its device table} -400 -445 0 0 0.2 0.2 {}"
 
     # ports in order
     set y -400
@@ -162,20 +163,37 @@ set cells(qs_boost) {
         {n NB1C  b1m     code1   vss  0.60u 0.13u "as NB0C"}
         {p PB1   pb_blb  ks_blb  vdd  0.60u 0.13u "as PB0"}
         {p PB1C  pb_blb  code1   vdd  0.30u 0.13u "as PB0C"}
-        {c CA0   bl      pa_bl   1.14u 1.14u "one minimum unit, about 2.1 fF"}
-        {c CB0A  bl      pb_bl   1.14u 1.14u "2-unit weight as two minimum units, for matching"}
-        {c CB0B  bl      pb_bl   1.14u 1.14u "second half of the 2-unit weight"}
-        {c CP0   bl      vss     1.60u 1.60u "padding, about 4.1 fF: code-3 ratio 0.19 with the sense amplifier inputs"}
-        {c CA1   blb     pa_blb  1.14u 1.14u "as CA0"}
-        {c CB1A  blb     pb_blb  1.14u 1.14u "as CB0A"}
-        {c CB1B  blb     pb_blb  1.14u 1.14u "as CB0B"}
-        {c CP1   blb     vss     1.60u 1.60u "as CP0"}
+        {c CA0   bl      pa_bl   1.23u 1.23u "one unit, about 2.5 fF: code-3 ratio 0.18 against the finished bitline, whose sense-amplifier gates take the place of padding"}
+        {c CB0A  bl      pb_bl   1.23u 1.23u "2-unit weight as two units, for matching"}
+        {c CB0B  bl      pb_bl   1.23u 1.23u "second half of the 2-unit weight"}
+        {c CA1   blb     pa_blb  1.23u 1.23u "as CA0"}
+        {c CB1A  blb     pb_blb  1.23u 1.23u "as CB0A"}
+        {c CB1B  blb     pb_blb  1.23u 1.23u "as CB0B"}
     }
 }
 
 #------------------------------------------------------------------------------
 # Wordline driver
 #------------------------------------------------------------------------------
+
+set cells(qs_hold) {
+    "Hold delay for asynchronous trim-bus inputs"
+    {a y vdd vss}
+    {
+        {n N1  n1  a   vss  0.15u 0.50u "six long-channel stages outlast the clock path that closes the input latches at every corner"}
+        {p P1  n1  a   vdd  0.15u 0.50u "as N1"}
+        {n N2  n2  n1  vss  0.15u 0.50u "as N1"}
+        {p P2  n2  n1  vdd  0.15u 0.50u "as N1"}
+        {n N3  n3  n2  vss  0.15u 0.50u "as N1"}
+        {p P3  n3  n2  vdd  0.15u 0.50u "as N1"}
+        {n N4  n4  n3  vss  0.15u 0.50u "as N1"}
+        {p P4  n4  n3  vdd  0.15u 0.50u "as N1"}
+        {n N5  n5  n4  vss  0.15u 0.50u "as N1"}
+        {p P5  n5  n4  vdd  0.15u 0.50u "as N1"}
+        {n N6  y   n5  vss  0.15u 0.50u "as N1"}
+        {p P6  y   n5  vdd  0.15u 0.50u "as N1"}
+    }
+}
 
 set cells(qs_wldrv) {
     "Wordline driver, active-low input"

@@ -39,6 +39,7 @@ Xx    rbl  rblb cparasitic c=0.94f
 * periphery loads
 Xpre  rbl rblb pch_n vdd                   qs_precharge
 Xbst  rbl rblb vss vss vss vss vdd vss     qs_boost
+Xsa   rbl rblb vss rq_n rqb_n vdd vss      qs_sa
 
 * sense inverter, trips near vdd/2
 Xsen  rbl trip vdd vss qs_inv

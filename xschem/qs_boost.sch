@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {qs_boost    Kick capacitor bank on both bitlines} -400 -480 0 0 0.4 0.4 {}
+T {typed out by scripts/leafdraw.tcl from its device table} -400 -445 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=bl}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=blb}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=d}
@@ -379,81 +380,61 @@ C {devices/lab_pin.sym} 20 1800 0 1 {name=p120 lab=vdd}
 T {as PB0C} 110 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 560 1800 0 0 {name=CA0
 model=cap_cmim
-w=1.14u
-l=1.14u
+w=1.23u
+l=1.23u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 560 1770 0 1 {name=p121 lab=bl}
 C {devices/lab_pin.sym} 560 1830 0 1 {name=p122 lab=pa_bl}
-T {one minimum unit, about 2.1 fF} 670 1760 0 0 0.2 0.2 {}
+T {one unit, about 2.5 fF: code-3 ratio 0.18 against the finished bitline, whose sense-amplifier gates take the place of padding} 670 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 1800 0 0 {name=CB0A
 model=cap_cmim
-w=1.14u
-l=1.14u
+w=1.23u
+l=1.23u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 1770 0 1 {name=p123 lab=bl}
 C {devices/lab_pin.sym} 1120 1830 0 1 {name=p124 lab=pb_bl}
-T {2-unit weight as two minimum units, for matching} 1230 1760 0 0 0.2 0.2 {}
+T {2-unit weight as two units, for matching} 1230 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CB0B
 model=cap_cmim
-w=1.14u
-l=1.14u
+w=1.23u
+l=1.23u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 1970 0 1 {name=p125 lab=bl}
 C {devices/lab_pin.sym} 0 2030 0 1 {name=p126 lab=pb_bl}
 T {second half of the 2-unit weight} 110 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 560 2000 0 0 {name=CP0
+C {sg13g2_pr/cap_cmim.sym} 560 2000 0 0 {name=CA1
 model=cap_cmim
-w=1.60u
-l=1.60u
+w=1.23u
+l=1.23u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 1970 0 1 {name=p127 lab=bl}
-C {devices/lab_pin.sym} 560 2030 0 1 {name=p128 lab=vss}
-T {padding, about 4.1 fF: code-3 ratio 0.19 with the sense amplifier inputs} 670 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1120 2000 0 0 {name=CA1
+C {devices/lab_pin.sym} 560 1970 0 1 {name=p127 lab=blb}
+C {devices/lab_pin.sym} 560 2030 0 1 {name=p128 lab=pa_blb}
+T {as CA0} 670 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 2000 0 0 {name=CB1A
 model=cap_cmim
-w=1.14u
-l=1.14u
+w=1.23u
+l=1.23u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 1970 0 1 {name=p129 lab=blb}
-C {devices/lab_pin.sym} 1120 2030 0 1 {name=p130 lab=pa_blb}
-T {as CA0} 1230 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CB1A
+C {devices/lab_pin.sym} 1120 2030 0 1 {name=p130 lab=pb_blb}
+T {as CB0A} 1230 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CB1B
 model=cap_cmim
-w=1.14u
-l=1.14u
+w=1.23u
+l=1.23u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 2170 0 1 {name=p131 lab=blb}
 C {devices/lab_pin.sym} 0 2230 0 1 {name=p132 lab=pb_blb}
-T {as CB0A} 110 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 560 2200 0 0 {name=CB1B
-model=cap_cmim
-w=1.14u
-l=1.14u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 560 2170 0 1 {name=p133 lab=blb}
-C {devices/lab_pin.sym} 560 2230 0 1 {name=p134 lab=pb_blb}
-T {as CB0B} 670 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1120 2200 0 0 {name=CP1
-model=cap_cmim
-w=1.60u
-l=1.60u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1120 2170 0 1 {name=p135 lab=blb}
-C {devices/lab_pin.sym} 1120 2230 0 1 {name=p136 lab=vss}
-T {as CP0} 1230 2160 0 0 0.2 0.2 {}
+T {as CB0B} 110 2160 0 0 0.2 0.2 {}

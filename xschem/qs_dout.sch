@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {qs_dout    Read data latch, pin latch and pin driver} -600 -620 0 0 0.4 0.4 {}
+T {typed out by xschem/type_read_cells.tcl from its device table} -600 -585 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 -560 0 0 {name=p1 lab=q_n}
 C {devices/iopin.sym} -600 -530 0 0 {name=p2 lab=qb_n}
 C {devices/iopin.sym} -600 -500 0 0 {name=p3 lab=user}

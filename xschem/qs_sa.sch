@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {qs_sa    StrongARM sense latch, bitlines on the gates} -600 -620 0 0 0.4 0.4 {}
+T {typed out by xschem/type_read_cells.tcl from its device table} -600 -585 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 -560 0 0 {name=p1 lab=bl}
 C {devices/iopin.sym} -600 -530 0 0 {name=p2 lab=blb}
 C {devices/iopin.sym} -600 -500 0 0 {name=p3 lab=sae}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {qs_wldrv    Wordline driver, active-low input} -400 -480 0 0 0.4 0.4 {}
+T {typed out by scripts/leafdraw.tcl from its device table} -400 -445 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=wl}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=vdd}

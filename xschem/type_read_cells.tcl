@@ -88,6 +88,7 @@ proc label {x y flip net number} {
 proc schematic {cell spec} {
     set text "v {xschem version=3.4.8RC file_version=1.3}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
     append text "T {$cell    [dict get $spec title]} -600 -620 0 0 0.4 0.4 {}\n"
+    append text "T {typed out by xschem/type_read_cells.tcl from its device table} -600 -585 0 0 0.2 0.2 {}\n"
 
     set number 1
     set y -560
