@@ -296,7 +296,8 @@ let trim_failed = failed gt half
 [check_reads $pattern $user]
 [check_writes $pattern $user]
 [check_unwritten $pattern $preset "$cycles*per-0.1n"]
-print errors compared code trim_failed
+let time_points = length(time)
+print errors compared code trim_failed time_points
 wrdata function_waves.txt v(clk) v(rst_n) v(trim_done) v(t_sel) v(xm.wl_en) v(xm.sae) v(xm.kick) v(dout0) v(dout1)
 .endc
 .end
