@@ -25,13 +25,13 @@ The table gives each finding, its severity, the fix and its coverage.
      - Code 3 on a bare 17-cell bitline takes it to -414 mV at 1.32 V
      - serious
      - cap_cmim padding to vss on every data and replica bitline
-     - ``bitline`` row, every corner at 0.95 and 1.32 V. R1_RESULT
+     - ``bitline`` row, every corner at 0.95 and 1.32 V. Met at every corner: -175 mV (ff, 0.95 V) to -266 mV (ss, 1.32 V), development run ``signoff sim signoff/quell.toml bitline``, schematic with estimated wire and the sense amplifiers in place.
    * - R2
      - Facing bitlines kicked together lose their coupling from Cbl
      - serious
      - grounded shield track at every column boundary
      - ``bitline`` bench, three columns, patterns 0x0000, 0xFFFF, 0x5555
-       and 0xAAAA. R2_RESULT
+       and 0xAAAA. The four patterns give the same depth within 0.01 mV at every corner in the same run, so the neighbours no longer set the kick.
    * - R3
      - Wordline open between release and kick lets the cell's pull-up
        charge the floating bitline
@@ -39,7 +39,7 @@ The table gives each finding, its severity, the fix and its coverage.
      - one local kick edge releases the pull-down and drops the plates
        before the wordline opens
      - ``bitline`` bench prints the release, kick and wordline times and
-       ``kick_before_wl``. R3_RESULT
+       ``kick_before_wl``. In the same run kick, release and plate drop come 0.6 to 0.8 ns before the wordline at every corner (sf, 0.95 V: release 1.75 ns, wordline 2.30 ns after the clock), and ``kick_before_wl`` is 1 everywhere.
    * - R4
      - One code step is no larger than the spread between trim cell and
        user cell
@@ -47,39 +47,39 @@ The table gives each finding, its severity, the fix and its coverage.
      - trim judges its writes with a shortened trim-mode wordline pulse
      - ``write`` row, each sample prints code, trim-cell flip and the user
        cell's own lowest passing code; ``write_directed`` row, trim cell
-       40 mV strong and user cell 40 mV weak. R4_RESULT
+       40 mV strong and user cell 40 mV weak. Development runs of the write bench (two samples per corner, 40 at sf, 0.95 V) chose code 1 every time with the user cell passing at code 0, and the worst flip was 0.37 ns (ss, 0.95 V); the directed case gave 0.28 ns at sf, 0.95 V. The CI run holds all 40 samples at every corner.
    * - R5
      - Reset falling during a write hands the decoder another address
      - serious
      - trim mux ahead of the input latches, registered select, reset
        clears no address, data or we latch
      - ``reset_write`` row, reset falling 0.2, 0.8, 1.5 and 2.5 ns into a
-       write at tt and ff. R5_RESULT
+       write at tt and ff. The first run missed at tt: reset 0.2 ns after the edge reached the enable latch before it closed, and the write did not happen (8 wrong bits, no other word changed). A hold delay on the trim bus fixed it; the development runs then met at tt and ff with no error.
    * - R6
      - Replica and sae fire on writes and change dout
      - serious
      - replica wordline and sae on reads only, own write pulse timer
      - ``function`` bench checks every dout bit through every write
-       cycle; ``access`` bench prints ``sense_in_write``. R6_RESULT
+       cycle; ``access`` bench prints ``sense_in_write``. Met at tt in development (function errors 0 over 256 compared bits; ``sense_in_write`` 0 in the access bench at tt and ss).
    * - R7
      - Power-up contents of the trim row reach dout
      - serious
      - internal access enable, dout held at 0 until the first user read
      - ``logic_reset`` row, Icarus with the trim row starting unknown,
-       dout, trim_done and trim_fail checked every cycle. R7_RESULT
+       dout, trim_done and trim_fail checked every cycle. Met in the Icarus logic bench (reset_unknowns 0).
    * - R8
      - CPU figures of the plan do not hold
      - serious
      - own input latches, short function pattern, write bench without
        sense path, faults aimed at short benches
-     - CPU seconds recorded in section 3. R8_RESULT
+     - CPU seconds recorded in section 3. See section 3.
    * - R9
      - Kit flops and minimum-length drivers leak 1.6 to 2.6 nA per bit
      - serious
      - long channels or stacks on standby-off devices, own input latches,
        trim logic counted as its synthesised netlist
      - ``leakage`` row, the bench prints the macro's and the trim logic's
-       idle current apart. R9_RESULT
+       idle current apart. Missed: 6.97 nA per bit at ff, 85 C, of which the trim logic is 752 nA and the macro 1,032 nA (first cut, development run). Listed in ``signoff/pending``.
 
 2 Cases from the second review
 ==============================
@@ -101,7 +101,7 @@ Two cases were raised later from the plan and the requirements alone.
      - the write bench trims at the top of each range (1.08 V for the
        retention range, 1.32 V for the normal range) and measures the flip
        at its bottom with the same mismatch sample
-     - ``write`` row at 0.95 and 1.08 V. CASE1_RESULT
+     - ``write`` row at 0.95 and 1.08 V. Built in: the bench takes the row's supply as the bottom of the range. Development runs chose code 1 with flips up to 0.37 ns, so no canary handicap was needed.
    * - 2
      - No run includes mismatch in the read path, so the sense amplifier's
        offset is never checked
@@ -110,7 +110,7 @@ Two cases were raised later from the plan and the requirements alone.
        sense amplifier
      - ``sa_offset`` row (at most 30 mV at mean plus and minus 3 sigma,
        40 samples) and ``sa_read`` row (no wrong read, 10 samples).
-       CASE2_RESULT
+       Development runs with 40 samples at 0.95 V: offset mean plus and minus 3 sigma within -18.0 and 19.4 mV at every corner (worst fs); reads correct at ss and fs.
 
 3 CPU and wall time
 ===================

@@ -157,3 +157,25 @@ The first leakage run at ff, 85 C, 1.32 V gave 6.97 nA per bit: 1,032 nA in
 the macro and 752 nA in the synthesised trim logic, 90 kit cells. The trim
 logic alone is 2.9 nA per bit, twice the limit, so the row cannot be met while
 the kit-cell logic stays powered in standby.
+
+21. Reset just after the clock edge dropped the write
+=====================================================
+
+With reset falling 0.2 ns after the rising edge of a write at tt, the trim
+logic's enable fell before the input latches had closed, so the write did not
+take place (eight bits of the word kept their old value, no other word
+changed). The latch enable reaches the latches through five stages after the
+clock pin. Every trim-bus input now passes a hold delay of six long-channel
+inverters before the mux and the latches, and the case passes at tt and ff.
+
+22. Energy per access above the limit
+=====================================
+
+The first energy run at tt, 1.2 V gave 4.26 pJ per access at code 3 against
+3 pJ. A copy of the bench with a supply for each block, over one write and
+one read, gave 1.36 pJ in the write drivers and boost banks, 1.36 pJ in the
+control drivers, 1.09 pJ in the trim logic, 0.73 pJ in the sense amplifiers,
+0.68 pJ in precharge, 0.48 pJ in the output latches and 0.9 pJ in the rest.
+The sense amplifiers were sized up for offset and speed, which also loads sae,
+and the kit-cell trim logic is clocked in every user cycle. The row stays
+open; its next steps are in ``signoff/pending``.
