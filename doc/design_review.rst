@@ -115,7 +115,45 @@ Two cases were raised later from the plan and the requirements alone.
 3 CPU and wall time
 ===================
 
-CPU_TABLE
+The table gives the measured cost of the runs that set the CI time. The plan
+expected 8 CPU seconds for a write sample and 15 CPU minutes for a function
+run, at about 15 us per device and time point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - Time points
+     - CPU
+     - Source
+   * - Write sample at sf, 0.95 V, reaching code 3
+     - 4,961
+     - 33.7 s
+     - a scratch copy of the write bench with the trim judgement forced to
+       fail, because no sample reaches code 3 on its own
+   * - Write sample at sf, 0.95 V, as run (code 1)
+     - 2,877 to 2,893
+     - 19.4 to 19.5 s
+     - ``signoff sim ... write --corner sf --at vdd=0.95 --samples 2``
+   * - Function run at sf, 0.95 V, 50 MHz
+     - 11,323
+     - 29 min
+     - ``signoff sim ... function --corner sf``, one thread, shared machine
+   * - Function run at tt, 1.2 V, 100 MHz
+     - not recorded
+     - 33 min
+     - ``signoff sim ... function --corner tt``, one thread, shared machine
+   * - Whole CI run on this 8-core machine
+     - 
+     - CI_WALL
+     - ``.ci/run`` on a fresh clone
+
+The function runs cost twice the plan's figure: the d_cosim bridges and the
+trim's 23 cycles of writes and reads add time points. The write sample costs
+two and a half times the plan, mostly in the fixed cost of each transient
+(re-parsing and the operating point) and the 1e-4 relative tolerance that its
+flip times need.
 
 4 Changes since the plan
 ========================

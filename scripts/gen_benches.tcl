@@ -98,6 +98,40 @@ proc wrap {words} {
     return [string trim "$out$line"]
 }
 
+# trim port held static at code 3, enabled from the cycle that en gives
+proc static_port {en} {
+    return "* trim port held static, code 3\n[pwl t_en $en][static_sources]"
+}
+
+proc static_sources {} {
+    set text ""
+    foreach {name value} {t_sel 0 t_we 0 t_pat 0 tc0 {{vdd}} tc1 {{vdd}}} {
+        append text "V$name ${name}_src 0 $value\n"
+        append text "Xb$name $name ${name}_src vdrv vss sg13g2_buf_1\n"
+    }
+    return $text
+}
+
+# clock period in the control section, from the supply as in .param per
+proc period_control {} {
+    return "let per = 10n
+if v(vdd)\[0\] lt 1.08
+  let per = 20n
+end
+"
+}
+
+# reset released after cycle 0, accesses enabled from the first
+proc reset_and_enable {cycles first} {
+    set rst {}
+    set en  {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        lappend rst [expr {$k >= 1}]
+        lappend en  [expr {$k >= $first}]
+    }
+    return [list $rst $en]
+}
+
 proc bit {word i} { return [expr {($word >> $i) & 1}] }
 
 # .ic for every user row, from a list of words
@@ -276,11 +310,7 @@ for {set r 0} {$r < 16} {incr r} {
 }
 append deck "run
 let half = v(vdd)\[0\]/2
-let per = 10n
-if v(vdd)\[0\] lt 1.08
-  let per = 20n
-end
-let errors = 0
+[period_control]let errors = 0
 let compared = 0
 
 * trim finished before the pattern
@@ -315,27 +345,11 @@ set access_pattern {
 }
 set first  2
 set cycles [expr {$first + [llength $access_pattern] + 1}]
-set rst {}
-set en  {}
-for {set k 0} {$k < $cycles} {incr k} {
-    lappend rst [expr {$k >= 1}]
-    lappend en  [expr {$k >= $first}]
-}
+lassign [reset_and_enable $cycles $first] rst en
 
 set deck [header "access.sp    Read access, read disturb and sense on writes"]
 append deck "\n[clock]\n* reset clears dout\n[pwl rst_n $rst]
-* trim port held static, code 3
-[pwl t_en $en]Vtsel t_sel_src 0 0
-Xbtsel t_sel t_sel_src vdrv vss sg13g2_buf_1
-Vtwe t_we_src 0 0
-Xbtwe t_we t_we_src vdrv vss sg13g2_buf_1
-Vtpat t_pat_src 0 0
-Xbtpat t_pat t_pat_src vdrv vss sg13g2_buf_1
-Vtc0 tc0_src 0 {vdd}
-Xbtc0 tc0 tc0_src vdrv vss sg13g2_buf_1
-Vtc1 tc1_src 0 {vdd}
-Xbtc1 tc1 tc1_src vdrv vss sg13g2_buf_1
-
+[static_port $en]
 * pins
 [stimulus $cycles $access_pattern $first]
 [macro]
@@ -351,11 +365,7 @@ foreach r {5 10} {
 }
 append deck "run
 let half = v(vdd)\[0\]/2
-let per = 10n
-if v(vdd)\[0\] lt 1.08
-  let per = 20n
-end
-let errors = 0
+[period_control]let errors = 0
 let compared = 0
 let access = 0
 "
@@ -465,26 +475,10 @@ set energy_pattern {
 }
 set first  2
 set cycles [expr {$first + [llength $energy_pattern] + 1}]
-set rst {}
-set en  {}
-for {set k 0} {$k < $cycles} {incr k} {
-    lappend rst [expr {$k >= 1}]
-    lappend en  [expr {$k >= $first}]
-}
+lassign [reset_and_enable $cycles $first] rst en
 set deck [header "energy.sp    Energy per access, writes and reads alternating"]
 append deck "\n[clock]\n* reset clears dout\n[pwl rst_n $rst]
-* trim port held static, code 3
-[pwl t_en $en]Vtsel t_sel_src 0 0
-Xbtsel t_sel t_sel_src vdrv vss sg13g2_buf_1
-Vtwe t_we_src 0 0
-Xbtwe t_we t_we_src vdrv vss sg13g2_buf_1
-Vtpat t_pat_src 0 0
-Xbtpat t_pat t_pat_src vdrv vss sg13g2_buf_1
-Vtc0 tc0_src 0 {vdd}
-Xbtc0 tc0 tc0_src vdrv vss sg13g2_buf_1
-Vtc1 tc1_src 0 {vdd}
-Xbtc1 tc1 tc1_src vdrv vss sg13g2_buf_1
-
+[static_port $en]
 * pins
 [stimulus $cycles $energy_pattern $first]
 * synthesised trim logic, clocked and held in reset
@@ -503,11 +497,7 @@ Xtrim [wrap "clk trst trsel rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd
 .control
 save vdd i(Vdd) dout0 dout1
 run
-let per = 10n
-if v(vdd)\[0\] lt 1.08
-  let per = 20n
-end
-let t1 = $first*per
+[period_control]let t1 = $first*per
 let t2 = [expr {$first + [llength $energy_pattern]}]*per
 meas tran charge integ i(Vdd) from=\$&t1 to=\$&t2
 let energy_pj = -charge*v(vdd)\[0\]/[llength $energy_pattern]*1e12
@@ -551,17 +541,7 @@ $rst)
 Xbrst_n rst_n rst_n_src vdrv vss sg13g2_buf_1
 $en)
 Xbt_en t_en t_en_src vdrv vss sg13g2_buf_1
-Vtsel t_sel_src 0 0
-Xbtsel t_sel t_sel_src vdrv vss sg13g2_buf_1
-Vtwe t_we_src 0 0
-Xbtwe t_we t_we_src vdrv vss sg13g2_buf_1
-Vtpat t_pat_src 0 0
-Xbtpat t_pat t_pat_src vdrv vss sg13g2_buf_1
-Vtc0 tc0_src 0 {vdd}
-Xbtc0 tc0 tc0_src vdrv vss sg13g2_buf_1
-Vtc1 tc1_src 0 {vdd}
-Xbtc1 tc1 tc1_src vdrv vss sg13g2_buf_1
-
+[static_sources]
 * pins
 [stimulus $cycles $accesses 2]
 [macro]
@@ -577,11 +557,7 @@ for {set r 0} {$r < 16} {incr r} {
 }
 append deck "run
 let half = v(vdd)\[0\]/2
-let per = 10n
-if v(vdd)\[0\] lt 1.08
-  let per = 20n
-end
-let errors = 0
+[period_control]let errors = 0
 let compared = 0
 
 * the interrupted write completes on word 5
