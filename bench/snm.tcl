@@ -75,13 +75,7 @@ if {[regexp -line -nocase {^\s*(error|.*simulation\(s\) aborted|.*timestep too s
 # Margin
 #------------------------------------------------------------------------------
 
-if {[catch {
-    set curve_a [snm::read_curve curve_a.dat]
-    set curve_b [snm::read_curve curve_b.dat]
-    lassign [snm::lobes $curve_a $curve_b] upper lower
-} message]} {
+if {[catch {snm::report curve_a.dat curve_b.dat} message]} {
     puts stderr $message
     exit 1
 }
-puts [format "upper lobe %.2f mV, lower lobe %.2f mV" $upper $lower]
-puts [format "snm_mv = %.2f" [expr {min($upper, $lower)}]]

@@ -185,6 +185,13 @@ proc snm::margin {path_a path_b} {
     return [tcl::mathfunc::min {*}[lobes $curve_a $curve_b]]
 }
 
+# Both lobes and the margin, printed as the benches read them
+proc snm::report {path_a path_b} {
+    lassign [lobes [read_curve $path_a] [read_curve $path_b]] upper lower
+    puts [format "upper lobe %.2f mV, lower lobe %.2f mV" $upper $lower]
+    puts [format "snm_mv = %.2f" [expr {min($upper, $lower)}]]
+}
+
 #------------------------------------------------------------------------------
 # Command line
 #------------------------------------------------------------------------------
@@ -194,14 +201,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh scripts/snm.tcl CURVE_A CURVE_B"
         exit 2
     }
-    if {[catch {
-        set curve_a [snm::read_curve [lindex $argv 0]]
-        set curve_b [snm::read_curve [lindex $argv 1]]
-        lassign [snm::lobes $curve_a $curve_b] upper lower
-    } message]} {
+    if {[catch {snm::report {*}$argv} message]} {
         puts stderr $message
         exit 1
     }
-    puts [format "upper lobe %.2f mV, lower lobe %.2f mV" $upper $lower]
-    puts [format "snm_mv = %.2f" [expr {min($upper, $lower)}]]
 }
