@@ -179,3 +179,29 @@ control drivers, 1.09 pJ in the trim logic, 0.73 pJ in the sense amplifiers,
 The sense amplifiers were sized up for offset and speed, which also loads sae,
 and the kit-cell trim logic is clocked in every user cycle. The row stays
 open; its next steps are in ``signoff/pending``.
+
+23. Slow output path
+====================
+
+The first output latch went through skewed buffers, a set-reset latch, a
+second gated latch and the pin driver: 1.48 ns (rising) and 1.63 ns (falling)
+from sae to dout at ss, -40 C, 1.08 V, against 0.8 ns. A NAND set-reset pin
+latch that drives the pin driver directly, with user and reset gating folded
+into its pull-ups, and a wider sense-amplifier tail bring it to 0.72 and
+0.60 ns.
+
+24. Wrong reads from the previous decision
+==========================================
+
+After the input pair and tail were enlarged, the old 0.5/0.4 um inner
+precharge could not recharge the tail within 2.5 ns. At tt, 0.95 V, q_n was
+still at 0.74 V 2 ns after sae fell, and the next read at 5 mV decided
+wrongly. A 1/0.13 um inner precharge and an equaliser across the outputs
+fixed it.
+
+25. Read outcome following the stored output
+============================================
+
+The first NAND-latch output stage put the q_n device at the output end of its
+stack, so the load on q_n depended on the stored bit, and reads at 5 mV
+repeated the previous value. The q_n and qb_n devices now sit at the rail.

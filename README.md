@@ -41,7 +41,18 @@ trim search.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table gives each row of the specification with its limit and its worst
+figure over the corners that the row names. Every figure comes from the
+schematic with estimated wire loads; none is extracted yet, and the model
+does not exist yet. The run is the whole sign-off of CI_RUN
+(`signoff run signoff/quell.toml`), whose report is
+`build/signoff/quell/report.json`.
+
+| Row | Limit | Figure | Worst at | State |
+|---|---|---|---|---|
+RESULT_ROWS
+
+Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 
 ## 3 Use
 
