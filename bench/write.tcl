@@ -348,7 +348,9 @@ proc control {} {
     lappend c "alterparam vr = $bottom" "alterparam tmode = 0" "alterparam trim = 0"
 
     # the chosen code, twice: the same sample must give exactly the same flip
-    set stop [expr {$t_edge + 1.5 * $period + 1.5e-9}]
+    # The run lasts to the end of the second cycle, because at ss, 0.95 V the
+    # normal pulse closes only with the falling clock.
+    set stop [expr {$t_edge + 2 * $period}]
     foreach result {flip_first flip_again} {
         lappend c {*}[cycles {{1 $&final} {0 $&final}} 0 0 $stop]
         lappend c {*}[flip_pair $user_row 1 $bottom $result]

@@ -146,7 +146,7 @@ run, at about 15 us per device and time point.
      - ``signoff sim ... function --corner tt``, one thread, shared machine
    * - Whole CI run on this 8-core machine
      - 
-     - CI_WALL
+     - 49 min (2,937 s)
      - ``.ci/run`` on a fresh clone
 
 The function runs cost twice the plan's figure: the d_cosim bridges and the
@@ -173,3 +173,14 @@ an independent review of their own.
   slow write at 100 MHz never meets the precharge devices.
 * The trim logic's share of the standby current is set by the kit's cells and
   is above the plan's budget (section 1, R9).
+* The boost units are 1.23 um squares (about 2.5 fF) and the bitlines carry
+  no cap_cmim padding: the sense amplifier's input gates, about 6.5 fF on
+  each bitline, and the wire take its place. The code-3 ratio comes out near
+  0.18 at tt in the three-column bench, at both ends of the supply range.
+* Every trim-bus input passes a hold delay before the mux and the input
+  latches (section 1, R5).
+* The replica column carries an idle sense amplifier, so its bitline has the
+  same load as a data bitline.
+* The energy bench drives the trim port static at code 3 and counts the
+  synthesised trim logic clocked and held in reset, instead of running the
+  trim search on transistors.

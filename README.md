@@ -44,13 +44,37 @@ trim search.
 The table gives each row of the specification with its limit and its worst
 figure over the corners that the row names. Every figure comes from the
 schematic with estimated wire loads; none is extracted yet, and the model
-does not exist yet. The run is the whole sign-off of CI_RUN
+does not exist yet. The run is the whole sign-off of the commit in CI
 (`signoff run signoff/quell.toml`), whose report is
 `build/signoff/quell/report.json`.
 
 | Row | Limit | Figure | Worst at | State |
 |---|---|---|---|---|
-RESULT_ROWS
+| function_typical | 0 errors | 0 errors, 256 bits compared, code 1 | tt | met |
+| function | 0 errors | 0 errors | all five corners | met |
+| access | 4.0 ns at 1.08 V | 2.98 ns | ss, -40 C | met |
+| access_retention | 10 ns at 0.95 V | 4.53 ns | ss, -40 C | met |
+| read_snm | 50 mV, mean - 3 sigma of 40 | 93.0 mV | fs, 85 C | met |
+| write | 1.5 ns, worst of 40 | 0.37 ns, code 1 in every sample | ss, 0.95 V | met |
+| bitline | -300 to -150 mV | -175 to -266 mV | ff 0.95 V, ss 1.32 V | met |
+| half_select | 0 flips | 0 | all | met |
+| read_disturb | 0 flips | 0 | all | met |
+| leakage | 1.5 nA per bit | 7.46 nA | ff, 85 C | missed, pending |
+| energy | 3 pJ | 4.27 pJ | tt | missed, pending |
+| model | 10 % | no model yet | | pending |
+| logic_bench, logic_reset | 0 | 0, 0 | Icarus | met |
+| flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 3.09 ns, 0.052 ns | kit slow and fast | met |
+| access_stretch (stretch) | 2.5 ns | 2.98 ns | ss, -40 C | missed |
+| leakage_stretch (stretch) | 0.5 nA | 7.46 nA | ff, 85 C | missed |
+
+The project's own rows hold the design review's cases.
+
+| Row | Limit | Figure | Worst at | State |
+|---|---|---|---|---|
+| reset_write | 0 errors | 0 | tt, ff | met |
+| write_directed | 1.5 ns | 0.36 ns | ss, 0.95 V | met |
+| sa_offset | +-30 mV, mean +- 3 sigma of 40 | -14.9 to 16.5 mV | tt | met |
+| sa_read | 0 wrong reads, 10 samples | 0 | all | met |
 
 Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 
