@@ -146,7 +146,7 @@ run, at about 15 us per device and time point.
      - ``signoff sim ... function --corner tt``, one thread, shared machine
    * - Whole CI run on this 8-core machine
      - 
-     - 49 min (2,937 s)
+     - 50 min (3,022 s)
      - ``.ci/run`` on a fresh clone
 
 The function runs cost twice the plan's figure: the d_cosim bridges and the
