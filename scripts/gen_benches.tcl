@@ -247,6 +247,15 @@ proc check_writes {accesses first} {
     return $text
 }
 
+# one stored bit read from a node at time t and counted when wrong
+proc check_cell {name node value} {
+    set test [expr {$value ? "lt" : "gt"}]
+    return "meas tran $name find v($node) at=\$&t
+let errors = errors + ($name $test half)
+let compared = compared + 1
+"
+}
+
 # rows the pattern never writes keep their preset word
 proc check_unwritten {accesses preset end} {
     set written {}
@@ -256,13 +265,7 @@ proc check_unwritten {accesses preset end} {
         if {$r in $written} continue
         set word [lindex $preset $r]
         for {set c 0} {$c < 16} {incr c} {
-            append text "meas tran u${r}_$c find v([cellq $c $r]) at=\$&t\n"
-            if {[bit $word $c]} {
-                append text "let errors = errors + (u${r}_$c lt half)\n"
-            } else {
-                append text "let errors = errors + (u${r}_$c gt half)\n"
-            }
-            append text "let compared = compared + 1\n"
+            append text [check_cell u${r}_$c [cellq $c $r] [bit $word $c]]
         }
     }
     return $text
@@ -565,13 +568,7 @@ let compared = 0
 foreach event $events word $words {
     append deck "let t = [expr {$event + 1}]*per\n"
     for {set c 0} {$c < 16} {incr c} {
-        append deck "meas tran w${event}_$c find v([cellq $c 5]) at=\$&t\n"
-        if {[bit $word $c]} {
-            append deck "let errors = errors + (w${event}_$c lt half)\n"
-        } else {
-            append deck "let errors = errors + (w${event}_$c gt half)\n"
-        }
-        append deck "let compared = compared + 1\n"
+        append deck [check_cell w${event}_$c [cellq $c 5] [bit $word $c]]
     }
 }
 append deck "
