@@ -34,7 +34,7 @@ proc settings {arguments} {
     set root    [file dirname [file dirname [file normalize [info script]]]]
     set kit     [file join $env(PDK_ROOT) ihp-sg13g2]
     set stdcell [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set column  [file join $root spice qs_bitcol.spice]
+    set column  [list [file join $root spice qs_bitcol.spice] [file join $root spice qs_colio.spice]]
 
     # The sign-off supply is the bottom of the range. The trim runs at the
     # top, so the code it picks must hold over the whole range.
@@ -99,7 +99,10 @@ proc staircase {levels} {
 proc netlist {} {
     global env column period t_edge trim_row user_row max_cycles
     set rows [list "Write trim search and flip"]
-    lappend rows ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ".include $column"
+    lappend rows ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"
+    foreach file $column {
+        lappend rows ".include $file"
+    }
 
     # At -40 C the off stacks leave nodes with femtoamps to settle on, and
     # some samples then find no operating point. A 1 Tohm shunt on every
@@ -158,15 +161,14 @@ proc netlist {} {
     lappend rows "Xru    wl$user_row 0 cparasitic c=19f"
     lappend rows ""
 
-    # one column, the trim row at the far end
+    # one column with its whole periphery, the trim row at the far end; the
+    # sense amplifier stays idle with sae low
     set wordlines [list]
     for {set r 0} {$r < 17} {incr r} {
         lappend wordlines [expr {$r == $trim_row || $r == $user_row ? "wl$r" : 0}]
     }
     lappend rows "Xcol   bl blb [join $wordlines] vdd 0 qs_bitcol"
-    lappend rows "Xpre   bl blb pch_n vdd qs_precharge"
-    lappend rows "Xdrv   bl blb d wen kick vdd 0 qs_wdrv"
-    lappend rows "Xbst   bl blb d kick code0 code1 vdd 0 qs_boost"
+    lappend rows "Xio    bl blb pch_n wen kick d code0 code1 0 q_n qb_n vdd 0 qs_colio"
     lappend rows ""
 
     # Idle cells hold 0, so their node on blb, kicked in every write of a 1,
@@ -285,7 +287,7 @@ proc flip_pair {row k supply result} {
 }
 
 proc control {} {
-    global top bottom period t_edge trim_row user_row
+    global top bottom period t_edge trim_row user_row mode
     set c [list ".control" "set num_threads=1"]
 
     # Vectors made before the first analysis live in the const plot and so
@@ -347,11 +349,13 @@ proc control {} {
     #--------------------------------------------------------------------------
     lappend c "alterparam vr = $bottom" "alterparam tmode = 0" "alterparam trim = 0"
 
-    # the chosen code, twice: the same sample must give exactly the same flip
+    # The chosen code. The directed case runs it twice, and the same sample
+    # must give exactly the same flip, which shows that alterparam and reset
+    # keep the mismatch draw; the sampled runs skip the repeat for time.
     # The run lasts to the end of the second cycle, because at ss, 0.95 V the
     # normal pulse closes only with the falling clock.
     set stop [expr {$t_edge + 2 * $period}]
-    foreach result {flip_first flip_again} {
+    foreach result [flip_names] {
         lappend c {*}[cycles {{1 $&final} {0 $&final}} 0 0 $stop]
         lappend c {*}[flip_pair $user_row 1 $bottom $result]
     }
@@ -383,7 +387,7 @@ proc control {} {
     lappend c "end"
     lappend c ""
 
-    foreach name {final chosen trim_fail user_code trim_flip flip_first flip_again trim_pulse normal_pulse points} {
+    foreach name [result_names [expr {$mode eq "directed"}]] {
         lappend c "echo \"qs: $name = \$&$name\""
     }
     lappend c ".endc" ".end"
@@ -402,9 +406,20 @@ proc child_cpu {} {
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
 }
 
+proc flip_names {} {
+    global mode
+    return [expr {$mode eq "directed" ? {flip_first flip_again} : {flip_first}}]
+}
+
+proc result_names {repeat} {
+    set names {final chosen trim_fail user_code trim_flip flip_first trim_pulse normal_pulse points}
+    return [expr {$repeat ? [linsert $names 6 flip_again] : $names}]
+}
+
 # The figures that the control block echoes, checked for number and
-# presence, and for a flip in every place one is needed.
-proc parse_results {text} {
+# presence, and for a flip in every place one is needed; with repeat, the
+# repeated flip must equal the first.
+proc parse_results {text {repeat 0}} {
     if {[regexp -line {^qs: error (.*)$} $text -> reason]} {
         fail $reason
     }
@@ -417,16 +432,16 @@ proc parse_results {text} {
             dict set result $name $value
         }
     }
-    foreach name {final chosen trim_fail user_code trim_flip flip_first flip_again trim_pulse normal_pulse points} {
+    foreach name [result_names $repeat] {
         if {![dict exists $result $name]} {
             fail "ngspice gave no $name"
         }
     }
     dict with result {
-        if {$flip_first < 0 || $flip_again < 0} {
+        if {$flip_first < 0 || ($repeat && $flip_again < 0)} {
             fail "the user cell did not flip at code [expr {int($final)}]"
         }
-        if {$flip_first != $flip_again} {
+        if {$repeat && $flip_first != $flip_again} {
             fail "code [expr {int($final)}] run twice gave $flip_first and $flip_again s"
         }
         if {$trim_flip < 0 && !$trim_fail} {
@@ -437,7 +452,7 @@ proc parse_results {text} {
 }
 
 proc main {arguments} {
-    global env kit
+    global env kit mode
     settings $arguments
 
     cd $env(SIGNOFF_DIR)
@@ -460,7 +475,7 @@ proc main {arguments} {
     set cpu [expr {[child_cpu] - $cpu_before}]
 
     set log [open write.log]
-    set result [parse_results [read $log]]
+    set result [parse_results [read $log] [expr {$mode eq "directed"}]]
     close $log
 
     dict with result {}

@@ -36,12 +36,7 @@ trim-flow: rtl/qs_trim.sv flow/qs_trim/config.mk flow/qs_trim/constraint.sdc
 
 # views for the transistor benches
 TRIM_SPICE := build/trim/qs_trim_synth.spice
-TRIM_COSIM := build/trim/qs_trim_cosim.vvp
-BUILD += $(TRIM_SPICE) $(TRIM_COSIM)
+BUILD += $(TRIM_SPICE)
 
 $(TRIM_SPICE): $(TRIM_NETLIST) scripts/trim_spice.tcl
 	tclsh scripts/trim_spice.tcl $< $@
-
-$(TRIM_COSIM): rtl/qs_trim.sv rtl/qs_trim_cosim.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s qs_trim_cosim $^

@@ -3,7 +3,8 @@
 #==============================================================================
 # usage: tclsh scripts/leafdraw.tcl [CELL ...]    (default: every cell below)
 #
-# Rows of a table: n|p NAME D G S W L REASON (bulk at vss or vdd) and
+# Rows of a table: n|p NAME D G S W L REASON (bulk at vss or vdd), hn|hp for
+# the thick-oxide devices, and
 # c NAME PLUS MINUS W L REASON (PLUS is the top plate).
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -20,7 +21,9 @@ proc pin {x y lab side} {
 }
 
 proc mos {kind name d g s w l x y} {
-    set model sg13_lv_${kind}mos
+    set oxide [expr {[string index $kind 0] eq "h" ? "hv" : "lv"}]
+    set kind [string index $kind end]
+    set model sg13_${oxide}_${kind}mos
     set body [expr {$kind eq "n" ? "vss" : "vdd"}]
     set lines [list "C {sg13g2_pr/$model.sym} $x $y 0 0 {name=$name\nw=$w\nl=$l\nng=1\nm=1\nmodel=$model\nspiceprefix=X\n}"]
     if {$kind eq "n"} {
@@ -272,6 +275,27 @@ set cells(qs_wtimer) {
         {p PE2  e1m  kick  vdd  0.60u 0.13u "series pair"}
         {n NEO  wen  wen_n vss  0.60u 0.13u "wen drives 16 columns"}
         {p PEO  wen  wen_n vdd  1.20u 0.13u "wen drives 16 columns"}
+    }
+}
+
+#------------------------------------------------------------------------------
+# Trim logic supply gate
+#------------------------------------------------------------------------------
+
+set cells(qs_tgate) {
+    "Trim logic header, decap and supply detector"
+    {pwr_n vddt vgood vdd vss}
+    {
+        {hp HDR  vddt pwr_n vdd  80u   0.45u "thick oxide, 0.9 nA off at ff 85 C; 30 mV drop at the logic's 90 uA, ss -40 C"}
+        {n  CD1  vss  vddt  vss  40u   3.0u  "decap, 4 pF in all holds the clock-edge dip near 0.1 V"}
+        {n  CD2  vss  vddt  vss  40u   3.0u  "decap"}
+        {n  CD3  vss  vddt  vss  40u   3.0u  "decap"}
+        {n  CD4  vss  vddt  vss  40u   3.0u  "decap"}
+        {p  DP   vlow vddt  vdd  1.00u 0.13u "strong pull-up puts the trip near 0.6 vdd"}
+        {n  DN1  vlow vddt  dm   0.15u 0.13u "weak stacked pull-down, short for leakage"}
+        {n  DN2  dm   vddt  vss  0.15u 0.13u "second of the stack"}
+        {p  GP   vgood vlow vdd  0.30u 0.30u "off while the logic is down, long for leakage"}
+        {n  GN   vgood vlow vss  0.30u 0.13u "output stage"}
     }
 }
 
