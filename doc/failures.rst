@@ -205,3 +205,14 @@ fixed it.
 The first NAND-latch output stage put the q_n device at the output end of its
 stack, so the load on q_n depended on the stored bit, and reads at 5 mV
 repeated the previous value. The q_n and qb_n devices now sit at the rail.
+
+26. Drawn PMOS read back as pnp devices
+=======================================
+
+The first drawn core matched only 7 of its 36 PMOS in LVS and showed five
+pnpMPA devices instead. Magic writes nBuLay under the whole NWell that an
+ntap diffusion touches, and on reading the GDS back it takes p+ diffusion
+in an NWell under nBuLay narrower than 2.28 um as a pnp emitter, which
+caught every PMOS row shorter than that. The well ties are now drawn as
+Magic's guard-ring diffusion (nsd), which writes no nBuLay, and the
+substrate ties as psd to match.

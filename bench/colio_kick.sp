@@ -1,0 +1,86 @@
+Bitline depth of one column at the top boost code, drawn core
+*==============================================================================
+* colio_kick.sp    Kick depth of one drawn column periphery
+*==============================================================================
+
+.include $ROOT/spice/qs_bitcol.spice
+.include $ROOT/spice/qs_colio.spice
+
+.param period = {vdd < 1.08 ? 20n : 10n}
+.param t_edge = 0.5n
+.param t_stop = {t_edge + period/2 + 3n}
+
+*------------------------------------------------------------------------------
+* Supply and stimulus
+*------------------------------------------------------------------------------
+Vdd    vdd    0  {vdd}
+Vclk   clk_s  0  pulse(0 {vdd} {t_edge} 100p 100p {period/2-100p} {period})
+Vcode  code_s 0  {vdd}
+
+Xbclk  clk    clk_s  vdd 0 sg13g2_buf_2
+Xbst   start  clk    vdd 0 sg13g2_buf_2
+Xbd    d      0      vdd 0 sg13g2_buf_1
+Xbc    code   code_s vdd 0 sg13g2_buf_1
+
+*------------------------------------------------------------------------------
+* Write control and row 0 driver
+*------------------------------------------------------------------------------
+Xtim   start 0 wen kick wlw vdd 0 qs_wtimer
+Xdec   wl_n  wlw vdd vdd 0 sg13g2_nand2_1
+Xpch   pch_n start wen vdd 0 sg13g2_or2_1
+Xwld   wl_n  wl0 vdd 0 qs_wldrv
+
+* the other 15 columns on kick, wen and the row
+Xkl    kick   0  cparasitic c=39f
+Xwl    wen    0  cparasitic c=18f
+Xrow   wl0    0  cparasitic c=19f
+
+*------------------------------------------------------------------------------
+* Column: array cells, drawn periphery, sense outputs to the latch
+*------------------------------------------------------------------------------
+Xcol   bl blb wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 qs_bitcol
+Xio    bl blb pch_n wen kick d code code 0 q_n qb_n vdd 0 qs_colio
+Xcqn   q_n  0 cparasitic c=1.5f
+Xcqbn  qb_n 0 cparasitic c=1.5f
+
+* every cell holds 1, so a 0 is written into row 0 and bl is kicked
+.ic v(xcol.xc0.q)={vdd}  v(xcol.xc0.qb)=0
+.ic v(xcol.xc1.q)={vdd}  v(xcol.xc1.qb)=0
+.ic v(xcol.xc2.q)={vdd}  v(xcol.xc2.qb)=0
+.ic v(xcol.xc3.q)={vdd}  v(xcol.xc3.qb)=0
+.ic v(xcol.xc4.q)={vdd}  v(xcol.xc4.qb)=0
+.ic v(xcol.xc5.q)={vdd}  v(xcol.xc5.qb)=0
+.ic v(xcol.xc6.q)={vdd}  v(xcol.xc6.qb)=0
+.ic v(xcol.xc7.q)={vdd}  v(xcol.xc7.qb)=0
+.ic v(xcol.xc8.q)={vdd}  v(xcol.xc8.qb)=0
+.ic v(xcol.xc9.q)={vdd}  v(xcol.xc9.qb)=0
+.ic v(xcol.xc10.q)={vdd} v(xcol.xc10.qb)=0
+.ic v(xcol.xc11.q)={vdd} v(xcol.xc11.qb)=0
+.ic v(xcol.xc12.q)={vdd} v(xcol.xc12.qb)=0
+.ic v(xcol.xc13.q)={vdd} v(xcol.xc13.qb)=0
+.ic v(xcol.xc14.q)={vdd} v(xcol.xc14.qb)=0
+.ic v(xcol.xc15.q)={vdd} v(xcol.xc15.qb)=0
+.ic v(xcol.xc16.q)={vdd} v(xcol.xc16.qb)=0
+
+.tran 10p {t_stop}
+
+.control
+set num_threads=1
+save bl blb clk kick xcol.xc0.q xcol.xc0.qb
+run
+
+let v_dd = v(vdd)[0]
+let half = v_dd / 2
+let t_kick = -1
+meas tran t_kick when v(kick)=$&half rise=1
+if t_kick lt 0
+    echo "error: kick never rose"
+else
+    let bl_min_mv = vecmin(v(bl)) * 1000
+    let last = length(v(xcol.xc0.q)) - 1
+    let flipped = v(xcol.xc0.q)[last] lt v(xcol.xc0.qb)[last]
+    echo "bl_min_mv = $&bl_min_mv"
+    echo "write_flipped = $&flipped"
+end
+.endc
+.end

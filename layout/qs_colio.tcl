@@ -1,0 +1,700 @@
+#==============================================================================
+# qs_colio.tcl    Drawn column periphery, Magic batch script
+#==============================================================================
+
+# Run under magic -dnull -noconsole with the kit's magicrc. QS_ROOT names the
+# project and QS_GDS the file to write.
+
+set root [expr {[info exists env(QS_ROOT)] ? $env(QS_ROOT) : [pwd]}]
+set out  [expr {[info exists env(QS_GDS)] ? $env(QS_GDS) : "build/layout/qs_colio.gds"}]
+set top  qs_colio
+
+proc fail {message} {
+    puts stderr "qs_colio: $message"
+    exit 1
+}
+
+#------------------------------------------------------------------------------
+# Netlists
+#------------------------------------------------------------------------------
+
+# lines of a SPICE file with continuations joined
+proc spice_lines {file} {
+    if {![file readable $file]} { fail "no netlist $file" }
+    set channel [open $file]
+    set lines {}
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $channel
+    return $lines
+}
+
+proc um {value} {
+    if {![regexp -nocase {^([0-9.eE+-]+)(u)?$} $value -> number unit]} {
+        fail "size $value is no number"
+    }
+    return [expr {$unit eq "" ? $number * 1e6 : $number}]
+}
+
+# devices of one leaf: name -> {kind nets w l}
+proc read_leaf {file} {
+    set ports {}
+    set devices [dict create]
+    foreach line [spice_lines $file] {
+        set words [split [regsub -all {\s+} $line " "]]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set ports [lrange $words 2 end]
+            continue
+        }
+        if {[string index $first 0] ne "x"} continue
+        set params [dict create]
+        set nodes {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                dict set params [string tolower $key] $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        set model [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        foreach key {w l} {
+            if {![dict exists $params $key]} { fail "[lindex $words 0] in $file has no $key" }
+        }
+        if {[dict exists $params m] && [dict get $params m] != 1} {
+            fail "[lindex $words 0] in $file has m=[dict get $params m]"
+        }
+        if {[dict exists $params ng] && [dict get $params ng] != 1} {
+            fail "[lindex $words 0] in $file has ng=[dict get $params ng]"
+        }
+        switch -- $model {
+            sg13_lv_nmos { set kind n }
+            sg13_lv_pmos { set kind p }
+            cap_cmim     { set kind c }
+            default      { fail "[lindex $words 0] in $file is a $model, which is not drawn here" }
+        }
+        dict set devices [lindex $words 0] [list $kind $nodes \
+            [um [dict get $params w]] [um [dict get $params l]]]
+    }
+    if {$ports eq ""} { fail "no .subckt in $file" }
+    return [list $ports $devices]
+}
+
+# flat device table of the core: INSTANCE.DEVICE -> {kind {d g s b} w l}
+set devices [dict create]
+set core_ports {}
+foreach line [spice_lines [file join $root spice qs_colio.spice]] {
+    set words [regsub -all {\s+} $line " "]
+    if {[string match -nocase ".subckt*" $words]} {
+        set core_ports [lrange [split $words] 2 end]
+        continue
+    }
+    if {![string match -nocase "x*" $words]} continue
+    set words    [split $words]
+    set instance [lindex $words 0]
+    set leaf     [lindex $words end]
+    lassign [read_leaf [file join $root build cells $leaf.spice]] ports leaf_devices
+    set actual [lrange $words 1 end-1]
+    if {[llength $actual] != [llength $ports]} { fail "$instance has the wrong port count for $leaf" }
+    set map [dict create]
+    foreach port $ports net $actual { dict set map $port $net }
+    dict for {name device} $leaf_devices {
+        lassign $device kind nodes w l
+        set nets {}
+        foreach node $nodes {
+            if {[dict exists $map $node]} {
+                lappend nets [dict get $map $node]
+            } else {
+                lappend nets [string tolower ${instance}_$node]
+            }
+        }
+        dict set devices $instance.$name [list $kind $nets $w $l]
+    }
+}
+if {$core_ports eq ""} { fail "no .subckt in spice/qs_colio.spice" }
+
+#------------------------------------------------------------------------------
+# Floorplan
+#------------------------------------------------------------------------------
+
+# Rows from the bottom up. A name in parentheses is drawn mirrored; "dummy"
+# copies the input device beside it with every terminal on vss.
+set rows {
+    {n {Xsa.XNA Xsa.XT1 (Xsa.XT2) (Xsa.XNB)}}
+    {n {dummy Xsa.XIA1 Xsa.XIB1 (Xsa.XIB2) (Xsa.XIA2) dummy}}
+    {p {Xsa.XRC Xsa.XRA Xsa.XPA Xsa.XRE (Xsa.XPB) (Xsa.XRB) (Xsa.XRD)}}
+    {p {Xpre.XPBL Xpre.XPEQ (Xpre.XPBLB)}}
+    {p {Xwdrv.XPDI Xwdrv.XPWI Xwdrv.XPGA Xwdrv.XPGB Xwdrv.XPHW0 Xwdrv.XPHW1}}
+    {p {Xwdrv.XPS0A Xwdrv.XPS0B Xwdrv.XPHS0 Xwdrv.XPHS1 Xwdrv.XPS1B Xwdrv.XPS1A}}
+    {n {Xwdrv.XNS0A Xwdrv.XNS0B Xwdrv.XNPS0 Xwdrv.XNPS1 Xwdrv.XNS1B Xwdrv.XNS1A}}
+    {n {Xwdrv.XNDI Xwdrv.XNWI Xwdrv.XNGA Xwdrv.XNGB Xwdrv.XNPG0 Xwdrv.XNPG1}}
+    {n {Xbst.XNKI Xbst.XNDI Xbst.XNK0A Xbst.XNK0B Xbst.XNK1A Xbst.XNK1B}}
+    {n {Xbst.XNA0 Xbst.XNA0C Xbst.XNB0 Xbst.XNB0C Xbst.XNA1 Xbst.XNA1C Xbst.XNB1 Xbst.XNB1C}}
+    {p {Xbst.XPA0 Xbst.XPA0C Xbst.XPB0 Xbst.XPB0C Xbst.XPA1 Xbst.XPA1C Xbst.XPB1 Xbst.XPB1C}}
+    {p {Xbst.XPKI Xbst.XPDI Xbst.XPK0A Xbst.XPK0B Xbst.XPK1A Xbst.XPK1B}}
+}
+
+# rules in um
+set grid        0.005
+set device_gap  0.40    ;# diffusion to diffusion
+set tap_gap     0.60
+set track_pitch 0.55    ;# drops of both rows meet in one channel
+set trunk_pitch 0.45
+set wire        0.20
+set via_end     0.15    ;# metal past a via centre
+set row_margin  0.45    ;# row edge to first track
+set shield      0.30
+set cap_offset  1.70    ;# cap column centre from the core centre
+set cap_gap     0.60
+set tap_width   1.00
+set tap_height  0.60
+set tap_y       0.25    ;# tap diffusion above the gate labels
+set gate_drop   0.45    ;# gate label to its via
+
+proc snap {value} {
+    global grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+# every device placed exactly once
+set placed [dict create]
+set dummy_of {}
+foreach row $rows {
+    lassign $row kind names
+    foreach name $names {
+        set name [string trim $name ()]
+        if {$name eq "dummy"} continue
+        if {![dict exists $devices $name]} { fail "floorplan names $name, which the netlist lacks" }
+        if {[dict exists $placed $name]} { fail "$name is placed twice" }
+        if {[lindex [dict get $devices $name] 0] ne $kind} { fail "$name sits in a row of the other type" }
+        dict set placed $name 1
+    }
+}
+dict for {name device} $devices {
+    if {[lindex $device 0] ne "c" && ![dict exists $placed $name]} { fail "$name has no place in the floorplan" }
+}
+
+# a row's items: {name kind nets w l mirrored}
+proc row_items {kind names} {
+    global devices
+    set items {}
+    foreach entry $names {
+        set mirrored [string match "(*)" $entry]
+        set name [string trim $entry ()]
+        if {$name eq "dummy"} {
+            set item {}
+        } else {
+            lassign [dict get $devices $name] kind nets w l
+            set item [list $name $kind $nets $w $l $mirrored]
+        }
+        lappend items $item
+    }
+    # dummies copy the nearest real device
+    for {set i 0} {$i < [llength $items]} {incr i} {
+        if {[lindex $items $i] ne ""} continue
+        set near [expr {$i == 0 ? 1 : $i - 1}]
+        lassign [lindex $items $near] name kind nets w l
+        lset items $i [list dummy$i $kind {vss vss vss vss} $w $l 0]
+    }
+    return $items
+}
+
+#------------------------------------------------------------------------------
+# Drawing helpers
+#------------------------------------------------------------------------------
+
+proc box_um {x0 y0 x1 y1} {
+    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box_um [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+    paint $layer
+}
+
+# a square via with its two metals around it
+proc via {type x y} {
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# vertical wire of one metal, ending past a via at each end
+proc vwire {layer x y0 y1 {width 0.2}} {
+    global via_end
+    set half [expr {$width / 2.0}]
+    if {abs($y1 - $y0) < 0.5} {
+        set middle [expr {($y0 + $y1) / 2.0}]
+        set y0 [expr {$middle - 0.25}]
+        set y1 [expr {$middle + 0.25}]
+    }
+    rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $via_end}] \
+        [expr {$x + $half}] [expr {max($y0, $y1) + $via_end}]
+}
+
+proc hwire {layer y x0 x1} {
+    global via_end
+    if {abs($x1 - $x0) < 0.5} {
+        set middle [expr {($x0 + $x1) / 2.0}]
+        set x0 [expr {$middle - 0.25}]
+        set x1 [expr {$middle + 0.25}]
+    }
+    rect $layer [expr {min($x0, $x1) - $via_end}] [expr {$y - 0.1}] \
+        [expr {max($x0, $x1) + $via_end}] [expr {$y + 0.1}]
+}
+
+# device cells, one per kind and size, with their terminals read back from
+# the generator's labels: {half_width left_x right_x gate_y contact_y top}
+set cell_geometry [dict create]
+proc device_cell {kind w l} {
+    global cell_geometry
+    set name [format "%smos_w%s_l%s" $kind [string map {. p} [format %.3f $w]] \
+        [string map {. p} [format %.3f $l]]]
+    if {[dict exists $cell_geometry $name]} { return $name }
+
+    # the gate gets its via below the cell, clear of the drain and source
+    set generator [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    set parameters [dict merge [sg13g2::${generator}_defaults] \
+        [list w $w l $l nf 1 m 1 topc 0 botc 1 viagate 0]]
+    set parameters [sg13g2::${generator}_check $parameters]
+    cellname create $name
+    load $name
+    sg13g2::${generator}_draw $parameters
+
+    units microns
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    foreach terminal {D S G} {
+        if {[catch {findlabel $terminal}]} { fail "generator drew no $terminal on $name" }
+        set at($terminal) [lrange [box values] 0 1]
+    }
+    units internal
+    set margin [expr {$kind eq "p" ? 0.31 : 0.0}]
+    dict set cell_geometry $name [list [expr {$x1 - $margin}] [lindex $at(D) 0] \
+        [lindex $at(S) 0] [lindex $at(G) 1] [lindex $at(D) 1] $y1]
+    return $name
+}
+
+# MIM unit: Metal5 plate, MIM, one Vmim and the TopMetal1 plate
+proc cap_cell {w l} {
+    set name [format "cmim_w%s_l%s" [string map {. p} [format %.3f $w]] \
+        [string map {. p} [format %.3f $l]]]
+    if {[cellname list exists $name] ne "0" && [cellname list exists $name] ne ""} {
+        return $name
+    }
+    cellname create $name
+    load $name
+    set hw [expr {$w / 2.0}]
+    set hl [expr {$l / 2.0}]
+    rect metal5 [expr {-$hw - 0.6}] [expr {-$hl - 0.6}] [expr {$hw + 0.6}] [expr {$hl + 0.6}]
+    rect mimcap [expr {-$hw}] [expr {-$hl}] $hw $hl
+    # Vmim is cut 0.36 inside its area, so the area is kept at least 1.14 um
+    set hc [expr {max(0.575, min($hw, $hl) - 0.04)}]
+    if {$hc > min($hw, $hl)} { fail "MIM unit $w x $l is too small for its contact" }
+    rect mimcc [expr {-$hc}] [expr {-$hc}] $hc $hc
+    set ht [expr {max(0.82, $hw + 0.2)}]
+    rect metal6 [expr {-$ht}] [expr {-$ht}] $ht $ht
+    return $name
+}
+
+proc place {cell x y} {
+    box_um $x $y $x $y
+    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+}
+
+#------------------------------------------------------------------------------
+# Cells
+#------------------------------------------------------------------------------
+
+set row_items {}
+foreach row $rows {
+    lassign $row kind names
+    set items {}
+    foreach item [row_items $kind $names] {
+        lassign $item name kind nets w l mirrored
+        lappend item [device_cell $kind $w $l]
+        lappend items $item
+    }
+    lappend row_items [list $kind $items]
+}
+set nrows [llength $row_items]
+
+set cap_columns [dict create]
+dict for {name device} $devices {
+    lassign $device kind nets w l
+    if {$kind ne "c"} continue
+    lassign $nets plate bottom
+    if {$plate ni {bl blb}} { fail "$name has its top plate on $plate, not on a bitline" }
+    dict lappend cap_columns $plate [list $name $bottom $w $l [cap_cell $w $l]]
+}
+if {[lsort [dict keys $cap_columns]] ne {bl blb}} { fail "both bitlines need a cap column" }
+
+load $top
+
+#------------------------------------------------------------------------------
+# Plan: rows, terminals, channel tracks and trunks
+#------------------------------------------------------------------------------
+
+proc row_width {items} {
+    global device_gap tap_gap tap_width cell_geometry
+    set width [expr {2 * ($tap_width + $tap_gap) - $device_gap}]
+    foreach item $items {
+        set half [lindex [dict get $cell_geometry [lindex $item 6]] 0]
+        set width [expr {$width + 2 * $half + $device_gap}]
+    }
+    return $width
+}
+
+set widest 0.0
+foreach row $row_items {
+    set widest [expr {max($widest, [row_width [lindex $row 1]])}]
+}
+
+# one-unit and two-unit weights interleaved down each column
+proc column_order {units} {
+    set groups [dict create]
+    foreach unit $units { dict lappend groups [lindex $unit 1] $unit }
+    set nets [lsort -command {apply {{a b} {
+        upvar groups groups
+        expr {[llength [dict get $groups $b]] - [llength [dict get $groups $a]]}
+    }}} [dict keys $groups]]
+    if {[llength $nets] != 2} { fail "a cap column needs exactly two weights" }
+    set outer [dict get $groups [lindex $nets 0]]
+    set inner [dict get $groups [lindex $nets 1]]
+    set order {}
+    while {[llength $outer] || [llength $inner]} {
+        if {[llength $outer]} { lappend order [lindex $outer 0]; set outer [lrange $outer 1 end] }
+        if {[llength $inner]} { lappend order [lindex $inner 0]; set inner [lrange $inner 1 end] }
+    }
+    return [list $order [lindex $nets 0] [lindex $nets 1]]
+}
+
+# rows and channels from the bottom up; channel k lies above row k and takes
+# the drain and source drops of row k below the gate drops of row k + 1
+set channel_levels {}
+set bodies {}
+set y $row_margin
+for {set channel -1} {$channel < $nrows} {incr channel} {
+    set lower {}
+    set upper {}
+    if {$channel >= 0} {
+        foreach item [lindex $row_items $channel 1] {
+            lassign [lindex $item 2] d g s
+            lappend lower $d $s
+        }
+        lappend lower [expr {[lindex $row_items $channel 0] eq "n" ? "vss" : "vdd"}]
+        set lower [lsort -unique $lower]
+    }
+    if {$channel + 1 < $nrows} {
+        foreach item [lindex $row_items [expr {$channel + 1}] 1] {
+            lappend upper [lindex $item 2 1]
+        }
+        set upper [lsort -unique $upper]
+    }
+    set level [dict create]
+    foreach net $lower {
+        dict set level lower,$net [snap $y]
+        set y [expr {$y + $track_pitch}]
+    }
+    foreach net $upper {
+        dict set level upper,$net [snap $y]
+        set y [expr {$y + $track_pitch}]
+    }
+    lappend channel_levels $level
+    set y [expr {$y - $track_pitch + $row_margin}]
+
+    if {$channel + 1 < $nrows} {
+        lassign [lindex $row_items [expr {$channel + 1}]] kind items
+        set gate_y [snap [expr {$y + $gate_drop + $via_end}]]
+        set row_top $gate_y
+        foreach item $items {
+            lassign [dict get $cell_geometry [lindex $item 6]] half left right g_y sd_y top
+            set row_top [expr {max($row_top, $gate_y - $g_y + $top)}]
+        }
+        set row_top [expr {max($row_top, $gate_y + $tap_y + $tap_height + 0.31)}]
+        lappend bodies [list $kind $gate_y $row_top $items]
+        set y [expr {$row_top + $row_margin}]
+    }
+}
+set rows_top $y
+
+# tracks of each net: {channel key y}
+set net_tracks [dict create]
+for {set channel -1} {$channel < $nrows} {incr channel} {
+    dict for {key y} [lindex $channel_levels [expr {$channel + 1}]] {
+        dict lappend net_tracks [lindex [split $key ,] 1] [list $channel $key $y]
+    }
+}
+
+# nets of the cap columns have fixed trunks under their plates
+set cap_plan {}
+foreach plate {bl blb} side {-1 1} {
+    lassign [column_order [dict get $cap_columns $plate]] order outer inner
+    lappend cap_plan [list $plate $side $order $outer $inner]
+}
+set cap_nets {bl blb}
+foreach column $cap_plan { lappend cap_nets [lindex $column 3] [lindex $column 4] }
+
+set trunk_nets {}
+dict for {net list} $net_tracks {
+    if {$net eq "vss" || $net in $cap_nets} continue
+    if {[llength $list] > 1 || $net in $core_ports} { lappend trunk_nets $net }
+}
+foreach net $core_ports {
+    if {![dict exists $net_tracks $net]} { fail "port $net reaches no device" }
+}
+
+# trunk spans; trunks that never overlap share a slot
+set spans [dict create]
+foreach net $trunk_nets {
+    set ys {}
+    foreach track [dict get $net_tracks $net] { lappend ys [lindex $track 2] }
+    dict set spans $net [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+set trunk_nets [lsort -command {apply {{a b} {
+    upvar spans spans
+    expr {[lindex [dict get $spans $a] 0] < [lindex [dict get $spans $b] 0] ? -1 : 1}
+}}} $trunk_nets]
+
+proc cap_trunks {pitch} {
+    global cap_offset cap_plan
+    set centre [expr {$pitch / 2.0}]
+    set fixed [dict create]
+    foreach column $cap_plan {
+        lassign $column plate side order outer inner
+        set x [expr {$centre + $side * $cap_offset}]
+        dict set fixed $plate [snap $x]
+        dict set fixed $outer [snap [expr {$x + $side * 0.9}]]
+        dict set fixed $inner [snap [expr {$x - $side * 0.9}]]
+    }
+    return $fixed
+}
+
+proc free_slots {pitch} {
+    global shield trunk_pitch wire
+    set slots {}
+    set reserved [dict values [cap_trunks $pitch]]
+    set first [expr {$shield + 0.21 + $wire / 2.0 + 0.05}]
+    for {set x $first} {$x <= $pitch - $first} {set x [expr {$x + $trunk_pitch}]} {
+        set clear 1
+        foreach r $reserved { if {abs($x - $r) < $trunk_pitch} { set clear 0 } }
+        if {$clear} { lappend slots [snap $x] }
+    }
+    return $slots
+}
+
+proc pack_trunks {slots} {
+    global trunk_nets spans
+    set used [dict create]
+    set placement [dict create]
+    foreach net $trunk_nets {
+        lassign [dict get $spans $net] low high
+        set found ""
+        foreach slot $slots {
+            set clear 1
+            if {[dict exists $used $slot]} {
+                foreach interval [dict get $used $slot] {
+                    lassign $interval a b
+                    if {$low - 0.6 < $b && $high + 0.6 > $a} { set clear 0; break }
+                }
+            }
+            if {$clear} { set found $slot; break }
+        }
+        if {$found eq ""} { return "" }
+        dict lappend used $found [list $low $high]
+        dict set placement $net $found
+    }
+    return $placement
+}
+
+set pitch [expr {ceil(($widest + 1.0) / 0.1) * 0.1}]
+set pitch [expr {max($pitch, 2 * ($cap_offset + 1.215 + 0.9))}]
+while {[set trunk_x [pack_trunks [free_slots $pitch]]] eq ""} {
+    set pitch [expr {$pitch + $trunk_pitch}]
+}
+set pitch [snap $pitch]
+set centre [expr {$pitch / 2.0}]
+set trunk_x [dict merge $trunk_x [cap_trunks $pitch]]
+
+#------------------------------------------------------------------------------
+# Devices, taps and drops
+#------------------------------------------------------------------------------
+
+set track_vias [dict create]   ;# channel,key -> x of every via on the track
+
+proc track_of {channel key} {
+    global channel_levels
+    return [dict get [lindex $channel_levels [expr {$channel + 1}]] $key]
+}
+
+proc up_drop {channel net x y {below 0.0}} {
+    global track_vias
+    set track [track_of $channel lower,$net]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - $below}] [expr {$x + 0.1}] [expr {$track + 0.15}]
+    via via2 $x $track
+    dict lappend track_vias $channel,lower,$net $x
+}
+
+proc tap {kind x y} {
+    global tap_width tap_height
+    # the guard-ring types: Magic puts nBuLay under an ntap's whole well, and
+    # reads short wells under nBuLay back as pnp devices
+    lassign [expr {$kind eq "n" ? {psd psc} : {nsd nsc}}] diffusion contact
+    rect $diffusion [expr {$x - $tap_width / 2.0}] $y [expr {$x + $tap_width / 2.0}] [expr {$y + $tap_height}]
+    rect metal1 [expr {$x - 0.2}] [expr {$y + 0.05}] [expr {$x + 0.2}] [expr {$y + $tap_height - 0.05}]
+    rect $contact [expr {$x - 0.08}] [expr {$y + 0.12}] [expr {$x + 0.08}] [expr {$y + 0.28}]
+    via via1 $x [expr {$y + 0.43}]
+    return [expr {$y + 0.43}]
+}
+
+set row 0
+foreach body $bodies {
+    lassign $body kind gate_y row_top items
+    set width [row_width $items]
+    set x [snap [expr {($pitch - $width) / 2.0}]]
+    set supply [expr {$kind eq "n" ? "vss" : "vdd"}]
+    if {$kind eq "p"} {
+        rect nwell 0 [expr {$gate_y - 0.09}] $pitch $row_top
+    }
+
+    set tap_x [expr {$x + $tap_width / 2.0}]
+    up_drop $row $supply $tap_x [tap $kind $tap_x [expr {$gate_y + $tap_y}]] $via_end
+    set x [expr {$x + $tap_width + $tap_gap}]
+
+    foreach item $items {
+        lassign $item name kind nets w l mirrored cell
+        lassign $nets d g s b
+        if {$b ne $supply} { fail "$name has its body on $b, not $supply" }
+        lassign [dict get $cell_geometry $cell] half left right g_y sd_y top
+        set origin_x [snap [expr {$x + $half}]]
+        set origin_y [snap [expr {$gate_y - $g_y}]]
+        place $cell $origin_x $origin_y
+        if {$mirrored} { lassign [list $s $d] d s }
+        # the generator's contact pads on narrow devices are below the
+        # Metal1 minimum area, so each one is lengthened upwards
+        foreach contact [list $left $right] net [list $d $s] {
+            set cx [expr {$origin_x + $contact}]
+            set cy [expr {$origin_y + $sd_y}]
+            rect metal1 [expr {$cx - 0.13}] [expr {$cy - 0.03}] [expr {$cx + 0.13}] [expr {$cy + 0.25}]
+            up_drop $row $net $cx $cy
+        }
+
+        # gate: Metal1 down to a via, then Metal2 down to its track
+        set via_y [expr {$gate_y - $gate_drop}]
+        rect metal1 [expr {$origin_x - 0.13}] [expr {$via_y - 0.15}] [expr {$origin_x + 0.13}] $gate_y
+        via via1 $origin_x $via_y
+        set track [track_of [expr {$row - 1}] upper,$g]
+        rect metal2 [expr {$origin_x - 0.1}] [expr {$track - 0.15}] [expr {$origin_x + 0.1}] [expr {$via_y + 0.15}]
+        via via2 $origin_x $track
+        dict lappend track_vias [expr {$row - 1}],upper,$g $origin_x
+        set x [expr {$x + 2 * $half + $device_gap}]
+    }
+
+    set x [expr {$x - $device_gap + $tap_gap + $tap_width / 2.0}]
+    up_drop $row $supply $x [tap $kind $x [expr {$gate_y + $tap_y}]] $via_end
+    incr row
+}
+
+#------------------------------------------------------------------------------
+# Boost caps
+#------------------------------------------------------------------------------
+
+set cap_y [expr {$rows_top + 0.6}]
+set core_top 0.0
+foreach column $cap_plan {
+    lassign $column plate side order outer inner
+    set x [expr {$centre + $side * $cap_offset}]
+    set y $cap_y
+    set first_y ""
+    foreach unit $order {
+        lassign $unit name bottom w l cell
+        set plate_half [expr {$l / 2.0 + 0.6}]
+        set y [expr {$y + $plate_half}]
+        if {$first_y eq ""} { set first_y $y }
+        place $cell $x $y
+        set bottom_x [dict get $trunk_x $bottom]
+        via via4 $bottom_x $y
+        dict lappend trunk_ends $bottom $y
+        set y [expr {$y + $plate_half + $cap_gap}]
+    }
+
+    # top plates joined on TopMetal1, down to the bitline trunk through a pad
+    set pad_y [expr {$y + 0.6}]
+    rect metal5 [expr {$x - 0.6}] [expr {$pad_y - 0.6}] [expr {$x + 0.6}] [expr {$pad_y + 0.6}]
+    rect via5 [expr {$x - 0.31}] [expr {$pad_y - 0.31}] [expr {$x + 0.31}] [expr {$pad_y + 0.31}]
+    rect metal6 [expr {$x - 0.82}] [expr {$first_y - 0.82}] [expr {$x + 0.82}] [expr {$pad_y + 0.82}]
+    via via4 $x $pad_y
+    dict lappend trunk_ends $plate $pad_y
+    set core_top [expr {max($core_top, $pad_y + 0.82 + 0.6)}]
+}
+set core_top [snap $core_top]
+
+#------------------------------------------------------------------------------
+# Tracks, trunks and shields
+#------------------------------------------------------------------------------
+
+set shield_x [list [expr {$shield / 2.0}] [expr {$pitch - $shield / 2.0}]]
+dict for {net list} $net_tracks {
+    foreach track $list {
+        lassign $track channel key y
+        set xs [dict get $track_vias $channel,$key]
+        if {$net eq "vss"} {
+            lappend xs {*}$shield_x
+            foreach x $shield_x { via via3 $x $y }
+        } elseif {[dict exists $trunk_x $net]} {
+            set x [dict get $trunk_x $net]
+            lappend xs $x
+            via via3 $x $y
+            dict lappend trunk_ends $net $y
+        }
+        hwire metal3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+}
+
+dict for {net x} $trunk_x {
+    if {![dict exists $trunk_ends $net]} continue
+    set ys [dict get $trunk_ends $net]
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    # bitlines run on to the array above
+    if {$net in {bl blb}} { set high [expr {$core_top - $via_end}] }
+    vwire metal4 $x $low $high
+}
+foreach x $shield_x {
+    rect metal4 [expr {$x - $shield / 2.0}] 0 [expr {$x + $shield / 2.0}] $core_top
+}
+
+#------------------------------------------------------------------------------
+# Ports, in the order of spice/qs_colio.spice
+#------------------------------------------------------------------------------
+
+set index 0
+foreach net $core_ports {
+    incr index
+    if {$net eq "vss"} {
+        set x [lindex $shield_x 0]
+        set y [expr {$core_top - 0.5}]
+    } else {
+        set x [dict get $trunk_x $net]
+        set y [tcl::mathfunc::max {*}[dict get $trunk_ends $net]]
+        if {$net in {bl blb}} { set y [expr {$core_top - 0.2}] }
+    }
+    box_um [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $net c metal4
+    port make $index
+}
+
+box_um 0 0 $pitch $core_top
+property FIXED_BBOX [box values]
+puts [format "qs_colio: pitch %.2f um, height %.2f um, %d rows, %d trunks" \
+    $pitch $core_top $nrows [llength $trunk_nets]]
+
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
