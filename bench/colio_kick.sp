@@ -62,11 +62,13 @@ Xcqbn  qb_n 0 cparasitic c=1.5f
 .ic v(xcol.xc15.q)={vdd} v(xcol.xc15.qb)=0
 .ic v(xcol.xc16.q)={vdd} v(xcol.xc16.qb)=0
 
+* kick depth needs the tighter tolerance
+.option reltol=1e-4
 .tran 10p {t_stop}
 
 .control
 set num_threads=1
-save bl blb clk kick xcol.xc0.q xcol.xc0.qb
+save vdd bl blb clk kick xcol.xc0.q xcol.xc0.qb
 run
 
 let v_dd = v(vdd)[0]

@@ -128,18 +128,18 @@ if {$core_ports eq ""} { fail "no .subckt in spice/qs_colio.spice" }
 # Rows from the bottom up. A name in parentheses is drawn mirrored; "dummy"
 # copies the input device beside it with every terminal on vss.
 set rows {
-    {n {Xsa.XNA Xsa.XT1 (Xsa.XT2) (Xsa.XNB)}}
-    {n {dummy Xsa.XIA1 Xsa.XIB1 (Xsa.XIB2) (Xsa.XIA2) dummy}}
-    {p {Xsa.XRC Xsa.XRA Xsa.XPA Xsa.XRE (Xsa.XPB) (Xsa.XRB) (Xsa.XRD)}}
+    {n {Xbst.XNKI Xbst.XNDI Xbst.XNK0A Xbst.XNK0B Xbst.XNK1B Xbst.XNK1A}}
+    {n {Xbst.XNA0C Xbst.XNA0 Xbst.XNB0C Xbst.XNB0 Xbst.XNB1 Xbst.XNB1C Xbst.XNA1 Xbst.XNA1C}}
+    {p {Xbst.XPA0C Xbst.XPA0 Xbst.XPB0C Xbst.XPB0 Xbst.XPB1 Xbst.XPB1C Xbst.XPA1 Xbst.XPA1C}}
+    {p {Xbst.XPKI Xbst.XPDI Xbst.XPK0B Xbst.XPK0A Xbst.XPK1A Xbst.XPK1B}}
+    {p {Xwdrv.XPDI Xwdrv.XPWI Xwdrv.XPGB Xwdrv.XPGA Xwdrv.XPS0B Xwdrv.XPS0A Xwdrv.XPS1A Xwdrv.XPS1B}}
+    {n {Xwdrv.XNDI Xwdrv.XNWI Xwdrv.XNGA Xwdrv.XNGB Xwdrv.XNS0A Xwdrv.XNS0B Xwdrv.XNS1B Xwdrv.XNS1A}}
+    {n {Xwdrv.XNPG0 Xwdrv.XNPS0 (Xwdrv.XNPS1) (Xwdrv.XNPG1)}}
+    {p {Xwdrv.XPHW0 Xwdrv.XPHS0 (Xwdrv.XPHS1) (Xwdrv.XPHW1)}}
     {p {Xpre.XPBL Xpre.XPEQ (Xpre.XPBLB)}}
-    {p {Xwdrv.XPDI Xwdrv.XPWI Xwdrv.XPGA Xwdrv.XPGB Xwdrv.XPHW0 Xwdrv.XPHW1}}
-    {p {Xwdrv.XPS0A Xwdrv.XPS0B Xwdrv.XPHS0 Xwdrv.XPHS1 Xwdrv.XPS1B Xwdrv.XPS1A}}
-    {n {Xwdrv.XNS0A Xwdrv.XNS0B Xwdrv.XNPS0 Xwdrv.XNPS1 Xwdrv.XNS1B Xwdrv.XNS1A}}
-    {n {Xwdrv.XNDI Xwdrv.XNWI Xwdrv.XNGA Xwdrv.XNGB Xwdrv.XNPG0 Xwdrv.XNPG1}}
-    {n {Xbst.XNKI Xbst.XNDI Xbst.XNK0A Xbst.XNK0B Xbst.XNK1A Xbst.XNK1B}}
-    {n {Xbst.XNA0 Xbst.XNA0C Xbst.XNB0 Xbst.XNB0C Xbst.XNA1 Xbst.XNA1C Xbst.XNB1 Xbst.XNB1C}}
-    {p {Xbst.XPA0 Xbst.XPA0C Xbst.XPB0 Xbst.XPB0C Xbst.XPA1 Xbst.XPA1C Xbst.XPB1 Xbst.XPB1C}}
-    {p {Xbst.XPKI Xbst.XPDI Xbst.XPK0A Xbst.XPK0B Xbst.XPK1A Xbst.XPK1B}}
+    {p {Xsa.XRC Xsa.XRA Xsa.XPA Xsa.XRE (Xsa.XPB) (Xsa.XRB) (Xsa.XRD)}}
+    {n {dummy Xsa.XIA1 Xsa.XIB1 (Xsa.XIB2) (Xsa.XIA2) dummy}}
+    {n {Xsa.XNA Xsa.XT1 (Xsa.XT2) (Xsa.XNB)}}
 }
 
 # rules in um
@@ -375,6 +375,15 @@ proc column_order {units} {
     return [list $order [lindex $nets 0] [lindex $nets 1]]
 }
 
+# bl and blb at the two ends of a group of tracks, so they never run side by side
+proc apart {nets} {
+    set middle {}
+    foreach net $nets { if {$net ni {bl blb}} { lappend middle $net } }
+    if {"bl" in $nets} { set middle [linsert $middle 0 bl] }
+    if {"blb" in $nets} { lappend middle blb }
+    return $middle
+}
+
 # rows and channels from the bottom up; channel k lies above row k and takes
 # the drain and source drops of row k below the gate drops of row k + 1
 set channel_levels {}
@@ -389,13 +398,13 @@ for {set channel -1} {$channel < $nrows} {incr channel} {
             lappend lower $d $s
         }
         lappend lower [expr {[lindex $row_items $channel 0] eq "n" ? "vss" : "vdd"}]
-        set lower [lsort -unique $lower]
+        set lower [apart [lsort -unique $lower]]
     }
     if {$channel + 1 < $nrows} {
         foreach item [lindex $row_items [expr {$channel + 1}] 1] {
             lappend upper [lindex $item 2 1]
         }
-        set upper [lsort -unique $upper]
+        set upper [apart [lsort -unique $upper]]
     }
     set level [dict create]
     foreach net $lower {
@@ -450,12 +459,42 @@ foreach net $core_ports {
     if {![dict exists $net_tracks $net]} { fail "port $net reaches no device" }
 }
 
+# terminal positions from the row centre, as the drawing below places them
+proc row_offsets {items kind} {
+    global tap_width tap_gap device_gap cell_geometry
+    set supply [expr {$kind eq "n" ? "vss" : "vdd"}]
+    set x [expr {-[row_width $items] / 2.0}]
+    set offsets [list $supply [expr {$x + $tap_width / 2.0}]]
+    set x [expr {$x + $tap_width + $tap_gap}]
+    foreach item $items {
+        lassign $item name kind nets w l mirrored cell
+        lassign $nets d g s
+        if {$mirrored} { lassign [list $s $d] d s }
+        lassign [dict get $cell_geometry $cell] half left right
+        set origin [expr {$x + $half}]
+        lappend offsets $d [expr {$origin + $left}] $s [expr {$origin + $right}] $g $origin
+        set x [expr {$x + 2 * $half + $device_gap}]
+    }
+    lappend offsets $supply [expr {$x - $device_gap + $tap_gap + $tap_width / 2.0}]
+    return $offsets
+}
+set net_offsets [dict create]
+foreach row $row_items {
+    foreach {net offset} [row_offsets [lindex $row 1] [lindex $row 0]] {
+        dict lappend net_offsets $net $offset
+    }
+}
+
 # trunk spans; trunks that never overlap share a slot
 set spans [dict create]
 foreach net $trunk_nets {
     set ys {}
     foreach track [dict get $net_tracks $net] { lappend ys [lindex $track 2] }
-    dict set spans $net [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    set offsets [dict get $net_offsets $net]
+    set total 0.0
+    foreach offset $offsets { set total [expr {$total + $offset}] }
+    dict set spans $net [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] \
+        [expr {$total / [llength $offsets]}]]
 }
 set trunk_nets [lsort -command {apply {{a b} {
     upvar spans spans
@@ -489,38 +528,54 @@ proc free_slots {pitch} {
     return $slots
 }
 
-proc pack_trunks {slots} {
-    global trunk_nets spans
-    set used [dict create]
+# each trunk takes the free slot nearest the middle of its vias, one clear
+# slot away from any trunk beside it where it can, so that neither its tracks
+# nor its parallel runs add much load
+proc pack_trunks {pitch slots} {
+    global trunk_nets spans shield trunk_pitch
     set placement [dict create]
+    set fixed [concat [dict values [cap_trunks $pitch]] [list [expr {$shield / 2.0}] [expr {$pitch - $shield / 2.0}]]]
     foreach net $trunk_nets {
-        lassign [dict get $spans $net] low high
-        set found ""
-        foreach slot $slots {
+        lassign [dict get $spans $net] low high offset
+        set mean [expr {$pitch / 2.0 + $offset}]
+        set ranked [lsort -real -index 1 [lmap slot $slots {list $slot [expr {abs($slot - $mean)}]}]]
+        set free {}
+        set spaced {}
+        foreach pair $ranked {
+            set slot [lindex $pair 0]
+            set distance 1e9
+            foreach x $fixed { set distance [expr {min($distance, abs($slot - $x))}] }
             set clear 1
-            if {[dict exists $used $slot]} {
-                foreach interval [dict get $used $slot] {
-                    lassign $interval a b
-                    if {$low - 0.6 < $b && $high + 0.6 > $a} { set clear 0; break }
+            dict for {other at} $placement {
+                lassign [dict get $spans $other] a b
+                if {$low - 0.6 < $b && $high + 0.6 > $a} {
+                    if {$at == $slot} { set clear 0; break }
+                    set distance [expr {min($distance, abs($slot - $at))}]
                 }
             }
-            if {$clear} { set found $slot; break }
+            if {!$clear} continue
+            lappend free $slot
+            if {$distance > 2 * $trunk_pitch - 1e-6} { lappend spaced $slot }
         }
-        if {$found eq ""} { return "" }
-        dict lappend used $found [list $low $high]
-        dict set placement $net $found
+        if {[llength $free] == 0} { return "" }
+        dict set placement $net [lindex [expr {[llength $spaced] ? $spaced : $free}] 0]
     }
     return $placement
 }
 
 set pitch [expr {ceil(($widest + 1.0) / 0.1) * 0.1}]
 set pitch [expr {max($pitch, 2 * ($cap_offset + 1.215 + 0.9))}]
-while {[set trunk_x [pack_trunks [free_slots $pitch]]] eq ""} {
+while {[set trunk_x [pack_trunks $pitch [free_slots $pitch]]] eq ""} {
     set pitch [expr {$pitch + $trunk_pitch}]
 }
 set pitch [snap $pitch]
 set centre [expr {$pitch / 2.0}]
 set trunk_x [dict merge $trunk_x [cap_trunks $pitch]]
+if {[info exists env(QS_DEBUG)]} {
+    dict for {net x} $trunk_x {
+        if {[dict exists $spans $net]} { puts "trunk $net $x [dict get $spans $net]" }
+    }
+}
 
 #------------------------------------------------------------------------------
 # Devices, taps and drops
@@ -668,6 +723,25 @@ dict for {net x} $trunk_x {
 }
 foreach x $shield_x {
     rect metal4 [expr {$x - $shield / 2.0}] 0 [expr {$x + $shield / 2.0}] $core_top
+}
+
+# the array's bitlines and shields are on Metal2, so both come down to it
+# over the cap region and meet the array at the top edge
+set stub_y [expr {$core_top - 1.0}]
+foreach net {bl blb} {
+    set x [dict get $trunk_x $net]
+    via via3 $x $stub_y
+    via via2 $x $stub_y
+    rect metal3 [expr {$x - 0.1}] [expr {$stub_y - 0.4}] [expr {$x + 0.1}] [expr {$stub_y + 0.4}]
+    rect metal2 [expr {$x - 0.1}] [expr {$stub_y - 0.15}] [expr {$x + 0.1}] $core_top
+}
+foreach x $shield_x {
+    rect metal2 [expr {$x - $shield / 2.0}] $rows_top [expr {$x + $shield / 2.0}] $core_top
+    foreach y [list [expr {$rows_top + 0.5}] $stub_y] {
+        via via3 $x $y
+        via via2 $x $y
+        rect metal3 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
+    }
 }
 
 #------------------------------------------------------------------------------
