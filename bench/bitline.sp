@@ -4,6 +4,7 @@ Negative bitline depth and half-select disturb, three columns at code 3
 *==============================================================================
 
 .include $ROOT/spice/qs_bitcol.spice
+.include $ROOT/spice/qs_colio.spice
 
 .param period = {vdd < 1.08 ? 20n : 10n}
 .param t_edge = 0.5n
@@ -51,25 +52,16 @@ Xrow   wl0    0  cparasitic c=18.5f
 *------------------------------------------------------------------------------
 * Columns 1 and 3 flank column 2, the one measured
 *------------------------------------------------------------------------------
-* Each column carries its sense amplifier, idle with sae low, whose input
-* gates add about 6.5 fF to each bitline.
+* Each column carries its whole periphery (qs_colio) with the sense amplifier
+* idle, sae low; its input gates add about 6.5 fF to each bitline.
 Xcol1  bl1 blb1 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 qs_bitcol
-Xpre1  bl1 blb1 pch_n vdd qs_precharge
-Xdrv1  bl1 blb1 d1 wen kick vdd 0 qs_wdrv
-Xbst1  bl1 blb1 d1 kick code code vdd 0 qs_boost
-Xsa1   bl1 blb1 0 q1_n qb1_n vdd 0 qs_sa
+Xio1   bl1 blb1 pch_n wen kick d1 code code 0 q1_n qb1_n vdd 0 qs_colio
 
 Xcol2  bl2 blb2 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 qs_bitcol
-Xpre2  bl2 blb2 pch_n vdd qs_precharge
-Xdrv2  bl2 blb2 d2 wen kick vdd 0 qs_wdrv
-Xbst2  bl2 blb2 d2 kick code code vdd 0 qs_boost
-Xsa2   bl2 blb2 0 q2_n qb2_n vdd 0 qs_sa
+Xio2   bl2 blb2 pch_n wen kick d2 code code 0 q2_n qb2_n vdd 0 qs_colio
 
 Xcol3  bl3 blb3 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 qs_bitcol
-Xpre3  bl3 blb3 pch_n vdd qs_precharge
-Xdrv3  bl3 blb3 d3 wen kick vdd 0 qs_wdrv
-Xbst3  bl3 blb3 d3 kick code code vdd 0 qs_boost
-Xsa3   bl3 blb3 0 q3_n qb3_n vdd 0 qs_sa
+Xio3   bl3 blb3 pch_n wen kick d3 code code 0 q3_n qb3_n vdd 0 qs_colio
 
 *------------------------------------------------------------------------------
 * Cell states
@@ -166,14 +158,14 @@ foreach k 0 1 2 3
     let t_plate = -1
     let t_wl = -1
     meas tran t_clk     when v(clk)=$&half rise=1
-    meas tran t_release when v(xdrv2.go)=$&half fall=1
+    meas tran t_release when v(xio2.xwdrv.go)=$&half fall=1
     meas tran t_kick    when v(kick)=$&half rise=1
     meas tran t_wl      when v(wl0)=$&half rise=1
     if data2 = 0
-        meas tran t_plate when v(xbst2.pb_bl)=$&half fall=1
+        meas tran t_plate when v(xio2.xbst.pb_bl)=$&half fall=1
         let low = v(bl2)
     else
-        meas tran t_plate when v(xbst2.pb_blb)=$&half fall=1
+        meas tran t_plate when v(xio2.xbst.pb_blb)=$&half fall=1
         let low = v(blb2)
     end
     if t_clk lt 0 or t_release lt 0 or t_kick lt 0 or t_plate lt 0 or t_wl lt 0
