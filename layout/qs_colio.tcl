@@ -3,7 +3,7 @@
 #==============================================================================
 
 # Run under magic -dnull -noconsole with the kit's magicrc. QS_ROOT names the
-# project and QS_GDS the file to write.
+# project, QS_GDS the file to write and QS_CIF, if set, a flat CIF copy.
 
 set root [expr {[info exists env(QS_ROOT)] ? $env(QS_ROOT) : [pwd]}]
 set out  [expr {[info exists env(QS_GDS)] ? $env(QS_GDS) : "build/layout/qs_colio.gds"}]
@@ -771,4 +771,9 @@ puts [format "qs_colio: pitch %.2f um, height %.2f um, %d rows, %d trunks" \
 
 file mkdir [file dirname $out]
 gds write $out
+
+# flat CIF for the project's own rule script; Magic adds the extension
+if {[info exists env(QS_CIF)]} {
+    cif flat [file rootname $env(QS_CIF)]
+}
 quit -noprompt

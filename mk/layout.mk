@@ -7,7 +7,10 @@ COLIO_GDS := build/layout/qs_colio.gds
 COLIO_SRC := layout/qs_colio.tcl spice/qs_colio.spice \
              $(addprefix build/cells/,qs_precharge.spice qs_wdrv.spice qs_boost.spice qs_sa.spice)
 
-BUILD += $(COLIO_GDS)
+COLIO_CIF := build/layout/qs_colio.cif
+
+BUILD += $(COLIO_GDS) $(COLIO_CIF)
+TESTS += kitrules-test
 
 .PHONY: layout
 layout: $(COLIO_GDS)
@@ -15,9 +18,26 @@ layout: $(COLIO_GDS)
 # Magic leaves its own files in the folder it starts in
 $(COLIO_GDS): $(COLIO_SRC)
 	@mkdir -p build/layout/run
-	cd build/layout/run && QS_ROOT=$(CURDIR) QS_GDS=$(CURDIR)/$@.tmp \
+	rm -f $(COLIO_CIF)
+	cd build/layout/run && QS_ROOT=$(CURDIR) QS_GDS=$(CURDIR)/$@.tmp QS_CIF=$(CURDIR)/$(COLIO_CIF) \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/qs_colio.tcl \
 	    > ../magic.log 2>&1 < /dev/null; \
 	    status=$$?; grep '^qs_colio' ../magic.log; exit $$status
 	@test -s $@.tmp || { echo "qs_colio: no layout written, see build/layout/magic.log"; exit 1; }
 	mv $@.tmp $@
+
+$(COLIO_CIF): $(COLIO_GDS)
+	@test -s $@ || { echo "qs_colio: no flat CIF written, see build/layout/magic.log"; exit 1; }
+
+# the kit's LU.b and wide-line spacing, measured by the project's own script
+.PHONY: kitrules-test kit-rules
+kitrules-test: $(COLIO_CIF) scripts/kitrules.tcl tests/kitrules.test
+	tclsh tests/kitrules.test $(COLIO_CIF)
+
+kit-rules: $(COLIO_CIF)
+	tclsh scripts/kitrules.tcl $(COLIO_CIF)
+
+# picture for the documentation, committed beside its script
+.PHONY: layout-png
+layout-png: $(COLIO_CIF) layout/qs_colio_png.tcl
+	tclsh layout/qs_colio_png.tcl $(COLIO_CIF) doc/qs_colio.png
