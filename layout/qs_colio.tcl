@@ -152,7 +152,6 @@ set wire        0.20
 set via_end     0.15    ;# metal past a via centre
 set row_margin  0.45    ;# row edge to first track
 set shield      0.30
-set cap_offset  1.70    ;# cap column centre from the core centre
 set cap_gap     0.60
 set tap_width   1.00
 set tap_height  0.60
@@ -447,6 +446,18 @@ foreach plate {bl blb} side {-1 1} {
     lassign [column_order [dict get $cap_columns $plate]] order outer inner
     lappend cap_plan [list $plate $side $order $outer $inner]
 }
+# the two columns sit apart by a plate gap and by TopMetal1's 1.64 um space
+set plate_half 0.0
+set top_half 0.82
+dict for {plate units} $cap_columns {
+    foreach unit $units {
+        lassign $unit name bottom w l
+        set plate_half [expr {max($plate_half, max($w, $l) / 2.0 + 0.6)}]
+        set top_half [expr {max($top_half, max($w, $l) / 2.0 + 0.2)}]
+    }
+}
+set cap_offset [snap [expr {max($plate_half + $cap_gap / 2.0, $top_half + 0.82)}]]
+
 set cap_nets {bl blb}
 foreach column $cap_plan { lappend cap_nets [lindex $column 3] [lindex $column 4] }
 
@@ -564,7 +575,7 @@ proc pack_trunks {pitch slots} {
 }
 
 set pitch [expr {ceil(($widest + 1.0) / 0.1) * 0.1}]
-set pitch [expr {max($pitch, 2 * ($cap_offset + 1.215 + 0.9))}]
+set pitch [expr {max($pitch, 2 * ($cap_offset + $plate_half + 0.9))}]
 while {[set trunk_x [pack_trunks $pitch [free_slots $pitch]]] eq ""} {
     set pitch [expr {$pitch + $trunk_pitch}]
 }
@@ -683,7 +694,7 @@ foreach column $cap_plan {
     set pad_y [expr {$y + 0.6}]
     rect metal5 [expr {$x - 0.6}] [expr {$pad_y - 0.6}] [expr {$x + 0.6}] [expr {$pad_y + 0.6}]
     rect via5 [expr {$x - 0.31}] [expr {$pad_y - 0.31}] [expr {$x + 0.31}] [expr {$pad_y + 0.31}]
-    rect metal6 [expr {$x - 0.82}] [expr {$first_y - 0.82}] [expr {$x + 0.82}] [expr {$pad_y + 0.82}]
+    rect metal6 [expr {$x - $top_half}] [expr {$first_y - $top_half}] [expr {$x + $top_half}] [expr {$pad_y + 0.82}]
     via via4 $x $pad_y
     dict lappend trunk_ends $plate $pad_y
     set core_top [expr {max($core_top, $pad_y + 0.82 + 0.6)}]
