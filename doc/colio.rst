@@ -1,0 +1,119 @@
+==========================================
+qs_colio: drawn column periphery
+==========================================
+
+1. Design
+=========
+
+qs_colio is one column's periphery: bitline precharge and equaliser, write
+driver, boost bank and StrongARM sense amplifier. It is drawn by
+``layout/qs_colio.tcl``, a Magic batch script, which reads every device and
+size from ``spice/qs_colio.spice`` and the leaf netlists in
+``build/cells/``, so a resized leaf is redrawn by ``make layout`` alone. The
+transistors come from Magic's own SG13G2 generators, whose layouts the kit's
+KLayout deck accepts. The MIM units are drawn by the script itself, because
+Magic's generator refuses a cap_cmim under 2 um.
+
+.. image:: qs_colio.png
+
+The core is 14.0 um wide and 109.2 um tall. The array sits above it, and
+the bitlines and shields meet the array at the top edge on Metal2, the array's
+bitline layer. The 14.0 um column pitch is set by the widest row of eight
+write-driver devices, so the array's cell must be drawn at that pitch, which
+any 6T cell under logic rules can meet. A grounded shield runs along both
+column boundaries on Metal4 over the full height and on Metal2 over the cap
+region, so abutted columns share a 0.6 um shield at every boundary.
+
+Twelve rows of devices run from the boost bank at the bottom, through the
+write driver and precharge, to the sense amplifier at the top, with the two
+cap columns above them. Each row holds one device type, with a substrate or
+well tie at both ends. The drain and source of every device rise on Metal2
+to a channel above its row, and its gate drops on Metal2 to the channel below.
+Each net has its own Metal3 track in a channel, and a net that spans channels
+runs on a vertical Metal4 trunk, placed near the middle of its connections
+and one free slot away from its neighbours where there is room.
+
+The matched parts are placed as follows.
+
+=========================  ==================================================
+Part                       Placement
+=========================  ==================================================
+Input pair                 One row, dummy A B B A dummy, each device 5/0.35 um;
+                           the dummies have every terminal on vss
+Latch and tail             NA T1 T2 NB, mirrored about the centre line
+Sense PMOS                 RC RA PA RE PB RB RD, mirrored about the centre line
+Precharge                  PBL PEQ PBLB, mirrored about the centre line
+Boost units                Two columns of cap_cmim, one per bitline, two-unit
+                           weight above and below the one-unit weight
+=========================  ==================================================
+
+2. Ports
+========
+
+The ports are labelled on Metal4 in the top cell in the order of
+``spice/qs_colio.spice``.
+
+=====  ========  =================================================
+Order  Port      Function
+=====  ========  =================================================
+1, 2   bl, blb   Bitlines, on to the array at the top edge
+3      pch_n     Precharge, active low
+4      wen       Write enable
+5      kick      Boost kick and pull-down release
+6      d         Write data
+7, 8   code0, 1  Boost code
+9      sae       Sense-amplifier enable
+10, 11 q_n, qb_n Sense-amplifier outputs
+12, 13 vdd, vss  Supply; vss is also the shield
+=====  ========  =================================================
+
+3. Checks
+=========
+
+``signoff/colio.toml`` holds the core to the kit's KLayout deck, LVS against
+``spice/qs_colio.spice``, Magic's capacitance extraction and one row, the
+bitline minimum at the top code on one column (``bench/colio_kick.sp``), at
+tt and the two kick extremes. The results below are from
+``signoff run signoff/colio.toml``, which takes about 15 s.
+
+==========================  ================================================
+Check                       Result
+==========================  ================================================
+DRC, kit deck               no violation
+LVS                         76 devices and 13 ports match
+Extracted wiring            222 fF in all; 16 fF on each bitline, of which
+                            8 fF couple it to its own boost plates
+colio_kick, extracted       -165 mV at tt, -3 mV at sf, -125 mV at fs
+colio_kick, schematic       -231 mV at tt, -178 mV at sf, -256 mV at fs
+Planted fault               live end dummies in the input row, caught by LVS
+==========================  ================================================
+
+The kick row is open. On the extracted core the minimum-size inverters of
+the write driver and boost bank drive 5 to 12 fF of wiring, so the pull-down
+is released with the bitline still above ground at sf and the plates fall
+after the wordline opens (``doc/failures.rst``, note 27).
+
+4. Kit rules
+============
+
+``scripts/kitrules.tcl`` measures two of the kit's rules on the flat CIF that
+the layout script writes beside the GDS (``make kit-rules``). LU.b requires
+every point of N+ diffusion outside NWell within 20 um of a contacted p+
+tie; the script samples each N+ area every 0.25 um and at its corners and
+reports the worst distance. The wide-line rules are measured on the boxes of
+the flat CIF.
+
+=============  ==========  =========  ==========
+Layer          Width over  Run over   Space
+=============  ==========  =========  ==========
+Metal1         0.30 um     1 um       0.22 um
+Metal2 to 5    0.39 um     1 um       0.24 um
+Metal1 to 5    10 um       10 um      0.60 um
+TopMetal2      5 um        50 um      5 um
+=============  ==========  =========  ==========
+
+A wide line that the CIF splits into narrow boxes is not seen as wide. The
+drawn core has its farthest N+ 6.1 um from a tie and no wide-line
+violation. ``tests/kitrules.test`` runs the script on the cases in
+``tests/cases/kitrules/``, which ``tests/kitrules_cases.tcl`` writes, and on
+the drawn core.

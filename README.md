@@ -86,8 +86,15 @@ writes and eight reads), with a plot of its waveforms in
 
     make function-tt
 
+The drawn column periphery, its flat CIF and the kit-rule measurement
+(`doc/colio.rst`):
+
+    make layout
+    make kit-rules
+
 The tests: the unit tests (noise-margin extraction, trim logic, write-bench
-measurement), then `signoff run` on every configuration in `signoff/`:
+measurement, kit rules), then `signoff run` on every configuration in
+`signoff/`:
 
     make test
 
@@ -97,7 +104,8 @@ measurement), then `signoff run` on every configuration in `signoff/`:
 ## 4 Tools
 
 The project needs ngspice (45, with XSPICE and d_cosim), xschem, Icarus
-Verilog, Yosys, Tcl 8.6 with tcltest, the IHP SG13G2 kit under `$PDK_ROOT`,
+Verilog, Yosys, Magic, KLayout and netgen, Tcl 8.6 with tcltest, ImageMagick
+for the layout picture, the IHP SG13G2 kit under `$PDK_ROOT`,
 the stock OpenROAD flow for the trim logic, and `signoff`, the sign-off
 command, which judges every row of the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. Items not met yet are listed in
@@ -110,8 +118,9 @@ verdict, and only SIGNOFF PASS is signed off. Items not met yet are listed in
 | `xschem/` | Leaf cells, netlisted by `make` into `build/cells/` |
 | `spice/` | Hand-written and generated SPICE above the leaves |
 | `rtl/` | Trim logic |
+| `layout/` | Magic script of the drawn core and its picture |
 | `bench/` | ngspice decks and Tcl command benches |
 | `scripts/` | Netlisting, generators, noise-margin extraction, synthesis |
 | `signoff/` | Sign-off configuration, locked limits, pending list |
 | `tests/` | Unit tests, their cases and the planted faults |
-| `doc/` | Design review and design failures |
+| `doc/` | Design review, design failures and the drawn core |
