@@ -16,18 +16,20 @@ Magic's generator refuses a cap_cmim under 2 um.
 
 .. image:: qs_colio.png
 
-The core is 14.0 um wide and 109.2 um tall. The array sits above it, and
+The core is 14.5 um wide and 99.9 um tall. The array sits above it, and
 the bitlines and shields meet the array at the top edge on Metal2, the array's
-bitline layer. The 14.0 um column pitch is set by the widest row of eight
-write-driver devices, so the array's cell must be drawn at that pitch, which
+bitline layer. The 14.5 um column pitch is set by the widest rows of eight
+devices, so the array's cell must be drawn at that pitch, which
 any 6T cell under logic rules can meet. A grounded shield runs along both
 column boundaries on Metal4 over the full height and on Metal2 over the cap
 region, so abutted columns share a 0.6 um shield at every boundary.
 
 Twelve rows of devices run from the boost bank at the bottom, through the
 write driver and precharge, to the sense amplifier at the top, with the two
-cap columns above them. Each row holds one device type, with a substrate or
-well tie at both ends. The drain and source of every device rise on Metal2
+cap columns above them. In the boost bank and the write driver each row
+holds one logic stage, its PMOS on the left in an NWell and its NMOS on the
+right, and drives the stage in the row above. Every row has a substrate or
+well tie at each end. The drain and source of every device rise on Metal2
 to a channel above its row, and its gate drops on Metal2 to the channel below.
 Each net has its own Metal3 track in a channel, and a net that spans channels
 runs on a vertical Metal4 trunk, placed near the middle of its connections
@@ -74,24 +76,24 @@ Order  Port      Function
 ``spice/qs_colio.spice``, Magic's capacitance extraction and one row, the
 bitline minimum at the top code on one column (``bench/colio_kick.sp``), at
 tt and the two kick extremes. The results below are from
-``signoff run signoff/colio.toml``, which takes about 15 s.
+``signoff run signoff/colio.toml``, which takes about 13 s.
 
 ==========================  ================================================
 Check                       Result
 ==========================  ================================================
 DRC, kit deck               no violation
 LVS                         76 devices and 13 ports match
-Extracted wiring            222 fF in all; 16 fF on each bitline, of which
-                            8 fF couple it to its own boost plates
-colio_kick, extracted       -165 mV at tt, -3 mV at sf, -125 mV at fs
+Extracted wiring            197 fF in all; 16 fF on each bitline, of which
+                            7 to 8 fF couple it to its own boost plates
+colio_kick, extracted       -209 mV at tt, -65 mV at sf, -178 mV at fs
 colio_kick, schematic       -231 mV at tt, -178 mV at sf, -256 mV at fs
 Planted fault               live end dummies in the input row, caught by LVS
 ==========================  ================================================
 
-The kick row is open. On the extracted core the minimum-size inverters of
-the write driver and boost bank drive 5 to 12 fF of wiring, so the pull-down
-is released with the bitline still above ground at sf and the plates fall
-after the wordline opens (``doc/failures.rst``, note 27).
+The kick row is open at sf. On the extracted core the minimum-size inverters
+of the write driver and boost bank drive 5 to 10 fF of wiring, so at 0.95 V
+and -40 C the boost plates fall together with the wordline
+(``doc/failures.rst``, note 27).
 
 4. Kit rules
 ============

@@ -220,14 +220,18 @@ substrate ties as psd to match.
 27. Kick released early on the extracted core
 =============================================
 
-With the drawn core extracted, the bitline minimum at the top code on one
-column (colio_kick bench) came to -165 mV at tt, -3 mV at sf (0.95 V,
+With the first drawn core extracted, the bitline minimum at the top code on
+one column (colio_kick bench) came to -165 mV at tt, -3 mV at sf (0.95 V,
 -40 C) and -125 mV at fs, against -231, -178 and -256 mV on the schematic.
 At sf the write pull-down (go) rose about 0.4 ns later than on the
-schematic and was released at the kick with bl still at 0.37 V, so the
-kick started from there. The minimum-size wen, d and kick inverters of the
-write driver and boost bank now drive 5 to 12 fF of wiring each (wen_n,
-sel_bl, go, kick_n, ks_bl), which the schematic does not carry. Shorter
-trunks and a signal-flow row order moved the figures by less than 20 mV.
-The row stays open until the inverters of the write path are sized for
-the extracted load or the kick waits for the pull-down at low supply.
+schematic and was released at the kick with bl still at 0.37 V, and the
+boost plates fell after the wordline had opened. The minimum-size wen, d and
+kick inverters of the write driver and boost bank drove 5 to 12 fF of wiring
+each, which the schematic does not carry, because every row held one device
+type and each stage's nets crossed two or three channels. Rows that hold one
+logic stage, PMOS and NMOS side by side, each driving the row above, cut
+that wiring to 5 to 10 fF and brought the figures to -209 mV at tt and
+-178 mV at fs. At sf the figure is -65 mV: the plates still fall with the
+wordline, so the row stays open until the write path's inverters are sized
+for the extracted load or the wordline waits longer after the kick at low
+supply.

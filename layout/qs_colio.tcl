@@ -125,27 +125,30 @@ if {$core_ports eq ""} { fail "no .subckt in spice/qs_colio.spice" }
 # Floorplan
 #------------------------------------------------------------------------------
 
-# Rows from the bottom up. A name in parentheses is drawn mirrored; "dummy"
-# copies the input device beside it with every terminal on vss.
+# Rows from the bottom up, PMOS ahead of NMOS where a row holds both, so
+# that each logic stage sits in one row and drives the row above it. A name
+# in parentheses is drawn mirrored; "dummy" copies the input device beside it
+# with every terminal on vss.
 set rows {
-    {n {Xbst.XNKI Xbst.XNDI Xbst.XNK0A Xbst.XNK0B Xbst.XNK1B Xbst.XNK1A}}
-    {n {Xbst.XNA0C Xbst.XNA0 Xbst.XNB0C Xbst.XNB0 Xbst.XNB1 Xbst.XNB1C Xbst.XNA1 Xbst.XNA1C}}
-    {p {Xbst.XPA0C Xbst.XPA0 Xbst.XPB0C Xbst.XPB0 Xbst.XPB1 Xbst.XPB1C Xbst.XPA1 Xbst.XPA1C}}
-    {p {Xbst.XPKI Xbst.XPDI Xbst.XPK0B Xbst.XPK0A Xbst.XPK1A Xbst.XPK1B}}
-    {p {Xwdrv.XPDI Xwdrv.XPWI Xwdrv.XPGB Xwdrv.XPGA Xwdrv.XPS0B Xwdrv.XPS0A Xwdrv.XPS1A Xwdrv.XPS1B}}
-    {n {Xwdrv.XNDI Xwdrv.XNWI Xwdrv.XNGA Xwdrv.XNGB Xwdrv.XNS0A Xwdrv.XNS0B Xwdrv.XNS1B Xwdrv.XNS1A}}
-    {n {Xwdrv.XNPG0 Xwdrv.XNPS0 (Xwdrv.XNPS1) (Xwdrv.XNPG1)}}
-    {p {Xwdrv.XPHW0 Xwdrv.XPHS0 (Xwdrv.XPHS1) (Xwdrv.XPHW1)}}
-    {p {Xpre.XPBL Xpre.XPEQ (Xpre.XPBLB)}}
-    {p {Xsa.XRC Xsa.XRA Xsa.XPA Xsa.XRE (Xsa.XPB) (Xsa.XRB) (Xsa.XRD)}}
-    {n {dummy Xsa.XIA1 Xsa.XIB1 (Xsa.XIB2) (Xsa.XIA2) dummy}}
-    {n {Xsa.XNA Xsa.XT1 (Xsa.XT2) (Xsa.XNB)}}
+    {Xbst.XPKI Xbst.XPDI Xbst.XNKI Xbst.XNDI}
+    {Xbst.XPK0B Xbst.XPK0A Xbst.XPK1A Xbst.XPK1B Xbst.XNK0B Xbst.XNK0A Xbst.XNK1A Xbst.XNK1B}
+    {Xbst.XPA0C Xbst.XPA0 Xbst.XPB0 Xbst.XPB0C Xbst.XNA0C Xbst.XNA0 Xbst.XNB0 Xbst.XNB0C}
+    {Xbst.XPA1C Xbst.XPA1 Xbst.XPB1 Xbst.XPB1C Xbst.XNA1C Xbst.XNA1 Xbst.XNB1 Xbst.XNB1C}
+    {Xwdrv.XPDI Xwdrv.XPWI Xwdrv.XNDI Xwdrv.XNWI}
+    {Xwdrv.XPS0B Xwdrv.XPS0A Xwdrv.XPGA Xwdrv.XPGB Xwdrv.XNS0A Xwdrv.XNS0B Xwdrv.XNGA Xwdrv.XNGB}
+    {Xwdrv.XPS1B Xwdrv.XPS1A Xwdrv.XNS1A Xwdrv.XNS1B}
+    {Xwdrv.XPHW0 Xwdrv.XPHS0 (Xwdrv.XPHS1) (Xwdrv.XPHW1) Xwdrv.XNPG0 Xwdrv.XNPS0 (Xwdrv.XNPS1) (Xwdrv.XNPG1)}
+    {Xpre.XPBL Xpre.XPEQ (Xpre.XPBLB)}
+    {Xsa.XRC Xsa.XRA Xsa.XPA Xsa.XRE (Xsa.XPB) (Xsa.XRB) (Xsa.XRD)}
+    {dummy Xsa.XIA1 Xsa.XIB1 (Xsa.XIB2) (Xsa.XIA2) dummy}
+    {Xsa.XNA Xsa.XT1 (Xsa.XT2) (Xsa.XNB)}
 }
 
 # rules in um
 set grid        0.005
 set device_gap  0.40    ;# diffusion to diffusion
 set tap_gap     0.60
+set well_gap    0.60    ;# more between the last PMOS and the first NMOS
 set track_pitch 0.55    ;# drops of both rows meet in one channel
 set trunk_pitch 0.45
 set wire        0.20
@@ -166,14 +169,16 @@ proc snap {value} {
 # every device placed exactly once
 set placed [dict create]
 set dummy_of {}
-foreach row $rows {
-    lassign $row kind names
+foreach names $rows {
+    set previous p
     foreach name $names {
         set name [string trim $name ()]
         if {$name eq "dummy"} continue
         if {![dict exists $devices $name]} { fail "floorplan names $name, which the netlist lacks" }
         if {[dict exists $placed $name]} { fail "$name is placed twice" }
-        if {[lindex [dict get $devices $name] 0] ne $kind} { fail "$name sits in a row of the other type" }
+        set kind [lindex [dict get $devices $name] 0]
+        if {$kind eq "p" && $previous eq "n"} { fail "$name is a PMOS after an NMOS in its row" }
+        set previous $kind
         dict set placed $name 1
     }
 }
@@ -182,7 +187,7 @@ dict for {name device} $devices {
 }
 
 # a row's items: {name kind nets w l mirrored}
-proc row_items {kind names} {
+proc row_items {names} {
     global devices
     set items {}
     foreach entry $names {
@@ -312,15 +317,14 @@ proc place {cell x y} {
 #------------------------------------------------------------------------------
 
 set row_items {}
-foreach row $rows {
-    lassign $row kind names
+foreach names $rows {
     set items {}
-    foreach item [row_items $kind $names] {
+    foreach item [row_items $names] {
         lassign $item name kind nets w l mirrored
         lappend item [device_cell $kind $w $l]
         lappend items $item
     }
-    lappend row_items [list $kind $items]
+    lappend row_items $items
 }
 set nrows [llength $row_items]
 
@@ -340,19 +344,47 @@ load $top
 # Plan: rows, terminals, channel tracks and trunks
 #------------------------------------------------------------------------------
 
-proc row_width {items} {
-    global device_gap tap_gap tap_width cell_geometry
-    set width [expr {2 * ($tap_width + $tap_gap) - $device_gap}]
+# x from the row's left edge: {width well_end taps devices}, with taps as
+# {kind x} and devices as {item origin}; well_end is where the NWell stops,
+# empty without PMOS
+proc row_plan {items} {
+    global device_gap tap_gap tap_width well_gap cell_geometry
+    set first [lindex $items 0 1]
+    set last  [lindex $items end 1]
+    set taps [list [list $first [expr {$tap_width / 2.0}]]]
+    set x [expr {$tap_width + $tap_gap}]
+    set well_end ""
+    set previous $first
+    set placed {}
     foreach item $items {
+        set kind [lindex $item 1]
+        if {$previous eq "p" && $kind eq "n"} {
+            set well_end [expr {$x - ($device_gap + $well_gap) / 2.0}]
+            set x [expr {$x + $well_gap}]
+        }
         set half [lindex [dict get $cell_geometry [lindex $item 6]] 0]
-        set width [expr {$width + 2 * $half + $device_gap}]
+        lappend placed [list $item [expr {$x + $half}]]
+        set x [expr {$x + 2 * $half + $device_gap}]
+        set previous $kind
     }
-    return $width
+    set x [expr {$x - $device_gap + $tap_gap}]
+    lappend taps [list $last [expr {$x + $tap_width / 2.0}]]
+    set width [expr {$x + $tap_width}]
+    if {$well_end eq "" && $last eq "p"} { set well_end $width }
+    return [list $width $well_end $taps $placed]
+}
+
+proc row_width {items} {
+    return [lindex [row_plan $items] 0]
+}
+
+proc supply_of {kind} {
+    expr {$kind eq "n" ? "vss" : "vdd"}
 }
 
 set widest 0.0
-foreach row $row_items {
-    set widest [expr {max($widest, [row_width [lindex $row 1]])}]
+foreach items $row_items {
+    set widest [expr {max($widest, [row_width $items])}]
 }
 
 # one-unit and two-unit weights interleaved down each column
@@ -392,15 +424,14 @@ for {set channel -1} {$channel < $nrows} {incr channel} {
     set lower {}
     set upper {}
     if {$channel >= 0} {
-        foreach item [lindex $row_items $channel 1] {
+        foreach item [lindex $row_items $channel] {
             lassign [lindex $item 2] d g s
-            lappend lower $d $s
+            lappend lower $d $s [supply_of [lindex $item 1]]
         }
-        lappend lower [expr {[lindex $row_items $channel 0] eq "n" ? "vss" : "vdd"}]
         set lower [apart [lsort -unique $lower]]
     }
     if {$channel + 1 < $nrows} {
-        foreach item [lindex $row_items [expr {$channel + 1}] 1] {
+        foreach item [lindex $row_items [expr {$channel + 1}]] {
             lappend upper [lindex $item 2 1]
         }
         set upper [apart [lsort -unique $upper]]
@@ -418,7 +449,7 @@ for {set channel -1} {$channel < $nrows} {incr channel} {
     set y [expr {$y - $track_pitch + $row_margin}]
 
     if {$channel + 1 < $nrows} {
-        lassign [lindex $row_items [expr {$channel + 1}]] kind items
+        set items [lindex $row_items [expr {$channel + 1}]]
         set gate_y [snap [expr {$y + $gate_drop + $via_end}]]
         set row_top $gate_y
         foreach item $items {
@@ -426,7 +457,7 @@ for {set channel -1} {$channel < $nrows} {incr channel} {
             set row_top [expr {max($row_top, $gate_y - $g_y + $top)}]
         }
         set row_top [expr {max($row_top, $gate_y + $tap_y + $tap_height + 0.31)}]
-        lappend bodies [list $kind $gate_y $row_top $items]
+        lappend bodies [list $gate_y $row_top $items]
         set y [expr {$row_top + $row_margin}]
     }
 }
@@ -471,27 +502,29 @@ foreach net $core_ports {
 }
 
 # terminal positions from the row centre, as the drawing below places them
-proc row_offsets {items kind} {
-    global tap_width tap_gap device_gap cell_geometry
-    set supply [expr {$kind eq "n" ? "vss" : "vdd"}]
-    set x [expr {-[row_width $items] / 2.0}]
-    set offsets [list $supply [expr {$x + $tap_width / 2.0}]]
-    set x [expr {$x + $tap_width + $tap_gap}]
-    foreach item $items {
+proc row_offsets {items} {
+    global cell_geometry
+    lassign [row_plan $items] width well_end taps placed
+    set centre [expr {$width / 2.0}]
+    set offsets {}
+    foreach tap $taps {
+        lassign $tap kind x
+        lappend offsets [supply_of $kind] [expr {$x - $centre}]
+    }
+    foreach entry $placed {
+        lassign $entry item origin
         lassign $item name kind nets w l mirrored cell
         lassign $nets d g s
         if {$mirrored} { lassign [list $s $d] d s }
         lassign [dict get $cell_geometry $cell] half left right
-        set origin [expr {$x + $half}]
+        set origin [expr {$origin - $centre}]
         lappend offsets $d [expr {$origin + $left}] $s [expr {$origin + $right}] $g $origin
-        set x [expr {$x + 2 * $half + $device_gap}]
     }
-    lappend offsets $supply [expr {$x - $device_gap + $tap_gap + $tap_width / 2.0}]
     return $offsets
 }
 set net_offsets [dict create]
-foreach row $row_items {
-    foreach {net offset} [row_offsets [lindex $row 1] [lindex $row 0]] {
+foreach items $row_items {
+    foreach {net offset} [row_offsets $items] {
         dict lappend net_offsets $net $offset
     }
 }
@@ -621,27 +654,33 @@ proc tap {kind x y} {
 
 set row 0
 foreach body $bodies {
-    lassign $body kind gate_y row_top items
-    set width [row_width $items]
-    set x [snap [expr {($pitch - $width) / 2.0}]]
-    set supply [expr {$kind eq "n" ? "vss" : "vdd"}]
-    if {$kind eq "p"} {
-        rect nwell 0 [expr {$gate_y - 0.09}] $pitch $row_top
+    lassign $body gate_y row_top items
+    lassign [row_plan $items] width well_end taps placed
+    set x0 [snap [expr {($pitch - $width) / 2.0}]]
+
+    # a row of PMOS alone takes the well across the whole column
+    if {$well_end ne ""} {
+        set right [expr {$well_end == $width ? $pitch : $x0 + $well_end}]
+        rect nwell 0 [expr {$gate_y - 0.09}] $right $row_top
     }
 
-    set tap_x [expr {$x + $tap_width / 2.0}]
-    up_drop $row $supply $tap_x [tap $kind $tap_x [expr {$gate_y + $tap_y}]] $via_end
-    set x [expr {$x + $tap_width + $tap_gap}]
+    foreach entry $taps {
+        lassign $entry kind x
+        set x [expr {$x0 + $x}]
+        up_drop $row [supply_of $kind] $x [tap $kind $x [expr {$gate_y + $tap_y}]] $via_end
+    }
 
-    foreach item $items {
+    foreach entry $placed {
+        lassign $entry item origin
         lassign $item name kind nets w l mirrored cell
         lassign $nets d g s b
-        if {$b ne $supply} { fail "$name has its body on $b, not $supply" }
+        if {$b ne [supply_of $kind]} { fail "$name has its body on $b, not [supply_of $kind]" }
         lassign [dict get $cell_geometry $cell] half left right g_y sd_y top
-        set origin_x [snap [expr {$x + $half}]]
+        set origin_x [snap [expr {$x0 + $origin}]]
         set origin_y [snap [expr {$gate_y - $g_y}]]
         place $cell $origin_x $origin_y
         if {$mirrored} { lassign [list $s $d] d s }
+
         # the generator's contact pads on narrow devices are below the
         # Metal1 minimum area, so each one is lengthened upwards
         foreach contact [list $left $right] net [list $d $s] {
@@ -659,11 +698,7 @@ foreach body $bodies {
         rect metal2 [expr {$origin_x - 0.1}] [expr {$track - 0.15}] [expr {$origin_x + 0.1}] [expr {$via_y + 0.15}]
         via via2 $origin_x $track
         dict lappend track_vias [expr {$row - 1}],upper,$g $origin_x
-        set x [expr {$x + 2 * $half + $device_gap}]
     }
-
-    set x [expr {$x - $device_gap + $tap_gap + $tap_width / 2.0}]
-    up_drop $row $supply $x [tap $kind $x [expr {$gate_y + $tap_y}]] $via_end
     incr row
 }
 
