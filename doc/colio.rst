@@ -16,7 +16,7 @@ Magic's generator refuses a cap_cmim under 2 um.
 
 .. image:: qs_colio.png
 
-The core is 14.5 um wide and 99.9 um tall. The array sits above it, and
+The core is 14.5 um wide and 112.2 um tall. The array sits above it, and
 the bitlines and shields meet the array at the top edge on Metal2, the array's
 bitline layer. The 14.5 um column pitch is set by the widest rows of eight
 devices, so the array's cell must be drawn at that pitch, which
@@ -76,7 +76,7 @@ Order  Port      Function
 ``spice/qs_colio.spice``, Magic's capacitance extraction and one row, the
 bitline minimum at the top code on one column (``bench/colio_kick.sp``), at
 tt and the two kick extremes. The results below are from
-``signoff run signoff/colio.toml``, which takes about 13 s.
+``signoff run signoff/colio.toml``, which takes about 14 s.
 
 ==========================  ================================================
 Check                       Result
@@ -85,13 +85,13 @@ DRC, kit deck               no violation
 LVS                         76 devices and 13 ports match
 Extracted wiring            197 fF in all; 16 fF on each bitline, of which
                             7 to 8 fF couple it to its own boost plates
-colio_kick, extracted       -209 mV at tt, -65 mV at sf, -178 mV at fs
+colio_kick, extracted       -219 mV at tt, -75 mV at sf, -187 mV at fs
 colio_kick, schematic       -231 mV at tt, -178 mV at sf, -256 mV at fs
 Planted fault               live end dummies in the input row, caught by LVS
 ==========================  ================================================
 
 The kick row is open at sf. On the extracted core the minimum-size inverters
-of the write driver and boost bank drive 5 to 10 fF of wiring, so at 0.95 V
+of the write driver and boost bank drive 4 to 9 fF of wiring, so at 0.95 V
 and -40 C the boost plates fall together with the wordline
 (``doc/failures.rst``, note 27).
 

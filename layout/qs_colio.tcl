@@ -149,7 +149,7 @@ set grid        0.005
 set device_gap  0.40    ;# diffusion to diffusion
 set tap_gap     0.60
 set well_gap    0.60    ;# more between the last PMOS and the first NMOS
-set track_pitch 0.55    ;# drops of both rows meet in one channel
+set track_pitch 0.70    ;# drops of both rows meet in one channel; wider for less coupling
 set trunk_pitch 0.45
 set wire        0.20
 set via_end     0.15    ;# metal past a via centre
