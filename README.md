@@ -43,8 +43,9 @@ trim search.
 
 The table gives each row of the specification with its limit and its worst
 figure over the corners that the row names. Every figure comes from the
-schematic with estimated wire loads; none is extracted yet, and the model
-does not exist yet. The run is the whole sign-off of the commit in CI
+schematic with estimated wire loads, from the run before the column
+periphery was drawn; the drawn core and its extracted figures are in
+`doc/colio.rst`. The model does not exist yet. The run is the whole sign-off of the commit in CI
 (`signoff run signoff/quell.toml`), whose report is
 `build/signoff/quell/report.json`.
 
