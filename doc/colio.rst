@@ -16,7 +16,7 @@ Magic's generator refuses a cap_cmim under 2 um.
 
 .. image:: qs_colio.png
 
-The core is 14.5 um wide and 112.2 um tall. The array sits above it, and
+The core is 14.5 um wide and 108.7 um tall. The array sits above it, and
 the bitlines and shields meet the array at the top edge on Metal2, the array's
 bitline layer. The 14.5 um column pitch is set by the widest rows of eight
 devices, so the array's cell must be drawn at that pitch, which
@@ -31,8 +31,9 @@ holds one logic stage, its PMOS on the left in an NWell and its NMOS on the
 right, and drives the stage in the row above. Every row has a substrate or
 well tie at each end. The drain and source of every device rise on Metal2
 to a channel above its row, and its gate drops on Metal2 to the channel below.
-Each net has its own Metal3 track in a channel, and a net that spans channels
-runs on a vertical Metal4 trunk, placed near the middle of its connections
+Each net has its own Metal3 track in a channel, one track where it leaves a
+row and enters the next through the same channel, and a net that spans
+channels runs on a vertical Metal4 trunk, placed near the middle of its connections
 and one free slot away from its neighbours where there is room.
 
 The matched parts are placed as follows.
@@ -76,22 +77,22 @@ Order  Port      Function
 ``spice/qs_colio.spice``, Magic's capacitance extraction and one row, the
 bitline minimum at the top code on one column (``bench/colio_kick.sp``), at
 tt and the two kick extremes. The results below are from
-``signoff run signoff/colio.toml``, which takes about 14 s.
+``signoff run signoff/colio.toml``, which takes about 12 s.
 
 ==========================  ================================================
 Check                       Result
 ==========================  ================================================
 DRC, kit deck               no violation
 LVS                         76 devices and 13 ports match
-Extracted wiring            197 fF in all; 16 fF on each bitline, of which
+Extracted wiring            191 fF in all; 16 fF on each bitline, of which
                             7 to 8 fF couple it to its own boost plates
-colio_kick, extracted       -219 mV at tt, -75 mV at sf, -187 mV at fs
+colio_kick, extracted       -234 mV at tt, -75 mV at sf, -204 mV at fs
 colio_kick, schematic       -231 mV at tt, -178 mV at sf, -256 mV at fs
 Planted fault               live end dummies in the input row, caught by LVS
 ==========================  ================================================
 
 The kick row is open at sf. On the extracted core the minimum-size inverters
-of the write driver and boost bank drive 4 to 9 fF of wiring, so at 0.95 V
+of the write driver and boost bank drive 3 to 9 fF of wiring, so at 0.95 V
 and -40 C the boost plates fall together with the wordline
 (``doc/failures.rst``, note 27).
 
@@ -115,7 +116,7 @@ TopMetal2      5 um        50 um      5 um
 =============  ==========  =========  ==========
 
 A wide line that the CIF splits into narrow boxes is not seen as wide. The
-drawn core has its farthest N+ 6.1 um from a tie and no wide-line
+drawn core has its farthest N+ 7.4 um from a tie and no wide-line
 violation. ``tests/kitrules.test`` runs the script on the cases in
 ``tests/cases/kitrules/``, which ``tests/kitrules_cases.tcl`` writes, and on
 the drawn core.

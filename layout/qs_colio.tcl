@@ -417,6 +417,68 @@ proc apart {nets} {
 
 # rows and channels from the bottom up; channel k lies above row k and takes
 # the drain and source drops of row k below the gate drops of row k + 1
+# drops of a row from its centre: {net x up|down}
+proc row_drops {items} {
+    global cell_geometry
+    lassign [row_plan $items] width well_end taps placed
+    set centre [expr {$width / 2.0}]
+    set drops {}
+    foreach tap $taps {
+        lassign $tap kind x
+        lappend drops [list [supply_of $kind] [expr {$x - $centre}] up]
+    }
+    foreach entry $placed {
+        lassign $entry item origin
+        lassign $item name kind nets w l mirrored cell
+        lassign $nets d g s
+        if {$mirrored} { lassign [list $s $d] d s }
+        lassign [dict get $cell_geometry $cell] half left right
+        set origin [expr {$origin - $centre}]
+        lappend drops [list $d [expr {$origin + $left}] up] [list $s [expr {$origin + $right}] up] \
+            [list $g $origin down]
+    }
+    return $drops
+}
+
+# A net that leaves row k and enters row k + 1 through the same channel
+# takes one track there. A drop from below to such a track and a drop from
+# above to another one must not overlap, so where the two come within a
+# Metal2 pitch the lower one's track goes below; a net caught in a loop of
+# such orders keeps a track on each side.
+proc shared_order {shared below above} {
+    set after [dict create]
+    foreach net $shared { dict set after $net {} }
+    foreach up $below {
+        lassign $up a xa dir
+        if {$dir ne "up" || $a ni $shared} continue
+        foreach down $above {
+            lassign $down b xb dir
+            if {$dir ne "down" || $b ni $shared || $a eq $b} continue
+            if {abs($xa - $xb) < 0.5 && $b ni [dict get $after $a]} { dict lappend after $a $b }
+        }
+    }
+    set order {}
+    set left $shared
+    while {[llength $left]} {
+        set ready {}
+        foreach net $left {
+            set blocked 0
+            foreach other $left {
+                if {$other ne $net && $net in [dict get $after $other]} { set blocked 1; break }
+            }
+            if {!$blocked} { lappend ready $net }
+        }
+        if {[llength $ready] == 0} {
+            # a loop: the first net left goes back to two tracks
+            set left [lrange $left 1 end]
+            continue
+        }
+        lappend order {*}$ready
+        set left [lmap net $left { expr {$net in $ready ? [continue] : $net} }]
+    }
+    return $order
+}
+
 set channel_levels {}
 set bodies {}
 set y $row_margin
@@ -436,12 +498,25 @@ for {set channel -1} {$channel < $nrows} {incr channel} {
         }
         set upper [apart [lsort -unique $upper]]
     }
+    set shared {}
+    if {$channel >= 0 && $channel + 1 < $nrows} {
+        set both [lmap net $lower { expr {$net in $upper ? $net : [continue]} }]
+        set shared [shared_order $both [row_drops [lindex $row_items $channel]] \
+            [row_drops [lindex $row_items [expr {$channel + 1}]]]]
+    }
     set level [dict create]
     foreach net $lower {
+        if {$net in $shared} continue
         dict set level lower,$net [snap $y]
         set y [expr {$y + $track_pitch}]
     }
+    foreach net $shared {
+        dict set level lower,$net [snap $y]
+        dict set level upper,$net [snap $y]
+        set y [expr {$y + $track_pitch}]
+    }
     foreach net $upper {
+        if {$net in $shared} continue
         dict set level upper,$net [snap $y]
         set y [expr {$y + $track_pitch}]
     }
@@ -463,11 +538,14 @@ for {set channel -1} {$channel < $nrows} {incr channel} {
 }
 set rows_top $y
 
-# tracks of each net: {channel key y}
+# tracks of each net: {channel key y}, a shared track once
 set net_tracks [dict create]
 for {set channel -1} {$channel < $nrows} {incr channel} {
-    dict for {key y} [lindex $channel_levels [expr {$channel + 1}]] {
-        dict lappend net_tracks [lindex [split $key ,] 1] [list $channel $key $y]
+    set level [lindex $channel_levels [expr {$channel + 1}]]
+    dict for {key y} $level {
+        lassign [split $key ,] side net
+        if {$side eq "upper" && [dict exists $level lower,$net] && [dict get $level lower,$net] == $y} continue
+        dict lappend net_tracks $net [list $channel $key $y]
     }
 }
 
@@ -632,12 +710,30 @@ proc track_of {channel key} {
     return [dict get [lindex $channel_levels [expr {$channel + 1}]] $key]
 }
 
+# Metal2 to Metal3 on a track; on a shared track a drop from the other side
+# that lands within a via pitch is joined on Metal2 instead
+set track_cuts [dict create]
+proc track_via {channel side net x y} {
+    global track_vias track_cuts
+    set key $channel,$y,$net
+    if {[dict exists $track_cuts $key]} {
+        foreach other [dict get $track_cuts $key] {
+            if {abs($other - $x) < 0.45} {
+                rect metal2 [expr {min($x, $other) - 0.1}] [expr {$y - 0.15}] \
+                    [expr {max($x, $other) + 0.1}] [expr {$y + 0.15}]
+                return
+            }
+        }
+    }
+    via via2 $x $y
+    dict lappend track_cuts $key $x
+    dict lappend track_vias $channel,$side,$net $x
+}
+
 proc up_drop {channel net x y {below 0.0}} {
-    global track_vias
     set track [track_of $channel lower,$net]
     rect metal2 [expr {$x - 0.1}] [expr {$y - $below}] [expr {$x + 0.1}] [expr {$track + 0.15}]
-    via via2 $x $track
-    dict lappend track_vias $channel,lower,$net $x
+    track_via $channel lower $net $x $track
 }
 
 proc tap {kind x y} {
@@ -696,8 +792,7 @@ foreach body $bodies {
         via via1 $origin_x $via_y
         set track [track_of [expr {$row - 1}] upper,$g]
         rect metal2 [expr {$origin_x - 0.1}] [expr {$track - 0.15}] [expr {$origin_x + 0.1}] [expr {$via_y + 0.15}]
-        via via2 $origin_x $track
-        dict lappend track_vias [expr {$row - 1}],upper,$g $origin_x
+        track_via [expr {$row - 1}] upper $g $origin_x $track
     }
     incr row
 }
@@ -744,7 +839,12 @@ set shield_x [list [expr {$shield / 2.0}] [expr {$pitch - $shield / 2.0}]]
 dict for {net list} $net_tracks {
     foreach track $list {
         lassign $track channel key y
-        set xs [dict get $track_vias $channel,$key]
+        set xs {}
+        foreach side {lower upper} {
+            if {[dict exists $track_vias $channel,$side,$net] && [track_of $channel $side,$net] == $y} {
+                lappend xs {*}[dict get $track_vias $channel,$side,$net]
+            }
+        }
         if {$net eq "vss"} {
             lappend xs {*}$shield_x
             foreach x $shield_x { via via3 $x $y }
