@@ -16,9 +16,9 @@ Magic's generator refuses a cap_cmim under 2 um.
 
 .. image:: qs_colio.png
 
-The core is 14.5 um wide and 108.7 um tall. The array sits above it, and
+The core is 14.6 um wide and 108.0 um tall. The array sits above it, and
 the bitlines and shields meet the array at the top edge on Metal2, the array's
-bitline layer. The 14.5 um column pitch is set by the widest rows of eight
+bitline layer. The 14.6 um column pitch is set by the widest rows of eight
 devices, so the array's cell must be drawn at that pitch, which
 any 6T cell under logic rules can meet. A grounded shield runs along both
 column boundaries on Metal4 over the full height and on Metal2 over the cap
@@ -77,22 +77,22 @@ Order  Port      Function
 ``spice/qs_colio.spice``, Magic's capacitance extraction and one row, the
 bitline minimum at the top code on one column (``bench/colio_kick.sp``), at
 tt and the two kick extremes. The results below are from
-``signoff run signoff/colio.toml``, which takes about 12 s.
+``signoff run signoff/colio.toml``, which takes about 13 s.
 
 ==========================  ================================================
 Check                       Result
 ==========================  ================================================
 DRC, kit deck               no violation
 LVS                         76 devices and 13 ports match
-Extracted wiring            191 fF in all; 16 fF on each bitline, of which
+Extracted wiring            189 fF in all; 16 fF on each bitline, of which
                             7 to 8 fF couple it to its own boost plates
-colio_kick, extracted       -234 mV at tt, -75 mV at sf, -204 mV at fs
+colio_kick, extracted       -237 mV at tt, -117 mV at sf, -209 mV at fs
 colio_kick, schematic       -231 mV at tt, -178 mV at sf, -256 mV at fs
 Planted fault               live end dummies in the input row, caught by LVS
 ==========================  ================================================
 
 The kick row is open at sf. On the extracted core the minimum-size inverters
-of the write driver and boost bank drive 3 to 9 fF of wiring, so at 0.95 V
+of the write driver and boost bank drive 3 to 8 fF of wiring, so at 0.95 V
 and -40 C the boost plates fall together with the wordline
 (``doc/failures.rst``, note 27).
 

@@ -230,8 +230,8 @@ kick inverters of the write driver and boost bank drove 5 to 12 fF of wiring
 each, which the schematic does not carry, because every row held one device
 type and each stage's nets crossed two or three channels. Rows that hold one
 logic stage, PMOS and NMOS side by side, each driving the row above, cut
-that wiring to 3 to 9 fF, and Metal3 tracks 0.7 um apart cut the coupling
-between them, which brought the figures to -234 mV at tt and -204 mV at fs.
-At sf the figure is -75 mV: the plates still fall with the wordline, so the row stays open until the write path's inverters are sized
+that wiring to 3 to 8 fF, and Metal3 tracks 0.7 um apart cut the coupling
+between them, which brought the figures to -237 mV at tt and -209 mV at fs.
+At sf the figure is -117 mV: the plates still fall with the wordline, so the row stays open until the write path's inverters are sized
 for the extracted load or the wordline waits longer after the kick at low
 supply.

@@ -135,8 +135,8 @@ set rows {
     {Xbst.XPA0C Xbst.XPA0 Xbst.XPB0 Xbst.XPB0C Xbst.XNA0C Xbst.XNA0 Xbst.XNB0 Xbst.XNB0C}
     {Xbst.XPA1C Xbst.XPA1 Xbst.XPB1 Xbst.XPB1C Xbst.XNA1C Xbst.XNA1 Xbst.XNB1 Xbst.XNB1C}
     {Xwdrv.XPDI Xwdrv.XPWI Xwdrv.XNDI Xwdrv.XNWI}
-    {Xwdrv.XPS0B Xwdrv.XPS0A Xwdrv.XPGA Xwdrv.XPGB Xwdrv.XNS0A Xwdrv.XNS0B Xwdrv.XNGA Xwdrv.XNGB}
-    {Xwdrv.XPS1B Xwdrv.XPS1A Xwdrv.XNS1A Xwdrv.XNS1B}
+    {Xwdrv.XPGA Xwdrv.XPGB Xwdrv.XNGA Xwdrv.XNGB}
+    {Xwdrv.XPS0B Xwdrv.XPS0A Xwdrv.XPS1A Xwdrv.XPS1B Xwdrv.XNS0A Xwdrv.XNS0B Xwdrv.XNS1B Xwdrv.XNS1A}
     {Xwdrv.XPHW0 Xwdrv.XPHS0 (Xwdrv.XPHS1) (Xwdrv.XPHW1) Xwdrv.XNPG0 Xwdrv.XNPS0 (Xwdrv.XNPS1) (Xwdrv.XNPG1)}
     {Xpre.XPBL Xpre.XPEQ (Xpre.XPBLB)}
     {Xsa.XRC Xsa.XRA Xsa.XPA Xsa.XRE (Xsa.XPB) (Xsa.XRB) (Xsa.XRD)}
