@@ -75,9 +75,9 @@ Order  Port      Function
 
 ``signoff/colio.toml`` holds the core to the kit's KLayout deck, LVS against
 ``spice/qs_colio.spice``, Magic's capacitance extraction and one row, the
-bitline minimum at the top code on one column (``bench/colio_kick.sp``), at
-tt and the two kick extremes. The results below are from
-``signoff run signoff/colio.toml``, which takes about 13 s.
+bitline minimum at the top code on one column for both data values
+(``bench/colio_kick.sp``), at tt and the two kick extremes. The results below are from
+``signoff run signoff/colio.toml``, which takes about 17 s.
 
 ==========================  ================================================
 Check                       Result
@@ -86,15 +86,18 @@ DRC, kit deck               no violation
 LVS                         76 devices and 13 ports match
 Extracted wiring            189 fF in all; 16 fF on each bitline, of which
                             7 to 8 fF couple it to its own boost plates
-colio_kick, extracted       -237 mV at tt, -117 mV at sf, -209 mV at fs
-colio_kick, schematic       -231 mV at tt, -178 mV at sf, -256 mV at fs
+colio_kick, extracted       -209 and -188 mV at tt, -117 and -102 mV at sf,
+                            -237 and -218 mV at fs (bl, then blb kicked)
+colio_kick, schematic       -231 mV at tt, -178 mV at sf, -256 mV at fs, both
 Planted fault               live end dummies in the input row, caught by LVS
 ==========================  ================================================
 
-The kick row is open at sf. On the extracted core the minimum-size inverters
-of the write driver and boost bank drive 3 to 8 fF of wiring, so at 0.95 V
-and -40 C the boost plates fall together with the wordline
-(``doc/failures.rst``, note 27).
+The kick row is open at sf. On the extracted core the boost bank's
+minimum-size inverters drive 3 to 5 fF of wiring and its plate drivers 14 to
+17 fF, so at 0.95 V and -40 C the boost plates fall together with the
+wordline (``doc/failures.rst``, note 27). The plate nets run beside the
+bitlines, which couples each bitline to its own plates by 7 to 8 fF and
+deepens the kick about as much as their load on the bitline takes away.
 
 4. Kit rules
 ============

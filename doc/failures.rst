@@ -221,17 +221,20 @@ substrate ties as psd to match.
 =============================================
 
 With the first drawn core extracted, the bitline minimum at the top code on
-one column (colio_kick bench) came to -165 mV at tt, -3 mV at sf (0.95 V,
--40 C) and -125 mV at fs, against -231, -178 and -256 mV on the schematic.
-At sf the write pull-down (go) rose about 0.4 ns later than on the
-schematic and was released at the kick with bl still at 0.37 V, and the
+one column (colio_kick bench, bl kicked) came to -125 mV at tt, -3 mV at sf
+(0.95 V, -40 C) and -165 mV at fs, against -231, -178 and -256 mV on the
+schematic. At sf the write pull-down (go) rose about 0.4 ns later than on
+the schematic and was released at the kick with bl still at 0.37 V, and the
 boost plates fell after the wordline had opened. The minimum-size wen, d and
 kick inverters of the write driver and boost bank drove 5 to 12 fF of wiring
 each, which the schematic does not carry, because every row held one device
 type and each stage's nets crossed two or three channels. Rows that hold one
-logic stage, PMOS and NMOS side by side, each driving the row above, cut
-that wiring to 3 to 8 fF, and Metal3 tracks 0.7 um apart cut the coupling
-between them, which brought the figures to -237 mV at tt and -209 mV at fs.
-At sf the figure is -117 mV: the plates still fall with the wordline, so the row stays open until the write path's inverters are sized
+logic stage, PMOS and NMOS side by side, each driving the row above through
+a single shared track, and Metal3 tracks 0.7 um apart cut that wiring to 3 to
+8 fF. With both data values judged, the figures are now -209 and -188 mV at
+tt, -237 and -218 mV at fs, and -117 and -102 mV at sf. At sf the plates
+still fall with the wordline: kick to plate takes 0.77 ns against 0.40 ns on
+the schematic, about half of it in the 17 fF of the plate nets' trunks. The
+row stays open until the boost bank's inverters and plate drivers are sized
 for the extracted load or the wordline waits longer after the kick at low
 supply.
