@@ -96,8 +96,8 @@ The kick row is open at sf. On the extracted core the boost bank's
 minimum-size inverters drive 3 to 5 fF of wiring and its plate drivers 14 to
 17 fF, so at 0.95 V and -40 C the boost plates fall together with the
 wordline (``doc/failures.rst``, note 27). The plate nets run beside the
-bitlines, which couples each bitline to its own plates by 7 to 8 fF and
-deepens the kick about as much as their load on the bitline takes away.
+bitlines, which couples each bitline to its own plates by 7 to 8 fF in
+parallel with the MIM units.
 
 4. Kit rules
 ============
