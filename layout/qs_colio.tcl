@@ -168,7 +168,6 @@ proc snap {value} {
 
 # every device placed exactly once
 set placed [dict create]
-set dummy_of {}
 foreach names $rows {
     set previous p
     foreach name $names {
@@ -579,30 +578,10 @@ foreach net $core_ports {
     if {![dict exists $net_tracks $net]} { fail "port $net reaches no device" }
 }
 
-# terminal positions from the row centre, as the drawing below places them
-proc row_offsets {items} {
-    global cell_geometry
-    lassign [row_plan $items] width well_end taps placed
-    set centre [expr {$width / 2.0}]
-    set offsets {}
-    foreach tap $taps {
-        lassign $tap kind x
-        lappend offsets [supply_of $kind] [expr {$x - $centre}]
-    }
-    foreach entry $placed {
-        lassign $entry item origin
-        lassign $item name kind nets w l mirrored cell
-        lassign $nets d g s
-        if {$mirrored} { lassign [list $s $d] d s }
-        lassign [dict get $cell_geometry $cell] half left right
-        set origin [expr {$origin - $centre}]
-        lappend offsets $d [expr {$origin + $left}] $s [expr {$origin + $right}] $g $origin
-    }
-    return $offsets
-}
 set net_offsets [dict create]
 foreach items $row_items {
-    foreach {net offset} [row_offsets $items] {
+    foreach drop [row_drops $items] {
+        lassign $drop net offset
         dict lappend net_offsets $net $offset
     }
 }
@@ -693,11 +672,6 @@ while {[set trunk_x [pack_trunks $pitch [free_slots $pitch]]] eq ""} {
 set pitch [snap $pitch]
 set centre [expr {$pitch / 2.0}]
 set trunk_x [dict merge $trunk_x [cap_trunks $pitch]]
-if {[info exists env(QS_DEBUG)]} {
-    dict for {net x} $trunk_x {
-        if {[dict exists $spans $net]} { puts "trunk $net $x [dict get $spans $net]" }
-    }
-}
 
 #------------------------------------------------------------------------------
 # Devices, taps and drops
