@@ -52,8 +52,8 @@ Xrow   wl0    0  cparasitic c=18.5f
 *------------------------------------------------------------------------------
 * Columns 1 and 3 flank column 2, the one measured
 *------------------------------------------------------------------------------
-* Each column carries its whole periphery, the sense amplifier idle with sae
-* low.
+* Each column carries its whole periphery (qs_colio) with the sense amplifier
+* idle, sae low; its input gates add about 6.5 fF to each bitline.
 Xcol1  bl1 blb1 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 qs_bitcol
 Xio1   bl1 blb1 pch_n wen kick d1 code code 0 q1_n qb1_n vdd 0 qs_colio
 
