@@ -53,23 +53,28 @@ Xrow   wl0    0  cparasitic c=18.5f
 *------------------------------------------------------------------------------
 * Each column carries its sense amplifier, idle with sae low, whose input
 * gates add about 6.5 fF to each bitline.
-Xcol1  bl1 blb1 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 qs_bitcol
+Xcol1  bl1 blb1 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vss_a 0 qs_bitcol
 Xpre1  bl1 blb1 pch_n vdd qs_precharge
 Xdrv1  bl1 blb1 d1 wen kick vdd 0 qs_wdrv
 Xbst1  bl1 blb1 d1 kick code code vdd 0 qs_boost
 Xsa1   bl1 blb1 0 q1_n qb1_n vdd 0 qs_sa
 
-Xcol2  bl2 blb2 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 qs_bitcol
+Xcol2  bl2 blb2 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vss_a 0 qs_bitcol
 Xpre2  bl2 blb2 pch_n vdd qs_precharge
 Xdrv2  bl2 blb2 d2 wen kick vdd 0 qs_wdrv
 Xbst2  bl2 blb2 d2 kick code code vdd 0 qs_boost
 Xsa2   bl2 blb2 0 q2_n qb2_n vdd 0 qs_sa
 
-Xcol3  bl3 blb3 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 qs_bitcol
+Xcol3  bl3 blb3 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vss_a 0 qs_bitcol
 Xpre3  bl3 blb3 pch_n vdd qs_precharge
 Xdrv3  bl3 blb3 d3 wen kick vdd 0 qs_wdrv
 Xbst3  bl3 blb3 d3 kick code code vdd 0 qs_boost
 Xsa3   bl3 blb3 0 q3_n qb3_n vdd 0 qs_sa
+
+* array ground, one slice per column, on while precharge is off
+Xva1   vss_a pch_n vdd 0 qs_vssa
+Xva2   vss_a pch_n vdd 0 qs_vssa
+Xva3   vss_a pch_n vdd 0 qs_vssa
 
 *------------------------------------------------------------------------------
 * Cell states

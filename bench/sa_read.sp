@@ -32,8 +32,9 @@ Xa9    a9 a9_src vdrv 0 sg13g2_buf_1
 *------------------------------------------------------------------------------
 * Timing, replica and two rows
 *------------------------------------------------------------------------------
-Xctrl  clk vdd 0 0 trip pch_n wl_en rwl wen kick sae vdd 0 qs_ctrl
-Xrep   rwl pch_n trip vdd 0 qs_replica
+Xctrl  clk vdd 0 0 trip pch_n wl_en rwl wen kick sae act vdd 0 qs_ctrl
+Xrep   rwl pch_n trip vdd vdd vss_a 0 qs_replica
+Xvar   vss_a act vdd 0 qs_vssa
 
 Xg5    a5 vdd wl_en row5_n vdd 0 qs_nand3
 Xw5    row5_n wl5 vdd 0 qs_wldrv
@@ -48,7 +49,8 @@ Xcw9   wl9 0 cparasitic c=17f
 * Column and pin load
 *------------------------------------------------------------------------------
 Xcol   0 0 0 0 0 wl5 0 0 0 wl9 0 0 0 0 0 0 0 pch_n wen kick 0 0 0 sae vdd rst_n
-+      rd dout vdd 0 qs_column
++      rd dout vdd vdd vdd vss_a 0 qs_column
+Xvac   vss_a act vdd 0 qs_vssa
 Xcdout dout 0 cparasitic c=15f
 
 * row 5 holds 1 and row 9 holds 0, the rest alternate

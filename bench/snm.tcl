@@ -34,8 +34,8 @@ Vwl   wl   0 {vdd}
 Vin   in   0 0
 
 * halves
-XA    in outa bl wl vdd 0 qs_halfcell
-XB    in outb bl wl vdd 0 qs_halfcell
+XA    in outa bl wl vdd 0 0 qs_halfcell
+XB    in outb bl wl vdd 0 0 qs_halfcell
 
 .control
 set num_threads=1

@@ -163,7 +163,8 @@ proc netlist {} {
     for {set r 0} {$r < 17} {incr r} {
         lappend wordlines [expr {$r == $trim_row || $r == $user_row ? "wl$r" : 0}]
     }
-    lappend rows "Xcol   bl blb [join $wordlines] vdd 0 qs_bitcol"
+    lappend rows "Xcol   bl blb [join $wordlines] vdd vss_a 0 qs_bitcol"
+    lappend rows "Xvsa   vss_a pch_n vdd 0 qs_vssa"
     lappend rows "Xpre   bl blb pch_n vdd qs_precharge"
     lappend rows "Xdrv   bl blb d wen kick vdd 0 qs_wdrv"
     lappend rows "Xbst   bl blb d kick code0 code1 vdd 0 qs_boost"

@@ -39,13 +39,13 @@ puts "* track beside it, 0.08 fF to the substrate and the Metal1 below, $to_vdd 
 puts "* the cell's inner vdd track and $across fF to the other bitline. With the pass"
 puts "* gates (about 2.7 fF) a bare bitline comes to about 14 fF."
 puts ""
-puts ".subckt qs_bitcol bl blb [join $wordlines] vdd vss"
+puts ".subckt qs_bitcol bl blb [join $wordlines] vdd vss_a vss"
 puts ""
 puts "*------------------------------------------------------------------------------"
 puts "* Cells, row 0 next to the periphery, row 16 (trim row) at the far end"
 puts "*------------------------------------------------------------------------------"
 for {set r 0} {$r < $rows} {incr r} {
-    puts [format "XC%-3d bl blb %-5s vdd vss qs_bitcell" $r wl$r]
+    puts [format "XC%-3d bl blb %-5s vdd vss_a vss qs_bitcell" $r wl$r]
 }
 puts ""
 puts "*------------------------------------------------------------------------------"

@@ -70,14 +70,16 @@ Xbclk clk clk_src vdrv vss sg13g2_buf_4
 "
 }
 
-proc macro {} {
+# supplies in the port order of qs_macro: control, cells, array footer,
+# column periphery, decoder, output latches
+proc macro {{supplies {vdd vdd vdd vdd vdd vdd}}} {
     set pins "clk rst_n a0 a1 a2 a3"
     for {set i 0} {$i < 16} {incr i} { append pins " din$i" }
     append pins " we"
     for {set i 0} {$i < 16} {incr i} { append pins " dout$i" }
     append pins " t_sel t_en t_we t_pat tc0 tc1"
     for {set i 0} {$i < 16} {incr i} { append pins " rd$i" }
-    set text "Xm [wrap $pins] vdd vss qs_macro\n\n* each dout carries a kit inverter and wire, 15 fF in all\n"
+    set text "Xm [wrap "$pins $supplies"] vss qs_macro\n\n* each dout carries a kit inverter and wire, 15 fF in all\n"
     for {set i 0} {$i < 16} {incr i} {
         append text "Xld$i dl$i dout$i vdrv vss sg13g2_inv_1\n"
         append text "Xcd$i dout$i vss cparasitic c=12f\n"

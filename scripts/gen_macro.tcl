@@ -107,6 +107,9 @@ set text "* [string repeat = 76]
 
 * The trim logic sits outside this subcircuit and connects through the
 * t_* ports, tcode0/tcode1 and rd0..rd15, so a bench can hold it static.
+* Each leakage group has a supply port of its own. vdd feeds the control,
+* the input latches and the trim mux; every bench but the leakage bench
+* ties the six supplies together.
 
 .subckt qs_macro clk rst_n a0 a1 a2 a3
 + [names din 16]
@@ -114,7 +117,7 @@ set text "* [string repeat = 76]
 + [names dout 16]
 + t_sel t_en t_we t_pat tcode0 tcode1
 + [names rd 16]
-+ vdd vss
++ vdd vdd_cells vdd_footer vdd_column vdd_decoder vdd_output vss
 
 [rule]
 * clock and reset buffers
@@ -185,11 +188,11 @@ Xusr   tsel_l user            vdd vss qs_inv
 [rule]
 * timing, decoder and replica
 [rule]
-Xctl   clk_b en_l we_l tsel_l trip pch_n wl_en rwl wen kick sae vdd vss qs_ctrl
+Xctl   clk_b en_l we_l tsel_l trip pch_n wl_en rwl wen kick sae act vdd vss qs_ctrl
 Xdec   a0_l a1_l a2_l a3_l tsel_l wl_en
 +      [names wl 17]
-+      vdd vss qs_decoder
-Xrep   rwl pch_n trip vdd vss qs_replica
++      vdd_decoder vss qs_decoder
+Xrep   rwl pch_n trip vdd_column vdd_cells vss_a vss qs_replica
 
 * row wire across 16 columns and the replica, about 40 um at 0.15 fF/um
 "
@@ -204,6 +207,7 @@ Xckik  kick  vss cparasitic c=8f
 Xcsae  sae   vss cparasitic c=8f
 Xcc0   code0 vss cparasitic c=8f
 Xcc1   code1 vss cparasitic c=8f
+Xcact  act   vss cparasitic c=8f
 
 [rule]
 * columns
@@ -211,8 +215,19 @@ Xcc1   code1 vss cparasitic c=8f
 "
 foreach i [range 16] {
     append text [format "Xcol%-2d [names wl 17]\n" $i]
-    append text "+      pch_n wen kick d_l$i code0 code1 sae user rst_b rd$i dout$i vdd vss qs_column\n"
+    append text "+      pch_n wen kick d_l$i code0 code1 sae user rst_b rd$i dout$i\n"
+    append text "+      vdd_column vdd_cells vdd_output vss_a vss qs_column\n"
 }
+append text "
+[rule]
+* array ground, one slice for each column and one for the replica
+[rule]
+"
+foreach i [range 16] {
+    append text [format "Xva%-3d vss_a act vdd_footer vss qs_vssa\n" $i]
+}
+append text "Xvar   vss_a act vdd_footer vss qs_vssa
+"
 append text "
 .ends qs_macro
 "

@@ -276,6 +276,25 @@ set cells(qs_wtimer) {
 }
 
 #------------------------------------------------------------------------------
+# Array ground switch, one slice per column
+#------------------------------------------------------------------------------
+
+set cells(qs_vssa) {
+    "Array ground footer and clamp, one column"
+    {vss_a act vdd vss}
+    {
+        {n NI1  act_n  act    vss   0.15u 0.13u "local buffer, off in standby"}
+        {p PI1  act_n  act    vdd   0.30u 0.20u "on in standby"}
+        {n NI2  foot   act_n  vss   0.30u 0.13u "holds the footer off in standby"}
+        {p PI2  foot   act_n  vdd   1.00u 0.20u "turns on 8 um of footer gate, 0.2 um channel for leakage"}
+        {n NF1  vss_a  foot   fm    4.00u 0.13u "footer stack, carries the read currents of about 1.2 cells"}
+        {n NF2  fm     foot   vss   4.00u 0.13u "two off devices in standby, a fifth of the leakage of one"}
+        {n NC1  vss_a  vss_a  cm    0.15u 0.13u "clamp: two diodes in series hold vss_a near 0.28 V at ff 85 C"}
+        {n NC2  cm     cm     vss   0.15u 0.13u "second clamp diode"}
+    }
+}
+
+#------------------------------------------------------------------------------
 # Main
 #------------------------------------------------------------------------------
 

@@ -9,28 +9,28 @@
 * the cell's inner vdd track and 0.02 fF to the other bitline. With the pass
 * gates (about 2.7 fF) a bare bitline comes to about 14 fF.
 
-.subckt qs_bitcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 vdd vss
+.subckt qs_bitcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 vdd vss_a vss
 
 *------------------------------------------------------------------------------
 * Cells, row 0 next to the periphery, row 16 (trim row) at the far end
 *------------------------------------------------------------------------------
-XC0   bl blb wl0   vdd vss qs_bitcell
-XC1   bl blb wl1   vdd vss qs_bitcell
-XC2   bl blb wl2   vdd vss qs_bitcell
-XC3   bl blb wl3   vdd vss qs_bitcell
-XC4   bl blb wl4   vdd vss qs_bitcell
-XC5   bl blb wl5   vdd vss qs_bitcell
-XC6   bl blb wl6   vdd vss qs_bitcell
-XC7   bl blb wl7   vdd vss qs_bitcell
-XC8   bl blb wl8   vdd vss qs_bitcell
-XC9   bl blb wl9   vdd vss qs_bitcell
-XC10  bl blb wl10  vdd vss qs_bitcell
-XC11  bl blb wl11  vdd vss qs_bitcell
-XC12  bl blb wl12  vdd vss qs_bitcell
-XC13  bl blb wl13  vdd vss qs_bitcell
-XC14  bl blb wl14  vdd vss qs_bitcell
-XC15  bl blb wl15  vdd vss qs_bitcell
-XC16  bl blb wl16  vdd vss qs_bitcell
+XC0   bl blb wl0   vdd vss_a vss qs_bitcell
+XC1   bl blb wl1   vdd vss_a vss qs_bitcell
+XC2   bl blb wl2   vdd vss_a vss qs_bitcell
+XC3   bl blb wl3   vdd vss_a vss qs_bitcell
+XC4   bl blb wl4   vdd vss_a vss qs_bitcell
+XC5   bl blb wl5   vdd vss_a vss qs_bitcell
+XC6   bl blb wl6   vdd vss_a vss qs_bitcell
+XC7   bl blb wl7   vdd vss_a vss qs_bitcell
+XC8   bl blb wl8   vdd vss_a vss qs_bitcell
+XC9   bl blb wl9   vdd vss_a vss qs_bitcell
+XC10  bl blb wl10  vdd vss_a vss qs_bitcell
+XC11  bl blb wl11  vdd vss_a vss qs_bitcell
+XC12  bl blb wl12  vdd vss_a vss qs_bitcell
+XC13  bl blb wl13  vdd vss_a vss qs_bitcell
+XC14  bl blb wl14  vdd vss_a vss qs_bitcell
+XC15  bl blb wl15  vdd vss_a vss qs_bitcell
+XC16  bl blb wl16  vdd vss_a vss qs_bitcell
 
 *------------------------------------------------------------------------------
 * Bitline wire, a 6.0 um lead from the periphery then one segment per row

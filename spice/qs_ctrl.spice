@@ -2,7 +2,7 @@
 * qs_ctrl.spice    Access timing: precharge, wordline, write, sense
 * ============================================================================
 
-.subckt qs_ctrl clk en we tsel trip pch_n wl_en rwl wen kick sae vdd vss
+.subckt qs_ctrl clk en we tsel trip pch_n wl_en rwl wen kick sae act vdd vss
 
 * ----------------------------------------------------------------------------
 * access kind, settled while the input latches are open
@@ -22,6 +22,13 @@ Xnacc  clk en acc_n           vdd vss qs_nand2
 Xiwen  wen_i wen_n            vdd vss qs_inv
 Xnpch  acc_n wen_n pch_i      vdd vss qs_nand2
 Xpch   pch_i pch_n            vdd vss qs_drv
+
+* ----------------------------------------------------------------------------
+* array footer on for the whole access
+* ----------------------------------------------------------------------------
+* act follows the precharge stop, so the footer turns on three gates ahead
+* of the wordline and stays on while a slow write holds wen.
+Xact   pch_i act              vdd vss qs_drv
 
 * ----------------------------------------------------------------------------
 * read: wordline open from the clock edge until the replica trips

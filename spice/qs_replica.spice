@@ -8,32 +8,32 @@
 * rbl is precharged with the data bitlines, so it stays low once tripped and
 * holds sae until the clock falls.
 
-.subckt qs_replica rwl pch_n trip vdd vss
+.subckt qs_replica rwl pch_n trip vdd vdd_cells vss_a vss
 
-* cells, row 0 nearest the periphery
-Xc0   rbl rblb vss vdd vss qs_bitcell
-Xc1   rbl rblb vss vdd vss qs_bitcell
-Xc2   rbl rblb vss vdd vss qs_bitcell
-Xc3   rbl rblb vss vdd vss qs_bitcell
-Xc4   rbl rblb vss vdd vss qs_bitcell
-Xc5   rbl rblb vss vdd vss qs_bitcell
-Xc6   rbl rblb vss vdd vss qs_bitcell
-Xc7   rbl rblb vss vdd vss qs_bitcell
-Xc8   rbl rblb vss vdd vss qs_bitcell
-Xc9   rbl rblb vss vdd vss qs_bitcell
-Xc10  rbl rblb vss vdd vss qs_bitcell
-Xc11  rbl rblb vss vdd vss qs_bitcell
-Xc12  rbl rblb vss vdd vss qs_bitcell
-Xc13  rbl rblb rwl vdd vss qs_rcell
-Xc14  rbl rblb rwl vdd vss qs_rcell
-Xc15  rbl rblb rwl vdd vss qs_rcell
-Xc16  rbl rblb rwl vdd vss qs_rcell
+* cells, row 0 nearest the periphery, on the array ground like the data cells
+Xc0   rbl rblb vss vdd_cells vss_a vss qs_bitcell
+Xc1   rbl rblb vss vdd_cells vss_a vss qs_bitcell
+Xc2   rbl rblb vss vdd_cells vss_a vss qs_bitcell
+Xc3   rbl rblb vss vdd_cells vss_a vss qs_bitcell
+Xc4   rbl rblb vss vdd_cells vss_a vss qs_bitcell
+Xc5   rbl rblb vss vdd_cells vss_a vss qs_bitcell
+Xc6   rbl rblb vss vdd_cells vss_a vss qs_bitcell
+Xc7   rbl rblb vss vdd_cells vss_a vss qs_bitcell
+Xc8   rbl rblb vss vdd_cells vss_a vss qs_bitcell
+Xc9   rbl rblb vss vdd_cells vss_a vss qs_bitcell
+Xc10  rbl rblb vss vdd_cells vss_a vss qs_bitcell
+Xc11  rbl rblb vss vdd_cells vss_a vss qs_bitcell
+Xc12  rbl rblb vss vdd_cells vss_a vss qs_bitcell
+Xc13  rbl rblb rwl vdd_cells vss_a vss qs_rcell
+Xc14  rbl rblb rwl vdd_cells vss_a vss qs_rcell
+Xc15  rbl rblb rwl vdd_cells vss_a vss qs_rcell
+Xc16  rbl rblb rwl vdd_cells vss_a vss qs_rcell
 
 * bitline wire and shield, the totals of a data column in one piece each
 Xgl   rbl  vss  cparasitic c=7.96f
 Xgr   rblb vss  cparasitic c=7.96f
-Xvl   rbl  vdd  cparasitic c=2.34f
-Xvr   rblb vdd  cparasitic c=2.34f
+Xvl   rbl  vdd_cells cparasitic c=2.34f
+Xvr   rblb vdd_cells cparasitic c=2.34f
 Xx    rbl  rblb cparasitic c=0.94f
 
 * periphery loads
