@@ -424,16 +424,69 @@ write_file access.sp $deck
 #------------------------------------------------------------------------------
 # leakage.sp
 #------------------------------------------------------------------------------
-# Clock stopped low, array holding a checkerboard, trim logic as its
-# synthesised netlist after a reset pulse. The logic has its own supply so
-# that its share is printed apart.
+# Clock stopped low, array holding a checkerboard, trim port static in user
+# mode at code 3. Each leakage group of the macro has a supply of its own.
+# Beside the macro, one column with its 17 cells and its one array ground
+# slice settles on a separate supply, so both array grounds are printed.
+# The trim logic is the synthesised netlist held after a reset pulse, on
+# vddt and with its outputs unloaded.
 set checker {}
 for {set r 0} {$r < 16} {incr r} {
     lappend checker [expr {($r % 2) ? 0xAAAA : 0x5555}]
 }
+# the trim row holds the last test word of the search
+set trim_word 0xAAAA
+set leak_groups {
+    cells   Vcells   vdd_cells
+    footer  Vfooter  vdd_footer
+    column  Vcolumn  vdd_column
+    decoder Vdecoder vdd_decoder
+    control Vdd      vdd
+    output  Voutput  vdd_output
+    trim    Vddt     vddt
+}
+set settle 6e-6
+set window 0.5e-6
+
+proc leak_slice {checker trim_word} {
+    set wordlines [lrepeat 17 slo]
+    set text "* one column and its slice, supply and array ground of their own
+Vslice vslice 0 {vdd}
+Vslo slo_src 0 0
+Xbslo slo slo_src vdrv vss sg13g2_buf_1
+Vshi shi_src 0 {vdd}
+Xbshi shi shi_src vdrv vss sg13g2_buf_1
+Xs [wrap "$wordlines slo slo slo slo shi shi slo shi shi srd sdout vslice vslice vslice svss_a vss"] qs_column
+Xsva svss_a slo vslice vss qs_vssa
+"
+    set line ".ic"
+    for {set r 0} {$r < 17} {incr r} {
+        set q [bit [expr {$r < 16 ? [lindex $checker $r] : $trim_word}] 0]
+        append line " v(xs.xcol.xc$r.q)=[expr {$q ? {{vdd}} : 0}]"
+        append line " v(xs.xcol.xc$r.qb)=[expr {$q ? 0 : {{vdd}}}]"
+    }
+    append text "[wrap $line]\n"
+    return $text
+}
+
+set sources ""
+foreach {group source node} $leak_groups {
+    if {$group ni {control trim}} {
+        append sources "[format "%-9s %-11s" $source $node] 0 {vdd}\n"
+    }
+}
+set trim_row ".ic"
+for {set c 0} {$c < $bits} {incr c} {
+    set q [bit $trim_word $c]
+    append trim_row " v(xm.xcol$c.xcol.xc16.q)=[expr {$q ? {{vdd}} : 0}]"
+    append trim_row " v(xm.xcol$c.xcol.xc16.qb)=[expr {$q ? 0 : {{vdd}}}]"
+}
+
 set deck [header "leakage.sp    Standby supply current per bit"]
 append deck "
-* clock stopped low, pins low
+* a supply for each leakage group, control and latches on vdd
+$sources
+* clock stopped low, reset pulse, pins low
 Vclk clk_src 0 0
 Xbclk clk clk_src vdrv vss sg13g2_buf_4
 Vrst rst_n_src 0 PWL(0 0 2n 0 2.1n {vdd})
@@ -441,27 +494,53 @@ Xbrst rst_n rst_n_src vdrv vss sg13g2_buf_1
 Vrsel rsel_src 0 0
 Xbrsel rsel rsel_src vdrv vss sg13g2_buf_1
 [stimulus 1 {} 1]
+[static_port {1}]
 * trim logic as synthesised, on its own supply
 Vddt vddt 0 {vdd}
 .include \$ROOT/build/trim/qs_trim_synth.spice
-Xtrim [wrap "clk rst_n rsel rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 t_sel t_en t_we t_pat tc0 tc1 trim_done trim_fail vddt vss"] qs_trim_logic
+Xtrim [wrap "clk rst_n rsel rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 lt_sel lt_en lt_we lt_pat ltc0 ltc1 trim_done trim_fail vddt vss"] qs_trim_logic
 Xltd tdl trim_done vdrv vss sg13g2_inv_1
 Xltf tfl trim_fail vdrv vss sg13g2_inv_1
 
-[macro]
-* checkerboard
-[initial $checker]
-.tran 0.1n 300n 0 1n uic
+[macro {vdd vdd_cells vdd_footer vdd_column vdd_decoder vdd_output}]
+* checkerboard, trim row as the search leaves it
+[initial $checker][wrap $trim_row]
+
+[leak_slice $checker $trim_word]
+* The array ground starts at 0 V, as an access leaves it, and takes
+* microseconds to settle at the hot corner. The step ceiling is loose
+* because nothing switches after the reset pulse.
+.tran 1n $settle 0 20n uic
 
 .control
-save i(Vdd) i(Vddt) t_en t_sel
+save xm.vss_a svss_a"
+foreach {group source node} $leak_groups { append deck " i($source)" }
+append deck " i(Vslice)
 run
-meas tran macro_a avg i(Vdd) from=250n to=300n
-meas tran trim_a avg i(Vddt) from=250n to=300n
-let leak_macro_na = -macro_a*1e9
-let leak_trim_na = -trim_a*1e9
-let leak_per_bit_na = (leak_macro_na + leak_trim_na)/256
-print leak_macro_na leak_trim_na leak_per_bit_na
+let t1 = $settle - $window
+let t2 = $settle
+let t0 = t1 - 1e-6
+"
+set total ""
+set macro ""
+foreach {group source node} $leak_groups {
+    append deck "meas tran i_$group avg i($source) from=\$&t1 to=\$&t2\nlet leak_${group}_na = -i_$group*1e9\n"
+    append total " + leak_${group}_na"
+    if {$group ne "trim"} { append macro " + leak_${group}_na" }
+}
+append deck "meas tran i_slice avg i(Vslice) from=\$&t1 to=\$&t2
+let leak_slice_na = -i_slice*1e9
+meas tran va_macro avg v(xm.vss_a) from=\$&t1 to=\$&t2
+meas tran va_slice avg v(svss_a) from=\$&t1 to=\$&t2
+meas tran va_before find v(xm.vss_a) at=\$&t0
+let vssa_macro_mv = va_macro*1e3
+let vssa_slice_mv = va_slice*1e3
+let vssa_drift_mv = abs(va_macro - va_before)*1e3
+let leak_macro_na = [string range $macro 3 end]
+let leak_per_bit_na = ([string range $total 3 end])/256
+let time_points = length(time)
+print [join [lmap {group source node} $leak_groups {string cat leak_ $group _na}]] leak_macro_na leak_per_bit_na
+print vssa_macro_mv vssa_slice_mv vssa_drift_mv leak_slice_na time_points
 .endc
 .end
 "
