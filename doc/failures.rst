@@ -205,3 +205,57 @@ fixed it.
 The first NAND-latch output stage put the q_n device at the output end of its
 stack, so the load on q_n depended on the stored bit, and reads at 5 mV
 repeated the previous value. The q_n and qb_n devices now sit at the rail.
+
+26. Array ground high at the cold corners
+=========================================
+
+A DC operating point of one column (17 cells, bitlines at vdd) with its
+array ground slice gave a settled vss_a of 0.28 V at ff, 85 C, 1.32 V, but
+0.43 V at ss, -40 C and 0.45 V at sf, -40 C, both at 0.95 V. From 85 C to
+-40 C the cells' current into vss_a falls by about 4,000 times and the
+clamp's by far more, so the ground rises further where the leakage is small.
+No always-on path could be found that pulls the cold level down without
+pulling the hot level down more: every off or diode-connected lv and hv
+device tried loses more current towards the cold than the cells do, and an
+hv NMOS held on by vdd (0.15/10 um) sinks 50 to 200 nA and keeps vss_a at
+ground at every corner. The slice has no always-on path. The hold noise
+margin of a nominal cell at these levels is 206 mV (ss) and 171 mV (sf) at
+0.95 V, against 438 mV with vss_a at ground.
+
+27. Array footer turned on after the wordline
+=============================================
+
+In a one-column run from the settled ground (ss, -40 C, 1.08 V, vss_a
+starting at 0.43 V, act loaded as by 17 slices), footer gates driven straight
+from act by two drivers left vss_a at 424 mV when the wordline reached 10 %,
+and a local buffer with a stacked input device left 503 mV. A local buffer
+with a single 0.2 um input NMOS and a 1.5 um pull-up brings vss_a to 102 mV at
+the wordline's 10 % point and 20 mV at its 50 % point (54 and 24 mV at ff,
+85 C, 1.32 V). The buffer costs about 1.9 nA per slice in standby.
+
+28. Leakage with the array ground switch
+========================================
+
+With the pull-up at 0.15/0.50 um, the cells on a switched array ground and a
+supply for each group, the leakage bench (ff, 85 C, 1.32 V, schematic, vss_a
+settled at 268 mV in the macro and in the one-column slice) gave 6.21 nA per
+bit: trim logic 748 nA, control and latches 342 nA, column periphery 213 nA,
+output latches 115 nA, cells 88 nA, decoder and wordline drivers 56 nA,
+footer buffers 28 nA. The cells meet their share. The trim logic alone is
+2.9 nA per bit, and the six hold delays of the trim bus (18 nA each, from
+0.15/0.50 um NMOS) and the write timer (54 nA, long off NMOS and 0.13 um off
+PMOS) lead the control group.
+
+29. Leakage after the device rules in the periphery
+===================================================
+
+The hold delays now use stacks of two minimum-length NMOS and 0.60 um PMOS
+(1.1 nA each, 0.60 ns at ff, -40 C against 0.58 ns before), the write timer
+has stacked minimum-length NMOS in its delay stages and 0.2 um channels on
+its off PMOS, and the drivers, write drivers and boost banks have longer
+channels on the PMOS that are off in standby. The bench gave 5.54 nA per
+bit: trim logic 748 nA, control and latches 190 nA, column periphery 189 nA,
+output latches 115 nA, cells 88 nA, decoder 56 nA, footer buffers 32 nA. The
+macro without the trim logic is 671 nA, 2.6 nA per bit. Within the column
+the sense amplifier leaks about 4.8 nA and the output latch about 7 nA, so
+the row also needs the gated trim logic and the read path's own changes.

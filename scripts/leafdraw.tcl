@@ -106,15 +106,15 @@ set cells(qs_wdrv) {
         {p PWI   wen_n  wen    vdd   0.30u 0.13u "on in standby"}
         {n NS0A  sel_bl d      vss   0.20u 0.13u "select of bl: d low and wen high"}
         {n NS0B  sel_bl wen_n  vss   0.20u 0.13u "parallel pull-down of the NOR"}
-        {p PS0A  sel_bl wen_n  s0m   0.60u 0.20u "series pair, 0.2 um channel because wen_n holds it off in standby"}
+        {p PS0A  sel_bl wen_n  s0m   0.60u 0.30u "series pair, 0.3 um channel because wen_n holds it off in standby"}
         {p PS0B  s0m    d      vdd   0.60u 0.20u "series pair"}
         {n NS1A  sel_blb d_n   vss   0.20u 0.13u "select of blb: d high and wen high"}
         {n NS1B  sel_blb wen_n vss   0.20u 0.13u "parallel pull-down of the NOR"}
-        {p PS1A  sel_blb wen_n s1m   0.60u 0.20u "series pair, off in standby"}
+        {p PS1A  sel_blb wen_n s1m   0.60u 0.30u "series pair, off in standby"}
         {p PS1B  s1m    d_n    vdd   0.60u 0.20u "series pair"}
         {n NGA   go     wen_n  vss   0.30u 0.13u "go = wen and not kick"}
         {n NGB   go     kick   vss   0.30u 0.13u "kick turns the pull-downs off one gate after its edge"}
-        {p PGA   go     wen_n  gm    1.20u 0.20u "series pair driving two pull-down gates, off in standby"}
+        {p PGA   go     wen_n  gm    1.20u 0.30u "series pair driving two pull-down gates, off in standby"}
         {p PGB   gm     kick   vdd   1.20u 0.13u "series pair"}
         {n NPS0  bl     sel_bl p0m   1.20u 0.13u "stacked pull-down, 30 fF to ground in 0.4 ns at ss 0.95 V"}
         {n NPG0  p0m    go     vss   1.20u 0.13u "released by kick; two off devices in standby for leakage"}
@@ -141,11 +141,11 @@ set cells(qs_boost) {
         {p PDI   d_n     d       vdd  0.30u 0.20u "0.2 um channel for leakage, d is static in standby"}
         {n NK0A  ks_bl   kick_n  vss  0.20u 0.13u "ks_bl = kick and not d: bl is the low side"}
         {n NK0B  ks_bl   d       vss  0.20u 0.13u "parallel pull-down of the NOR"}
-        {p PK0A  ks_bl   kick_n  k0m  0.60u 0.20u "series pair, off in standby"}
+        {p PK0A  ks_bl   kick_n  k0m  0.60u 0.30u "series pair, off in standby"}
         {p PK0B  k0m     d       vdd  0.60u 0.13u "series pair"}
         {n NK1A  ks_blb  kick_n  vss  0.20u 0.13u "ks_blb = kick and d: blb is the low side"}
         {n NK1B  ks_blb  d_n     vss  0.20u 0.13u "parallel pull-down of the NOR"}
-        {p PK1A  ks_blb  kick_n  k1m  0.60u 0.20u "series pair, off in standby"}
+        {p PK1A  ks_blb  kick_n  k1m  0.60u 0.30u "series pair, off in standby"}
         {p PK1B  k1m     d_n     vdd  0.60u 0.13u "series pair"}
         {n NA0   pa_bl   ks_bl   a0m  0.30u 0.13u "stack drops the 1-unit plate in 0.1 ns at ss 0.95 V"}
         {n NA0C  a0m     code0   vss  0.30u 0.13u "code bit in the stack keeps an unselected unit at vdd"}
@@ -180,18 +180,24 @@ set cells(qs_hold) {
     "Hold delay for asynchronous trim-bus inputs"
     {a y vdd vss}
     {
-        {n N1  n1  a   vss  0.15u 0.50u "six long-channel stages outlast the clock path that closes the input latches at every corner"}
-        {p P1  n1  a   vdd  0.15u 0.50u "as N1"}
-        {n N2  n2  n1  vss  0.15u 0.50u "as N1"}
-        {p P2  n2  n1  vdd  0.15u 0.50u "as N1"}
-        {n N3  n3  n2  vss  0.15u 0.50u "as N1"}
-        {p P3  n3  n2  vdd  0.15u 0.50u "as N1"}
-        {n N4  n4  n3  vss  0.15u 0.50u "as N1"}
-        {p P4  n4  n3  vdd  0.15u 0.50u "as N1"}
-        {n N5  n5  n4  vss  0.15u 0.50u "as N1"}
-        {p P5  n5  n4  vdd  0.15u 0.50u "as N1"}
-        {n N6  y   n5  vss  0.15u 0.50u "as N1"}
-        {p P6  y   n5  vdd  0.15u 0.50u "as N1"}
+        {n N1A n1  a   m1   0.15u 0.13u "six stages outlast the clock path that closes the input latches at every corner"}
+        {n N1B m1  a   vss  0.15u 0.13u "stacked minimum-length nmos, because a long one leaks more"}
+        {p P1  n1  a   vdd  0.15u 0.60u "long channel sets the rise and leaks little, 0.60 ns for six stages at ff -40 C"}
+        {n N2A n2  n1  m2   0.15u 0.13u "as stage 1"}
+        {n N2B m2  n1  vss  0.15u 0.13u "as stage 1"}
+        {p P2  n2  n1  vdd  0.15u 0.60u "as stage 1"}
+        {n N3A n3  n2  m3   0.15u 0.13u "as stage 1"}
+        {n N3B m3  n2  vss  0.15u 0.13u "as stage 1"}
+        {p P3  n3  n2  vdd  0.15u 0.60u "as stage 1"}
+        {n N4A n4  n3  m4   0.15u 0.13u "as stage 1"}
+        {n N4B m4  n3  vss  0.15u 0.13u "as stage 1"}
+        {p P4  n4  n3  vdd  0.15u 0.60u "as stage 1"}
+        {n N5A n5  n4  m5   0.15u 0.13u "as stage 1"}
+        {n N5B m5  n4  vss  0.15u 0.13u "as stage 1"}
+        {p P5  n5  n4  vdd  0.15u 0.60u "as stage 1"}
+        {n N6A y   n5  m6   0.15u 0.13u "as stage 1"}
+        {n N6B m6  n5  vss  0.15u 0.13u "as stage 1"}
+        {p P6  y   n5  vdd  0.15u 0.60u "as stage 1"}
     }
 }
 
@@ -216,13 +222,15 @@ set cells(qs_wtimer) {
     "Self-timed write sequence: wen, kick, wordline"
     {start tmode wen kick wlw vdd vss}
     {
-        {n NA1  a1   start vss  0.15u 0.50u "kick about 0.3 to 0.5 ns after the low bitline reaches ground"}
+        {n NA1  a1   start na1m 0.15u 0.13u "kick about 0.3 to 0.5 ns after the low bitline reaches ground, a stack in place of one long device"}
+        {n NA1B na1m start vss  0.15u 0.13u "second device of the stack"}
         {p PA1  a1   start vdd  0.30u 0.50u "kick delay"}
         {c CA1  a1   vss   1.14u 1.14u "kick delay load, one minimum unit"}
         {n NA2  a2   a1    vss  0.15u 0.50u "kick delay"}
         {p PA2  a2   a1    vdd  0.30u 0.50u "kick delay"}
         {c CA2  a2   vss   1.14u 1.14u "kick delay load"}
-        {n NA3  a3   a2    vss  0.15u 0.50u "kick delay, starved fall"}
+        {n NA3  a3   a2    na3m 0.15u 0.13u "kick delay, starved fall by a stack of minimum nmos"}
+        {n NA3B na3m a2    vss  0.15u 0.13u "second device of the stack"}
         {p PA3  a3   a2    vdd  0.30u 0.13u "fast rise, so kick falls early after start"}
         {c CA3  a3   vss   1.14u 1.14u "kick delay load"}
         {n NA4  a4   a3    vss  0.30u 0.13u "fast fall, so kick falls early after start"}
@@ -231,27 +239,32 @@ set cells(qs_wtimer) {
         {n NK1  k1   a4    vss  0.30u 0.13u "kick buffer"}
         {p PK1  k1   a4    vdd  0.60u 0.13u "kick buffer"}
         {n NK2  kick k1    vss  1.00u 0.13u "kick drives 16 columns, about 40 fF"}
-        {p PK2  kick k1    vdd  2.00u 0.13u "kick drives 16 columns, about 40 fF"}
+        {p PK2  kick k1    vdd  2.60u 0.20u "kick drives 16 columns, about 40 fF, 0.2 um channel because it is off in standby"}
         {n NB1  b1   k1    vss  0.30u 0.13u "pulse delay, fast reset"}
         {p PB1  b1   k1    vdd  0.15u 1.00u "pulse delay, starved rise"}
         {c CB1  b1   vss   1.90u 1.90u "about 5.7 fF: normal pulse 2.78 ns at ff 1.32 V"}
-        {n NB2  b2   b1    vss  0.15u 1.00u "pulse delay, starved fall"}
+        {n NB2  b2   b1    nb2m 0.15u 0.13u "pulse delay, starved fall by a stack of minimum nmos"}
+        {n NB2B nb2m b1    nb2n 0.15u 0.13u "second device of the stack"}
+        {n NB2C nb2n b1    vss  0.15u 0.13u "third device of the stack"}
         {p PB2  b2   b1    vdd  0.30u 0.13u "pulse delay, fast reset"}
         {c CB2  b2   vss   1.90u 1.90u "pulse delay load"}
         {n NB3  b3   b2    vss  0.30u 0.13u "pulse delay, fast reset"}
         {p PB3  b3   b2    vdd  0.15u 1.00u "pulse delay, starved rise"}
         {c CB3  b3   vss   1.90u 1.90u "pulse delay load"}
-        {n NB4  b4   b3    vss  0.15u 1.00u "pulse delay, starved fall"}
+        {n NB4  b4   b3    nb4m 0.15u 0.13u "as NB2"}
+        {n NB4B nb4m b3    nb4n 0.15u 0.13u "as NB2B"}
+        {n NB4C nb4n b3    vss  0.15u 0.13u "as NB2C"}
         {p PB4  b4   b3    vdd  0.30u 0.13u "pulse delay, fast reset"}
         {c CB4  b4   vss   1.90u 1.90u "pulse delay load"}
         {n NB5  b5   b4    vss  0.30u 0.13u "pulse delay, fast reset"}
         {p PB5  b5   b4    vdd  0.15u 1.00u "pulse delay, starved rise"}
         {c CB5  b5   vss   1.90u 1.90u "pulse delay load"}
-        {n NTR  tr_n kick  vss  0.15u 0.80u "trim delay, starved nmos so the pulse stretches with the slow write at sf"}
+        {n NTR  tr_n kick  ntrm 0.15u 0.13u "trim delay, starved nmos stack so the pulse stretches with the slow write at sf"}
+        {n NTRB ntrm kick  vss  0.15u 0.13u "second device of the stack"}
         {p PTR  tr_n kick  vdd  0.30u 0.13u "fast reset when kick falls"}
         {c CTR  tr_n vss   2.60u 2.60u "about 10.6 fF: trim pulse 0.28 ns at ff 1.32 V to 0.83 ns at ss 1.08 V"}
         {n NTI  tr   tr_n  vss  0.30u 0.13u "squares the slow trim edge"}
-        {p PTI  tr   tr_n  vdd  0.60u 0.13u "squares the slow trim edge"}
+        {p PTI  tr   tr_n  vdd  0.80u 0.20u "squares the slow trim edge, off in standby"}
         {n NDT  dn1  tmode vss  0.30u 0.13u "trim tap enable"}
         {n NDS  done_n tr  dn1  0.30u 0.13u "trim tap ends the short pulse"}
         {n NDL  done_n b5  vss  0.30u 0.13u "normal tap ends the pulse after five stages"}
@@ -263,15 +276,15 @@ set cells(qs_wtimer) {
         {n NW3  w2m  done_n vss 0.60u 0.13u "wordline enable gate"}
         {p PW1  wlw_n start vdd 0.30u 0.13u "wordline enable gate"}
         {p PW2  wlw_n kick  vdd 0.30u 0.13u "wordline enable gate"}
-        {p PW3  wlw_n done_n vdd 0.30u 0.13u "wordline enable gate"}
+        {p PW3  wlw_n done_n vdd 0.30u 0.20u "wordline enable gate, off in standby"}
         {n NWO  wlw  wlw_n vss  0.60u 0.13u "drives the final decode gates of 17 rows"}
-        {p PWO  wlw  wlw_n vdd  1.20u 0.13u "drives the final decode gates of 17 rows"}
+        {p PWO  wlw  wlw_n vdd  1.60u 0.20u "drives the final decode gates of 17 rows, off in standby"}
         {n NE1  wen_n start vss 0.30u 0.13u "wen stays up until kick falls"}
         {n NE2  wen_n kick vss  0.30u 0.13u "parallel pull-down of the NOR"}
         {p PE1  wen_n start e1m 0.60u 0.13u "series pair"}
         {p PE2  e1m  kick  vdd  0.60u 0.13u "series pair"}
         {n NEO  wen  wen_n vss  0.60u 0.13u "wen drives 16 columns"}
-        {p PEO  wen  wen_n vdd  1.20u 0.13u "wen drives 16 columns"}
+        {p PEO  wen  wen_n vdd  1.60u 0.20u "wen drives 16 columns, off in standby"}
     }
 }
 
@@ -283,13 +296,13 @@ set cells(qs_vssa) {
     "Array ground footer and clamp, one column"
     {vss_a act vdd vss}
     {
-        {n NI1  act_n  act    vss   0.15u 0.13u "local buffer, off in standby"}
+        {n NI1  act_n  act    vss   0.20u 0.13u "local buffer, so act carries light loads, single because a stack turns the footer on too late at ss -40 C"}
         {p PI1  act_n  act    vdd   0.30u 0.20u "on in standby"}
         {n NI2  foot   act_n  vss   0.30u 0.13u "holds the footer off in standby"}
-        {p PI2  foot   act_n  vdd   1.00u 0.20u "turns on 8 um of footer gate, 0.2 um channel for leakage"}
+        {p PI2  foot   act_n  vdd   1.50u 0.20u "vss_a from 0.43 V to 70 mV by the wordline's 10 % point at ss -40 C 1.08 V, 0.2 um channel for leakage"}
         {n NF1  vss_a  foot   fm    4.00u 0.13u "footer stack, carries the read currents of about 1.2 cells"}
         {n NF2  fm     foot   vss   4.00u 0.13u "two off devices in standby, a fifth of the leakage of one"}
-        {n NC1  vss_a  vss_a  cm    0.15u 0.13u "clamp: two diodes in series hold vss_a near 0.28 V at ff 85 C"}
+        {n NC1  vss_a  vss_a  cm    0.15u 0.13u "clamp: two diodes in series hold vss_a near 0.27 V at ff 85 C"}
         {n NC2  cm     cm     vss   0.15u 0.13u "second clamp diode"}
     }
 }

@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 1140 200 0 1 {name=p32 lab=vss}
 T {parallel pull-down of the NOR} 1230 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=PK0A
 w=0.60u
-l=0.20u
+l=0.30u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 20 600 0 1 {name=p48 lab=vss}
 T {parallel pull-down of the NOR} 110 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 600 0 0 {name=PK1A
 w=0.60u
-l=0.20u
+l=0.30u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -11,7 +11,7 @@ C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=act}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=NI1
-w=0.15u
+w=0.20u
 l=0.13u
 ng=1
 m=1
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=p5 lab=act_n}
 C {devices/lab_pin.sym} 20 30 0 1 {name=p6 lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p7 lab=act}
 C {devices/lab_pin.sym} 20 0 0 1 {name=p8 lab=vss}
-T {local buffer, off in standby} 110 -40 0 0 0.2 0.2 {}
+T {local buffer, so act carries light loads, single because a stack turns the footer on too late at ss -40 C} 110 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=PI1
 w=0.30u
 l=0.20u
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 1100 0 0 0 {name=p15 lab=act_n}
 C {devices/lab_pin.sym} 1140 0 0 1 {name=p16 lab=vss}
 T {holds the footer off in standby} 1230 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=PI2
-w=1.00u
+w=1.50u
 l=0.20u
 ng=1
 m=1
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=p17 lab=vdd}
 C {devices/lab_pin.sym} 20 230 0 1 {name=p18 lab=foot}
 C {devices/lab_pin.sym} -20 200 0 0 {name=p19 lab=act_n}
 C {devices/lab_pin.sym} 20 200 0 1 {name=p20 lab=vdd}
-T {turns on 8 um of footer gate, 0.2 um channel for leakage} 110 160 0 0 0.2 0.2 {}
+T {vss_a from 0.43 V to 70 mV by the wordline's 10 % point at ss -40 C 1.08 V, 0.2 um channel for leakage} 110 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 200 0 0 {name=NF1
 w=4.00u
 l=0.13u
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=p29 lab=vss_a}
 C {devices/lab_pin.sym} 20 430 0 1 {name=p30 lab=cm}
 C {devices/lab_pin.sym} -20 400 0 0 {name=p31 lab=vss_a}
 C {devices/lab_pin.sym} 20 400 0 1 {name=p32 lab=vss}
-T {clamp: two diodes in series hold vss_a near 0.28 V at ff 85 C} 110 360 0 0 0.2 0.2 {}
+T {clamp: two diodes in series hold vss_a near 0.27 V at ff 85 C} 110 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 400 0 0 {name=NC2
 w=0.15u
 l=0.13u

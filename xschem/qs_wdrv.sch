@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 1140 200 0 1 {name=p31 lab=vss}
 T {parallel pull-down of the NOR} 1230 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=PS0A
 w=0.60u
-l=0.20u
+l=0.30u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=p32 lab=s0m}
 C {devices/lab_pin.sym} 20 430 0 1 {name=p33 lab=sel_bl}
 C {devices/lab_pin.sym} -20 400 0 0 {name=p34 lab=wen_n}
 C {devices/lab_pin.sym} 20 400 0 1 {name=p35 lab=vdd}
-T {series pair, 0.2 um channel because wen_n holds it off in standby} 110 360 0 0 0.2 0.2 {}
+T {series pair, 0.3 um channel because wen_n holds it off in standby} 110 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 400 0 0 {name=PS0B
 w=0.60u
 l=0.20u
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 20 600 0 1 {name=p47 lab=vss}
 T {parallel pull-down of the NOR} 110 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 600 0 0 {name=PS1A
 w=0.60u
-l=0.20u
+l=0.30u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 580 800 0 1 {name=p63 lab=vss}
 T {kick turns the pull-downs off one gate after its edge} 670 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 800 0 0 {name=PGA
 w=1.20u
-l=0.20u
+l=0.30u
 ng=1
 m=1
 model=sg13_lv_pmos

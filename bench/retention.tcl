@@ -1,0 +1,112 @@
+#==============================================================================
+# retention.tcl    Hold noise margin at the settled array ground
+#==============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root scripts]
+package require snm
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "retention bench: $name is not set"
+        exit 1
+    }
+}
+set work $env(SIGNOFF_DIR)
+set vdd  $env(SIGNOFF_VDD)
+set step 0.001
+if {![string is double -strict $vdd] || $vdd <= 0} {
+    puts stderr "retention bench: SIGNOFF_VDD is not a supply: $vdd"
+    exit 1
+}
+
+#------------------------------------------------------------------------------
+# Deck
+#------------------------------------------------------------------------------
+
+# The column holds a checkerboard with its footer off, so its DC point is the
+# array ground that this sample settles at. The two halves of the cell under
+# test then sit on that ground and share one input sweep, as in the read
+# noise-margin bench, with the wordline closed and the bitline precharged.
+set nodesets {}
+for {set row 0} {$row < 17} {incr row} {
+    set high [expr {$row % 2 ? "{vdd}" : 0}]
+    set low  [expr {$row % 2 ? 0 : "{vdd}"}]
+    lappend nodesets "v(xcol.xc$row.q)=$high v(xcol.xc$row.qb)=$low"
+}
+
+set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
+        @COLUMN@ [file join $root spice qs_bitcol.spice] @VDD@ $vdd @STEP@ $step \
+        @NODESETS@ [join $nodesets "\n.nodeset "]] {Hold noise margin at the settled array ground
+.include @HEADER@
+.include @NETLIST@
+.include @COLUMN@
+
+Vdd   vdd  0 {vdd}
+
+* one column in standby
+Xcol  bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vss_a 0 qs_bitcol
+Xpre  bl blb 0 vdd qs_precharge
+Xva   vss_a 0 vdd 0 qs_vssa
+.nodeset v(vss_a)=0.2
+.nodeset @NODESETS@
+
+* halves of the cell under test, hold condition
+Vgnd  gnd_a 0 0
+Vin   in    0 0
+XA    in outa bl 0 vdd gnd_a 0 qs_halfcell
+XB    in outb bl 0 vdd gnd_a 0 qs_halfcell
+
+.control
+set num_threads=1
+op
+let vssa = v(vss_a)
+print vssa
+alter Vgnd dc = $&vssa
+dc Vin 0 @VDD@ @STEP@
+wrdata curve_a.dat v(outa)
+wrdata curve_b.dat v(outb)
+quit
+.endc
+.end
+}]
+
+set channel [open [file join $work retention.sp] w]
+puts $channel $deck
+close $channel
+file delete -force [file join $work curve_a.dat] [file join $work curve_b.dat]
+
+#------------------------------------------------------------------------------
+# Simulation
+#------------------------------------------------------------------------------
+
+cd $work
+if {[catch {exec ngspice -b -o retention.log retention.sp 2>@1}]} {
+    puts stderr "retention bench: ngspice stopped with an error, see [file join $work retention.log]"
+    exit 1
+}
+
+set channel [open retention.log r]
+set log [read $channel]
+close $channel
+if {[regexp -line -nocase {^\s*(error|.*simulation\(s\) aborted|.*timestep too small|.*no convergence).*$} $log line]} {
+    puts stderr "retention bench: ngspice reported '[string trim $line]', see [file join $work retention.log]"
+    exit 1
+}
+
+# the settled ground must lie inside the rails
+if {![regexp -line {^vssa\s*=\s*(\S+)} $log -> vssa] || ![string is double -strict $vssa]
+        || $vssa < -0.05 || $vssa > $vdd} {
+    puts stderr "retention bench: no settled array ground in [file join $work retention.log]"
+    exit 1
+}
+
+#------------------------------------------------------------------------------
+# Margin
+#------------------------------------------------------------------------------
+
+puts [format "vssa_mv = %.2f" [expr {$vssa * 1e3}]]
+if {[catch {snm::report curve_a.dat curve_b.dat} message]} {
+    puts stderr $message
+    exit 1
+}
