@@ -26,7 +26,7 @@ build/cells/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/netlist.tcl
 # CI the build writes them again and stops if they differ from the commit
 GENERATED := spice/qs_macro.spice spice/qs_decoder.spice bench/function.sp \
              bench/access.sp bench/leakage.sp bench/energy.sp \
-             bench/reset_write.sp
+             bench/reset_write.sp bench/standby_stop.sp
 generated:
 	tclsh scripts/gen_macro.tcl spice
 	tclsh scripts/gen_benches.tcl bench

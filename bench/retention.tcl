@@ -6,6 +6,33 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root scripts]
 package require snm
 
+#------------------------------------------------------------------------------
+# Settled ground from the log
+#------------------------------------------------------------------------------
+
+# The array ground in mV, from the value that the control script prints.
+# An error line, a missing or garbled value, or a ground outside the rails
+# is an error.
+proc settled_ground {log vdd} {
+    if {[regexp -line -nocase {^\s*(error|.*simulation\(s\) aborted|.*timestep too small|.*no convergence).*$} $log line]} {
+        error "ngspice reported '[string trim $line]'"
+    }
+    if {![regexp -line {^vssa\s*=\s*(\S+)\s*$} $log -> value]} {
+        error "no settled array ground in the log"
+    }
+    if {![string is double -strict $value]} {
+        error "garbled array ground '$value'"
+    }
+    if {$value < -0.05 || $value > $vdd} {
+        error "array ground $value V lies outside the rails"
+    }
+    return [expr {$value * 1e3}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
+
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
     if {![info exists env($name)] || $env($name) eq ""} {
         puts stderr "retention bench: $name is not set"
@@ -89,15 +116,8 @@ if {[catch {exec ngspice -b -o retention.log retention.sp 2>@1}]} {
 set channel [open retention.log r]
 set log [read $channel]
 close $channel
-if {[regexp -line -nocase {^\s*(error|.*simulation\(s\) aborted|.*timestep too small|.*no convergence).*$} $log line]} {
-    puts stderr "retention bench: ngspice reported '[string trim $line]', see [file join $work retention.log]"
-    exit 1
-}
-
-# the settled ground must lie inside the rails
-if {![regexp -line {^vssa\s*=\s*(\S+)} $log -> vssa] || ![string is double -strict $vssa]
-        || $vssa < -0.05 || $vssa > $vdd} {
-    puts stderr "retention bench: no settled array ground in [file join $work retention.log]"
+if {[catch {settled_ground $log $vdd} vssa_mv]} {
+    puts stderr "retention bench: $vssa_mv, see [file join $work retention.log]"
     exit 1
 }
 
@@ -105,7 +125,7 @@ if {![regexp -line {^vssa\s*=\s*(\S+)} $log -> vssa] || ![string is double -stri
 # Margin
 #------------------------------------------------------------------------------
 
-puts [format "vssa_mv = %.2f" [expr {$vssa * 1e3}]]
+puts [format "vssa_mv = %.2f" $vssa_mv]
 if {[catch {snm::report curve_a.dat curve_b.dat} message]} {
     puts stderr $message
     exit 1

@@ -659,3 +659,141 @@ print errors compared
 .end
 "
 write_file reset_write.sp $deck
+
+#------------------------------------------------------------------------------
+# standby_stop.sp
+#------------------------------------------------------------------------------
+# The macro idles with the clock stopped until the array ground has settled,
+# then runs two accesses to row 5, which holds 0xAAAA in the checkerboard. In
+# the normal range the first is a write of 0x5555 and the second reads it
+# back. In the retention range both are reads, so the first access after the
+# stop is a read. The trim port is held static at code 3.
+set stop_idle 40e-6
+set stop_row  5
+set stop_word 0x5555
+
+# pin level that switches from the first to the second value at the start of
+# cycle 1, both given as deck expressions
+proc stop_pin {name first second} {
+    return "V$name ${name}_src 0 PWL(0 {$first} {tidle+1.125*per-tr/2} {$first}
++ {tidle+1.125*per+tr/2} {$second})
+Xb$name $name ${name}_src vdrv vss sg13g2_buf_1
+"
+}
+
+set stop_sources ""
+for {set i 0} {$i < 4} {incr i} {
+    set level [expr {[bit $stop_row $i] ? "vdd" : "0"}]
+    append stop_sources [stop_pin a$i $level $level]
+}
+for {set i 0} {$i < 16} {incr i} {
+    set level [expr {[bit $stop_word $i] ? "vdd" : "0"}]
+    append stop_sources [stop_pin din$i $level $level]
+}
+append stop_sources [stop_pin we "vdd < 1.08 ? 0 : vdd" 0]
+
+set deck [header "standby_stop.sp    First accesses after the array ground has settled"]
+append deck "
+.param tidle = $stop_idle
+
+* clock stopped low until the idle time is over
+Vclk clk_src 0 PULSE(0 {vdd} {tidle+per/2} {tr} {tr} {per/2-tr} {per})
+Xbclk clk clk_src vdrv vss sg13g2_buf_4
+Vrst rst_n_src 0 PWL(0 0 2n 0 2.1n {vdd})
+Xbrst rst_n rst_n_src vdrv vss sg13g2_buf_1
+[static_port {1}]
+* pins
+$stop_sources
+[macro]
+* checkerboard, trim row as the search leaves it
+[initial $checker][wrap $trim_row]
+
+* The array ground starts at 0 V and settles during the idle time. Without a
+* step ceiling ngspice takes steps of up to 500 ns there (the print step),
+* and the edges of the accesses set their own steps.
+.tran 500n {tidle+3*per} uic
+
+.control
+save vdd clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xm.vss_a xm.wl$stop_row
+"
+for {set r 0} {$r < 16} {incr r} {
+    for {set c 0} {$c < 16} {incr c} { append deck "save v([cellq $c $r])\n" }
+}
+append deck "run
+let half = v(vdd)\[0\]/2
+[period_control]let idle = $stop_idle
+let errors = 0
+let compared = 0
+let normal = v(vdd)\[0\] ge 1.08
+
+* settled ground before the first edge, and its drift over the last tenth
+let t = idle
+meas tran va_start find v(xm.vss_a) at=\$&t
+let t = 0.9*idle
+meas tran va_before find v(xm.vss_a) at=\$&t
+let vssa_start_mv = va_start*1e3
+let vssa_drift_mv = abs(va_start - va_before)*1e3
+
+* array ground when the first wordline reaches half its swing
+let t = idle
+meas tran t_wl when v(xm.wl$stop_row)=\$&half rise=1 td=\$&t
+meas tran va_wl find v(xm.vss_a) at=t_wl
+let vssa_wl_mv = va_wl*1e3
+
+* read data: the written word in the normal range, the stored word in the
+* retention range; the read of cycle 1, or of cycle 0 in the retention range,
+* is timed on the bits that rise
+let read_cycle = 1 - (normal eq 0)
+let access = 0
+"
+for {set k 0} {$k < 2} {incr k} {
+    append deck "let t = idle+[expr {$k + 1}].5*per-0.2n\n"
+    append deck "let edge = idle+$k.5*per\n"
+    for {set i 0} {$i < 16} {incr i} {
+        set written [bit $stop_word $i]
+        set stored  [bit 0xAAAA $i]
+        append deck "meas tran r${k}_$i find v(dout$i) at=\$&t\n"
+        if {$k == 0} {
+            # a write leaves dout at its reset value
+            append deck "let expected = (normal eq 0)*$stored\n"
+        } else {
+            append deck "let expected = normal*$written + (normal eq 0)*$stored\n"
+        }
+        append deck "let errors = errors + ((r${k}_$i gt half) ne expected)\n"
+        append deck "let compared = compared + 1\n"
+        append deck "if expected gt 0 and read_cycle eq $k\n"
+        append deck "  meas tran a${k}_$i when v(dout$i)=\$&half rise=1 td=\$&edge\n"
+        append deck "  let delay = a${k}_$i - edge\n"
+        append deck "  let access = access + (delay - access)*(delay gt access)\n"
+        append deck "end\n"
+    }
+}
+append deck "
+* every cell holds its word at the end
+let t = idle+3*per-0.1n
+"
+for {set r 0} {$r < 16} {incr r} {
+    for {set c 0} {$c < 16} {incr c} {
+        set stored [bit [lindex $checker $r] $c]
+        if {$r == $stop_row} {
+            set written [bit $stop_word $c]
+            append deck "meas tran s${r}_$c find v([cellq $c $r]) at=\$&t\n"
+            append deck "let expected = normal*$written + (normal eq 0)*$stored\n"
+            append deck "let errors = errors + ((s${r}_$c gt half) ne expected)\n"
+            append deck "let compared = compared + 1\n"
+        } else {
+            append deck [check_cell s${r}_$c [cellq $c $r] $stored]
+        }
+    }
+}
+append deck "
+let access_ns = access*1e9
+let time_points = length(time)
+print errors compared vssa_start_mv vssa_drift_mv vssa_wl_mv time_points
+if errors eq 0
+  print access_ns
+end
+.endc
+.end
+"
+write_file standby_stop.sp $deck

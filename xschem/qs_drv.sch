@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {qs_drv    Two-stage buffer for control fanout} -300 -460 0 0 0.4 0.4 {}
-T {fanout of four into the output stage, 0.2 um channel on the first pmos for leakage} 140 -330 0 0 0.25 0.25 {}
+T {fanout of four into the output stage. The first pmos takes 0.2 um for leakage at the gate area of 0.8/0.15 um, because the replica sense inverter drives four of these inputs} 140 -330 0 0 0.25 0.25 {}
 T {drives the 16-column control line, about 80 fF} 300 -330 0 0 0.25 0.25 {}
 T {l=0.20u on the wide pmos holds its standby leakage near 6 nA} 300 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -280 0 0 {name=MP1
-w=1.00u
+w=0.60u
 l=0.20u
 ng=1
 m=1
