@@ -259,3 +259,14 @@ output latches 115 nA, cells 88 nA, decoder 56 nA, footer buffers 32 nA. The
 macro without the trim logic is 671 nA, 2.6 nA per bit. Within the column
 the sense amplifier leaks about 4.8 nA and the output latch about 7 nA, so
 the row also needs the gated trim logic and the read path's own changes.
+
+30. Replica cells at their trip point
+=====================================
+
+The first standby-stop run at ss, 85 C, 0.95 V settled the macro's array
+ground at 487 mV, while one data column with its slice settled at 304 mV. A
+DC point of the replica column alone gave 589 mV, and 272 mV once its 13
+plain cells had a state. Those cells have no write path, and from a start
+with both nodes at 0 V a cell without mismatch stays near its trip point and
+draws its crowbar current into vss_a. The leakage and standby-stop benches
+now give the replica cells an initial state.

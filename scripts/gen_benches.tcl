@@ -482,6 +482,18 @@ for {set c 0} {$c < $bits} {incr c} {
     append trim_row " v(xm.xcol$c.xcol.xc16.qb)=[expr {$q ? 0 : {{vdd}}}]"
 }
 
+# The replica's 13 plain cells have no write path and start symmetric, so
+# without a state of their own they can sit at their trip point and raise
+# the array ground at the slow corners.
+proc replica_initial {} {
+    set line ".ic"
+    for {set r 0} {$r < 13} {incr r} {
+        append line " v(xm.xrep.xc$r.q)=[expr {$r % 2 ? {{vdd}} : 0}]"
+        append line " v(xm.xrep.xc$r.qb)=[expr {$r % 2 ? 0 : {{vdd}}}]"
+    }
+    return "[wrap $line]\n"
+}
+
 set deck [header "leakage.sp    Standby supply current per bit"]
 append deck "
 * a supply for each leakage group, control and latches on vdd
@@ -503,9 +515,9 @@ Xltd tdl trim_done vdrv vss sg13g2_inv_1
 Xltf tfl trim_fail vdrv vss sg13g2_inv_1
 
 [macro {vdd vdd_cells vdd_footer vdd_column vdd_decoder vdd_output}]
-* checkerboard, trim row as the search leaves it
+* checkerboard, trim row as the search leaves it, replica cells
 [initial $checker][wrap $trim_row]
-
+[replica_initial]
 [leak_slice $checker $trim_word]
 * The array ground starts at 0 V, as an access leaves it, and takes
 * microseconds to settle at the hot corner. The step ceiling is loose
@@ -705,9 +717,9 @@ Xbrst rst_n rst_n_src vdrv vss sg13g2_buf_1
 * pins
 $stop_sources
 [macro]
-* checkerboard, trim row as the search leaves it
+* checkerboard, trim row as the search leaves it, replica cells
 [initial $checker][wrap $trim_row]
-
+[replica_initial]
 * The array ground starts at 0 V and settles during the idle time. Without a
 * step ceiling ngspice takes steps of up to 500 ns there (the print step),
 * and the edges of the accesses set their own steps.
