@@ -270,3 +270,17 @@ plain cells had a state. Those cells have no write path, and from a start
 with both nodes at 0 V a cell without mismatch stays near its trip point and
 draws its crowbar current into vss_a. The leakage and standby-stop benches
 now give the replica cells an initial state.
+
+31. Leakage with the replica cells in a state
+=============================================
+
+The drivers' first PMOS went back to the gate area it had (0.6/0.20 um),
+because the larger device loaded the replica's sense inverter and added
+0.16 ns to the access at ss, -40 C. With the replica cells started in a
+state, the bench gave 5.53 nA per bit at ff, 85 C, 1.32 V: trim logic
+748 nA, column periphery 189 nA, control and latches 188 nA, output latches
+115 nA, cells 89 nA, decoder 56 nA, footer buffers 32 nA, with vss_a at
+269 mV in the macro and in the slice. This is the third recorded attempt on
+this branch, and the row stays unmet. Without the trim logic the macro is
+669 nA, 2.6 nA per bit, so even with the trim logic gated the periphery and
+the read path hold the row above 1.5 nA per bit.
