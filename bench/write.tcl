@@ -34,7 +34,7 @@ proc settings {arguments} {
     set root    [file dirname [file dirname [file normalize [info script]]]]
     set kit     [file join $env(PDK_ROOT) ihp-sg13g2]
     set stdcell [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set column  [list [file join $root spice qs_bitcol.spice] [file join $root spice qs_colio.spice]]
+    set column  [file join $root spice qs_bitcol.spice]
 
     # The sign-off supply is the bottom of the range. The trim runs at the
     # top, so the code it picks must hold over the whole range.
@@ -99,10 +99,7 @@ proc staircase {levels} {
 proc netlist {} {
     global env column period t_edge trim_row user_row max_cycles
     set rows [list "Write trim search and flip"]
-    lappend rows ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"
-    foreach file $column {
-        lappend rows ".include $file"
-    }
+    lappend rows ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ".include $column"
 
     # At -40 C the off stacks leave nodes with femtoamps to settle on, and
     # some samples then find no operating point. A 1 Tohm shunt on every
@@ -167,7 +164,8 @@ proc netlist {} {
     for {set r 0} {$r < 17} {incr r} {
         lappend wordlines [expr {$r == $trim_row || $r == $user_row ? "wl$r" : 0}]
     }
-    lappend rows "Xcol   bl blb [join $wordlines] vdd 0 qs_bitcol"
+    lappend rows "Xcol   bl blb [join $wordlines] vdd vss_a 0 qs_bitcol"
+    lappend rows "Xvsa   vss_a pch_n vdd 0 qs_vssa"
     lappend rows "Xio    bl blb pch_n wen kick d code0 code1 0 q_n qb_n vdd 0 qs_colio"
     lappend rows ""
 

@@ -70,14 +70,16 @@ Xbclk clk clk_src vdrv vss sg13g2_buf_4
 "
 }
 
-proc macro {} {
+# supplies in the port order of qs_macro: control, cells, array footer,
+# column periphery, decoder, output latches
+proc macro {{supplies {vdd vdd vdd vdd vdd vdd}}} {
     set pins "clk rst_n a0 a1 a2 a3"
     for {set i 0} {$i < 16} {incr i} { append pins " din$i" }
     append pins " we"
     for {set i 0} {$i < 16} {incr i} { append pins " dout$i" }
     append pins " t_sel t_en t_we t_pat tc0 tc1"
     for {set i 0} {$i < 16} {incr i} { append pins " rd$i" }
-    set text "Xm [wrap $pins] vdd vss qs_macro\n\n* each dout carries a kit inverter and wire, 15 fF in all\n"
+    set text "Xm [wrap "$pins $supplies"] vss qs_macro\n\n* each dout carries a kit inverter and wire, 15 fF in all\n"
     for {set i 0} {$i < 16} {incr i} {
         append text "Xld$i dl$i dout$i vdrv vss sg13g2_inv_1\n"
         append text "Xcd$i dout$i vss cparasitic c=12f\n"
@@ -575,16 +577,81 @@ write_file access.sp $deck
 #------------------------------------------------------------------------------
 # leakage.sp
 #------------------------------------------------------------------------------
-# Clock stopped low, array holding a checkerboard, trim logic as its
-# synthesised netlist after a reset pulse. The logic has its own supply so
-# that its share is printed apart.
+# Clock stopped low, array holding a checkerboard, trim port static in user
+# mode at code 3. Each leakage group of the macro has a supply of its own.
+# Beside the macro, one column with its 17 cells and its one array ground
+# slice settles on a separate supply, so both array grounds are printed.
+# The trim logic is the synthesised netlist held after a reset pulse, on
+# vddt and with its outputs unloaded.
 set checker {}
 for {set r 0} {$r < 16} {incr r} {
     lappend checker [expr {($r % 2) ? 0xAAAA : 0x5555}]
 }
+# the trim row holds the last test word of the search
+set trim_word 0xAAAA
+set leak_groups {
+    cells   Vcells   vdd_cells
+    footer  Vfooter  vdd_footer
+    column  Vcolumn  vdd_column
+    decoder Vdecoder vdd_decoder
+    control Vdd      vdd
+    output  Voutput  vdd_output
+    trim    Vddt     vddt
+}
+set settle 6e-6
+set window 0.5e-6
+
+proc leak_slice {checker trim_word} {
+    set wordlines [lrepeat 17 slo]
+    set text "* one column and its slice, supply and array ground of their own
+Vslice vslice 0 {vdd}
+Vslo slo_src 0 0
+Xbslo slo slo_src vdrv vss sg13g2_buf_1
+Vshi shi_src 0 {vdd}
+Xbshi shi shi_src vdrv vss sg13g2_buf_1
+Xs [wrap "$wordlines slo slo slo slo shi shi slo shi shi srd sdout vslice vslice vslice svss_a vss"] qs_column
+Xsva svss_a slo vslice vss qs_vssa
+"
+    set line ".ic"
+    for {set r 0} {$r < 17} {incr r} {
+        set q [bit [expr {$r < 16 ? [lindex $checker $r] : $trim_word}] 0]
+        append line " v(xs.xcol.xc$r.q)=[expr {$q ? {{vdd}} : 0}]"
+        append line " v(xs.xcol.xc$r.qb)=[expr {$q ? 0 : {{vdd}}}]"
+    }
+    append text "[wrap $line]\n"
+    return $text
+}
+
+set sources ""
+foreach {group source node} $leak_groups {
+    if {$group ni {control trim}} {
+        append sources "[format "%-9s %-11s" $source $node] 0 {vdd}\n"
+    }
+}
+set trim_row ".ic"
+for {set c 0} {$c < $bits} {incr c} {
+    set q [bit $trim_word $c]
+    append trim_row " v(xm.xcol$c.xcol.xc16.q)=[expr {$q ? {{vdd}} : 0}]"
+    append trim_row " v(xm.xcol$c.xcol.xc16.qb)=[expr {$q ? 0 : {{vdd}}}]"
+}
+
+# The replica's 13 plain cells have no write path and start symmetric, so
+# without a state of their own they can sit at their trip point and raise
+# the array ground at the slow corners.
+proc replica_initial {} {
+    set line ".ic"
+    for {set r 0} {$r < 13} {incr r} {
+        append line " v(xm.xrep.xc$r.q)=[expr {$r % 2 ? {{vdd}} : 0}]"
+        append line " v(xm.xrep.xc$r.qb)=[expr {$r % 2 ? 0 : {{vdd}}}]"
+    }
+    return "[wrap $line]\n"
+}
+
 set deck [header "leakage.sp    Standby supply current per bit"]
 append deck "
-* clock stopped low, pins low
+* a supply for each leakage group, control and latches on vdd
+$sources
+* clock stopped low, reset pulse, pins low
 Vclk clk_src 0 0
 Xbclk clk clk_src vdrv vss sg13g2_buf_4
 Vrst rst_n_src 0 PWL(0 0 2n 0 2.1n {vdd})
@@ -592,27 +659,53 @@ Xbrst rst_n rst_n_src vdrv vss sg13g2_buf_1
 Vrsel rsel_src 0 0
 Xbrsel rsel rsel_src vdrv vss sg13g2_buf_1
 [stimulus 1 {} 1]
+[static_port {1}]
 * trim logic as synthesised, on its own supply
 Vddt vddt 0 {vdd}
 .include \$ROOT/build/trim/qs_trim_synth.spice
-Xtrim [wrap "clk rst_n rsel rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 t_sel t_en t_we t_pat tc0 tc1 trim_done trim_fail vddt vss"] qs_trim_logic
+Xtrim [wrap "clk rst_n rsel rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 lt_sel lt_en lt_we lt_pat ltc0 ltc1 trim_done trim_fail vddt vss"] qs_trim_logic
 Xltd tdl trim_done vdrv vss sg13g2_inv_1
 Xltf tfl trim_fail vdrv vss sg13g2_inv_1
 
-[macro]
-* checkerboard
-[initial $checker]
-.tran 0.1n 300n 0 1n uic
+[macro {vdd vdd_cells vdd_footer vdd_column vdd_decoder vdd_output}]
+* checkerboard, trim row as the search leaves it, replica cells
+[initial $checker][wrap $trim_row]
+[replica_initial]
+[leak_slice $checker $trim_word]
+* The array ground starts at 0 V, as an access leaves it, and takes
+* microseconds to settle at the hot corner. The step ceiling is loose
+* because nothing switches after the reset pulse.
+.tran 1n $settle 0 20n uic
 
 .control
-save i(Vdd) i(Vddt) t_en t_sel
+save xm.vss_a svss_a"
+foreach {group source node} $leak_groups { append deck " i($source)" }
+append deck " i(Vslice)
 run
-meas tran macro_a avg i(Vdd) from=250n to=300n
-meas tran trim_a avg i(Vddt) from=250n to=300n
-let leak_macro_na = -macro_a*1e9
-let leak_trim_na = -trim_a*1e9
-let leak_per_bit_na = (leak_macro_na + leak_trim_na)/256
-print leak_macro_na leak_trim_na leak_per_bit_na
+let t1 = $settle - $window
+let t2 = $settle
+let t0 = t1 - 1e-6
+"
+set total ""
+set macro ""
+foreach {group source node} $leak_groups {
+    append deck "meas tran i_$group avg i($source) from=\$&t1 to=\$&t2\nlet leak_${group}_na = -i_$group*1e9\n"
+    append total " + leak_${group}_na"
+    if {$group ne "trim"} { append macro " + leak_${group}_na" }
+}
+append deck "meas tran i_slice avg i(Vslice) from=\$&t1 to=\$&t2
+let leak_slice_na = -i_slice*1e9
+meas tran va_macro avg v(xm.vss_a) from=\$&t1 to=\$&t2
+meas tran va_slice avg v(svss_a) from=\$&t1 to=\$&t2
+meas tran va_before find v(xm.vss_a) at=\$&t0
+let vssa_macro_mv = va_macro*1e3
+let vssa_slice_mv = va_slice*1e3
+let vssa_drift_mv = abs(va_macro - va_before)*1e3
+let leak_macro_na = [string range $macro 3 end]
+let leak_per_bit_na = ([string range $total 3 end])/256
+let time_points = length(time)
+print [join [lmap {group source node} $leak_groups {string cat leak_ $group _na}]] leak_macro_na leak_per_bit_na
+print vssa_macro_mv vssa_slice_mv vssa_drift_mv leak_slice_na time_points
 .endc
 .end
 "
@@ -731,3 +824,141 @@ print errors compared
 .end
 "
 write_file reset_write.sp $deck
+
+#------------------------------------------------------------------------------
+# standby_stop.sp
+#------------------------------------------------------------------------------
+# The macro idles with the clock stopped until the array ground has settled,
+# then runs two accesses to row 5, which holds 0xAAAA in the checkerboard. In
+# the normal range the first is a write of 0x5555 and the second reads it
+# back. In the retention range both are reads, so the first access after the
+# stop is a read. The trim port is held static at code 3.
+set stop_idle 40e-6
+set stop_row  5
+set stop_word 0x5555
+
+# pin level that switches from the first to the second value at the start of
+# cycle 1, both given as deck expressions
+proc stop_pin {name first second} {
+    return "V$name ${name}_src 0 PWL(0 {$first} {tidle+1.125*per-tr/2} {$first}
++ {tidle+1.125*per+tr/2} {$second})
+Xb$name $name ${name}_src vdrv vss sg13g2_buf_1
+"
+}
+
+set stop_sources ""
+for {set i 0} {$i < 4} {incr i} {
+    set level [expr {[bit $stop_row $i] ? "vdd" : "0"}]
+    append stop_sources [stop_pin a$i $level $level]
+}
+for {set i 0} {$i < 16} {incr i} {
+    set level [expr {[bit $stop_word $i] ? "vdd" : "0"}]
+    append stop_sources [stop_pin din$i $level $level]
+}
+append stop_sources [stop_pin we "vdd < 1.08 ? 0 : vdd" 0]
+
+set deck [header "standby_stop.sp    First accesses after the array ground has settled"]
+append deck "
+.param tidle = $stop_idle
+
+* clock stopped low until the idle time is over
+Vclk clk_src 0 PULSE(0 {vdd} {tidle+per/2} {tr} {tr} {per/2-tr} {per})
+Xbclk clk clk_src vdrv vss sg13g2_buf_4
+Vrst rst_n_src 0 PWL(0 0 2n 0 2.1n {vdd})
+Xbrst rst_n rst_n_src vdrv vss sg13g2_buf_1
+[static_port {1}]
+* pins
+$stop_sources
+[macro]
+* checkerboard, trim row as the search leaves it, replica cells
+[initial $checker][wrap $trim_row]
+[replica_initial]
+* The array ground starts at 0 V and settles during the idle time. Without a
+* step ceiling ngspice takes steps of up to 500 ns there (the print step),
+* and the edges of the accesses set their own steps.
+.tran 500n {tidle+3*per} uic
+
+.control
+save vdd clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xm.vss_a xm.wl$stop_row
+"
+for {set r 0} {$r < 16} {incr r} {
+    for {set c 0} {$c < 16} {incr c} { append deck "save v([cellq $c $r])\n" }
+}
+append deck "run
+let half = v(vdd)\[0\]/2
+[period_control]let idle = $stop_idle
+let errors = 0
+let compared = 0
+let normal = v(vdd)\[0\] ge 1.08
+
+* settled ground before the first edge, and its drift over the last tenth
+let t = idle
+meas tran va_start find v(xm.vss_a) at=\$&t
+let t = 0.9*idle
+meas tran va_before find v(xm.vss_a) at=\$&t
+let vssa_start_mv = va_start*1e3
+let vssa_drift_mv = abs(va_start - va_before)*1e3
+
+* array ground when the first wordline reaches half its swing
+let t = idle
+meas tran t_wl when v(xm.wl$stop_row)=\$&half rise=1 td=\$&t
+meas tran va_wl find v(xm.vss_a) at=t_wl
+let vssa_wl_mv = va_wl*1e3
+
+* read data: the written word in the normal range, the stored word in the
+* retention range; the read of cycle 1, or of cycle 0 in the retention range,
+* is timed on the bits that rise
+let read_cycle = 1 - (normal eq 0)
+let access = 0
+"
+for {set k 0} {$k < 2} {incr k} {
+    append deck "let t = idle+[expr {$k + 1}].5*per-0.2n\n"
+    append deck "let edge = idle+$k.5*per\n"
+    for {set i 0} {$i < 16} {incr i} {
+        set written [bit $stop_word $i]
+        set stored  [bit 0xAAAA $i]
+        append deck "meas tran r${k}_$i find v(dout$i) at=\$&t\n"
+        if {$k == 0} {
+            # a write leaves dout at its reset value
+            append deck "let expected = (normal eq 0)*$stored\n"
+        } else {
+            append deck "let expected = normal*$written + (normal eq 0)*$stored\n"
+        }
+        append deck "let errors = errors + ((r${k}_$i gt half) ne expected)\n"
+        append deck "let compared = compared + 1\n"
+        append deck "if expected gt 0 and read_cycle eq $k\n"
+        append deck "  meas tran a${k}_$i when v(dout$i)=\$&half rise=1 td=\$&edge\n"
+        append deck "  let delay = a${k}_$i - edge\n"
+        append deck "  let access = access + (delay - access)*(delay gt access)\n"
+        append deck "end\n"
+    }
+}
+append deck "
+* every cell holds its word at the end
+let t = idle+3*per-0.1n
+"
+for {set r 0} {$r < 16} {incr r} {
+    for {set c 0} {$c < 16} {incr c} {
+        set stored [bit [lindex $checker $r] $c]
+        if {$r == $stop_row} {
+            set written [bit $stop_word $c]
+            append deck "meas tran s${r}_$c find v([cellq $c $r]) at=\$&t\n"
+            append deck "let expected = normal*$written + (normal eq 0)*$stored\n"
+            append deck "let errors = errors + ((s${r}_$c gt half) ne expected)\n"
+            append deck "let compared = compared + 1\n"
+        } else {
+            append deck [check_cell s${r}_$c [cellq $c $r] $stored]
+        }
+    }
+}
+append deck "
+let access_ns = access*1e9
+let time_points = length(time)
+print errors compared vssa_start_mv vssa_drift_mv vssa_wl_mv time_points
+if errors eq 0
+  print access_ns
+end
+.endc
+.end
+"
+write_file standby_stop.sp $deck
