@@ -2,8 +2,8 @@
 * qs_replica.spice    Replica bitline and its sense inverter
 * ============================================================================
 
-* The replica column carries the same cells, boost bank, padding and wire as
-* a data column. Four replica cells at the far end discharge rbl, so it
+* The replica column carries the same cells, periphery and wire as a data
+* column. Four replica cells at the far end discharge rbl, so it
 * crosses the sense inverter while a data bitline has fallen by about vdd/8.
 * rbl is precharged with the data bitlines, so it stays low once tripped and
 * holds sae until the clock falls.
@@ -36,10 +36,9 @@ Xvl   rbl  vdd_cells cparasitic c=2.34f
 Xvr   rblb vdd_cells cparasitic c=2.34f
 Xx    rbl  rblb cparasitic c=0.94f
 
-* periphery loads
-Xpre  rbl rblb pch_n vdd                   qs_precharge
-Xbst  rbl rblb vss vss vss vss vdd vss     qs_boost
-Xsa   rbl rblb vss rq_n rqb_n vdd vss      qs_sa
+* a data column's whole periphery, write driver, boost bank and sense
+* amplifier held idle, so the replica bitline carries the same drawn core
+Xio   rbl rblb pch_n vss vss vss vss vss vss rq_n rqb_n vdd vss qs_colio
 
 * sense inverter, trips near vdd/2
 Xsen  rbl trip vdd vss qs_inv
