@@ -184,3 +184,109 @@ an independent review of their own.
 * The energy bench drives the trim port static at code 3 and counts the
   synthesised trim logic clocked and held in reset, instead of running the
   trim search on transistors.
+
+The second revision added these changes of its own, which have not had an
+independent review either.
+
+* ``qs_tpower`` sets its done latch once trim_done is high and the trim bus
+  has left trim mode, which happens on the falling edge that also sets the
+  final code, so the code latches close a few gates after the code settles.
+  It latches the range from rsel at that moment, because a change of range
+  calls for a reset.
+* A detector on vddt (an inverter with a strong pull-up, trip near 0.6 of
+  vdd) gates the logic's reset, the access enable and the code, which is 3
+  until the logic is up. The logic's clock driver sits on vddt.
+* The function bench takes its pins from a stimulus module of its own in
+  Icarus, which starts the pattern at the first falling edge after
+  trim_done and ends the run when the last read has been taken.
+* The array footer turns on with the precharge stop, and the replica column
+  carries a data column's whole periphery.
+
+5 Review of the second revision
+===============================
+
+The second revision of the plan (array ground switch, gated trim logic, long
+pull-up, minimum-length rule for off NMOS) had a review of its own, by
+reading and arithmetic. The table gives each finding with its fix and the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Failing case
+     - Fix
+     - Test or run, result
+   * - R10
+     - A one-column bench on a footer sized for the array settles vss_a
+       lower and recovers faster than the macro
+     - ``qs_vssa`` built from repeated per-column slices, one slice in each
+       column bench; a whole-macro case from the settled standby state
+     - ``standby_stop`` rows and the leakage bench, which prints the macro's
+       settled vss_a beside one slice's. RESULT_R10
+   * - R11
+     - A one-cycle reset at ss, -40 C, 0.95 V ends before the gated logic's
+       supply is up, so its flops miss their reset
+     - ``qs_tpower`` holds the logic's reset and the access gate low until
+       a detector on vddt sees it up; header and decap sized at 1.08 V,
+       100 MHz, ss, -40 C
+     - ``trim_supply`` row: the function bench runs the synthesised logic
+       on its header from a one-cycle reset at every corner and counts a
+       failed search or a trim_done that came too early. RESULT_R11
+   * - R12
+     - Gating the trim logic alone leaves the energy near 3.7 pJ
+     - read path sized to its offset and resolution budgets
+     - ``energy`` row after a trim on transistors, with the split by block
+       printed. RESULT_R12
+   * - R13
+     - The benches sum to about 420 CPU minutes, and the leakage bench
+       cannot run a trim on transistors in 5 minutes
+     - leakage bench from the retained state, function pattern from the
+       cycle after trim_done, KLU, shorter write samples
+     - CPU table in section 3. RESULT_R13
+
+6 Repairs from a read of the first cut
+======================================
+
+A read of the first cut's netlists and benches found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 32 34
+
+   * - Case
+     - Repair
+     - Test or run, result
+   * - The write and bitline benches built the column periphery from its
+       parts, and the write bench left out the sense amplifier (about
+       6.5 fF on each bitline)
+     - every bench that holds a bitline instantiates ``qs_colio`` whole,
+       the replica column too, so each simulates the extracted core
+     - RESULT_COLIO
+   * - Off NMOS with long channels for leakage, which on SG13G2 leak more
+     - off NMOS at 0.13 um in stacks of two, off PMOS long, across the
+       periphery
+     - ``leakage`` row. RESULT_RULES
+   * - The access bench read rows 5 and 10 only
+     - rows 0, 5, 10 and 15 preset and read in turn, every dout bit moving
+       both ways, the first timed read right after a write
+     - ``access`` row. RESULT_ACCESS
+   * - The leakage bench held the trim logic out of reset with no clock
+     - standby taken from the state a trim leaves: done and code retained,
+       header off
+     - ``leakage`` bench. RESULT_LEAKSTATE
+   * - The energy bench held the trim port static at code 3
+     - the synthesised logic runs its search on transistors behind its
+       header, and the energy is taken at the code it chose
+     - ``energy`` bench. RESULT_ENERGYTRIM
+
+7 Crossings
+===========
+
+Each block's shortest bench was run once, outside CI, at the crossings that
+the ranges allow (``make crossings``, corners in
+``signoff/sweeps/crossings.toml``, every bench held at the crossing's own
+supply and temperature, 6 mismatch samples where a row has samples).
+
+RESULT_CROSSINGS
