@@ -59,4 +59,4 @@ function-tt: all
 	signoff sim signoff/quell.toml function --corner tt -j 1
 	tclsh scripts/plot.tcl $(WAVES) build/function_tt.png \
 	    "Whole macro at tt, 1.2 V, 25 C, schematic" \
-	    clk rst_n trim_done t_sel wl_en sae kick dout0 dout1
+	    clk rst_n trim_done t_sel vddt wl_en sae kick dout0 dout1
