@@ -58,5 +58,5 @@ WAVES := build/signoff/quell.sim.function/spec/function/tt/function_waves.txt
 function-tt: all
 	signoff sim signoff/quell.toml function --corner tt -j 1
 	tclsh scripts/plot.tcl $(WAVES) build/function_tt.png \
-	    "Whole macro at tt, 1.2 V, 25 C, schematic" \
+	    "Whole macro at tt, 1.2 V, 25 C, column periphery extracted" \
 	    clk rst_n trim_done t_sel vddt wl_en sae kick dout0 dout1
