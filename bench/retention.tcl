@@ -10,10 +10,12 @@ package require snm
 # Settled ground from the log
 #------------------------------------------------------------------------------
 
-# The array ground in mV, from the value that the control script prints.
-# An error line, a missing or garbled value, or a ground outside the rails
-# is an error.
+# The array ground in mV, from the values that the control script prints.
+# An error line, a missing or garbled value, a ground outside the rails or
+# one still moving is an error.
+set max_drift 2e-3
 proc settled_ground {log vdd} {
+    global max_drift
     if {[regexp -line -nocase {^\s*(error|.*simulation\(s\) aborted|.*timestep too small|.*no convergence).*$} $log line]} {
         error "ngspice reported '[string trim $line]'"
     }
@@ -25,6 +27,13 @@ proc settled_ground {log vdd} {
     }
     if {$value < -0.05 || $value > $vdd} {
         error "array ground $value V lies outside the rails"
+    }
+    if {![regexp -line {^vssa_drift\s*=\s*(\S+)\s*$} $log -> drift]
+            || ![string is double -strict $drift]} {
+        error "no drift of the array ground in the log"
+    }
+    if {$drift > $max_drift} {
+        error "array ground still moves by $drift V over the last 2 ms"
     }
     return [expr {$value * 1e3}]
 }
@@ -51,20 +60,22 @@ if {![string is double -strict $vdd] || $vdd <= 0} {
 # Deck
 #------------------------------------------------------------------------------
 
-# The column holds a checkerboard with its footer off, so its DC point is the
-# array ground that this sample settles at. The two halves of the cell under
-# test then sit on that ground and share one input sweep, as in the read
-# noise-margin bench, with the wordline closed and the bitline precharged.
-set nodesets {}
+# The column holds a checkerboard with its footer off and settles in a long
+# transient from its initial state. A DC point would be quicker, but in some
+# samples it converges with one cell at its trip point, whose crowbar current
+# lifts the ground. The two halves of the cell under test then sit on the
+# settled ground and share one input sweep, as in the read noise-margin
+# bench, with the wordline closed and the bitline precharged.
+set states {}
 for {set row 0} {$row < 17} {incr row} {
     set high [expr {$row % 2 ? "{vdd}" : 0}]
     set low  [expr {$row % 2 ? 0 : "{vdd}"}]
-    lappend nodesets "v(xcol.xc$row.q)=$high v(xcol.xc$row.qb)=$low"
+    lappend states "v(xcol.xc$row.q)=$high v(xcol.xc$row.qb)=$low"
 }
 
 set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
         @COLUMN@ [file join $root spice qs_bitcol.spice] @VDD@ $vdd @STEP@ $step \
-        @NODESETS@ [join $nodesets "\n.nodeset "]] {Hold noise margin at the settled array ground
+        @STATES@ [join $states "\n.ic "]] {Hold noise margin at the settled array ground
 .include @HEADER@
 .include @NETLIST@
 .include @COLUMN@
@@ -75,8 +86,10 @@ Vdd   vdd  0 {vdd}
 Xcol  bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vss_a 0 qs_bitcol
 Xpre  bl blb 0 vdd qs_precharge
 Xva   vss_a 0 vdd 0 qs_vssa
-.nodeset v(vss_a)=0.2
-.nodeset @NODESETS@
+* the state that an access leaves: ground and footer low, bitlines high
+.ic v(vss_a)=0 v(xva.fm)=0 v(xva.cm)=0 v(xva.foot)=0 v(xva.act_n)={vdd}
+.ic v(bl)={vdd} v(blb)={vdd}
+.ic @STATES@
 
 * halves of the cell under test, hold condition
 Vgnd  gnd_a 0 0
@@ -86,9 +99,12 @@ XB    in outb bl 0 vdd gnd_a 0 qs_halfcell
 
 .control
 set num_threads=1
-op
-let vssa = v(vss_a)
-print vssa
+tran 20u 20m uic
+let last = length(v(vss_a)) - 1
+let vssa = v(vss_a)[last]
+meas tran earlier find v(vss_a) at=18m
+let vssa_drift = abs(vssa - earlier)
+print vssa vssa_drift
 alter Vgnd dc = $&vssa
 dc Vin 0 @VDD@ @STEP@
 wrdata curve_a.dat v(outa)
