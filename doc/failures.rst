@@ -284,3 +284,17 @@ state, the bench gave 5.53 nA per bit at ff, 85 C, 1.32 V: trim logic
 this branch, and the row stays unmet. Without the trim logic the macro is
 669 nA, 2.6 nA per bit, so even with the trim logic gated the periphery and
 the read path hold the row above 1.5 nA per bit.
+
+32. Retention samples with a cell at its trip point
+===================================================
+
+The first retention bench took the settled array ground from a DC point of
+the column. At tt, 0.95 V its 40 samples spread from 200 to 605 mV, and at
+fs, 0.95 V from 167 to 561 mV, so the mean minus 3 sigma fell to -25 and
+61 mV although no sample margin was below 120 mV. In the high samples the
+DC point had one cell at its trip point, whose crowbar current lifts vss_a.
+A transient from a start with a cell's nodes against vss_a at 0.3 V and the
+bitlines at 0 V also left a cell there. The bench now settles the column for
+20 ms from the state an access leaves (vss_a and the footer low, bitlines
+high, cells latched) and fails a sample whose ground still moves by more
+than 2 mV over the last 2 ms.
