@@ -99,7 +99,7 @@ XB    in outb bl 0 vdd gnd_a 0 qs_halfcell
 
 .control
 set num_threads=1
-tran 20u 20m uic
+tran 1n 20m 0 20u uic
 let last = length(v(vss_a)) - 1
 let vssa = v(vss_a)[last]
 meas tran earlier find v(vss_a) at=18m
