@@ -206,7 +206,40 @@ The first NAND-latch output stage put the q_n device at the output end of its
 stack, so the load on q_n depended on the stored bit, and reads at 5 mV
 repeated the previous value. The q_n and qb_n devices now sit at the rail.
 
-26. Array ground high at the cold corners
+26. Drawn PMOS read back as pnp devices
+=======================================
+
+The first drawn core matched only 7 of its 36 PMOS in LVS and showed five
+pnpMPA devices instead. Magic writes nBuLay under the whole NWell that an
+ntap diffusion touches, and on reading the GDS back it takes p+ diffusion
+in an NWell under nBuLay narrower than 2.28 um as a pnp emitter, which
+caught every PMOS row shorter than that. The well ties are now drawn as
+Magic's guard-ring diffusion (nsd), which writes no nBuLay, and the
+substrate ties as psd to match.
+
+27. Kick released early on the extracted core
+=============================================
+
+With the first drawn core extracted, the bitline minimum at the top code on
+one column (colio_kick bench, bl kicked) came to -125 mV at tt, -3 mV at sf
+(0.95 V, -40 C) and -165 mV at fs, against -231, -178 and -256 mV on the
+schematic. At sf the write pull-down (go) rose about 0.4 ns later than on
+the schematic and was released at the kick with bl still at 0.37 V, and the
+boost plates fell after the wordline had opened. The minimum-size wen, d and
+kick inverters of the write driver and boost bank drove 5 to 12 fF of wiring
+each, which the schematic does not carry, because every row held one device
+type and each stage's nets crossed two or three channels. Rows that hold one
+logic stage, PMOS and NMOS side by side, each driving the row above through
+a single shared track, and Metal3 tracks 0.7 um apart cut that wiring to 3 to
+8 fF. With both data values judged, the figures are now -209 and -188 mV at
+tt, -237 and -218 mV at fs, and -117 and -102 mV at sf. At sf the plates
+still fall with the wordline: kick to plate takes 0.77 ns against 0.40 ns on
+the schematic, about half of it in the 17 fF of the plate nets' trunks. The
+row stays open until the boost bank's inverters and plate drivers are sized
+for the extracted load or the wordline waits longer after the kick at low
+supply.
+
+28. Array ground high at the cold corners
 =========================================
 
 A DC operating point of one column (17 cells, bitlines at vdd) with its
@@ -222,7 +255,7 @@ ground at every corner. The slice has no always-on path. The hold noise
 margin of a nominal cell at these levels is 206 mV (ss) and 171 mV (sf) at
 0.95 V, against 438 mV with vss_a at ground.
 
-27. Array footer turned on after the wordline
+29. Array footer turned on after the wordline
 =============================================
 
 In a one-column run from the settled ground (ss, -40 C, 1.08 V, vss_a
@@ -233,7 +266,7 @@ with a single 0.2 um input NMOS and a 1.5 um pull-up brings vss_a to 102 mV at
 the wordline's 10 % point and 20 mV at its 50 % point (54 and 24 mV at ff,
 85 C, 1.32 V). The buffer costs about 1.9 nA per slice in standby.
 
-28. Leakage with the array ground switch
+30. Leakage with the array ground switch
 ========================================
 
 With the pull-up at 0.15/0.50 um, the cells on a switched array ground and a
@@ -246,7 +279,7 @@ footer buffers 28 nA. The cells meet their share. The trim logic alone is
 0.15/0.50 um NMOS) and the write timer (54 nA, long off NMOS and 0.13 um off
 PMOS) lead the control group.
 
-29. Leakage after the device rules in the periphery
+31. Leakage after the device rules in the periphery
 ===================================================
 
 The hold delays now use stacks of two minimum-length NMOS and 0.60 um PMOS
@@ -260,7 +293,7 @@ macro without the trim logic is 671 nA, 2.6 nA per bit. Within the column
 the sense amplifier leaks about 4.8 nA and the output latch about 7 nA, so
 the row also needs the gated trim logic and the read path's own changes.
 
-30. Replica cells at their trip point
+32. Replica cells at their trip point
 =====================================
 
 The first standby-stop run at ss, 85 C, 0.95 V settled the macro's array
@@ -271,7 +304,7 @@ with both nodes at 0 V a cell without mismatch stays near its trip point and
 draws its crowbar current into vss_a. The leakage and standby-stop benches
 now give the replica cells an initial state.
 
-31. Leakage with the replica cells in a state
+33. Leakage with the replica cells in a state
 =============================================
 
 The drivers' first PMOS went back to the gate area it had (0.6/0.20 um),
