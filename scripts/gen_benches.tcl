@@ -577,12 +577,14 @@ write_file access.sp $deck
 #------------------------------------------------------------------------------
 # leakage.sp
 #------------------------------------------------------------------------------
-# Clock stopped low, array holding a checkerboard, trim port static in user
-# mode at code 3. Each leakage group of the macro has a supply of its own.
-# Beside the macro, one column with its 17 cells and its one array ground
-# slice settles on a separate supply, so both array grounds are printed.
-# The trim logic is the synthesised netlist held after a reset pulse, on
-# vddt and with its outputs unloaded.
+# Clock stopped low, array holding a checkerboard, and the trim logic in the
+# state that a trim leaves: the search done and retained at code 1, its
+# header off. The gated logic keeps no state, so the bench starts there and
+# runs no trim. Each leakage group of the macro has a supply of its own, and
+# the trim group's feeds the retention, the isolation and the header, behind
+# which sits the synthesised logic. Beside the macro, one column with its 17
+# cells and its one array ground slice settles on a separate supply, so both
+# array grounds are printed.
 set checker {}
 for {set r 0} {$r < 16} {incr r} {
     lappend checker [expr {($r % 2) ? 0xAAAA : 0x5555}]
@@ -596,7 +598,7 @@ set leak_groups {
     decoder Vdecoder vdd_decoder
     control Vdd      vdd
     output  Voutput  vdd_output
-    trim    Vddt     vddt
+    trim    Vtrim    vdd_trim
 }
 set settle 6e-6
 set window 0.5e-6
@@ -624,7 +626,7 @@ Xsva svss_a slo vslice vss qs_vssa
 
 set sources ""
 foreach {group source node} $leak_groups {
-    if {$group ni {control trim}} {
+    if {$group ne "control"} {
         append sources "[format "%-9s %-11s" $source $node] 0 {vdd}\n"
     }
 }
@@ -651,21 +653,26 @@ set deck [header "leakage.sp    Standby supply current per bit"]
 append deck "
 * a supply for each leakage group, control and latches on vdd
 $sources
-* clock stopped low, reset pulse, pins low
+* clock stopped low, reset released, pins low
 Vclk clk_src 0 0
 Xbclk clk clk_src vdrv vss sg13g2_buf_4
-Vrst rst_n_src 0 PWL(0 0 2n 0 2.1n {vdd})
+Vrst rst_n_src 0 {vdd}
 Xbrst rst_n rst_n_src vdrv vss sg13g2_buf_1
 Vrsel rsel_src 0 0
 Xbrsel rsel rsel_src vdrv vss sg13g2_buf_1
 [stimulus 1 {} 1]
-[static_port {1}]
-* trim logic as synthesised, on its own supply
-Vddt vddt 0 {vdd}
+* trim logic behind its header, with its retention and isolation
+.include \$ROOT/spice/qs_tpower.spice
 .include \$ROOT/build/trim/qs_trim_synth.spice
-Xtrim [wrap "clk rst_n rsel rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 lt_sel lt_en lt_we lt_pat ltc0 ltc1 trim_done trim_fail vddt vss"] qs_trim_logic
+Xtp [wrap "rst_n clk rsel l_sel l_en l_we l_pat l_c0 l_c1 l_done l_fail t_sel t_en t_we t_pat tc0 tc1 trim_done trim_fail vddt clk_t rst_t vdd_trim vss"] qs_tpower
+Xtrim [wrap "clk_t rst_t rsel rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 l_sel l_en l_we l_pat l_c0 l_c1 l_done l_fail vddt vss"] qs_trim_logic
 Xltd tdl trim_done vdrv vss sg13g2_inv_1
 Xltf tfl trim_fail vdrv vss sg13g2_inv_1
+
+* search done at code 1 for the normal range, header off, logic unpowered
+.ic v(vddt)=0 v(xtp.done_r)={vdd} v(xtp.done_rn)=0 v(xtp.done_n)=0
+.ic v(xtp.code0_r)={vdd} v(xtp.xrc0.x)=0 v(xtp.code1_r)=0 v(xtp.xrc1.x)={vdd}
+.ic v(xtp.fail_r)=0 v(xtp.xrfl.x)={vdd} v(xtp.range_r)=0 v(xtp.xrrg.x)={vdd}
 
 [macro {vdd vdd_cells vdd_footer vdd_column vdd_decoder vdd_output}]
 * checkerboard, trim row as the search leaves it, replica cells
@@ -674,11 +681,11 @@ Xltf tfl trim_fail vdrv vss sg13g2_inv_1
 [leak_slice $checker $trim_word]
 * The array ground starts at 0 V, as an access leaves it, and takes
 * microseconds to settle at the hot corner. The step ceiling is loose
-* because nothing switches after the reset pulse.
+* because nothing switches.
 .tran 1n $settle 0 20n uic
 
 .control
-save xm.vss_a svss_a"
+save vdd xm.vss_a svss_a trim_done tc0 tc1 t_en vddt"
 foreach {group source node} $leak_groups { append deck " i($source)" }
 append deck " i(Vslice)
 run
@@ -701,11 +708,24 @@ meas tran va_before find v(xm.vss_a) at=\$&t0
 let vssa_macro_mv = va_macro*1e3
 let vssa_slice_mv = va_slice*1e3
 let vssa_drift_mv = abs(va_macro - va_before)*1e3
+* the retained trim state must hold: done, code 1, accesses on
+meas tran done_end find v(trim_done) at=\$&t2
+meas tran code0_end find v(tc0) at=\$&t2
+meas tran code1_end find v(tc1) at=\$&t2
+meas tran en_end find v(t_en) at=\$&t2
+meas tran vddt_end find v(vddt) at=\$&t2
+let half = v(vdd)\[0\]/2
+let retained = (done_end gt half) * (code0_end gt half) * (code1_end lt half) * (en_end gt half)
+let vddt_mv = vddt_end*1e3
 let leak_macro_na = [string range $macro 3 end]
 let leak_per_bit_na = ([string range $total 3 end])/256
 let time_points = length(time)
-print [join [lmap {group source node} $leak_groups {string cat leak_ $group _na}]] leak_macro_na leak_per_bit_na
-print vssa_macro_mv vssa_slice_mv vssa_drift_mv leak_slice_na time_points
+print [join [lmap {group source node} $leak_groups {string cat leak_ $group _na}]] leak_macro_na
+print vssa_macro_mv vssa_slice_mv vssa_drift_mv leak_slice_na retained vddt_mv time_points
+* a trim state that did not hold gives no figure
+if retained eq 1
+  print leak_per_bit_na
+end
 .endc
 .end
 "
