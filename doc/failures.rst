@@ -343,5 +343,5 @@ decoder and wordline drivers 56 nA, footer buffers 32 nA, and the trim
 logic with its header, retention and isolation 28 nA. The array ground
 settled at 269 mV in the macro and in the slice. The row stays unmet after
 three recorded attempts (notes 28, 29 and 31), and the periphery outside the
-cells now holds it: 574 nA against the 333 nA that the row leaves once the
+cells now holds it: 576 nA against the 295 nA that the row leaves once the
 cells are counted.
