@@ -108,8 +108,8 @@ set text "* [string repeat = 76]
 * The trim logic sits outside this subcircuit and connects through the
 * t_* ports, tcode0/tcode1 and rd0..rd15, so a bench can hold it static.
 * Each leakage group has a supply port of its own. vdd feeds the control,
-* the input latches and the trim mux; every bench but the leakage bench
-* ties the six supplies together.
+* the input latches and the trim mux. Every bench but the leakage bench ties
+* the six supplies together.
 
 .subckt qs_macro clk rst_n a0 a1 a2 a3
 + [names din 16]

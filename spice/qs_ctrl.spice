@@ -26,8 +26,8 @@ Xpch   pch_i pch_n            vdd vss qs_drv
 * ----------------------------------------------------------------------------
 * array footer on for the whole access
 * ----------------------------------------------------------------------------
-* act follows the precharge stop, so the footer turns on three gates ahead
-* of the wordline and stays on while a slow write holds wen.
+* act follows the precharge stop, so the array footers turn on before the
+* wordline opens and stay on while a slow write holds wen.
 Xact   pch_i act              vdd vss qs_drv
 
 * ----------------------------------------------------------------------------
