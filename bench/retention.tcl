@@ -33,7 +33,7 @@ proc settled_ground {log vdd} {
         error "no drift of the array ground in the log"
     }
     if {$drift > $max_drift} {
-        error "array ground still moves by $drift V over the last 2 ms"
+        error "array ground still moves by $drift V over the last 10 ms"
     }
     return [expr {$value * 1e3}]
 }
@@ -60,10 +60,10 @@ if {![string is double -strict $vdd] || $vdd <= 0} {
 # Deck
 #------------------------------------------------------------------------------
 
-# The column holds a checkerboard with its footer off and settles in a long
-# transient from its initial state. A DC point would be quicker, but in some
-# samples it converges with one cell at its trip point, whose crowbar current
-# lifts the ground. The two halves of the cell under test then sit on the
+# The column holds a checkerboard with its footer off and settles for 100 ms,
+# which the slowest samples at ss, -40 C need, from the state an access
+# leaves. A DC point would be quicker, but in some samples it converges with
+# one cell at its trip point, whose crowbar current lifts the ground. The two halves of the cell under test then sit on the
 # settled ground and share one input sweep, as in the read noise-margin
 # bench, with the wordline closed and the bitline precharged.
 set states {}
@@ -99,10 +99,10 @@ XB    in outb bl 0 vdd gnd_a 0 qs_halfcell
 
 .control
 set num_threads=1
-tran 1n 20m 0 20u uic
+tran 1n 100m 0 100u uic
 let last = length(v(vss_a)) - 1
 let vssa = v(vss_a)[last]
-meas tran earlier find v(vss_a) at=18m
+meas tran earlier find v(vss_a) at=90m
 let vssa_drift = abs(vssa - earlier)
 print vssa vssa_drift
 alter Vgnd dc = $&vssa

@@ -328,9 +328,10 @@ fs, 0.95 V from 167 to 561 mV, so the mean minus 3 sigma fell to -25 and
 DC point had one cell at its trip point, whose crowbar current lifts vss_a.
 A transient from a start with a cell's nodes against vss_a at 0.3 V and the
 bitlines at 0 V also left a cell there. The bench now settles the column for
-20 ms from the state an access leaves (vss_a and the footer low, bitlines
+100 ms from the state an access leaves (vss_a and the footer low, bitlines
 high, cells latched) and fails a sample whose ground still moves by more
-than 2 mV over the last 2 ms.
+than 2 mV over the last 10 ms. After 20 ms, two samples at ss, -40 C,
+0.95 V were still moving by 2.9 mV over the last 2 ms.
 
 33. Leakage with the gated trim logic
 =====================================
