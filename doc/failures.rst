@@ -338,11 +338,12 @@ than 2 mV over the last 10 ms. After 20 ms, two samples at ss, -40 C,
 
 With the trim logic behind its header, started from the state that a trim
 leaves (done and code retained, header off, vddt at 1.4 mV), the leakage
-bench at ff, 85 C, 1.32 V gave 2.60 nA per bit on the schematic: control and
-latches 183 nA, column periphery 160 nA, output latches 117 nA, cells 89 nA,
+bench at ff, 85 C, 1.32 V gave 2.61 nA per bit on the schematic: control and
+latches 183 nA, column periphery 164 nA (the replica's included), output
+latches 117 nA, cells 89 nA,
 decoder and wordline drivers 56 nA, footer buffers 32 nA, and the trim
 logic with its header, retention and isolation 28 nA. The array ground
 settled at 269 mV in the macro and in the slice. The row stays unmet after
 three recorded attempts (notes 28, 29 and 31), and the periphery outside the
-cells now holds it: 576 nA against the 295 nA that the row leaves once the
+cells now holds it: 579 nA against the 295 nA that the row leaves once the
 cells are counted.
