@@ -318,7 +318,7 @@ this branch, and the row stays unmet. Without the trim logic the macro is
 669 nA, 2.6 nA per bit, so even with the trim logic gated the periphery and
 the read path hold the row above 1.5 nA per bit.
 
-32. Retention samples with a cell at its trip point
+34. Retention samples with a cell at its trip point
 ===================================================
 
 The first retention bench took the settled array ground from a DC point of
@@ -333,17 +333,17 @@ high, cells latched) and fails a sample whose ground still moves by more
 than 2 mV over the last 10 ms. After 20 ms, two samples at ss, -40 C,
 0.95 V were still moving by 2.9 mV over the last 2 ms.
 
-33. Leakage with the gated trim logic
+35. Leakage with the gated trim logic
 =====================================
 
 With the trim logic behind its header, started from the state that a trim
 leaves (done and code retained, header off, vddt at 1.4 mV), the leakage
 bench at ff, 85 C, 1.32 V gave 2.61 nA per bit on the schematic: control and
 latches 183 nA, column periphery 164 nA (the replica's included), output
-latches 117 nA, cells 89 nA,
-decoder and wordline drivers 56 nA, footer buffers 32 nA, and the trim
-logic with its header, retention and isolation 28 nA. The array ground
+latches 117 nA, cells 89 nA, decoder and wordline drivers 56 nA, footer
+buffers 32 nA, and the trim logic with its header, retention and isolation
+28 nA. The array ground
 settled at 269 mV in the macro and in the slice. The row stays unmet after
-three recorded attempts (notes 28, 29 and 31), and the periphery outside the
+three recorded attempts (notes 30, 31 and 33), and the periphery outside the
 cells now holds it: 579 nA against the 295 nA that the row leaves once the
 cells are counted.
