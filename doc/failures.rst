@@ -317,3 +317,33 @@ state, the bench gave 5.53 nA per bit at ff, 85 C, 1.32 V: trim logic
 this branch, and the row stays unmet. Without the trim logic the macro is
 669 nA, 2.6 nA per bit, so even with the trim logic gated the periphery and
 the read path hold the row above 1.5 nA per bit.
+
+34. Retention samples with a cell at its trip point
+===================================================
+
+The first retention bench took the settled array ground from a DC point of
+the column. At tt, 0.95 V its 40 samples spread from 200 to 605 mV, and at
+fs, 0.95 V from 167 to 561 mV, so the mean minus 3 sigma fell to -25 and
+61 mV although no sample margin was below 120 mV. In the high samples the
+DC point had one cell at its trip point, whose crowbar current lifts vss_a.
+A transient from a start with a cell's nodes against vss_a at 0.3 V and the
+bitlines at 0 V also left a cell there. The bench now settles the column for
+100 ms from the state an access leaves (vss_a and the footer low, bitlines
+high, cells latched) and fails a sample whose ground still moves by more
+than 2 mV over the last 10 ms. After 20 ms, two samples at ss, -40 C,
+0.95 V were still moving by 2.9 mV over the last 2 ms.
+
+35. Leakage with the gated trim logic
+=====================================
+
+With the trim logic behind its header, started from the state that a trim
+leaves (done and code retained, header off, vddt at 1.4 mV), the leakage
+bench at ff, 85 C, 1.32 V gave 2.61 nA per bit on the schematic: control and
+latches 183 nA, column periphery 164 nA (the replica's included), output
+latches 117 nA, cells 89 nA, decoder and wordline drivers 56 nA, footer
+buffers 32 nA, and the trim logic with its header, retention and isolation
+28 nA. The array ground
+settled at 269 mV in the macro and in the slice. The row stays unmet after
+three recorded attempts (notes 30, 31 and 33), and the periphery outside the
+cells now holds it: 579 nA against the 295 nA that the row leaves once the
+cells are counted.
