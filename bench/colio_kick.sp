@@ -32,18 +32,22 @@ Xdec   wl_n  wlw vdd vdd 0 sg13g2_nand2_1
 Xpch   pch_n start wen vdd 0 sg13g2_or2_1
 Xwld   wl_n  wl0 vdd 0 qs_wldrv
 
-* the other 15 columns on kick, wen and the row
-Xkl    kick   0  cparasitic c=39f
-Xwl    wen    0  cparasitic c=18f
+* the other 15 columns on kick and wen (9.4 and 1.9 fF each, extracted)
+* and on the row
+Xkl    kick   0  cparasitic c=141f
+Xwl    wen    0  cparasitic c=28f
 Xrow   wl0    0  cparasitic c=19f
 
 *------------------------------------------------------------------------------
 * Column: array cells, drawn periphery, sense outputs to the latch
 *------------------------------------------------------------------------------
-Xcol   bl blb wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 qs_bitcol
+Xcol   bl blb wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vss_a 0 qs_bitcol
 Xio    bl blb pch_n wen kick d code code 0 q_n qb_n vdd 0 qs_colio
 Xcqn   q_n  0 cparasitic c=1.5f
 Xcqbn  qb_n 0 cparasitic c=1.5f
+
+* array ground slice, on while precharge is off
+Xva    vss_a pch_n vdd 0 qs_vssa
 
 * every cell holds the complement of d, so row 0 flips and the low bitline
 * is kicked

@@ -116,7 +116,7 @@ set cells(qs_wdrv) {
         {p PS1A  sel_blb wen_n s1m   0.60u 0.30u "series pair, off in standby"}
         {p PS1B  s1m    d_n    vdd   0.60u 0.20u "series pair"}
         {n NGA   go     wen_n  vss   0.30u 0.13u "go = wen and not kick"}
-        {n NGB   go     kick   vss   0.30u 0.13u "kick turns the pull-downs off one gate after its edge"}
+        {n NGB   go     kick   vss   0.60u 0.13u "kick turns the pull-downs off one gate after its edge, before ks rises; no leakage, go is low in standby"}
         {p PGA   go     wen_n  gm    1.20u 0.30u "series pair driving two pull-down gates, off in standby"}
         {p PGB   gm     kick   vdd   1.20u 0.13u "series pair"}
         {n NPS0  bl     sel_bl p0m   1.20u 0.13u "stacked pull-down, 30 fF to ground in 0.4 ns at ss 0.95 V"}
@@ -138,32 +138,32 @@ set cells(qs_boost) {
     "Kick capacitor bank on both bitlines"
     {bl blb d kick code0 code1 vdd vss}
     {
-        {n NKI   kick_n  kick    vss  0.15u 0.13u "kick inverter, minimum"}
+        {n NKI   kick_n  kick    vss  0.40u 0.13u "drops kick_n and its 7 fF of drawn wiring in 0.2 ns at sf 0.95 V"}
         {p PKI   kick_n  kick    vdd  0.30u 0.13u "on in standby"}
         {n NDI   d_n     d       vss  0.15u 0.13u "data inverter, minimum"}
         {p PDI   d_n     d       vdd  0.30u 0.20u "0.2 um channel for leakage, d is static in standby"}
         {n NK0A  ks_bl   kick_n  vss  0.20u 0.13u "ks_bl = kick and not d: bl is the low side"}
         {n NK0B  ks_bl   d       vss  0.20u 0.13u "parallel pull-down of the NOR"}
-        {p PK0A  ks_bl   kick_n  k0m  0.60u 0.30u "series pair, off in standby"}
-        {p PK0B  k0m     d       vdd  0.60u 0.13u "series pair"}
+        {p PK0A  ks_bl   kick_n  k0m  1.20u 0.20u "series pair lifts ks_bl and its 5 fF of wiring in 0.15 ns at sf 0.95 V, off in standby"}
+        {p PK0B  k0m     d       vdd  1.20u 0.13u "series pair"}
         {n NK1A  ks_blb  kick_n  vss  0.20u 0.13u "ks_blb = kick and d: blb is the low side"}
         {n NK1B  ks_blb  d_n     vss  0.20u 0.13u "parallel pull-down of the NOR"}
-        {p PK1A  ks_blb  kick_n  k1m  0.60u 0.30u "series pair, off in standby"}
-        {p PK1B  k1m     d_n     vdd  0.60u 0.13u "series pair"}
-        {n NA0   pa_bl   ks_bl   a0m  0.30u 0.13u "stack drops the 1-unit plate in 0.1 ns at ss 0.95 V"}
-        {n NA0C  a0m     code0   vss  0.30u 0.13u "code bit in the stack keeps an unselected unit at vdd"}
+        {p PK1A  ks_blb  kick_n  k1m  1.20u 0.20u "as PK0A"}
+        {p PK1B  k1m     d_n     vdd  1.20u 0.13u "series pair"}
+        {n NA0   pa_bl   ks_bl   a0m  0.60u 0.13u "stack drops the 1-unit plate and its 14 fF of trunk in 0.25 ns at sf 0.95 V, the off device of the stack"}
+        {n NA0C  a0m     code0   vss  1.20u 0.13u "code bit in the stack keeps an unselected unit at vdd, twice NA0 because it is on in standby"}
         {p PA0   pa_bl   ks_bl   vdd  0.30u 0.13u "restores the plate after the wordline closes"}
         {p PA0C  pa_bl   code0   vdd  0.30u 0.13u "holds an unselected plate at vdd"}
-        {n NB0   pb_bl   ks_bl   b0m  0.60u 0.13u "twice the 1-unit driver for the 2-unit plate"}
-        {n NB0C  b0m     code1   vss  0.60u 0.13u "code bit in the stack"}
+        {n NB0   pb_bl   ks_bl   b0m  0.90u 0.13u "the 2-unit plate with 16 fF of trunk, as fast as the 1-unit plate"}
+        {n NB0C  b0m     code1   vss  1.80u 0.13u "code bit in the stack, twice NB0"}
         {p PB0   pb_bl   ks_bl   vdd  0.60u 0.13u "restores the plate"}
         {p PB0C  pb_bl   code1   vdd  0.30u 0.13u "holds an unselected plate at vdd"}
-        {n NA1   pa_blb  ks_blb  a1m  0.30u 0.13u "as NA0"}
-        {n NA1C  a1m     code0   vss  0.30u 0.13u "as NA0C"}
+        {n NA1   pa_blb  ks_blb  a1m  0.60u 0.13u "as NA0"}
+        {n NA1C  a1m     code0   vss  1.20u 0.13u "as NA0C"}
         {p PA1   pa_blb  ks_blb  vdd  0.30u 0.13u "as PA0"}
         {p PA1C  pa_blb  code0   vdd  0.30u 0.13u "as PA0C"}
-        {n NB1   pb_blb  ks_blb  b1m  0.60u 0.13u "as NB0"}
-        {n NB1C  b1m     code1   vss  0.60u 0.13u "as NB0C"}
+        {n NB1   pb_blb  ks_blb  b1m  0.90u 0.13u "as NB0"}
+        {n NB1C  b1m     code1   vss  1.80u 0.13u "as NB0C"}
         {p PB1   pb_blb  ks_blb  vdd  0.60u 0.13u "as PB0"}
         {p PB1C  pb_blb  code1   vdd  0.30u 0.13u "as PB0C"}
         {c CA0   bl      pa_bl   1.23u 1.23u "one unit, about 2.5 fF: code-3 ratio 0.18 against the finished bitline, whose sense-amplifier gates take the place of padding"}

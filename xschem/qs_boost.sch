@@ -15,7 +15,7 @@ C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=code1}
 C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -190 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=NKI
-w=0.15u
+w=0.40u
 l=0.13u
 ng=1
 m=1
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=p9 lab=kick_n}
 C {devices/lab_pin.sym} 20 30 0 1 {name=p10 lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p11 lab=kick}
 C {devices/lab_pin.sym} 20 0 0 1 {name=p12 lab=vss}
-T {kick inverter, minimum} 110 -40 0 0 0.2 0.2 {}
+T {drops kick_n and its 7 fF of drawn wiring in 0.2 ns at sf 0.95 V} 110 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=PKI
 w=0.30u
 l=0.13u
@@ -93,8 +93,8 @@ C {devices/lab_pin.sym} 1100 200 0 0 {name=p31 lab=d}
 C {devices/lab_pin.sym} 1140 200 0 1 {name=p32 lab=vss}
 T {parallel pull-down of the NOR} 1230 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=PK0A
-w=0.60u
-l=0.30u
+w=1.20u
+l=0.20u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -104,9 +104,9 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=p33 lab=k0m}
 C {devices/lab_pin.sym} 20 430 0 1 {name=p34 lab=ks_bl}
 C {devices/lab_pin.sym} -20 400 0 0 {name=p35 lab=kick_n}
 C {devices/lab_pin.sym} 20 400 0 1 {name=p36 lab=vdd}
-T {series pair, off in standby} 110 360 0 0 0.2 0.2 {}
+T {series pair lifts ks_bl and its 5 fF of wiring in 0.15 ns at sf 0.95 V, off in standby} 110 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 400 0 0 {name=PK0B
-w=0.60u
+w=1.20u
 l=0.13u
 ng=1
 m=1
@@ -145,8 +145,8 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=p47 lab=d_n}
 C {devices/lab_pin.sym} 20 600 0 1 {name=p48 lab=vss}
 T {parallel pull-down of the NOR} 110 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 600 0 0 {name=PK1A
-w=0.60u
-l=0.30u
+w=1.20u
+l=0.20u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -156,9 +156,9 @@ C {devices/lab_pin.sym} 580 570 0 1 {name=p49 lab=k1m}
 C {devices/lab_pin.sym} 580 630 0 1 {name=p50 lab=ks_blb}
 C {devices/lab_pin.sym} 540 600 0 0 {name=p51 lab=kick_n}
 C {devices/lab_pin.sym} 580 600 0 1 {name=p52 lab=vdd}
-T {series pair, off in standby} 670 560 0 0 0.2 0.2 {}
+T {as PK0A} 670 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 600 0 0 {name=PK1B
-w=0.60u
+w=1.20u
 l=0.13u
 ng=1
 m=1
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 1100 600 0 0 {name=p55 lab=d_n}
 C {devices/lab_pin.sym} 1140 600 0 1 {name=p56 lab=vdd}
 T {series pair} 1230 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=NA0
-w=0.30u
+w=0.60u
 l=0.13u
 ng=1
 m=1
@@ -182,9 +182,9 @@ C {devices/lab_pin.sym} 20 770 0 1 {name=p57 lab=pa_bl}
 C {devices/lab_pin.sym} 20 830 0 1 {name=p58 lab=a0m}
 C {devices/lab_pin.sym} -20 800 0 0 {name=p59 lab=ks_bl}
 C {devices/lab_pin.sym} 20 800 0 1 {name=p60 lab=vss}
-T {stack drops the 1-unit plate in 0.1 ns at ss 0.95 V} 110 760 0 0 0.2 0.2 {}
+T {stack drops the 1-unit plate and its 14 fF of trunk in 0.25 ns at sf 0.95 V, the off device of the stack} 110 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 800 0 0 {name=NA0C
-w=0.30u
+w=1.20u
 l=0.13u
 ng=1
 m=1
@@ -195,7 +195,7 @@ C {devices/lab_pin.sym} 580 770 0 1 {name=p61 lab=a0m}
 C {devices/lab_pin.sym} 580 830 0 1 {name=p62 lab=vss}
 C {devices/lab_pin.sym} 540 800 0 0 {name=p63 lab=code0}
 C {devices/lab_pin.sym} 580 800 0 1 {name=p64 lab=vss}
-T {code bit in the stack keeps an unselected unit at vdd} 670 760 0 0 0.2 0.2 {}
+T {code bit in the stack keeps an unselected unit at vdd, twice NA0 because it is on in standby} 670 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 800 0 0 {name=PA0
 w=0.30u
 l=0.13u
@@ -223,7 +223,7 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=p71 lab=code0}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=p72 lab=vdd}
 T {holds an unselected plate at vdd} 110 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1000 0 0 {name=NB0
-w=0.60u
+w=0.90u
 l=0.13u
 ng=1
 m=1
@@ -234,9 +234,9 @@ C {devices/lab_pin.sym} 580 970 0 1 {name=p73 lab=pb_bl}
 C {devices/lab_pin.sym} 580 1030 0 1 {name=p74 lab=b0m}
 C {devices/lab_pin.sym} 540 1000 0 0 {name=p75 lab=ks_bl}
 C {devices/lab_pin.sym} 580 1000 0 1 {name=p76 lab=vss}
-T {twice the 1-unit driver for the 2-unit plate} 670 960 0 0 0.2 0.2 {}
+T {the 2-unit plate with 16 fF of trunk, as fast as the 1-unit plate} 670 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1000 0 0 {name=NB0C
-w=0.60u
+w=1.80u
 l=0.13u
 ng=1
 m=1
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 1140 970 0 1 {name=p77 lab=b0m}
 C {devices/lab_pin.sym} 1140 1030 0 1 {name=p78 lab=vss}
 C {devices/lab_pin.sym} 1100 1000 0 0 {name=p79 lab=code1}
 C {devices/lab_pin.sym} 1140 1000 0 1 {name=p80 lab=vss}
-T {code bit in the stack} 1230 960 0 0 0.2 0.2 {}
+T {code bit in the stack, twice NB0} 1230 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=PB0
 w=0.60u
 l=0.13u
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 540 1200 0 0 {name=p87 lab=code1}
 C {devices/lab_pin.sym} 580 1200 0 1 {name=p88 lab=vdd}
 T {holds an unselected plate at vdd} 670 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1200 0 0 {name=NA1
-w=0.30u
+w=0.60u
 l=0.13u
 ng=1
 m=1
@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 1100 1200 0 0 {name=p91 lab=ks_blb}
 C {devices/lab_pin.sym} 1140 1200 0 1 {name=p92 lab=vss}
 T {as NA0} 1230 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=NA1C
-w=0.30u
+w=1.20u
 l=0.13u
 ng=1
 m=1
@@ -327,7 +327,7 @@ C {devices/lab_pin.sym} 1100 1400 0 0 {name=p103 lab=code0}
 C {devices/lab_pin.sym} 1140 1400 0 1 {name=p104 lab=vdd}
 T {as PA0C} 1230 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=NB1
-w=0.60u
+w=0.90u
 l=0.13u
 ng=1
 m=1
@@ -340,7 +340,7 @@ C {devices/lab_pin.sym} -20 1600 0 0 {name=p107 lab=ks_blb}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=p108 lab=vss}
 T {as NB0} 110 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1600 0 0 {name=NB1C
-w=0.60u
+w=1.80u
 l=0.13u
 ng=1
 m=1

@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=p58 lab=wen_n}
 C {devices/lab_pin.sym} 20 800 0 1 {name=p59 lab=vss}
 T {go = wen and not kick} 110 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 800 0 0 {name=NGB
-w=0.30u
+w=0.60u
 l=0.13u
 ng=1
 m=1
@@ -194,7 +194,7 @@ C {devices/lab_pin.sym} 580 770 0 1 {name=p60 lab=go}
 C {devices/lab_pin.sym} 580 830 0 1 {name=p61 lab=vss}
 C {devices/lab_pin.sym} 540 800 0 0 {name=p62 lab=kick}
 C {devices/lab_pin.sym} 580 800 0 1 {name=p63 lab=vss}
-T {kick turns the pull-downs off one gate after its edge} 670 760 0 0 0.2 0.2 {}
+T {kick turns the pull-downs off one gate after its edge, before ks rises; no leakage, go is low in standby} 670 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 800 0 0 {name=PGA
 w=1.20u
 l=0.30u
