@@ -130,10 +130,6 @@ if {$core_ports eq ""} { fail "no .subckt in spice/qs_colio.spice" }
 # in parentheses is drawn mirrored; "dummy" copies the input device beside it
 # with every terminal on vss.
 set rows {
-    {Xbst.XPKI Xbst.XPDI Xbst.XNKI Xbst.XNDI}
-    {Xbst.XPK0B Xbst.XPK0A Xbst.XPK1A Xbst.XPK1B Xbst.XNK0B Xbst.XNK0A Xbst.XNK1A Xbst.XNK1B}
-    {Xbst.XPA0C Xbst.XPA0 Xbst.XPB0 Xbst.XPB0C Xbst.XNA0C Xbst.XNA0 Xbst.XNB0 Xbst.XNB0C}
-    {Xbst.XPA1C Xbst.XPA1 Xbst.XPB1 Xbst.XPB1C Xbst.XNA1C Xbst.XNA1 Xbst.XNB1 Xbst.XNB1C}
     {Xwdrv.XPDI Xwdrv.XPWI Xwdrv.XNDI Xwdrv.XNWI}
     {Xwdrv.XPGA Xwdrv.XPGB Xwdrv.XNGA Xwdrv.XNGB}
     {Xwdrv.XPS0B Xwdrv.XPS0A Xwdrv.XPS1A Xwdrv.XPS1B Xwdrv.XNS0A Xwdrv.XNS0B Xwdrv.XNS1B Xwdrv.XNS1A}
@@ -142,6 +138,10 @@ set rows {
     {Xsa.XRC Xsa.XRA Xsa.XPA Xsa.XRE (Xsa.XPB) (Xsa.XRB) (Xsa.XRD)}
     {dummy Xsa.XIA1 Xsa.XIB1 (Xsa.XIB2) (Xsa.XIA2) dummy}
     {Xsa.XNA Xsa.XT1 (Xsa.XT2) (Xsa.XNB)}
+    {Xbst.XPKI Xbst.XPDI Xbst.XNKI Xbst.XNDI}
+    {Xbst.XPK0B Xbst.XPK0A Xbst.XPK1A Xbst.XPK1B Xbst.XNK0B Xbst.XNK0A Xbst.XNK1A Xbst.XNK1B}
+    {Xbst.XPA0C Xbst.XPA0 Xbst.XPB0 Xbst.XPB0C Xbst.XNA0C Xbst.XNA0 Xbst.XNB0 Xbst.XNB0C}
+    {Xbst.XPA1C Xbst.XPA1 Xbst.XPB1 Xbst.XPB1C Xbst.XNA1C Xbst.XNA1 Xbst.XNB1 Xbst.XNB1C}
 }
 
 # rules in um
