@@ -40,10 +40,10 @@ Xpch   pch_n start wen vdd 0 sg13g2_or2_1
 Xwld   wl_n  wl0 vdd 0 qs_wldrv
 
 * The 13 columns left out of the bench still load the shared nets: their
-* kick and wen inputs (9.4 and 1.9 fF each on the extracted core), and their
+* kick and wen inputs (14.1 and 1.7 fF each on the extracted core), and their
 * 26 pass gates with the row wire, which make up the row's 20 fF.
-Xkl    kick   0  cparasitic c=122f
-Xwl    wen    0  cparasitic c=25f
+Xkl    kick   0  cparasitic c=183f
+Xwl    wen    0  cparasitic c=22f
 Xrow   wl0    0  cparasitic c=18.5f
 
 * Unselected wordlines sit on vss. A real driver lets the bitlines couple

@@ -32,10 +32,10 @@ Xdec   wl_n  wlw vdd vdd 0 sg13g2_nand2_1
 Xpch   pch_n start wen vdd 0 sg13g2_or2_1
 Xwld   wl_n  wl0 vdd 0 qs_wldrv
 
-* the other 15 columns on kick and wen (9.4 and 1.9 fF each, extracted)
+* the other 15 columns on kick and wen (14.1 and 1.7 fF each, extracted)
 * and on the row
-Xkl    kick   0  cparasitic c=141f
-Xwl    wen    0  cparasitic c=28f
+Xkl    kick   0  cparasitic c=212f
+Xwl    wen    0  cparasitic c=25f
 Xrow   wl0    0  cparasitic c=19f
 
 *------------------------------------------------------------------------------

@@ -144,15 +144,16 @@ proc netlist {} {
     lappend rows ""
 
     # write control and the two row drivers; the cparasitic loads stand for
-    # the other 15 columns and rows on kick, wen, wlw and both wordlines
+    # the other 15 columns and rows on kick, wen, wlw and both wordlines, the
+    # columns' kick and wen inputs at 14.1 and 1.7 fF each (extracted core)
     lappend rows "Xtim   start tmode wen kick wlw vdd 0 qs_wtimer"
     lappend rows "Xpch   pch_n start wen vdd 0 sg13g2_or2_1"
     lappend rows "Xdect  wlt_n wlw sel_t vdd 0 sg13g2_nand2_1"
     lappend rows "Xdecu  wlu_n wlw sel_u vdd 0 sg13g2_nand2_1"
     lappend rows "Xwldt  wlt_n wl$trim_row vdd 0 qs_wldrv"
     lappend rows "Xwldu  wlu_n wl$user_row vdd 0 qs_wldrv"
-    lappend rows "Xkl    kick  0 cparasitic c=39f"
-    lappend rows "Xwn    wen   0 cparasitic c=18f"
+    lappend rows "Xkl    kick  0 cparasitic c=212f"
+    lappend rows "Xwn    wen   0 cparasitic c=25f"
     lappend rows "Xwlw   wlw   0 cparasitic c=15f"
     lappend rows "Xrt    wl$trim_row 0 cparasitic c=19f"
     lappend rows "Xru    wl$user_row 0 cparasitic c=19f"
