@@ -16,17 +16,19 @@ Magic's generator refuses a cap_cmim under 2 um.
 
 .. image:: qs_colio.png
 
-The core is 14.6 um wide and 108.0 um tall. The array sits above it, and
+The core is 14.8 um wide and 110.6 um tall. The array sits above it, and
 the bitlines and shields meet the array at the top edge on Metal2, the array's
-bitline layer. The 14.6 um column pitch is set by the widest rows of eight
+bitline layer. The 14.8 um column pitch is set by the widest rows of eight
 devices, so the array's cell must be drawn at that pitch, which
 any 6T cell under logic rules can meet. A grounded shield runs along both
 column boundaries on Metal4 over the full height and on Metal2 over the cap
 region, so abutted columns share a 0.6 um shield at every boundary.
 
-Twelve rows of devices run from the boost bank at the bottom, through the
-write driver and precharge, to the sense amplifier at the top, with the two
-cap columns above them. In the boost bank and the write driver each row
+Twelve rows of devices run from the write driver at the bottom, through
+precharge and the sense amplifier, to the boost bank at the top, with the two
+cap columns right above it. The boost bank sits under its caps because its
+plate trunks run beside the bitline trunks, and every fF they couple to a
+bitline adds to the boost capacitance. In the boost bank and the write driver each row
 holds one logic stage, its PMOS on the left in an NWell and its NMOS on the
 right, and drives the stage in the row above. Every row has a substrate or
 well tie at each end. The drain and source of every device rise on Metal2
@@ -77,27 +79,28 @@ Order  Port      Function
 ``spice/qs_colio.spice``, Magic's capacitance extraction and one row, the
 bitline minimum at the top code on one column for both data values
 (``bench/colio_kick.sp``), at tt and the two kick extremes. The results below are from
-``signoff run signoff/colio.toml``, which takes about 17 s.
+``signoff run signoff/colio.toml``, which takes about 25 s.
 
 ==========================  ================================================
 Check                       Result
 ==========================  ================================================
 DRC, kit deck               no violation
 LVS                         76 devices and 13 ports match
-Extracted wiring            189 fF in all; 16 fF on each bitline, of which
-                            7 to 8 fF couple it to its own boost plates
-colio_kick, extracted       -209 and -188 mV at tt, -117 and -102 mV at sf,
-                            -237 and -218 mV at fs (bl, then blb kicked)
-colio_kick, schematic       -231 mV at tt, -178 mV at sf, -256 mV at fs, both
+Extracted wiring            185 fF in all; 16 to 17 fF on each bitline, of
+                            which 3.6 fF (bl) and 2.3 fF (blb) couple it to
+                            its own boost plates
+colio_kick, extracted       -245 and -211 mV at tt, -190 and -162 mV at sf,
+                            -268 and -235 mV at fs (bl, then blb kicked)
+colio_kick, schematic       -233 mV at tt, -179 mV at sf, -260 mV at fs, both
 Planted fault               live end dummies in the input row, caught by LVS
 ==========================  ================================================
 
-The kick row is open at sf. On the extracted core the boost bank's
-minimum-size inverters drive 3 to 5 fF of wiring and its plate drivers 14 to
-17 fF, so at 0.95 V and -40 C the boost plates fall together with the
-wordline (``doc/failures.rst``, note 27). The plate nets run beside the
-bitlines, which couples each bitline to its own plates by 7 to 8 fF in
-parallel with the MIM units.
+The boost bank's kick path is sized for its drawn wiring. In the bitline
+bench at sf, 0.95 V, -40 C the plates reach 10 % of vdd 0.94 ns after kick
+crosses half supply and 0.15 ns before the wordline reaches 30 % of vdd
+(``doc/failures.rst``, notes 34 and 35). The
+plate coupling is larger on bl than on blb, so blb is kicked about 30 mV
+less, and it sets the shallow end of the row.
 
 4. Kit rules
 ============

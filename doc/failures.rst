@@ -317,3 +317,36 @@ state, the bench gave 5.53 nA per bit at ff, 85 C, 1.32 V: trim logic
 this branch, and the row stays unmet. Without the trim logic the macro is
 669 nA, 2.6 nA per bit, so even with the trim logic gated the periphery and
 the read path hold the row above 1.5 nA per bit.
+
+34. Kick path too weak for the drawn wiring
+===========================================
+
+After note 27 the kick at the top code was still shallow on the extracted
+core: the colio_kick bench gave -117 and -102 mV at sf, 0.95 V, -40 C and the
+bitline bench -155 to -144 mV at tt, 0.95 V. The boost bank's kick inverter
+(0.15 um NMOS), its ks pull-up pair (0.6/0.30 and 0.6/0.13 um) and its plate
+stacks (0.3 and 0.6 um) drove 3.6 to 6.9 fF and 13 to 16 fF of drawn wiring, so
+the plates fell 0.77 ns after kick, as the wordline opened. The kick
+inverter is now 0.40 um, the ks pull-up pair 1.2/0.20 and 1.2/0.13 um, the
+plate stacks 0.6 and 1.2 um for the one-unit plate and 0.9 and 1.8 um for
+the two-unit plate (the code device, on in standby, twice the kick device),
+and the write driver's release device 0.6 um, so go falls before ks rises.
+The benches also loaded kick with 2.6 fF and wen with 1.2 fF for each
+column they leave out, while an extracted column takes 9.4 and 1.9 fF; they
+now use the extracted figures.
+
+35. Bitline below -300 mV once the kick was complete
+====================================================
+
+With the plates down before the wordline, the colio_kick bench gave -337 and
+-326 mV at fs, 1.32 V, 85 C, and -261 and -249 mV at sf. The plate trunks ran
+on Metal4 0.9 um from their bitline's trunk all the way from the boost bank
+at the bottom of the core to the caps at its top. That coupled each bitline
+to its own plates by 7.6 to 8.3 fF in parallel with the 7.4 fF of MIM units,
+so the top code kicked about twice the capacitance of the schematic. The
+four boost rows are now drawn at the top of the core, under the caps, which
+cuts the coupling to 3.6 fF on bl and 2.3 fF on blb. The kick and d trunks
+run the height of the core instead, and a column's kick input rose to
+14.1 fF. The extracted kick bench now gives -190 and -162 mV at sf and -268
+and -235 mV at fs. The coupling that remains differs between the bitlines,
+so blb is kicked about 30 mV less than bl, and that sets the shallow end.
