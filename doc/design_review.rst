@@ -177,6 +177,12 @@ an independent review of their own.
   no cap_cmim padding: the sense amplifier's input gates, about 6.5 fF on
   each bitline, and the wire take its place. The code-3 ratio comes out near
   0.18 at tt in the three-column bench, at both ends of the supply range.
+* The boost bank is drawn at the top of the column periphery, under its caps,
+  so its plate trunks are short. Beside the bitline trunks over the core's
+  height they had coupled 7.6 to 8.3 fF to each bitline, in parallel with the
+  MIM units. The extracted core keeps 3.6 fF on bl and 2.3 fF on blb, and its
+  code-3 ratio at tt is 0.20 on bl and 0.18 on blb at both ends of the supply
+  range.
 * Every trim-bus input passes a hold delay before the mux and the input
   latches (section 1, R5).
 * The replica column carries an idle sense amplifier, so its bitline has the
