@@ -333,7 +333,12 @@ the two-unit plate (the code device, on in standby, twice the kick device),
 and the write driver's release device 0.6 um, so go falls before ks rises.
 The benches also loaded kick with 2.6 fF and wen with 1.2 fF for each
 column they leave out, while an extracted column takes 9.4 and 1.9 fF; they
-now use the extracted figures.
+now use the extracted figures. The wider devices cost standby current: with
+the floorplan of note 35, the leakage bench on the extracted core (ff, 85 C,
+1.32 V) rose from 5.52 to 5.85 nA per bit, of which 62 nA in the column
+periphery and 24 nA in the control group, the gate current of the wider code
+devices, which are on in standby. The energy bench at tt, 1.2 V moved from
+6.02 to 6.05 pJ per access.
 
 35. Bitline below -300 mV once the kick was complete
 ====================================================
