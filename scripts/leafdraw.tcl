@@ -138,23 +138,23 @@ set cells(qs_boost) {
     "Kick capacitor bank on both bitlines"
     {bl blb d kick code0 code1 vdd vss}
     {
-        {n NKI   kick_n  kick    vss  0.40u 0.13u "drops kick_n and its 7 fF of drawn wiring in 0.2 ns at sf 0.95 V"}
+        {n NKI   kick_n  kick    vss  0.40u 0.13u "drops kick_n, 4 fF of wiring and the ks gates, in 0.2 ns at sf 0.95 V"}
         {p PKI   kick_n  kick    vdd  0.30u 0.13u "on in standby"}
         {n NDI   d_n     d       vss  0.15u 0.13u "data inverter, minimum"}
         {p PDI   d_n     d       vdd  0.30u 0.20u "0.2 um channel for leakage, d is static in standby"}
         {n NK0A  ks_bl   kick_n  vss  0.20u 0.13u "ks_bl = kick and not d: bl is the low side"}
         {n NK0B  ks_bl   d       vss  0.20u 0.13u "parallel pull-down of the NOR"}
-        {p PK0A  ks_bl   kick_n  k0m  1.20u 0.20u "series pair lifts ks_bl and its 5 fF of wiring in 0.15 ns at sf 0.95 V, off in standby"}
+        {p PK0A  ks_bl   kick_n  k0m  1.20u 0.20u "series pair lifts ks_bl and its 5 to 7 fF of wiring in 0.15 ns at sf 0.95 V, off in standby"}
         {p PK0B  k0m     d       vdd  1.20u 0.13u "series pair"}
         {n NK1A  ks_blb  kick_n  vss  0.20u 0.13u "ks_blb = kick and d: blb is the low side"}
         {n NK1B  ks_blb  d_n     vss  0.20u 0.13u "parallel pull-down of the NOR"}
         {p PK1A  ks_blb  kick_n  k1m  1.20u 0.20u "as PK0A"}
         {p PK1B  k1m     d_n     vdd  1.20u 0.13u "series pair"}
-        {n NA0   pa_bl   ks_bl   a0m  0.60u 0.13u "stack drops the 1-unit plate and its 14 fF of trunk in 0.25 ns at sf 0.95 V, the off device of the stack"}
+        {n NA0   pa_bl   ks_bl   a0m  0.60u 0.13u "stack drops the 1-unit plate and its 6 to 7 fF of wiring to 10 % 0.15 ns before the wordline at sf 0.95 V and 0.07 ns before it at ff 1.32 V"}
         {n NA0C  a0m     code0   vss  1.20u 0.13u "code bit in the stack keeps an unselected unit at vdd, twice NA0 because it is on in standby"}
         {p PA0   pa_bl   ks_bl   vdd  0.30u 0.13u "restores the plate after the wordline closes"}
         {p PA0C  pa_bl   code0   vdd  0.30u 0.13u "holds an unselected plate at vdd"}
-        {n NB0   pb_bl   ks_bl   b0m  0.90u 0.13u "the 2-unit plate with 16 fF of trunk, as fast as the 1-unit plate"}
+        {n NB0   pb_bl   ks_bl   b0m  0.90u 0.13u "the 2-unit plate with 7 to 9 fF of wiring, as fast as the 1-unit plate"}
         {n NB0C  b0m     code1   vss  1.80u 0.13u "code bit in the stack, twice NB0"}
         {p PB0   pb_bl   ks_bl   vdd  0.60u 0.13u "restores the plate"}
         {p PB0C  pb_bl   code1   vdd  0.30u 0.13u "holds an unselected plate at vdd"}

@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=p9 lab=kick_n}
 C {devices/lab_pin.sym} 20 30 0 1 {name=p10 lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p11 lab=kick}
 C {devices/lab_pin.sym} 20 0 0 1 {name=p12 lab=vss}
-T {drops kick_n and its 7 fF of drawn wiring in 0.2 ns at sf 0.95 V} 110 -40 0 0 0.2 0.2 {}
+T {drops kick_n, 4 fF of wiring and the ks gates, in 0.2 ns at sf 0.95 V} 110 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=PKI
 w=0.30u
 l=0.13u
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=p33 lab=k0m}
 C {devices/lab_pin.sym} 20 430 0 1 {name=p34 lab=ks_bl}
 C {devices/lab_pin.sym} -20 400 0 0 {name=p35 lab=kick_n}
 C {devices/lab_pin.sym} 20 400 0 1 {name=p36 lab=vdd}
-T {series pair lifts ks_bl and its 5 fF of wiring in 0.15 ns at sf 0.95 V, off in standby} 110 360 0 0 0.2 0.2 {}
+T {series pair lifts ks_bl and its 5 to 7 fF of wiring in 0.15 ns at sf 0.95 V, off in standby} 110 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 400 0 0 {name=PK0B
 w=1.20u
 l=0.13u
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 20 770 0 1 {name=p57 lab=pa_bl}
 C {devices/lab_pin.sym} 20 830 0 1 {name=p58 lab=a0m}
 C {devices/lab_pin.sym} -20 800 0 0 {name=p59 lab=ks_bl}
 C {devices/lab_pin.sym} 20 800 0 1 {name=p60 lab=vss}
-T {stack drops the 1-unit plate and its 14 fF of trunk in 0.25 ns at sf 0.95 V, the off device of the stack} 110 760 0 0 0.2 0.2 {}
+T {stack drops the 1-unit plate and its 6 to 7 fF of wiring to 10 % 0.15 ns before the wordline at sf 0.95 V and 0.07 ns before it at ff 1.32 V} 110 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 800 0 0 {name=NA0C
 w=1.20u
 l=0.13u
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 580 970 0 1 {name=p73 lab=pb_bl}
 C {devices/lab_pin.sym} 580 1030 0 1 {name=p74 lab=b0m}
 C {devices/lab_pin.sym} 540 1000 0 0 {name=p75 lab=ks_bl}
 C {devices/lab_pin.sym} 580 1000 0 1 {name=p76 lab=vss}
-T {the 2-unit plate with 16 fF of trunk, as fast as the 1-unit plate} 670 960 0 0 0.2 0.2 {}
+T {the 2-unit plate with 7 to 9 fF of wiring, as fast as the 1-unit plate} 670 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1000 0 0 {name=NB0C
 w=1.80u
 l=0.13u
