@@ -109,6 +109,13 @@ proc netlist {} {
     # Flip times move by a quarter at the looser tolerance of the
     # whole-macro benches, so this bench keeps its own.
     lappend rows ".option reltol=1e-4"
+
+    # only the nodes that the measures read
+    set probes {}
+    foreach row [list $trim_row $user_row] {
+        lappend probes "v(wl$row)" "v(xcol.xc$row.q)" "v(xcol.xc$row.qb)"
+    }
+    lappend rows ".save [join $probes]"
     lappend rows {*}[kit_cells {sg13g2_buf_1 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_or2_1}]
     lappend rows ""
     lappend rows ".param vr=1.2 tmode=1 trim=1 qt=1 qu=0"
