@@ -205,3 +205,24 @@ fixed it.
 The first NAND-latch output stage put the q_n device at the output end of its
 stack, so the load on q_n depended on the stored bit, and reads at 5 mV
 repeated the previous value. The q_n and qb_n devices now sit at the rail.
+
+26. Energy window missing the last read's recovery
+==================================================
+
+The first energy bench integrated the supply from the falling clock edge
+before the first access to the falling edge after the last one. The last
+read's recovery (bitline precharge and the sense-amplifier tails, which
+recharge through the input pairs for some nanoseconds) fell outside the
+window, and an idle cycle's fell inside it. At tt, 1.2 V, code 3 the same
+design gives 4.27 pJ that way and 4.41 pJ with whole accesses. Each access
+is now counted from just before its rising clock edge to just before the
+next one.
+
+27. Energy split slowed by series ammeters
+==========================================
+
+A first energy split put a 0 V source in series with the supply of every
+metered instance, 192 sources in all. The run at tt was stopped unfinished
+after 12.9 CPU minutes, against 5.0 for the whole deck without them. The metered copies of the
+macro levels now carry one supply port per block group, fed by one source
+each, and the split deck runs in 4.7 CPU minutes.

@@ -469,42 +469,233 @@ write_file leakage.sp $deck
 # energy.sp
 #------------------------------------------------------------------------------
 # Writes and reads of complementary words at changing addresses, with the
-# trim port held at code 3, the deepest kick. The synthesised trim logic is
-# counted on the same supply, clocked and held in reset: in user cycles its
-# registers only see the clock, as they do in reset.
+# trim port held static at code 3, the deepest kick, unless the parameter
+# code is given. The synthesised trim logic is clocked and held in reset on
+# a supply of its own: in user cycles its registers only see the clock, as
+# they do in reset.
+#
+# The deck carries copies of qs_macro, qs_column and qs_colio in which each
+# block group has a supply port of its own, fed from its own source, so that
+# the energy is split by group. What no rule names stays on vdd, the rest.
 set energy_pattern {
     {W 0  0x5555} {R 15 0x6996} {W 5  0xAAAA} {R 10 0x9669}
     {W 3  0x5555} {R 12 0x9669} {W 6  0xAAAA} {R 9  0x6996}
 }
+
+# printed groups
+set energy_groups {array boost sense control decoder input output}
+
+# instance name pattern, then a group or a subcircuit to meter inside
+set energy_rules {
+    qs_macro {
+        {^Xcol[0-9]+$}                          {cell qs_column}
+        {^Xdec$}                                decoder
+        {^X(ctl|rep|ckb|ckn|ckl|rst|usr|cd0|cd1)$} control
+        {^X(h|t|m|l)[a-z]*[0-9]*$}              input
+    }
+    qs_column {
+        {^Xcol$}                                array
+        {^Xio$}                                 {cell qs_colio}
+        {^Xout$}                                output
+    }
+    qs_colio {
+        {^Xpre$}                                array
+        {^X(wdrv|bst)$}                         boost
+        {^Xsa$}                                 sense
+    }
+}
+
+# subcircuit ports and body lines, continuation lines joined
+proc read_subckts {directory} {
+    set subckts {}
+    foreach file [lsort [glob -directory $directory *.spice]] {
+        set channel [open $file]
+        set lines {}
+        foreach line [split [read $channel] \n] {
+            if {[string match +* $line] && [llength $lines]} {
+                lset lines end "[lindex $lines end] [string range $line 1 end]"
+            } else {
+                lappend lines $line
+            }
+        }
+        close $channel
+        set name ""
+        foreach line $lines {
+            set words [regexp -all -inline {\S+} $line]
+            set first [string tolower [lindex $words 0]]
+            if {$first eq ".subckt"} {
+                set name [lindex $words 1]
+                dict set subckts $name ports [lrange $words 2 end]
+                dict set subckts $name body {}
+            } elseif {$first eq ".ends"} {
+                set name ""
+            } elseif {$name ne ""} {
+                dict with subckts $name { lappend body $line }
+            }
+        }
+    }
+    return $subckts
+}
+
+# Copy of CELL named CELL_metered, with a supply port vdd_<group> for every
+# group. An instance that a rule gives a group takes that port in place of
+# each of its supply nodes (vdd*); one given a cell takes the copy of it.
+proc metered {subckts cell rules groups} {
+    if {![dict exists $subckts $cell]} {
+        error "energy.sp: no subcircuit $cell in the SPICE levels"
+    }
+    set supplies [lmap group $groups {set group vdd_$group}]
+    set body ""
+    foreach line [dict get $subckts $cell body] {
+        set words [regexp -all -inline {\S+} $line]
+        set instance [string tolower [lindex $words 0]]
+        set rule ""
+        if {[string match x* $instance]} {
+            foreach {pattern target} [dict get $rules $cell] {
+                if {[regexp -nocase $pattern $instance]} {
+                    set rule $target
+                    break
+                }
+            }
+        }
+        if {$rule eq ""} {
+            append body "$line\n"
+        } elseif {[lindex $rule 0] eq "cell"} {
+            set inner [lindex $rule 1]
+            if {[lindex $words end] ne $inner} {
+                error "energy.sp: $instance in $cell is not a $inner"
+            }
+            set words [concat [lrange $words 0 end-1] $supplies ${inner}_metered]
+            append body "[wrap $words]\n"
+        } else {
+            if {$rule ni $groups} {
+                error "energy.sp: no group $rule"
+            }
+            set at 0
+            set found 0
+            foreach word $words {
+                if {$at > 0 && $at < [llength $words] - 1 && [regexp {^vdd} $word]} {
+                    lset words $at vdd_$rule
+                    set found 1
+                }
+                incr at
+            }
+            if {!$found} {
+                error "energy.sp: $instance in $cell has no supply node"
+            }
+            append body "[wrap $words]\n"
+        }
+    }
+    set ports [concat [dict get $subckts $cell ports] $supplies]
+    return ".subckt ${cell}_metered [wrap $ports]\n$body.ends ${cell}_metered\n"
+}
+
+set spicedir [file join [file dirname [file dirname [file normalize [info script]]]] spice]
+set subckts [read_subckts $spicedir]
+set supplies [lmap group $energy_groups {set group vdd_$group}]
+
 set first  2
 set cycles [expr {$first + [llength $energy_pattern] + 1}]
+set accesses [llength $energy_pattern]
 lassign [reset_and_enable $cycles $first] rst en
 set deck [header "energy.sp    Energy per access, writes and reads alternating"]
-append deck "\n[clock]\n* reset clears dout\n[pwl rst_n $rst]
-[static_port $en]
+set macro [macro]
+if {![regsub { qs_macro\n} $macro "\n+ $supplies qs_macro_metered\n" macro]} {
+    error "energy.sp: no qs_macro instance in the macro block"
+}
+append deck "
+* copies of the macro levels with a supply for each block group
+"
+foreach cell {qs_colio qs_column qs_macro} {
+    append deck "[metered $subckts $cell $energy_rules $energy_groups]\n"
+}
+foreach group $energy_groups {
+    append deck "Vdd_$group vdd_$group 0 {vdd}\n"
+}
+append deck "[clock]\n* reset clears dout\n[pwl rst_n $rst]
+* trim port held static at the boost code given by the parameter code
+.param code = 3
+[pwl t_en $en]"
+foreach {name value} {
+    t_sel 0 t_we 0 t_pat 0 tc0 {{vdd*(code - 2*floor(code/2))}} tc1 {{vdd*floor(code/2)}}
+} {
+    append deck "V$name ${name}_src 0 $value\nXb$name $name ${name}_src vdrv vss sg13g2_buf_1\n"
+}
+append deck "
 * pins
 [stimulus $cycles $energy_pattern $first]
-* synthesised trim logic, clocked and held in reset
+* synthesised trim logic, clocked and held in reset, on its own supply
+Vddt vddt 0 {vdd}
 Vtrst trst_src 0 0
 Xbtrst trst trst_src vdrv vss sg13g2_buf_1
 Vtrsel trsel_src 0 0
 Xbtrsel trsel trsel_src vdrv vss sg13g2_buf_1
 .include \$ROOT/build/trim/qs_trim_synth.spice
-Xtrim [wrap "clk trst trsel rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 lt_sel lt_en lt_we lt_pat ltc0 ltc1 trim_done trim_fail vdd vss"] qs_trim_logic
+Xtrim [wrap "clk trst trsel rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 lt_sel lt_en lt_we lt_pat ltc0 ltc1 trim_done trim_fail vddt vss"] qs_trim_logic
 
-[macro]
+$macro
 * preset user rows
 [initial $preset]
 .tran 50p {[expr {$cycles}]*per} 0 0.5n uic
 
 .control
-save vdd i(Vdd) dout0 dout1
+save vdd i(Vdd) i(Vddt) dout0 dout1 xm.sae [lmap group $energy_groups {set group i(Vdd_$group)}]
 run
-[period_control]let t1 = $first*per
-let t2 = [expr {$first + [llength $energy_pattern]}]*per
-meas tran charge integ i(Vdd) from=\$&t1 to=\$&t2
-let energy_pj = -charge*v(vdd)\[0\]/[llength $energy_pattern]*1e12
-print energy_pj
+[period_control]let scale = v(vdd)\[0\]/$accesses*1e12
+let supply = -(i(Vdd) + i(Vddt)[join [lmap group $energy_groups {set group " + i(Vdd_$group)"}] ""])
+
+* Each access is counted from just before its rising clock edge to just
+* before the next one. The sense-amplifier tails recharge through the input
+* pairs for some nanoseconds after the clock falls, so a window that ended
+* earlier would hand that charge to the next access.
+let energy_per_write_pj = 0
+let energy_per_read_pj = 0
+"
+set k $first
+foreach access $energy_pattern {
+    set kind [expr {[lindex $access 0] eq "W" ? "write" : "read"}]
+    append deck "let t1 = $k.45*per\nlet t2 = [expr {$k + 1}].45*per
+meas tran cycle$k integ supply from=\$&t1 to=\$&t2
+let energy_per_${kind}_pj = energy_per_${kind}_pj + cycle$k*scale*2
+"
+    incr k
+}
+append deck "let energy_pj = (energy_per_write_pj + energy_per_read_pj)/2
+
+* block groups
+let t1 = $first.45*per
+let t2 = [expr {$first + $accesses}].45*per
+meas tran charge_trim integ i(Vddt) from=\$&t1 to=\$&t2
+let energy_trim_pj = -charge_trim*scale
+let energy_rest_pj = energy_pj - energy_trim_pj
+"
+foreach group $energy_groups {
+    append deck "meas tran charge_$group integ i(Vdd_$group) from=\$&t1 to=\$&t2
+let energy_${group}_pj = -charge_$group*scale
+let energy_rest_pj = energy_rest_pj - energy_${group}_pj
+"
+}
+
+# each group again, split between writes and reads
+append deck "\n* block groups by access kind\n"
+foreach group [concat $energy_groups trim] {
+    set source [expr {$group eq "trim" ? "Vddt" : "Vdd_$group"}]
+    append deck "let ${group}_write_pj = 0\nlet ${group}_read_pj = 0\n"
+    set k $first
+    foreach access $energy_pattern {
+        set kind [expr {[lindex $access 0] eq "W" ? "write" : "read"}]
+        append deck "let t1 = $k.45*per\nlet t2 = [expr {$k + 1}].45*per
+meas tran ${group}_$k integ i($source) from=\$&t1 to=\$&t2
+let ${group}_${kind}_pj = ${group}_${kind}_pj - ${group}_$k*scale*2
+"
+        incr k
+    }
+}
+append deck "
+print energy_pj energy_per_write_pj energy_per_read_pj
+print [join [lmap group [concat $energy_groups trim rest] {set group energy_${group}_pj}]]
+print [join [lmap group [concat $energy_groups trim] {set group ${group}_write_pj}]]
+print [join [lmap group [concat $energy_groups trim] {set group ${group}_read_pj}]]
 .endc
 .end
 "
