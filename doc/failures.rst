@@ -226,3 +226,31 @@ metered instance, 192 sources in all. The run at tt was stopped unfinished
 after 12.9 CPU minutes, against 5.0 for the whole deck without them. The metered copies of the
 macro levels now carry one supply port per block group, fed by one source
 each, and the split deck runs in 4.7 CPU minutes.
+
+28. Read energy in the sense amplifiers
+=======================================
+
+With the split, the first cut's reads took 5.42 pJ against 3.41 pJ for
+writes at tt, 1.2 V, code 3. One sense amplifier drew 195 fJ per decision
+from its supply, 136 fJ of it through the inner precharge, which recharges
+p, pb and the tail. Most of that is the channel charge of the input halves
+(7 um2 of gate), which forms when the tail falls and is returned at each
+precharge. The offset sigma was 6.2 mV at fs, 0.95 V over 40 samples, where
+about 9.5 mV still fits the specification's 30 mV.
+
+Narrower input halves (3.0/0.40 um) cut the bitline capacitance that the
+kick works against, and the bitline bench at ss, 1.32 V went from -266 to
+-301 mV, past its -300 mV limit. The input width that sets that load is
+kept (two 5.0 um halves a side) and the halves are made short instead,
+which also raises their gain over the latch devices. Two fingers with a
+shared drain on p and pb cut the energy by another 9 fJ but raised the
+sigma to 9.4 mV, because less charge on p integrates less of the input
+before the latch devices turn on, so the halves stay single. Latch PMOS of
+0.6 um no longer restored the winning output after the common dip, so the
+pin latch missed the decision.
+
+The sense amplifier now has 5.0/0.13 um input halves, a 1.2/0.50 um latch
+NMOS and a 0.8/0.15 um latch PMOS pair, a 1.5 um tail stack and 0.6 um inner
+precharge. A decision takes 96 fJ, the sigma is 6.83 mV at fs (-18.5 to
+22.5 mV at mean and 3 sigma, 40 samples) and the bitline reaches -291 mV at
+ss, 1.32 V. Three drivers now share sae in place of four.

@@ -30,12 +30,11 @@ Xpch   pch_i pch_n            vdd vss qs_drv
 * the wordline closed for the rest of the phase without a latch.
 Xitr   trip trip_n            vdd vss qs_inv
 Xnrw   clk rden trip_n rd_n   vdd vss qs_nand3
-* sae carries the 16 sense-amplifier tails, about 250 fF, so four drivers
-* share it, one for every four columns
+* sae carries the 16 sense-amplifier tails and precharge gates, about
+* 170 fF, so three drivers share it
 Xsae0  trip sae               vdd vss qs_drv
 Xsae1  trip sae               vdd vss qs_drv
 Xsae2  trip sae               vdd vss qs_drv
-Xsae3  trip sae               vdd vss qs_drv
 
 * ----------------------------------------------------------------------------
 * write pulse

@@ -14,7 +14,7 @@ C {devices/iopin.sym} -600 -440 0 0 {name=p5 lab=qb_n}
 C {devices/iopin.sym} -600 -410 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -600 -380 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -520 0 0 {name=T1
-w=3.00u
+w=1.50u
 l=0.13u
 ng=1
 m=1
@@ -25,9 +25,9 @@ C {devices/lab_pin.sym} 20 -550 0 1 {name=p8 lab=tail}
 C {devices/lab_pin.sym} -20 -520 0 0 {name=p9 lab=sae}
 C {devices/lab_pin.sym} 20 -490 0 1 {name=p10 lab=ts}
 C {devices/lab_pin.sym} 20 -520 0 1 {name=p11 lab=vss}
-T {tail stack, sets the 0.25 ns resolution at ss, -40 C, 1.08 V} 80 -570 0 0 0.2 0.2 {}
+T {tail stack, half the first cut's: the offset row, not speed, sets it} 80 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -370 0 0 {name=T2
-w=3.00u
+w=1.50u
 l=0.13u
 ng=1
 m=1
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 20 -370 0 1 {name=p15 lab=vss}
 T {second tail device, the stack cuts the off current fivefold} 80 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -220 0 0 {name=IA1
 w=5.00u
-l=0.35u
+l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -51,10 +51,10 @@ C {devices/lab_pin.sym} 20 -250 0 1 {name=p16 lab=p}
 C {devices/lab_pin.sym} -20 -220 0 0 {name=p17 lab=bl}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=p18 lab=tail}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=p19 lab=vss}
-T {input half A1, wide for a low overdrive and gain over NA} 80 -270 0 0 0.2 0.2 {}
+T {input half A1, width holds the bitline load of the kick, short for gain over NA} 80 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -70 0 0 {name=IB1
 w=5.00u
-l=0.35u
+l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 20 -70 0 1 {name=p23 lab=vss}
 T {input half B1, mirror of A1} 80 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=IB2
 w=5.00u
-l=0.35u
+l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 20 80 0 1 {name=p27 lab=vss}
 T {input half B2, drawn diagonal to B1} 80 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 230 0 0 {name=IA2
 w=5.00u
-l=0.35u
+l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -90,9 +90,9 @@ C {devices/lab_pin.sym} 20 200 0 1 {name=p28 lab=p}
 C {devices/lab_pin.sym} -20 230 0 0 {name=p29 lab=bl}
 C {devices/lab_pin.sym} 20 260 0 1 {name=p30 lab=tail}
 C {devices/lab_pin.sym} 20 230 0 1 {name=p31 lab=vss}
-T {input half A2, drawn diagonal to A1} 80 180 0 0 0.2 0.2 {}
+T {input half A2, drawn diagonal to A1; one finger, as a shared drain on p raises the offset} 80 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=NA
-w=4.00u
+w=1.20u
 l=0.50u
 ng=1
 m=1
@@ -103,9 +103,9 @@ C {devices/lab_pin.sym} 20 350 0 1 {name=p32 lab=q_n}
 C {devices/lab_pin.sym} -20 380 0 0 {name=p33 lab=qb_n}
 C {devices/lab_pin.sym} 20 410 0 1 {name=p34 lab=p}
 C {devices/lab_pin.sym} 20 380 0 1 {name=p35 lab=vss}
-T {latch nmos, the largest offset term, 2 um2 holds it near 3 mV} 80 330 0 0 0.2 0.2 {}
+T {latch nmos, long for its offset; its gate is most of the q_n load} 80 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 530 0 0 {name=NB
-w=4.00u
+w=1.20u
 l=0.50u
 ng=1
 m=1
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 20 560 0 1 {name=p38 lab=pb}
 C {devices/lab_pin.sym} 20 530 0 1 {name=p39 lab=vss}
 T {latch nmos, mirror} 80 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -520 0 0 {name=PA
-w=2.40u
+w=0.80u
 l=0.15u
 ng=1
 m=1
@@ -129,9 +129,9 @@ C {devices/lab_pin.sym} 720 -550 0 1 {name=p40 lab=vdd}
 C {devices/lab_pin.sym} 680 -520 0 0 {name=p41 lab=qb_n}
 C {devices/lab_pin.sym} 720 -490 0 1 {name=p42 lab=q_n}
 C {devices/lab_pin.sym} 720 -520 0 1 {name=p43 lab=vdd}
-T {latch pmos, short for a quick winner recovery after the common dip} 780 -570 0 0 0.2 0.2 {}
+T {latch pmos, short for a quick winner recovery after the common dip; 0.6 um fails it} 780 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -370 0 0 {name=PB
-w=2.40u
+w=0.80u
 l=0.15u
 ng=1
 m=1
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 720 -40 0 1 {name=p54 lab=qb_n}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=p55 lab=vdd}
 T {output precharge, mirror} 780 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 80 0 0 {name=RC
-w=1.00u
+w=0.60u
 l=0.13u
 ng=1
 m=1
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 720 110 0 1 {name=p58 lab=p}
 C {devices/lab_pin.sym} 720 80 0 1 {name=p59 lab=vdd}
 T {inner precharge, also recharges the tail through the input pair} 780 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 230 0 0 {name=RD
-w=1.00u
+w=0.60u
 l=0.13u
 ng=1
 m=1
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 720 260 0 1 {name=p62 lab=pb}
 C {devices/lab_pin.sym} 720 230 0 1 {name=p63 lab=vdd}
 T {inner precharge, mirror} 780 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 380 0 0 {name=RE
-w=0.50u
+w=0.40u
 l=0.13u
 ng=1
 m=1
