@@ -206,7 +206,119 @@ The first NAND-latch output stage put the q_n device at the output end of its
 stack, so the load on q_n depended on the stored bit, and reads at 5 mV
 repeated the previous value. The q_n and qb_n devices now sit at the rail.
 
-26. Energy window missing the last read's recovery
+26. Drawn PMOS read back as pnp devices
+=======================================
+
+The first drawn core matched only 7 of its 36 PMOS in LVS and showed five
+pnpMPA devices instead. Magic writes nBuLay under the whole NWell that an
+ntap diffusion touches, and on reading the GDS back it takes p+ diffusion
+in an NWell under nBuLay narrower than 2.28 um as a pnp emitter, which
+caught every PMOS row shorter than that. The well ties are now drawn as
+Magic's guard-ring diffusion (nsd), which writes no nBuLay, and the
+substrate ties as psd to match.
+
+27. Kick released early on the extracted core
+=============================================
+
+With the first drawn core extracted, the bitline minimum at the top code on
+one column (colio_kick bench, bl kicked) came to -125 mV at tt, -3 mV at sf
+(0.95 V, -40 C) and -165 mV at fs, against -231, -178 and -256 mV on the
+schematic. At sf the write pull-down (go) rose about 0.4 ns later than on
+the schematic and was released at the kick with bl still at 0.37 V, and the
+boost plates fell after the wordline had opened. The minimum-size wen, d and
+kick inverters of the write driver and boost bank drove 5 to 12 fF of wiring
+each, which the schematic does not carry, because every row held one device
+type and each stage's nets crossed two or three channels. Rows that hold one
+logic stage, PMOS and NMOS side by side, each driving the row above through
+a single shared track, and Metal3 tracks 0.7 um apart cut that wiring to 3 to
+8 fF. With both data values judged, the figures are now -209 and -188 mV at
+tt, -237 and -218 mV at fs, and -117 and -102 mV at sf. At sf the plates
+still fall with the wordline: kick to plate takes 0.77 ns against 0.40 ns on
+the schematic, about half of it in the 17 fF of the plate nets' trunks. The
+row stays open until the boost bank's inverters and plate drivers are sized
+for the extracted load or the wordline waits longer after the kick at low
+supply.
+
+28. Array ground high at the cold corners
+=========================================
+
+A DC operating point of one column (17 cells, bitlines at vdd) with its
+array ground slice gave a settled vss_a of 0.28 V at ff, 85 C, 1.32 V, but
+0.43 V at ss, -40 C and 0.45 V at sf, -40 C, both at 0.95 V. From 85 C to
+-40 C the cells' current into vss_a falls by about 4,000 times and the
+clamp's by far more, so the ground rises further where the leakage is small.
+No always-on path could be found that pulls the cold level down without
+pulling the hot level down more: every off or diode-connected lv and hv
+device tried loses more current towards the cold than the cells do, and an
+hv NMOS held on by vdd (0.15/10 um) sinks 50 to 200 nA and keeps vss_a at
+ground at every corner. The slice has no always-on path. The hold noise
+margin of a nominal cell at these levels is 206 mV (ss) and 171 mV (sf) at
+0.95 V, against 438 mV with vss_a at ground.
+
+29. Array footer turned on after the wordline
+=============================================
+
+In a one-column run from the settled ground (ss, -40 C, 1.08 V, vss_a
+starting at 0.43 V, act loaded as by 17 slices), footer gates driven straight
+from act by two drivers left vss_a at 424 mV when the wordline reached 10 %,
+and a local buffer with a stacked input device left 503 mV. A local buffer
+with a single 0.2 um input NMOS and a 1.5 um pull-up brings vss_a to 102 mV at
+the wordline's 10 % point and 20 mV at its 50 % point (54 and 24 mV at ff,
+85 C, 1.32 V). The buffer costs about 1.9 nA per slice in standby.
+
+30. Leakage with the array ground switch
+========================================
+
+With the pull-up at 0.15/0.50 um, the cells on a switched array ground and a
+supply for each group, the leakage bench (ff, 85 C, 1.32 V, schematic, vss_a
+settled at 268 mV in the macro and in the one-column slice) gave 6.21 nA per
+bit: trim logic 748 nA, control and latches 342 nA, column periphery 213 nA,
+output latches 115 nA, cells 88 nA, decoder and wordline drivers 56 nA,
+footer buffers 28 nA. The cells meet their share. The trim logic alone is
+2.9 nA per bit, and the six hold delays of the trim bus (18 nA each, from
+0.15/0.50 um NMOS) and the write timer (54 nA, long off NMOS and 0.13 um off
+PMOS) lead the control group.
+
+31. Leakage after the device rules in the periphery
+===================================================
+
+The hold delays now use stacks of two minimum-length NMOS and 0.60 um PMOS
+(1.1 nA each, 0.60 ns at ff, -40 C against 0.58 ns before), the write timer
+has stacked minimum-length NMOS in its delay stages and 0.2 um channels on
+its off PMOS, and the drivers, write drivers and boost banks have longer
+channels on the PMOS that are off in standby. The bench gave 5.54 nA per
+bit: trim logic 748 nA, control and latches 190 nA, column periphery 189 nA,
+output latches 115 nA, cells 88 nA, decoder 56 nA, footer buffers 32 nA. The
+macro without the trim logic is 671 nA, 2.6 nA per bit. Within the column
+the sense amplifier leaks about 4.8 nA and the output latch about 7 nA, so
+the row also needs the gated trim logic and the read path's own changes.
+
+32. Replica cells at their trip point
+=====================================
+
+The first standby-stop run at ss, 85 C, 0.95 V settled the macro's array
+ground at 487 mV, while one data column with its slice settled at 304 mV. A
+DC point of the replica column alone gave 589 mV, and 272 mV once its 13
+plain cells had a state. Those cells have no write path, and from a start
+with both nodes at 0 V a cell without mismatch stays near its trip point and
+draws its crowbar current into vss_a. The leakage and standby-stop benches
+now give the replica cells an initial state.
+
+33. Leakage with the replica cells in a state
+=============================================
+
+The drivers' first PMOS went back to the gate area it had (0.6/0.20 um),
+because the larger device loaded the replica's sense inverter and added
+0.16 ns to the access at ss, -40 C. With the replica cells started in a
+state, the bench gave 5.53 nA per bit at ff, 85 C, 1.32 V: trim logic
+748 nA, column periphery 189 nA, control and latches 188 nA, output latches
+115 nA, cells 89 nA, decoder 56 nA, footer buffers 32 nA, with vss_a at
+269 mV in the macro and in the slice. This is the third recorded attempt on
+this branch, and the row stays unmet. Without the trim logic the macro is
+669 nA, 2.6 nA per bit, so even with the trim logic gated the periphery and
+the read path hold the row above 1.5 nA per bit.
+
+34. Energy window missing the last read's recovery
 ==================================================
 
 The first energy bench integrated the supply from the falling clock edge
@@ -218,7 +330,7 @@ design gives 4.27 pJ that way and 4.41 pJ with whole accesses. Each access
 is now counted from just before its rising clock edge to just before the
 next one.
 
-27. Energy split slowed by series ammeters
+35. Energy split slowed by series ammeters
 ==========================================
 
 A first energy split put a 0 V source in series with the supply of every
@@ -227,7 +339,7 @@ after 12.9 CPU minutes, against 5.0 for the whole deck without them. The metered
 macro levels now carry one supply port per block group, fed by one source
 each, and the split deck runs in 4.7 CPU minutes.
 
-28. Read energy in the sense amplifiers
+36. Read energy in the sense amplifiers
 =======================================
 
 With the split, the first cut's reads took 5.42 pJ against 3.41 pJ for
