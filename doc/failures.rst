@@ -366,3 +366,34 @@ NMOS and a 0.8/0.15 um latch PMOS pair, a 1.5 um tail stack and 0.6 um inner
 precharge. A decision takes 96 fJ, the sigma is 6.83 mV at fs (-18.5 to
 22.5 mV at mean and 3 sigma, 40 samples) and the bitline reaches -291 mV at
 ss, 1.32 V. Three drivers now share sae in place of four.
+
+37. Late sense enable on reads
+==============================
+
+In the access bench at ss, 85 C, 1.08 V on the extracted core, sae rises
+1.8 ns after wl_en, against the 0.8 ns that the read budget gives the
+bitline, and the bitline differential at sae is about 0.6 V where the
+replica is meant to fire near vdd/8. When the tail falls, the input halves'
+channels pull both bitlines down by another 0.15 V, and the low bitline
+ends near 0.1 V before the wordline closes. Every read then recharges
+about 1.25 V of bitline swing on each column, about 0.6 pJ per read at
+1.2 V, and the access spends about 1 ns waiting for sae. The replica timing
+and the wordline close are not changed here; the case stays open in
+``signoff/pending`` with the energy row.
+
+38. Energy on the extracted column periphery
+============================================
+
+With the trim on transistors behind its supply gate and the drawn column
+periphery simulated as its extraction, the energy bench gives 4.99 pJ per
+access at tt, 1.2 V and the trimmed code 1, against 3.79 pJ on the
+schematic with the port held at code 1 before the merge. The gated trim
+logic draws 0.0001 pJ per access, so gating removed its 0.53 pJ. The
+column periphery takes 2.91 pJ per access (2.93 pJ per write, 2.90 pJ per
+read) and the cells with the array ground switch 0.50 pJ, 3.41 pJ
+together, against 2.01 pJ for the cells, precharge, write drivers, boost
+banks and sense amplifiers on the schematic before the merge. A
+quiet-time check of its supply in the access bench at ss, 85 C, 1.08 V
+shows under 1 uA, so the extra energy is the extracted wiring switched in
+every access, not a static current. The energy bench with the trim takes
+17.4 CPU minutes at tt, near its 20-minute limit.
