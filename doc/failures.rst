@@ -348,7 +348,45 @@ three recorded attempts (notes 30, 31 and 33), and the periphery outside the
 cells now holds it: 579 nA against the 295 nA that the row leaves once the
 cells are counted.
 
-36. Energy window missing the last read's recovery
+36. Kick path too weak for the drawn wiring
+===========================================
+
+After note 27 the kick at the top code was still shallow on the extracted
+core: the colio_kick bench gave -117 and -102 mV at sf, 0.95 V, -40 C and the
+bitline bench -155 to -144 mV at tt, 0.95 V. The boost bank's kick inverter
+(0.15 um NMOS), its ks pull-up pair (0.6/0.30 and 0.6/0.13 um) and its plate
+stacks (0.3 and 0.6 um) drove 3.6 to 6.9 fF and 13 to 16 fF of drawn wiring, so
+the plates fell 0.77 ns after kick, as the wordline opened. The kick
+inverter is now 0.40 um, the ks pull-up pair 1.2/0.20 and 1.2/0.13 um, the
+plate stacks 0.6 and 1.2 um for the one-unit plate and 0.9 and 1.8 um for
+the two-unit plate (the code device, on in standby, twice the kick device),
+and the write driver's release device 0.6 um, so go falls before ks rises.
+The benches also loaded kick with 2.6 fF and wen with 1.2 fF for each
+column they leave out, while an extracted column takes 9.4 and 1.9 fF; they
+now use the extracted figures. The wider devices cost standby current: with
+the floorplan of note 37, the leakage bench on the extracted core (ff, 85 C,
+1.32 V) rose from 5.52 to 5.85 nA per bit, of which 62 nA in the column
+periphery and 24 nA in the control group, the gate current of the wider code
+devices, which are on in standby. The energy bench at tt, 1.2 V moved from
+6.02 to 6.05 pJ per access.
+
+37. Bitline below -300 mV once the kick was complete
+====================================================
+
+With the plates down before the wordline, the colio_kick bench gave -337 and
+-326 mV at fs, 1.32 V, 85 C, and -261 and -249 mV at sf. The plate trunks ran
+on Metal4 0.9 um from their bitline's trunk all the way from the boost bank
+at the bottom of the core to the caps at its top. That coupled each bitline
+to its own plates by 7.6 to 8.3 fF in parallel with the 7.4 fF of MIM units,
+so the top code kicked about twice the capacitance of the schematic. The
+four boost rows are now drawn at the top of the core, under the caps, which
+cuts the coupling to 3.6 fF on bl and 2.3 fF on blb. The kick and d trunks
+run the height of the core instead, and a column's kick input rose to
+14.1 fF. The extracted kick bench now gives -190 and -162 mV at sf and -268
+and -235 mV at fs. The coupling that remains differs between the bitlines,
+so blb is kicked about 30 mV less than bl, and that sets the shallow end.
+
+38. Energy window missing the last read's recovery
 ==================================================
 
 The first energy bench integrated the supply from the falling clock edge
@@ -360,7 +398,7 @@ design gives 4.27 pJ that way and 4.41 pJ with whole accesses. Each access
 is now counted from just before its rising clock edge to just before the
 next one.
 
-37. Energy split slowed by series ammeters
+39. Energy split slowed by series ammeters
 ==========================================
 
 A first energy split put a 0 V source in series with the supply of every
@@ -369,7 +407,7 @@ after 12.9 CPU minutes, against 5.0 for the whole deck without them. The metered
 macro levels now carry one supply port per block group, fed by one source
 each, and the split deck runs in 4.7 CPU minutes.
 
-38. Read energy in the sense amplifiers
+40. Read energy in the sense amplifiers
 =======================================
 
 With the split, the first cut's reads took 5.42 pJ against 3.41 pJ for
@@ -397,7 +435,7 @@ precharge. A decision takes 96 fJ, the sigma is 6.83 mV at fs (-18.5 to
 22.5 mV at mean and 3 sigma, 40 samples) and the bitline reaches -291 mV at
 ss, 1.32 V. Three drivers now share sae in place of four.
 
-39. Late sense enable on reads
+41. Late sense enable on reads
 ==============================
 
 In the access bench at ss, 85 C, 1.08 V on the extracted core, sae rises
@@ -411,7 +449,7 @@ about 1.25 V of bitline swing on each column, about 0.6 pJ per read at
 and the wordline close are not changed here; the case stays open in
 ``signoff/pending`` with the energy row.
 
-40. Energy on the extracted column periphery
+42. Energy on the extracted column periphery
 ============================================
 
 With the trim on transistors behind its supply gate and the drawn column
