@@ -429,11 +429,11 @@ before the latch devices turn on, so the halves stay single. Latch PMOS of
 0.6 um no longer restored the winning output after the common dip, so the
 pin latch missed the decision.
 
-The sense amplifier now has 5.0/0.13 um input halves, a 1.2/0.50 um latch
-NMOS and a 0.8/0.15 um latch PMOS pair, a 1.5 um tail stack and 0.6 um inner
-precharge. A decision takes 96 fJ, the sigma is 6.83 mV at fs (-18.5 to
-22.5 mV at mean and 3 sigma, 40 samples) and the bitline reaches -291 mV at
-ss, 1.32 V. Three drivers now share sae in place of four.
+With 5.0/0.13 um input halves, a 1.2/0.50 um latch NMOS and a 0.8/0.15 um
+latch PMOS pair, a 1.5 um tail stack and 0.6 um inner precharge, a decision
+took 96 fJ, the sigma was 6.83 mV at fs (-18.5 to 22.5 mV at mean and
+3 sigma, 40 samples) and the schematic bitline reached -291 mV at ss,
+1.32 V. Three drivers now share sae in place of four.
 
 41. Late sense enable on reads
 ==============================
@@ -465,3 +465,13 @@ quiet-time check of its supply in the access bench at ss, 85 C, 1.08 V
 shows under 1 uA, so the extra energy is the extracted wiring switched in
 every access, not a static current. The energy bench with the trim takes
 17.4 CPU minutes at tt, near its 20-minute limit.
+
+43. Bitline below -300 mV with short input halves
+=================================================
+
+Once the kick path was sized for the drawn core, the bitline bench at ss,
+1.32 V gave -302.7 mV with 5.0/0.13 um input halves, against -278.9 mV with
+the first cut's 5.0/0.35 um halves on the same core. The input gates are
+part of the bitline capacitance that the kick divides against, and the
+shorter halves took about 2.5 fF from it. The halves are now 5.0/0.30 um,
+and the bench gives -285.8 mV there.

@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 20 -370 0 1 {name=p15 lab=vss}
 T {second tail device, the stack cuts the off current fivefold} 80 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -220 0 0 {name=IA1
 w=5.00u
-l=0.13u
+l=0.30u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -51,10 +51,10 @@ C {devices/lab_pin.sym} 20 -250 0 1 {name=p16 lab=p}
 C {devices/lab_pin.sym} -20 -220 0 0 {name=p17 lab=bl}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=p18 lab=tail}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=p19 lab=vss}
-T {input half A1, width holds the bitline load of the kick, short for gain over NA} 80 -270 0 0 0.2 0.2 {}
+T {input half A1, its gate holds the bitline load that keeps the top-code kick above -300 mV} 80 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -70 0 0 {name=IB1
 w=5.00u
-l=0.13u
+l=0.30u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 20 -70 0 1 {name=p23 lab=vss}
 T {input half B1, mirror of A1} 80 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=IB2
 w=5.00u
-l=0.13u
+l=0.30u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 20 80 0 1 {name=p27 lab=vss}
 T {input half B2, drawn diagonal to B1} 80 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 230 0 0 {name=IA2
 w=5.00u
-l=0.13u
+l=0.30u
 ng=1
 m=1
 model=sg13_lv_nmos

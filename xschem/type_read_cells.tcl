@@ -16,10 +16,10 @@ set cells(qs_sa) {
     devices {
         T1  n 1.50 0.13 1 tail  sae  ts    vss  {tail stack, half the first cut's: the offset row, not speed, sets it}
         T2  n 1.50 0.13 1 ts    sae  vss   vss  {second tail device, the stack cuts the off current fivefold}
-        IA1 n 5.00 0.13 1 p     bl   tail  vss  {input half A1, width holds the bitline load of the kick, short for gain over NA}
-        IB1 n 5.00 0.13 1 pb    blb  tail  vss  {input half B1, mirror of A1}
-        IB2 n 5.00 0.13 1 pb    blb  tail  vss  {input half B2, drawn diagonal to B1}
-        IA2 n 5.00 0.13 1 p     bl   tail  vss  {input half A2, drawn diagonal to A1; one finger, as a shared drain on p raises the offset}
+        IA1 n 5.00 0.30 1 p     bl   tail  vss  {input half A1, its gate holds the bitline load that keeps the top-code kick above -300 mV}
+        IB1 n 5.00 0.30 1 pb    blb  tail  vss  {input half B1, mirror of A1}
+        IB2 n 5.00 0.30 1 pb    blb  tail  vss  {input half B2, drawn diagonal to B1}
+        IA2 n 5.00 0.30 1 p     bl   tail  vss  {input half A2, drawn diagonal to A1; one finger, as a shared drain on p raises the offset}
         NA  n 1.20 0.50 1 q_n   qb_n p     vss  {latch nmos, long for its offset; its gate is most of the q_n load}
         NB  n 1.20 0.50 1 qb_n  q_n  pb    vss  {latch nmos, mirror}
         PA  p 0.80 0.15 1 q_n   qb_n vdd   vdd  {latch pmos, short for a quick winner recovery after the common dip; 0.6 um fails it}
