@@ -473,5 +473,10 @@ Once the kick path was sized for the drawn core, the bitline bench at ss,
 1.32 V gave -302.7 mV with 5.0/0.13 um input halves, against -278.9 mV with
 the first cut's 5.0/0.35 um halves on the same core. The input gates are
 part of the bitline capacitance that the kick divides against, and the
-shorter halves took about 2.5 fF from it. The halves are now 5.0/0.30 um,
-and the bench gives -285.8 mV there.
+shorter halves took about 2.5 fF from it. With 5.0/0.30 um halves and the
+small latch the offset at fs reached 30.1 mV (sigma 8.99 mV), past the
+limit, because the longer halves give less gain over the latch devices. The
+halves are now 5.0/0.30 um with a 2.4/0.50 um latch NMOS and a 1.6/0.15 um
+latch PMOS pair. The bitline bench gives -285.2 mV at ss, 1.32 V and
+-170.9 mV at its shallowest at tt, and the offset at fs is -19.2 to
+21.8 mV at mean and 3 sigma (sigma 6.82 mV, 40 samples).

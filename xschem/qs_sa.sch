@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 20 260 0 1 {name=p30 lab=tail}
 C {devices/lab_pin.sym} 20 230 0 1 {name=p31 lab=vss}
 T {input half A2, drawn diagonal to A1; one finger, as a shared drain on p raises the offset} 80 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=NA
-w=1.20u
+w=2.40u
 l=0.50u
 ng=1
 m=1
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 20 410 0 1 {name=p34 lab=p}
 C {devices/lab_pin.sym} 20 380 0 1 {name=p35 lab=vss}
 T {latch nmos, long for its offset; its gate is most of the q_n load} 80 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 530 0 0 {name=NB
-w=1.20u
+w=2.40u
 l=0.50u
 ng=1
 m=1
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 20 560 0 1 {name=p38 lab=pb}
 C {devices/lab_pin.sym} 20 530 0 1 {name=p39 lab=vss}
 T {latch nmos, mirror} 80 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -520 0 0 {name=PA
-w=0.80u
+w=1.60u
 l=0.15u
 ng=1
 m=1
@@ -129,9 +129,9 @@ C {devices/lab_pin.sym} 720 -550 0 1 {name=p40 lab=vdd}
 C {devices/lab_pin.sym} 680 -520 0 0 {name=p41 lab=qb_n}
 C {devices/lab_pin.sym} 720 -490 0 1 {name=p42 lab=q_n}
 C {devices/lab_pin.sym} 720 -520 0 1 {name=p43 lab=vdd}
-T {latch pmos, short for a quick winner recovery after the common dip; 0.6 um fails it} 780 -570 0 0 0.2 0.2 {}
+T {latch pmos, short for a quick winner recovery after the common dip} 780 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -370 0 0 {name=PB
-w=0.80u
+w=1.60u
 l=0.15u
 ng=1
 m=1

@@ -20,10 +20,10 @@ set cells(qs_sa) {
         IB1 n 5.00 0.30 1 pb    blb  tail  vss  {input half B1, mirror of A1}
         IB2 n 5.00 0.30 1 pb    blb  tail  vss  {input half B2, drawn diagonal to B1}
         IA2 n 5.00 0.30 1 p     bl   tail  vss  {input half A2, drawn diagonal to A1; one finger, as a shared drain on p raises the offset}
-        NA  n 1.20 0.50 1 q_n   qb_n p     vss  {latch nmos, long for its offset; its gate is most of the q_n load}
-        NB  n 1.20 0.50 1 qb_n  q_n  pb    vss  {latch nmos, mirror}
-        PA  p 0.80 0.15 1 q_n   qb_n vdd   vdd  {latch pmos, short for a quick winner recovery after the common dip; 0.6 um fails it}
-        PB  p 0.80 0.15 1 qb_n  q_n  vdd   vdd  {latch pmos, mirror}
+        NA  n 2.40 0.50 1 q_n   qb_n p     vss  {latch nmos, long for its offset; its gate is most of the q_n load}
+        NB  n 2.40 0.50 1 qb_n  q_n  pb    vss  {latch nmos, mirror}
+        PA  p 1.60 0.15 1 q_n   qb_n vdd   vdd  {latch pmos, short for a quick winner recovery after the common dip}
+        PB  p 1.60 0.15 1 qb_n  q_n  vdd   vdd  {latch pmos, mirror}
         RA  p 0.50 0.40 1 q_n   sae  vdd   vdd  {output precharge, kept long: a faster turn-off raises the NA offset term}
         RB  p 0.50 0.40 1 qb_n  sae  vdd   vdd  {output precharge, mirror}
         RC  p 0.60 0.13 1 p     sae  vdd   vdd  {inner precharge, also recharges the tail through the input pair}
