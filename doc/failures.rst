@@ -385,3 +385,98 @@ run the height of the core instead, and a column's kick input rose to
 14.1 fF. The extracted kick bench now gives -190 and -162 mV at sf and -268
 and -235 mV at fs. The coupling that remains differs between the bitlines,
 so blb is kicked about 30 mV less than bl, and that sets the shallow end.
+
+38. Energy window missing the last read's recovery
+==================================================
+
+The first energy bench integrated the supply from the falling clock edge
+before the first access to the falling edge after the last one. The last
+read's recovery (bitline precharge and the sense-amplifier tails, which
+recharge through the input pairs for some nanoseconds) fell outside the
+window, and an idle cycle's fell inside it. At tt, 1.2 V, code 3 the same
+design gives 4.27 pJ that way and 4.41 pJ with whole accesses. Each access
+is now counted from just before its rising clock edge to just before the
+next one.
+
+39. Energy split slowed by series ammeters
+==========================================
+
+A first energy split put a 0 V source in series with the supply of every
+metered instance, 192 sources in all. The run at tt was stopped unfinished
+after 12.9 CPU minutes, against 5.0 for the whole deck without them. The metered copies of the
+macro levels now carry one supply port per block group, fed by one source
+each, and the split deck runs in 4.7 CPU minutes.
+
+40. Read energy in the sense amplifiers
+=======================================
+
+With the split, the first cut's reads took 5.42 pJ against 3.41 pJ for
+writes at tt, 1.2 V, code 3. One sense amplifier drew 195 fJ per decision
+from its supply, 136 fJ of it through the inner precharge, which recharges
+p, pb and the tail. Most of that is the channel charge of the input halves
+(7 um2 of gate), which forms when the tail falls and is returned at each
+precharge. The offset sigma was 6.2 mV at fs, 0.95 V over 40 samples, where
+about 9.5 mV still fits the specification's 30 mV.
+
+Narrower input halves (3.0/0.40 um) cut the bitline capacitance that the
+kick works against, and the bitline bench at ss, 1.32 V went from -266 to
+-301 mV, past its -300 mV limit. The input width that sets that load is
+kept (two 5.0 um halves a side) and the halves are made short instead,
+which also raises their gain over the latch devices. Two fingers with a
+shared drain on p and pb cut the energy by another 9 fJ but raised the
+sigma to 9.4 mV, because less charge on p integrates less of the input
+before the latch devices turn on, so the halves stay single. Latch PMOS of
+0.6 um no longer restored the winning output after the common dip, so the
+pin latch missed the decision.
+
+With 5.0/0.13 um input halves, a 1.2/0.50 um latch NMOS and a 0.8/0.15 um
+latch PMOS pair, a 1.5 um tail stack and 0.6 um inner precharge, a decision
+took 96 fJ, the sigma was 6.83 mV at fs (-18.5 to 22.5 mV at mean and
+3 sigma, 40 samples) and the schematic bitline reached -291 mV at ss,
+1.32 V. Three drivers now share sae in place of four.
+
+41. Late sense enable on reads
+==============================
+
+In the access bench at ss, 85 C, 1.08 V on the extracted core, sae rises
+1.8 ns after wl_en, against the 0.8 ns that the read budget gives the
+bitline, and the bitline differential at sae is about 0.6 V where the
+replica is meant to fire near vdd/8. When the tail falls, the input halves'
+channels pull both bitlines down by another 0.15 V, and the low bitline
+ends near 0.1 V before the wordline closes. Every read then recharges
+about 1.25 V of bitline swing on each column, about 0.6 pJ per read at
+1.2 V, and the access spends about 1 ns waiting for sae. The replica timing
+and the wordline close are not changed here; the case stays open in
+``signoff/pending`` with the energy row.
+
+42. Energy on the extracted column periphery
+============================================
+
+With the trim on transistors behind its supply gate and the drawn column
+periphery simulated as its extraction, the energy bench gives 4.99 pJ per
+access at tt, 1.2 V and the trimmed code 1, against 3.79 pJ on the
+schematic with the port held at code 1 before the merge. The gated trim
+logic draws 0.0001 pJ per access, so gating removed its 0.53 pJ. The
+column periphery takes 2.91 pJ per access (2.93 pJ per write, 2.90 pJ per
+read) and the cells with the array ground switch 0.50 pJ, 3.41 pJ
+together, against 2.01 pJ for the cells, precharge, write drivers, boost
+banks and sense amplifiers on the schematic before the merge. A
+quiet-time check of its supply in the access bench at ss, 85 C, 1.08 V
+shows under 1 uA, so the extra energy is the extracted wiring switched in
+every access, not a static current. The energy bench with the trim takes
+17.4 CPU minutes at tt, near its 20-minute limit.
+
+43. Bitline below -300 mV with short input halves
+=================================================
+
+Once the kick path was sized for the drawn core, the bitline bench at ss,
+1.32 V gave -302.7 mV with 5.0/0.13 um input halves, against -278.9 mV with
+the first cut's 5.0/0.35 um halves on the same core. The input gates are
+part of the bitline capacitance that the kick divides against, and the
+shorter halves took about 2.5 fF from it. With 5.0/0.30 um halves and the
+small latch the offset at fs reached 30.1 mV (sigma 8.99 mV), past the
+limit, because the longer halves give less gain over the latch devices. The
+halves are now 5.0/0.30 um with a 2.4/0.50 um latch NMOS and a 1.6/0.15 um
+latch PMOS pair. The bitline bench gives -285.2 mV at ss, 1.32 V and
+-170.9 mV at its shallowest at tt, and the offset at fs is -19.2 to
+21.8 mV at mean and 3 sigma (sigma 6.82 mV, 40 samples).

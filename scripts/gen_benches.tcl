@@ -734,47 +734,255 @@ write_file leakage.sp $deck
 #------------------------------------------------------------------------------
 # energy.sp
 #------------------------------------------------------------------------------
-# Writes and reads of complementary words at changing addresses, with the
-# trim port held at code 3, the deepest kick. The synthesised trim logic is
-# counted on the same supply, clocked and held in reset: in user cycles its
-# registers only see the clock, as they do in reset.
+# A one-cycle reset, then the synthesised trim logic on transistors behind
+# its supply gate, as in the function bench. Writes and reads of
+# complementary words at changing addresses start at the first falling edge
+# after trim_done, at the code the trim chose.
+#
+# The deck carries copies of qs_macro and qs_column in which each block
+# group has a supply port of its own, fed from its own source, so that the
+# energy is split by group. The column periphery (qs_colio) is the drawn
+# core and is simulated as its extraction, so it stays one group. What no
+# rule names stays on vdd, the rest.
 set energy_pattern {
     {W 0  0x5555} {R 15 0x6996} {W 5  0xAAAA} {R 10 0x9669}
     {W 3  0x5555} {R 12 0x9669} {W 6  0xAAAA} {R 9  0x6996}
 }
-set first  2
-set cycles [expr {$first + [llength $energy_pattern] + 1}]
-lassign [reset_and_enable $cycles $first] rst en
-set deck [header "energy.sp    Energy per access, writes and reads alternating"]
-append deck "\n[clock]\n* reset clears dout\n[pwl rst_n $rst]
-[static_port $en]
-* pins
-[stimulus $cycles $energy_pattern $first]
-* synthesised trim logic, clocked and held in reset
-Vtrst trst_src 0 0
-Xbtrst trst trst_src vdrv vss sg13g2_buf_1
-Vtrsel trsel_src 0 0
-Xbtrsel trsel trsel_src vdrv vss sg13g2_buf_1
-.include \$ROOT/build/trim/qs_trim_synth.spice
-Xtrim [wrap "clk trst trsel rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 lt_sel lt_en lt_we lt_pat ltc0 ltc1 trim_done trim_fail vdd vss"] qs_trim_logic
 
-[macro]
+# printed groups: cells and array ground switch, column periphery
+# (precharge, write drivers, boost banks, sense amplifiers), sae and
+# control drivers with the replica, decoder and wordline drivers, input
+# latches and trim mux, output latches and pin drivers, trim logic with its
+# supply gate
+set energy_groups {array periphery control decoder input output trim}
+
+# instance name pattern, then a group or a subcircuit to meter inside
+set energy_rules {
+    qs_macro {
+        {^Xcol[0-9]+$}                          {cell qs_column}
+        {^Xdec$}                                decoder
+        {^Xva(r|[0-9]+)$}                       array
+        {^X(ctl|rep|ckb|ckn|ckl|rst|usr|cd0|cd1)$} control
+        {^X(h|t|m|l)[a-z]*[0-9]*$}              input
+    }
+    qs_column {
+        {^Xcol$}                                array
+        {^Xio$}                                 periphery
+        {^Xout$}                                output
+    }
+}
+
+# subcircuit ports and body lines, continuation lines joined
+proc read_subckts {directory} {
+    set subckts {}
+    foreach file [lsort [glob -directory $directory *.spice]] {
+        set channel [open $file]
+        set lines {}
+        foreach line [split [read $channel] \n] {
+            if {[string match +* $line] && [llength $lines]} {
+                lset lines end "[lindex $lines end] [string range $line 1 end]"
+            } else {
+                lappend lines $line
+            }
+        }
+        close $channel
+        set name ""
+        foreach line $lines {
+            set words [regexp -all -inline {\S+} $line]
+            set first [string tolower [lindex $words 0]]
+            if {$first eq ".subckt"} {
+                set name [lindex $words 1]
+                dict set subckts $name ports [lrange $words 2 end]
+                dict set subckts $name body {}
+            } elseif {$first eq ".ends"} {
+                set name ""
+            } elseif {$name ne ""} {
+                dict with subckts $name { lappend body $line }
+            }
+        }
+    }
+    return $subckts
+}
+
+# Copy of CELL named CELL_metered, with a supply port vgroup_<group> for
+# every group. An instance that a rule gives a group takes that port in place of
+# each of its supply nodes (vdd*); one given a cell takes the copy of it.
+proc metered {subckts cell rules groups} {
+    if {![dict exists $subckts $cell]} {
+        error "energy.sp: no subcircuit $cell in the SPICE levels"
+    }
+    set supplies [lmap group $groups {set group vgroup_$group}]
+    set body ""
+    foreach line [dict get $subckts $cell body] {
+        set words [regexp -all -inline {\S+} $line]
+        set instance [string tolower [lindex $words 0]]
+        set rule ""
+        if {[string match x* $instance]} {
+            foreach {pattern target} [dict get $rules $cell] {
+                if {[regexp -nocase $pattern $instance]} {
+                    set rule $target
+                    break
+                }
+            }
+        }
+        if {$rule eq ""} {
+            append body "$line\n"
+        } elseif {[lindex $rule 0] eq "cell"} {
+            set inner [lindex $rule 1]
+            if {[lindex $words end] ne $inner} {
+                error "energy.sp: $instance in $cell is not a $inner"
+            }
+            set words [concat [lrange $words 0 end-1] $supplies ${inner}_metered]
+            append body "[wrap $words]\n"
+        } else {
+            if {$rule ni $groups} {
+                error "energy.sp: no group $rule"
+            }
+            set at 0
+            set found 0
+            foreach word $words {
+                if {$at > 0 && $at < [llength $words] - 1 && [regexp {^vdd} $word]} {
+                    lset words $at vgroup_$rule
+                    set found 1
+                }
+                incr at
+            }
+            if {!$found} {
+                error "energy.sp: $instance in $cell has no supply node"
+            }
+            append body "[wrap $words]\n"
+        }
+    }
+    set ports [concat [dict get $subckts $cell ports] $supplies]
+    return ".subckt ${cell}_metered [wrap $ports]\n$body.ends ${cell}_metered\n"
+}
+
+set spicedir [file join [file dirname [file dirname [file normalize [info script]]]] spice]
+set subckts [read_subckts $spicedir]
+set supplies [lmap group $energy_groups {set group vgroup_$group}]
+
+# longest search (code 3 failing) and the pattern
+set longest 40
+set accesses [llength $energy_pattern]
+set deck [header "energy.sp    Energy per access, writes and reads alternating"]
+set macro [macro]
+if {![regsub { qs_macro\n} $macro "\n+ [lrange $supplies 0 end-1] qs_macro_metered\n" macro]} {
+    error "energy.sp: no qs_macro instance in the macro block"
+}
+append deck "
+* copies of the macro levels with a supply for each block group
+"
+foreach cell {qs_column qs_macro} {
+    append deck "[metered $subckts $cell $energy_rules [lrange $energy_groups 0 end-1]]\n"
+}
+foreach group $energy_groups {
+    append deck "Vgroup_$group vgroup_$group 0 {vdd}\n"
+}
+append deck "\n[clock]\n* one-cycle reset
+Vrst_n rst_n_src 0 PWL(0 0 {1.125*per-tr/2} 0 {1.125*per+tr/2} {vdd})
+Xbrst_n rst_n rst_n_src vdrv vss sg13g2_buf_1
+
+* range select follows the supply
+Vrsel rsel_src 0 {vdd < 1.08 ? vdd : 0}
+Xbrsel rsel rsel_src vdrv vss sg13g2_buf_1
+
+[pin_stimulus energy]
+* trim logic on transistors, behind its supply gate on its own supply
+.include \$ROOT/spice/qs_tpower.spice
+.include \$ROOT/build/trim/qs_trim_synth.spice
+Xtp [wrap "rst_n clk rsel l_sel l_en l_we l_pat l_c0 l_c1 l_done l_fail t_sel t_en t_we t_pat tc0 tc1 trim_done trim_fail vddt clk_t rst_t vgroup_trim vss"] qs_tpower
+Xtrim [wrap "clk_t rst_t rsel rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 l_sel l_en l_we l_pat l_c0 l_c1 l_done l_fail vddt vss"] qs_trim_logic
+Xltd tdl trim_done vdrv vss sg13g2_inv_1
+Xltf tfl trim_fail vdrv vss sg13g2_inv_1
+
+$macro
 * preset user rows
 [initial $preset]
-.tran 50p {[expr {$cycles}]*per} 0 0.5n uic
+.tran 50p {$longest*per} 0 0.5n uic
 
 .control
-save vdd i(Vdd) dout0 dout1
+save vdd clk trim_done trim_fail tc0 tc1 pattern_done i(Vdd) [lmap group $energy_groups {set group i(Vgroup_$group)}]
+stop when v(pattern_done) > [expr {0.5 * 0.95}]
 run
-[period_control]let t1 = $first*per
-let t2 = [expr {$first + [llength $energy_pattern]}]*per
-meas tran charge integ i(Vdd) from=\$&t1 to=\$&t2
-let energy_pj = -charge*v(vdd)\[0\]/[llength $energy_pattern]*1e12
-print energy_pj
+let half = v(vdd)\[0\]/2
+[period_control]let scale = v(vdd)\[0\]/$accesses*1e12
+let supply = -(i(Vdd)[join [lmap group $energy_groups {set group " + i(Vgroup_$group)"}] ""])
+
+* trim finished, the pattern ran to its end, and the code it chose
+let t_done = -1
+meas tran t_done when v(trim_done)=\$&half rise=1
+if t_done lt 0
+  echo \"energy: error trim_done never rose\"
+  quit 1
+end
+let t_end = -1
+meas tran t_end when v(pattern_done)=\$&half rise=1
+if t_end lt 0
+  echo \"energy: error the pattern did not finish within $longest cycles\"
+  quit 1
+end
+let k0 = ceil(t_done/per)
+let t = k0*per
+meas tran code0 find v(tc0) at=\$&t
+meas tran code1 find v(tc1) at=\$&t
+let code = (code0 gt half) + 2*(code1 gt half)
+
+* Each access is counted from just before its rising clock edge to just
+* before the next one. The sense-amplifier tails recharge through the input
+* pairs for some nanoseconds after the clock falls, so a window that ended
+* earlier would hand that charge to the next access.
+let energy_per_write_pj = 0
+let energy_per_read_pj = 0
+"
+set k 0
+foreach access $energy_pattern {
+    set kind [expr {[lindex $access 0] eq "W" ? "write" : "read"}]
+    append deck "let t1 = [cycle_time k0 $k 0.45]\nlet t2 = [cycle_time k0 $k 1.45]
+meas tran cycle$k integ supply from=\$&t1 to=\$&t2
+let energy_per_${kind}_pj = energy_per_${kind}_pj + cycle$k*scale*2
+"
+    incr k
+}
+append deck "let energy_pj = (energy_per_write_pj + energy_per_read_pj)/2
+
+* block groups
+let t1 = [cycle_time k0 0 0.45]
+let t2 = [cycle_time k0 $accesses 0.45]
+meas tran charge_rest integ i(Vdd) from=\$&t1 to=\$&t2
+let energy_rest_pj = -charge_rest*scale
+"
+foreach group $energy_groups {
+    append deck "meas tran charge_$group integ i(Vgroup_$group) from=\$&t1 to=\$&t2
+let energy_${group}_pj = -charge_$group*scale
+"
+}
+
+# each group again, split between writes and reads
+append deck "\n* block groups by access kind\n"
+foreach group $energy_groups {
+    append deck "let ${group}_write_pj = 0\nlet ${group}_read_pj = 0\n"
+    set k 0
+    foreach access $energy_pattern {
+        set kind [expr {[lindex $access 0] eq "W" ? "write" : "read"}]
+        append deck "let t1 = [cycle_time k0 $k 0.45]\nlet t2 = [cycle_time k0 $k 1.45]
+meas tran ${group}_$k integ i(Vgroup_$group) from=\$&t1 to=\$&t2
+let ${group}_${kind}_pj = ${group}_${kind}_pj - ${group}_$k*scale*2
+"
+        incr k
+    }
+}
+append deck "
+let trim_cycles = k0
+print energy_pj energy_per_write_pj energy_per_read_pj code trim_cycles
+print [join [lmap group [concat $energy_groups rest] {set group energy_${group}_pj}]]
+print [join [lmap group $energy_groups {set group ${group}_write_pj}]]
+print [join [lmap group $energy_groups {set group ${group}_read_pj}]]
 .endc
 .end
 "
 write_file energy.sp $deck
+
+write_file energy_pins.sv [pin_module energy $energy_pattern]
 
 #------------------------------------------------------------------------------
 # reset_write.sp
