@@ -230,7 +230,11 @@ run that covers it.
      - ``qs_vssa`` built from repeated per-column slices, one slice in each
        column bench; a whole-macro case from the settled standby state
      - ``standby_stop`` rows and the leakage bench, which prints the macro's
-       settled vss_a beside one slice's. RESULT_R10
+       settled vss_a beside one slice's. In development runs with the column periphery extracted (``signoff sim
+       signoff/quell.toml standby_stop``), 0 wrong bits of 288 at ff, 85 C,
+       read access 1.69 ns, vss_a 269 mV before the first edge; at ss, 85 C,
+       0.95 V 0 wrong bits, access 4.81 ns, vss_a 286 mV. The leakage bench
+       at ff, 85 C gave 268.75 mV for the macro and for one slice.
    * - R11
      - A one-cycle reset at ss, -40 C, 0.95 V ends before the gated logic's
        supply is up, so its flops miss their reset
@@ -239,18 +243,28 @@ run that covers it.
        100 MHz, ss, -40 C
      - ``trim_supply`` row: the function bench runs the synthesised logic
        on its header from a one-cycle reset at every corner and counts a
-       failed search or a trim_done that came too early. RESULT_R11
+       failed search or a trim_done that came too early. Development runs (``signoff sim signoff/quell.toml function``):
+       at tt, sf (0.95 V, 50 MHz) and ss (1.08 V, 100 MHz), both slow corners
+       at -40 C, vddt reached 90 % of vdd 9.3, 17.7 and 17.5 ns after reset,
+       its dip once up was 96, 94 and 95 mV, the search took 10, 10 and 11
+       cycles to code 1, and no trim fault was counted.
    * - R12
      - Gating the trim logic alone leaves the energy near 3.7 pJ
      - read path sized to its offset and resolution budgets
      - ``energy`` row after a trim on transistors, with the split by block
-       printed. RESULT_R12
+       printed. Missed: 5.48 pJ per access at code 1 after a
+       trim on transistors, column periphery extracted (development run,
+       ``signoff sim signoff/quell.toml energy --corner tt``). The extracted
+       periphery takes 3.33 pJ of it; the sized sense amplifier cut the
+       schematic figure from 4.41 to 3.84 pJ at code 3 (``doc/failures.rst``,
+       notes 38 to 42). Listed in ``signoff/pending``.
    * - R13
      - The benches sum to about 420 CPU minutes, and the leakage bench
        cannot run a trim on transistors in 5 minutes
      - leakage bench from the retained state, function pattern from the
        cycle after trim_done, KLU, shorter write samples
-     - CPU table in section 3. RESULT_R13
+     - CPU table in section 3. The leakage bench runs about 1 CPU minute;
+       the function bench about 24 CPU minutes a corner, against 29 to 33.
 
 6 Repairs from a read of the first cut
 ======================================
@@ -269,23 +283,35 @@ A read of the first cut's netlists and benches found the cases below.
        6.5 fF on each bitline)
      - every bench that holds a bitline instantiates ``qs_colio`` whole,
        the replica column too, so each simulates the extracted core
-     - RESULT_COLIO
+     - Bitline bench on the extracted core at every corner
+       (development runs): -161.3 mV (ff, 0.95 V) to -285.2 mV (ss, 1.32 V),
+       half_select 0; the write, bitline, kick and read benches, the replica
+       and ``qs_column`` all hold ``qs_colio``.
    * - Off NMOS with long channels for leakage, which on SG13G2 leak more
      - off NMOS at 0.13 um in stacks of two, off PMOS long, across the
        periphery
-     - ``leakage`` row. RESULT_RULES
+     - ``leakage`` row. Leakage fell from 7.46 to 2.61 nA per bit (ff, 85 C,
+       1.32 V), and rose to 2.86 nA once the kick path was widened for the
+       drawn core, still above 1.5 nA; three attempts are in
+       ``doc/failures.rst`` (notes 30, 31 and 33) and the row is listed in
+       ``signoff/pending``.
    * - The access bench read rows 5 and 10 only
      - rows 0, 5, 10 and 15 preset and read in turn, every dout bit moving
        both ways, the first timed read right after a write
-     - ``access`` row. RESULT_ACCESS
+     - ``access`` row. 3.32 ns at ss, -40 C and 3.52 ns at ss, 85 C,
+       1.08 V, on the extracted core (development runs); read_disturb 0.
    * - The leakage bench held the trim logic out of reset with no clock
      - standby taken from the state a trim leaves: done and code retained,
        header off
-     - ``leakage`` bench. RESULT_LEAKSTATE
+     - ``leakage`` bench. The bench starts with done and code retained,
+       the header off and vddt at 1.4 mV, and prints no figure if the
+       retained state is lost.
    * - The energy bench held the trim port static at code 3
      - the synthesised logic runs its search on transistors behind its
        header, and the energy is taken at the code it chose
-     - ``energy`` bench. RESULT_ENERGYTRIM
+     - ``energy`` bench. At tt the search took 10 cycles and chose
+       code 1; the energy is integrated over the alternating accesses after
+       trim_done (5.48 pJ, see R12).
 
 7 Crossings
 ===========
@@ -295,4 +321,67 @@ the ranges allow (``make crossings``, corners in
 ``signoff/sweeps/crossings.toml``, every bench held at the crossing's own
 supply and temperature, 6 mismatch samples where a row has samples).
 
-RESULT_CROSSINGS
+The table gives the worst figure of each row at each crossing. Every row
+held, except that at the two cold crossings some access runs did not finish
+(below). The access row's 4 ns limit applies at 1.08 V; at 0.95 V its run
+is held to the 10 ns of the retention range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Crossing
+     - read_snm mV
+     - write ns
+     - bitline mV
+     - retention mV
+     - sa_offset mV
+     - sa_read
+     - access ns
+   * - ss, -40 C, 1.32 V, wcs
+     - 206.3
+     - 0.226
+     - -247.3 to -285.2
+     - 294.0
+     - -6.4 to 6.0
+     - 0
+     - 2.00, 5 of 6 runs
+   * - ff, 85 C, 0.95 V, bcs
+     - 62.4
+     - 0.353
+     - -161.0 to -188.7
+     - 246.1
+     - -13.5 to 11.7
+     - 0
+     - 3.03
+   * - ff, 85 C, 1.08 V, bcs
+     - 68.6
+     - 0.286
+     - -182.7 to -213.3
+     - 282.7
+     - -17.2 to 12.6
+     - 0
+     - 2.36
+   * - ss, -40 C, 0.95 V, bcs
+     - 152.9
+     - 0.474
+     - -165.7 to -195.0
+     - 171.5
+     - -6.9 to 7.2
+     - 0
+     - 4.93, 3 of 6 runs
+   * - ff, 85 C, 1.32 V, wcs
+     - 75.5
+     - 0.222
+     - -237.5 to -268.1
+     - 336.4
+     - -15.0 to 20.9
+     - 0
+     - 1.73
+
+read_snm, retention and sa_offset are mean and 3 sigma of 6 samples, write
+and sa_read the worst of 6, half_select and read_disturb were 0 everywhere.
+The access bench ran 6 mismatch samples too. At ss, -40 C, 1.32 V one of
+them, and at ss, -40 C, 0.95 V three, stopped with "timestep too small" at
+an internal node of the bench's kit buffers (clock and reset drivers), so no
+figure came from those runs. The case is listed in ``signoff/pending``.

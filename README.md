@@ -81,9 +81,9 @@ Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 
 ## 3 Use
 
-The main job, the whole macro at the typical corner (reset, trim, then eight
-writes and eight reads), with a plot of its waveforms in
-`build/function_tt.png`:
+The main job, the whole macro at the typical corner (a one-cycle reset, the
+trim search on the synthesised logic behind its header, then eight writes and
+eight reads), with a plot of its waveforms in `build/function_tt.png`:
 
     make function-tt
 
@@ -101,6 +101,12 @@ measurement, kit rules), then `signoff run` on every configuration in
 
 `.ci/run` installs what is missing, builds everything from source, runs
 `make test` and prints `signoff/pending`.
+
+The block benches at the crossings of the ranges (slow and cold at the top
+supply, fast and hot at the bottom of each range, passives against
+transistors), outside CI, with results in `build/crossings/`:
+
+    make crossings
 
 ## 4 Tools
 
