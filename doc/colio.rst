@@ -16,7 +16,7 @@ Magic's generator refuses a cap_cmim under 2 um.
 
 .. image:: qs_colio.png
 
-The core is 14.8 um wide and 110.6 um tall. The array sits above it, and
+The core is 14.8 um wide and 108.2 um tall. The array sits above it, and
 the bitlines and shields meet the array at the top edge on Metal2, the array's
 bitline layer. The 14.8 um column pitch is set by the widest rows of eight
 devices, so the array's cell must be drawn at that pitch, which
@@ -43,7 +43,7 @@ The matched parts are placed as follows.
 =========================  ==================================================
 Part                       Placement
 =========================  ==================================================
-Input pair                 One row, dummy A B B A dummy, each device 5/0.35 um;
+Input pair                 One row, dummy A B B A dummy, each device 5/0.30 um;
                            the dummies have every terminal on vss
 Latch and tail             NA T1 T2 NB, mirrored about the centre line
 Sense PMOS                 RC RA PA RE PB RB RD, mirrored about the centre line
@@ -79,7 +79,9 @@ Order  Port      Function
 ``spice/qs_colio.spice``, Magic's capacitance extraction and one row, the
 bitline minimum at the top code on one column for both data values
 (``bench/colio_kick.sp``), at tt and the two kick extremes. The results below are from
-``signoff run signoff/colio.toml``, which takes about 25 s.
+``signoff run signoff/colio.toml`` in the CI run of this revision (about
+25 s), except the wiring, which comes from a development run before the
+sense amplifier's last resize.
 
 ==========================  ================================================
 Check                       Result
@@ -89,9 +91,11 @@ LVS                         76 devices and 13 ports match
 Extracted wiring            185 fF in all; 16 to 17 fF on each bitline, of
                             which 3.6 fF (bl) and 2.3 fF (blb) couple it to
                             its own boost plates
-colio_kick, extracted       -245 and -211 mV at tt, -190 and -162 mV at sf,
-                            -268 and -235 mV at fs (bl, then blb kicked)
+colio_kick, extracted       -251 and -216 mV at tt, -195 and -165 mV at sf,
+                            -274 and -241 mV at fs (bl, then blb kicked)
 colio_kick, schematic       -233 mV at tt, -179 mV at sf, -260 mV at fs, both
+                            data values, development run before the last
+                            resize (``signoff sim ... --schematic``)
 Planted fault               live end dummies in the input row, caught by LVS
 ==========================  ================================================
 
