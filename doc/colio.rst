@@ -80,15 +80,15 @@ Order  Port      Function
 bitline minimum at the top code on one column for both data values
 (``bench/colio_kick.sp``), at tt and the two kick extremes. The results below are from
 ``signoff run signoff/colio.toml`` in the CI run of this revision (about
-25 s), except the wiring, which comes from a development run before the
-sense amplifier's last resize.
+25 s), except the split of the bitline wiring, which comes from a
+development run before the sense amplifier's last resize.
 
 ==========================  ================================================
 Check                       Result
 ==========================  ================================================
 DRC, kit deck               no violation
 LVS                         76 devices and 13 ports match
-Extracted wiring            185 fF in all; 16 to 17 fF on each bitline, of
+Extracted wiring            179 fF in all; 16 to 17 fF on each bitline, of
                             which 3.6 fF (bl) and 2.3 fF (blb) couple it to
                             its own boost plates
 colio_kick, extracted       -251 and -216 mV at tt, -195 and -165 mV at sf,
