@@ -285,6 +285,25 @@ endmodule
     return $sv
 }
 
+# The end of the trim and of the pattern, and k0, the first user cycle; a
+# bench whose trim or pattern never ends fails.
+proc trim_start {bench longest} {
+    return "let t_done = -1
+meas tran t_done when v(trim_done)=\$&half rise=1
+if t_done lt 0
+  echo \"$bench: error trim_done never rose\"
+  quit 1
+end
+let t_end = -1
+meas tran t_end when v(pattern_done)=\$&half rise=1
+if t_end lt 0
+  echo \"$bench: error the pattern did not finish within $longest cycles\"
+  quit 1
+end
+let k0 = ceil(t_done/per)
+"
+}
+
 #------------------------------------------------------------------------------
 # Pattern
 #------------------------------------------------------------------------------
@@ -432,20 +451,7 @@ let half = v(vdd)\[0\]/2
 let compared = 0
 
 * trim finished, and the pattern ran to its end
-let t_done = -1
-meas tran t_done when v(trim_done)=\$&half rise=1
-if t_done lt 0
-  echo \"function: error trim_done never rose\"
-  quit 1
-end
-let t_end = -1
-meas tran t_end when v(pattern_done)=\$&half rise=1
-if t_end lt 0
-  echo \"function: error the pattern did not finish within $longest cycles\"
-  quit 1
-end
-let k0 = ceil(t_done/per)
-
+[trim_start function $longest]
 * logic supply: time to 90 % from reset, and its lowest point once up
 let vddt_good = 0.9*v(vdd)\[0\]
 let t_up = -1
@@ -909,20 +915,7 @@ let half = v(vdd)\[0\]/2
 let supply = -(i(Vdd)[join [lmap group $energy_groups {set group " + i(Vgroup_$group)"}] ""])
 
 * trim finished, the pattern ran to its end, and the code it chose
-let t_done = -1
-meas tran t_done when v(trim_done)=\$&half rise=1
-if t_done lt 0
-  echo \"energy: error trim_done never rose\"
-  quit 1
-end
-let t_end = -1
-meas tran t_end when v(pattern_done)=\$&half rise=1
-if t_end lt 0
-  echo \"energy: error the pattern did not finish within $longest cycles\"
-  quit 1
-end
-let k0 = ceil(t_done/per)
-let t = k0*per
+[trim_start energy $longest]let t = k0*per
 meas tran code0 find v(tc0) at=\$&t
 meas tran code1 find v(tc1) at=\$&t
 let code = (code0 gt half) + 2*(code1 gt half)
