@@ -480,3 +480,24 @@ halves are now 5.0/0.30 um with a 2.4/0.50 um latch NMOS and a 1.6/0.15 um
 latch PMOS pair. The bitline bench gives -285.2 mV at ss, 1.32 V and
 -170.9 mV at its shallowest at tt, and the offset at fs is -19.2 to
 21.8 mV at mean and 3 sigma (sigma 6.82 mV, 40 samples).
+
+44. Trim done raised while the logic's supply came up
+=====================================================
+
+In the CI run of the gated trim logic, the function bench at fs (1.32 V,
+85 C) saw trim_done rise 43 ps after the start, during reset, and the
+pattern started while the trim was still running (72 wrong bits, code 3).
+The done latch was set by the supply detector, trim_done and the trim bus
+leaving trim mode, and at the start the detector's output and the logic's
+outputs were both undefined, because the logic's supply was still coming
+up. The set now waits for the logic's own held reset (reset released and
+the supply detected), during which the logic's outputs are at their reset
+values.
+
+45. End of the pattern missed by the stopped run
+================================================
+
+The function bench stops when pattern_done passes 0.475 V, but it looked
+for the edge at half the supply, which at ff, 1.32 V lay beyond the last
+stored point, so the run reported that the pattern had not finished. The
+edge is now found at 0.3 V.

@@ -286,7 +286,9 @@ endmodule
 }
 
 # The end of the trim and of the pattern, and k0, the first user cycle; a
-# bench whose trim or pattern never ends fails.
+# bench whose trim or pattern never ends fails. The run stops as soon as
+# pattern_done passes 0.475 V, so its edge is found at 0.3 V, which the
+# stored run always holds.
 proc trim_start {bench longest} {
     return "let t_done = -1
 meas tran t_done when v(trim_done)=\$&half rise=1
@@ -295,7 +297,7 @@ if t_done lt 0
   quit 1
 end
 let t_end = -1
-meas tran t_end when v(pattern_done)=\$&half rise=1
+meas tran t_end when v(pattern_done)=0.3 rise=1
 if t_end lt 0
   echo \"$bench: error the pattern did not finish within $longest cycles\"
   quit 1

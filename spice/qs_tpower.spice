@@ -25,9 +25,11 @@ Xirt   rst_tn rst_t           vdd vss qs_inv
 * search finished: set once the bus has left trim mode, cleared by reset
 * ----------------------------------------------------------------------------
 * The code changes on the same falling edge as l_sel, so the latches close
-* a few gates after the code has settled.
+* a few gates after the code has settled. The set waits for the logic's own
+* reset to end, because the logic's outputs mean nothing while its supply
+* comes up.
 Xisl   l_sel l_sel_n          vdd vss qs_inv
-Xnst   vgood l_done l_sel_n set_n vdd vss qs_nand3
+Xnst   rst_t l_done l_sel_n set_n vdd vss qs_nand3
 Xsr1   set_n done_rn done_r   vdd vss qs_nand2
 Xsr2   done_r rst_n done_rn   vdd vss qs_nand2
 Xidn   done_r done_n          vdd vss qs_inv
