@@ -115,45 +115,55 @@ Two cases were raised later from the plan and the requirements alone.
 3 CPU and wall time
 ===================
 
-The table gives the measured cost of the runs that set the CI time. The plan
-expected 8 CPU seconds for a write sample and 15 CPU minutes for a function
-run, at about 15 us per device and time point.
+The table gives the measured cost of the runs that set the CI time, on one
+thread each, after the second revision: KLU in every transient, the function
+pattern started after trim_done, write samples without the repeat run and
+with only the measured nodes saved, and the column periphery extracted in
+every bench that holds a bitline. The first cut's figures are kept for
+comparison.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 15 15 30
 
    * - Run
      - Time points
      - CPU
      - Source
-   * - Write sample at sf, 0.95 V, reaching code 3
-     - 4,961
-     - 33.7 s
-     - a scratch copy of the write bench with the trim judgement forced to
-       fail, because no sample reaches code 3 on its own
-   * - Write sample at sf, 0.95 V, as run (code 1)
-     - 2,877 to 2,893
-     - 19.4 to 19.5 s
-     - ``signoff sim ... write --corner sf --at vdd=0.95 --samples 2``
-   * - Function run at sf, 0.95 V, 50 MHz
-     - 11,323
-     - 29 min
-     - ``signoff sim ... function --corner sf``, one thread, shared machine
    * - Function run at tt, 1.2 V, 100 MHz
+     - 6,897
+     - 24 min (first cut 33 min)
+     - development run, ``signoff sim ... function --corner tt``
+   * - Function run at sf, 0.95 V, 50 MHz, and at ss, 1.08 V, 100 MHz
+     - 7,089 and 6,915
+     - 24 min each (first cut 29 min at sf)
+     - development runs, ``--corner sf`` and ``--corner ss``
+   * - Write sample at sf, 0.95 V (code 1)
+     - 2,632
+     - 22.8 s (first cut 19.5 s)
+     - ``signoff sim ... write --corner sf --at vdd=0.95 --samples 2``
+   * - Access run at ss, 1.08 V
      - not recorded
-     - 33 min
-     - ``signoff sim ... function --corner tt``, one thread, shared machine
+     - 2.9 min
+     - ``signoff sim ... access --corner ss --at temp=-40 --at vdd=1.08``
+   * - Energy run at tt with the trim on transistors
+     - not recorded
+     - 17.4 min
+     - development run, ``signoff sim ... energy --corner tt``
+   * - Leakage run at ff, 85 C
+     - not recorded
+     - 0.8 min
+     - ``signoff sim ... leakage --corner ff``
    * - Whole CI run on this 8-core machine
-     - 
-     - 50 min (3,022 s)
-     - ``.ci/run`` on a fresh clone
+     -
+     - CI_CPU
+     - ``.ci/run`` on a fresh clone with ``../shared`` beside it, an
+       empty HOME, wall time CI_WALL
 
-The function runs cost twice the plan's figure: the d_cosim bridges and the
-trim's 23 cycles of writes and reads add time points. The write sample costs
-two and a half times the plan, mostly in the fixed cost of each transient
-(re-parsing and the operating point) and the 1e-4 relative tolerance that its
-flip times need.
+The write sample costs more than in the first cut although it no longer runs
+the chosen code twice, because the extracted periphery adds about 180 fF of
+wiring on many more nodes. Its 400 samples are the largest item of the CI
+run, ahead of the five function runs. CI_BUDGET
 
 4 Changes since the plan
 ========================

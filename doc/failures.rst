@@ -481,18 +481,20 @@ latch PMOS pair. The bitline bench gives -285.2 mV at ss, 1.32 V and
 -170.9 mV at its shallowest at tt, and the offset at fs is -19.2 to
 21.8 mV at mean and 3 sigma (sigma 6.82 mV, 40 samples).
 
-44. Trim done raised while the logic's supply came up
+44. Trim done seen at the start of the function bench
 =====================================================
 
 In the CI run of the gated trim logic, the function bench at fs (1.32 V,
-85 C) saw trim_done rise 43 ps after the start, during reset, and the
-pattern started while the trim was still running (72 wrong bits, code 3).
-The done latch was set by the supply detector, trim_done and the trim bus
-leaving trim mode, and at the start the detector's output and the logic's
-outputs were both undefined, because the logic's supply was still coming
-up. The set now waits for the logic's own held reset (reset released and
-the supply detected), during which the logic's outputs are at their reset
-values.
+85 C) took trim_done as rising 43 ps after the start, during reset, and
+judged the pattern from cycle 1 while the trim was still running (72 wrong
+bits, code 3). The done latch was suspected first, and its set was made to
+wait for the logic's own held reset (reset released and the supply
+detected), which it should in any case. The next CI run showed the same
+figure. The cause was in the bench: the run starts with every node at 0 V,
+so the pin inverter of trim_done drives it high until its own input rises,
+and the measure took that edge. The stimulus module, which samples
+trim_done at falling clock edges, was not misled. The bench now looks for
+trim_done after reset is released.
 
 45. End of the pattern missed by the stopped run
 ================================================

@@ -286,12 +286,15 @@ endmodule
 }
 
 # The end of the trim and of the pattern, and k0, the first user cycle; a
-# bench whose trim or pattern never ends fails. The run stops as soon as
-# pattern_done passes 0.475 V, so its edge is found at 0.3 V, which the
-# stored run always holds.
+# bench whose trim or pattern never ends fails. trim_done is looked for
+# after reset is released, because at the start every node is at 0 V and
+# the pin inverter drives trim_done high until its input rises. The run
+# stops as soon as pattern_done passes 0.475 V, so its edge is found at
+# 0.3 V, which the stored run always holds.
 proc trim_start {bench longest} {
-    return "let t_done = -1
-meas tran t_done when v(trim_done)=\$&half rise=1
+    return "let t_release = 1.125*per
+let t_done = -1
+meas tran t_done when v(trim_done)=\$&half rise=1 td=\$&t_release
 if t_done lt 0
   echo \"$bench: error trim_done never rose\"
   quit 1
