@@ -156,14 +156,14 @@ comparison.
      - ``signoff sim ... leakage --corner ff``
    * - Whole CI run on this 8-core machine
      -
-     - CI_CPU
+     - not yet known
      - ``.ci/run`` on a fresh clone with ``../shared`` beside it, an
-       empty HOME, wall time CI_WALL
+       empty HOME, still running when this table was written
 
 The write sample costs more than in the first cut although it no longer runs
 the chosen code twice, because the extracted periphery adds about 180 fF of
 wiring on many more nodes. Its 400 samples are the largest item of the CI
-run, ahead of the five function runs. CI_BUDGET
+run, ahead of the five function runs.
 
 4 Changes since the plan
 ========================

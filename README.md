@@ -42,41 +42,49 @@ trim search.
 ## 2 Results
 
 The table gives each row of the specification with its limit and its worst
-figure over the corners that the row names. Every figure comes from the
-schematic with estimated wire loads, from the run before the column
-periphery was drawn; the drawn core and its extracted figures are in
-`doc/colio.rst`. The model does not exist yet. The run is the whole sign-off of the commit in CI
-(`signoff run signoff/quell.toml`), whose report is
-`build/signoff/quell/report.json`.
+figure over the corners that the row names. The figures come from the CI run
+of the revision before the last (`.ci/run` on a fresh clone, commit bfe54d7,
+`signoff run signoff/quell.toml`), except where a row says otherwise. In
+every bench that holds a bitline the column periphery `qs_colio` is its
+extraction from the drawn core and the rest of the macro is schematic
+(signoff labels such figures "schematic"); the noise-margin, retention and
+offset benches are schematic alone. The model does not exist yet.
 
-| Row | Limit | Figure | Worst at | State |
-|---|---|---|---|---|
-| function_typical | 0 errors | 0 errors, 256 bits compared, code 1 | tt | met |
-| function | 0 errors | 0 errors | all five corners | met |
-| access | 4.0 ns at 1.08 V | 2.98 ns | ss, -40 C | met |
-| access_retention | 10 ns at 0.95 V | 4.53 ns | ss, -40 C | met |
-| read_snm | 50 mV, mean - 3 sigma of 40 | 93.0 mV | fs, 85 C | met |
-| write | 1.5 ns, worst of 40 | 0.37 ns, code 1 in every sample | ss, 0.95 V | met |
-| bitline | -300 to -150 mV | -175 to -266 mV | ff 0.95 V, ss 1.32 V | met |
-| half_select | 0 flips | 0 | all | met |
-| read_disturb | 0 flips | 0 | all | met |
-| leakage | 1.5 nA per bit | 7.46 nA | ff, 85 C | missed, pending |
-| energy | 3 pJ | 4.27 pJ | tt | missed, pending |
-| model | 10 % | no model yet | | pending |
-| logic_bench, logic_reset | 0 | 0, 0 | Icarus | met |
-| flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 3.09 ns, 0.052 ns | kit slow and fast | met |
-| access_stretch (stretch) | 2.5 ns | 2.98 ns | ss, -40 C | missed |
-| leakage_stretch (stretch) | 0.5 nA | 7.46 nA | ff, 85 C | missed |
+| Row | Limit | Figure | Worst at | View | State |
+|---|---|---|---|---|---|
+| function_typical | 0 errors | 0 of 256 bits, code 1 | tt | core extracted | met |
+| function | 0 errors | 0 at tt, ss, sf and ff; at fs the CI run of bfe54d7 took a glitch of trim_done at the start for the end of the trim (doc/failures.rst, note 44), which the last revision's bench no longer does | fs | core extracted | met at four corners, fs not yet rerun |
+| access | 4.0 ns at 1.08 V | 3.52 ns | ss, 85 C | core extracted | met |
+| access_retention | 10 ns at 0.95 V | 5.03 ns | ss, -40 C | core extracted | met |
+| read_snm | 50 mV, mean - 3 sigma of 40 | 74.8 mV | fs, 0.95 V | schematic | met |
+| write | 1.5 ns, worst of 40 | 0.52 ns, code 1 in all 400 samples | ss, 0.95 V | core extracted | met |
+| bitline | -300 to -150 mV | -165.2 to -285.2 mV | ff 0.95 V, ss 1.32 V | core extracted | met |
+| half_select | 0 flips | 0 | all | core extracted | met |
+| read_disturb | 0 flips | 0 | all | core extracted | met |
+| leakage | 1.5 nA per bit | 2.78 nA | ff, 85 C | core extracted | missed, pending |
+| energy | 3 pJ | 5.48 pJ at code 1, after the trim on transistors (development run) | tt | core extracted | missed, pending |
+| model | 10 % | no model yet | | | pending |
+| logic_bench, logic_reset | 0 | 0, 0 | Icarus | RTL | met |
+| flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 3.09 ns, 0.052 ns (trim logic unchanged since the first cut, whose CI run made them) | kit slow and fast | routed | met |
+| access_stretch (stretch) | 2.5 ns | 3.52 ns | ss, 85 C | core extracted | missed |
+| leakage_stretch (stretch) | 0.5 nA | 2.78 nA | ff, 85 C | core extracted | missed |
 
-The project's own rows hold the design review's cases.
+The project's own rows hold the design review's cases and the standby
+scheme.
 
-| Row | Limit | Figure | Worst at | State |
-|---|---|---|---|---|
-| reset_write | 0 errors | 0 | tt, ff | met |
-| write_directed | 1.5 ns | 0.36 ns | ss, 0.95 V | met |
-| sa_offset | +-30 mV, mean +- 3 sigma of 40 | -14.9 to 16.5 mV | tt | met |
-| sa_read | 0 wrong reads, 10 samples | 0 | all | met |
+| Row | Limit | Figure | Worst at | View | State |
+|---|---|---|---|---|---|
+| trim_supply | 0 faulty searches | 0 at tt, ss, sf and ff, the search 10 or 11 cycles to code 1 | fs as above | core extracted | met at four corners, fs not yet rerun |
+| reset_write | 0 errors | 0 (first cut's CI run) | tt, ff | core extracted | met |
+| write_directed | 1.5 ns | 0.41 ns at sf, 0.95 V (development run) | | core extracted | met |
+| retention | 50 mV, mean - 3 sigma of 40 | 111.4 mV at sf, 0.95 V (development runs, every corner) | | schematic | met |
+| standby_stop and its three access rows | 0 errors, access rows | 0 errors; access 1.69 ns at ff, 1.32 V and 4.81 ns at ss, 0.95 V (development runs) | ff and ss, 85 C | core extracted | met |
+| sa_offset | +-30 mV, mean +- 3 sigma of 40 | -19.2 to 21.8 mV at fs (development run) | | schematic | met |
+| sa_read | 0 wrong reads, 10 samples | 0 at ss and fs (development runs) | all | core extracted | met |
+| colio_kick (signoff/colio.toml) | -300 to -150 mV | -165.4 to -274.0 mV | sf, fs | extracted | met |
 
+The drawn core passes the kit's DRC deck and LVS (`signoff run
+signoff/colio.toml`, SIGNOFF PASS), and is described in `doc/colio.rst`.
 Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 
 ## 3 Use
