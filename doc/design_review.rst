@@ -240,11 +240,11 @@ run that covers it.
      - ``qs_vssa`` built from repeated per-column slices, one slice in each
        column bench; a whole-macro case from the settled standby state
      - ``standby_stop`` rows and the leakage bench, which prints the macro's
-       settled vss_a beside one slice's. In development runs with the column periphery extracted (``signoff sim
-       signoff/quell.toml standby_stop``), 0 wrong bits of 288 at ff, 85 C,
-       read access 1.69 ns, vss_a 269 mV before the first edge; at ss, 85 C,
-       0.95 V 0 wrong bits, access 4.81 ns, vss_a 286 mV. The leakage bench
-       at ff, 85 C gave 268.75 mV for the macro and for one slice.
+       settled vss_a beside one slice's. In the CI run of bfe54d7, 0 wrong
+       bits at ff, 85 C, read access 1.80 ns, vss_a 269 mV before the first
+       edge and 0.1 mV when the wordline opened; at ss, 85 C, 0.95 V 0 wrong
+       bits, access 5.15 ns, vss_a 286 mV. The leakage bench at ff, 85 C
+       gave 268.75 mV for the macro and for one slice.
    * - R11
      - A one-cycle reset at ss, -40 C, 0.95 V ends before the gated logic's
        supply is up, so its flops miss their reset
@@ -257,7 +257,8 @@ run that covers it.
        at tt, sf (0.95 V, 50 MHz) and ss (1.08 V, 100 MHz), both slow corners
        at -40 C, vddt reached 90 % of vdd 9.3, 17.7 and 17.5 ns after reset,
        its dip once up was 96, 94 and 95 mV, the search took 10, 10 and 11
-       cycles to code 1, and no trim fault was counted.
+       cycles to code 1, and no trim fault was counted; at fs (1.32 V,
+       85 C) 8.5 ns, 126 mV, 10 cycles, no fault.
    * - R12
      - Gating the trim logic alone leaves the energy near 3.7 pJ
      - read path sized to its offset and resolution budgets

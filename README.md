@@ -53,7 +53,7 @@ offset benches are schematic alone. The model does not exist yet.
 | Row | Limit | Figure | Worst at | View | State |
 |---|---|---|---|---|---|
 | function_typical | 0 errors | 0 of 256 bits, code 1 | tt | core extracted | met |
-| function | 0 errors | 0 at tt, ss, sf and ff; at fs the CI run of bfe54d7 took a glitch of trim_done at the start for the end of the trim (doc/failures.rst, note 44), which the last revision's bench no longer does | fs | core extracted | met at four corners, fs not yet rerun |
+| function | 0 errors | 0 at every corner (fs from a development run of the last revision's bench: the CI run of bfe54d7 took a glitch of trim_done at the start for the end of the trim, doc/failures.rst note 44) | all five corners | core extracted | met |
 | access | 4.0 ns at 1.08 V | 3.52 ns | ss, 85 C | core extracted | met |
 | access_retention | 10 ns at 0.95 V | 5.03 ns | ss, -40 C | core extracted | met |
 | read_snm | 50 mV, mean - 3 sigma of 40 | 74.8 mV | fs, 0.95 V | schematic | met |
@@ -74,13 +74,13 @@ scheme.
 
 | Row | Limit | Figure | Worst at | View | State |
 |---|---|---|---|---|---|
-| trim_supply | 0 faulty searches | 0 at tt, ss, sf and ff, the search 10 or 11 cycles to code 1 | fs as above | core extracted | met at four corners, fs not yet rerun |
-| reset_write | 0 errors | 0 (first cut's CI run) | tt, ff | core extracted | met |
-| write_directed | 1.5 ns | 0.41 ns at sf, 0.95 V (development run) | | core extracted | met |
-| retention | 50 mV, mean - 3 sigma of 40 | 111.4 mV at sf, 0.95 V (development runs, every corner) | | schematic | met |
-| standby_stop and its three access rows | 0 errors, access rows | 0 errors; access 1.69 ns at ff, 1.32 V and 4.81 ns at ss, 0.95 V (development runs) | ff and ss, 85 C | core extracted | met |
-| sa_offset | +-30 mV, mean +- 3 sigma of 40 | -19.2 to 21.8 mV at fs (development run) | | schematic | met |
-| sa_read | 0 wrong reads, 10 samples | 0 at ss and fs (development runs) | all | core extracted | met |
+| trim_supply | 0 faulty searches | 0, the search 10 or 11 cycles to code 1 (fs as above) | all five corners | core extracted | met |
+| reset_write | 0 errors | 0 | tt, ff | core extracted | met |
+| write_directed | 1.5 ns | 0.50 ns | ss, 0.95 V | core extracted | met |
+| retention | 50 mV, mean - 3 sigma of 40 | 111.4 mV | sf, 0.95 V | schematic | met |
+| standby_stop and its three access rows | 0 errors, access rows | 0 errors; access 1.80 ns at ff, 1.32 V and 5.15 ns at ss, 0.95 V; vss_a 269 and 286 mV before the first edge | ff and ss, 85 C | core extracted | met |
+| sa_offset | +-30 mV, mean +- 3 sigma of 40 at tt | -15.5 to 17.1 mV (fs in a development run: -19.2 to 21.8 mV) | | schematic | met |
+| sa_read | 0 wrong reads, 10 samples at tt | 0 (ss and fs in development runs: 0) | all | core extracted | met |
 | colio_kick (signoff/colio.toml) | -300 to -150 mV | -165.4 to -274.0 mV | sf, fs | extracted | met |
 
 The drawn core passes the kit's DRC deck and LVS (`signoff run
