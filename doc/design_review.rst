@@ -156,14 +156,17 @@ comparison.
      - ``signoff sim ... leakage --corner ff``
    * - Whole CI run on this 8-core machine
      -
-     - not yet known
-     - ``.ci/run`` on a fresh clone with ``../shared`` beside it, an
-       empty HOME, still running when this table was written
+     - 432 min (25,817 s user, 105 s system)
+     - ``.ci/run`` on a fresh clone of bfe54d7 with ``../shared`` beside
+       it and an empty HOME, wall time 67.6 min, with one more function run
+       beside it for 26 of those minutes
 
 The write sample costs more than in the first cut although it no longer runs
 the chosen code twice, because the extracted periphery adds about 180 fF of
 wiring on many more nodes. Its 400 samples are the largest item of the CI
-run, ahead of the five function runs.
+run, ahead of the five function runs. The whole run is above the aims of
+60 minutes and 300 CPU minutes; the write samples and the extracted core's
+wiring are the next places to cut.
 
 4 Changes since the plan
 ========================
