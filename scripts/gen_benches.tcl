@@ -285,6 +285,19 @@ endmodule
     return $sv
 }
 
+# A one-cycle reset, released where trim_start looks for trim_done, and the
+# range select that follows the supply.
+proc trim_reset {} {
+    return "* one-cycle reset
+Vrst_n rst_n_src 0 PWL(0 0 {1.125*per-tr/2} 0 {1.125*per+tr/2} {vdd})
+Xbrst_n rst_n rst_n_src vdrv vss sg13g2_buf_1
+
+* range select follows the supply
+Vrsel rsel_src 0 {vdd < 1.08 ? vdd : 0}
+Xbrsel rsel rsel_src vdrv vss sg13g2_buf_1
+"
+}
+
 # The end of the trim and of the pattern, and k0, the first user cycle; a
 # bench whose trim or pattern never ends fails. trim_done is looked for
 # after reset is released, because at the start every node is at 0 V and
@@ -421,14 +434,7 @@ set shortest_search 10
 set pattern_cycles [llength $pattern]
 
 set deck [header "function.sp    Whole macro: reset, trim, write and read back"]
-append deck "\n[clock]\n* one-cycle reset
-Vrst_n rst_n_src 0 PWL(0 0 {1.125*per-tr/2} 0 {1.125*per+tr/2} {vdd})
-Xbrst_n rst_n rst_n_src vdrv vss sg13g2_buf_1
-
-* range select follows the supply
-Vrsel rsel_src 0 {vdd < 1.08 ? vdd : 0}
-Xbrsel rsel rsel_src vdrv vss sg13g2_buf_1
-
+append deck "\n[clock]\n[trim_reset]
 [pin_stimulus function]
 * trim logic on transistors, behind its supply gate
 .include \$ROOT/spice/qs_tpower.spice
@@ -889,14 +895,7 @@ foreach cell {qs_column qs_macro} {
 foreach group $energy_groups {
     append deck "Vgroup_$group vgroup_$group 0 {vdd}\n"
 }
-append deck "\n[clock]\n* one-cycle reset
-Vrst_n rst_n_src 0 PWL(0 0 {1.125*per-tr/2} 0 {1.125*per+tr/2} {vdd})
-Xbrst_n rst_n rst_n_src vdrv vss sg13g2_buf_1
-
-* range select follows the supply
-Vrsel rsel_src 0 {vdd < 1.08 ? vdd : 0}
-Xbrsel rsel rsel_src vdrv vss sg13g2_buf_1
-
+append deck "\n[clock]\n[trim_reset]
 [pin_stimulus energy]
 * trim logic on transistors, behind its supply gate on its own supply
 .include \$ROOT/spice/qs_tpower.spice
