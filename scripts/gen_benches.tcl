@@ -546,15 +546,18 @@ let compared = 0
 let access = 0
 "
 set k $first
+set timed {}
 foreach access $access_pattern {
     lassign $access kind address word
     if {$kind eq "R" && $k >= $first_timed} {
         # every bit moves, so its first crossing after the edge is the access
-        append deck "let t = $k.5*per-1n\nmeas tran edge$k when v(clk)=\$&half rise=1 td=\$&t\n"
+        append deck "let t = $k.5*per-1n\nmeas tran edge$k when v(clk)=\$&half rise=1 td=\$&t\nlet word = 0\n"
         for {set i 0} {$i < 16} {incr i} {
             append deck "meas tran a${k}_$i when v(dout$i)=\$&half cross=1 td=\$&t\n"
-            append deck "let delay = a${k}_$i - edge$k\nlet access = access + (delay - access)*(delay gt access)\n"
+            append deck "let delay = a${k}_$i - edge$k\nlet word = word + (delay - word)*(delay gt word)\n"
         }
+        append deck "let read${k}_ns = word*1e9\nlet access = access + (word - access)*(word gt access)\n"
+        lappend timed read${k}_ns
     }
     incr k
 }
@@ -584,7 +587,7 @@ append deck "
 let access_ns = access*1e9
 print errors sense_in_write read_flips
 if errors eq 0
-  print access_ns
+  print access_ns [join $timed]
 end
 .endc
 .end
