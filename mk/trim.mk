@@ -17,16 +17,21 @@ $(TRIM_NETLIST): rtl/qs_trim.sv scripts/trim_synth.tcl
 $(TRIM_CELLS): scripts/icarus_cells.tcl
 	tclsh scripts/icarus_cells.tcl $@
 
+# the model runs the logic, so every case and parameter file is an input
+LOGIC_BENCH := bench/logic.tcl model/qs_macro_model.sv tests/qs_macro_model_tb.sv \
+               tests/cases/model_cases.txt tests/cases/model_bad_params.txt \
+               $(wildcard tests/cases/*.params)
+
 # failures and unknowns must both be zero
 define trim_judge
 	tclsh bench/logic.tcl $(1) | tee $(2) && grep -qx 'failures = 0' $(2) && grep -qx 'reset_unknowns = 0' $(2)
 endef
 
-trim-test: rtl/qs_trim.sv tests/qs_trim_tb.sv tests/cases/trim_cases.txt
+trim-test: rtl/qs_trim.sv $(LOGIC_BENCH)
 	@mkdir -p build/trim
 	$(call trim_judge,,build/trim/logic.txt)
 
-trim-gates: $(TRIM_NETLIST) $(TRIM_CELLS) tests/qs_trim_tb.sv tests/cases/trim_cases.txt
+trim-gates: $(TRIM_NETLIST) $(TRIM_CELLS) $(LOGIC_BENCH)
 	$(call trim_judge,$(TRIM_NETLIST) $(TRIM_CELLS),build/trim/gates.txt)
 
 # stock flow, about a minute; signoff runs it as the flow bench
