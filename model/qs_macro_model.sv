@@ -50,6 +50,179 @@ module qs_macro_model #(parameter string PARAMS = "") (
     real   bitline_min_mv = 0.0;
 
     // ------------------------------------------------------------------------
+    // Trim logic
+    // ------------------------------------------------------------------------
+
+    logic        trim_sel;
+    logic        trim_en;
+    logic        trim_we;
+    logic        trim_pat;
+    logic [1:0]  code;
+    logic [15:0] trim_word;
+    logic [15:0] read_data = 16'bx;
+
+    qs_trim trim (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .rsel      (rsel),
+        .rdata     (read_data),
+        .trim_sel  (trim_sel),
+        .trim_en   (trim_en),
+        .trim_we   (trim_we),
+        .trim_pat  (trim_pat),
+        .code      (code),
+        .trim_done (trim_done),
+        .trim_fail (trim_fail)
+    );
+
+    assign trim_word = {8{trim_pat, ~trim_pat}};
+
+    // ------------------------------------------------------------------------
+    // Array
+    // ------------------------------------------------------------------------
+
+    localparam int TRIM_ROW = 16;
+
+    logic [15:0] memory [0:TRIM_ROW];
+
+    // With +qs_resolve_reads an unknown bit reads as 0, as a sense amplifier
+    // resolves a cell that was never written. Gate netlists need it, because
+    // their cells carry an unknown read into the search state.
+    bit resolve_reads = 1'b0;
+    initial resolve_reads = $test$plusargs("qs_resolve_reads");
+
+    function automatic logic [15:0] sensed(input logic [15:0] word);
+        if (!resolve_reads) return word;
+        for (int i = 0; i < 16; i++)
+            sensed[i] = (word[i] === 1'b1);
+    endfunction
+
+    // Icarus 13 gives $isunknown true for some known vectors, so an XOR
+    // reduction stands in for it.
+    function automatic bit unknown(input logic [31:0] bits);
+        return (^bits) === 1'bx;
+    endfunction
+
+    // bits that a write of unknown outcome may have moved become unknown
+    function automatic logic [15:0] written(input logic [15:0] old_word,
+                                            input logic [15:0] new_word,
+                                            input logic        flips);
+        if (flips === 1'b1) return new_word;
+        if (flips === 1'b0) return old_word;
+        for (int i = 0; i < 16; i++)
+            written[i] = (old_word[i] === new_word[i]) ? old_word[i] : 1'bx;
+    endfunction
+
+    function automatic logic table_flag(input bit trim_access, input logic range,
+                                        input logic [1:0] level);
+        if (unknown({range, level})) return 1'bx;
+        return trim_access ? trim_write[range][level] : user_write[range][level];
+    endfunction
+
+    // the larger figure stands for an access of unknown range or direction
+    function automatic real access_pj(input logic write, input logic range);
+        real worst;
+        worst = 0.0;
+        for (int r = 0; r < 2; r++)
+            if (range === 1'(r) || unknown(range)) begin
+                if (write !== 1'b0 && write_pj[r] > worst) worst = write_pj[r];
+                if (write !== 1'b1 && read_pj[r] > worst)  worst = read_pj[r];
+            end
+        return worst;
+    endfunction
+
+    function automatic real access_time(input logic range);
+        if (range === 1'b0 || range === 1'b1) return access_ns[range];
+        return (access_ns[0] > access_ns[1]) ? access_ns[0] : access_ns[1];
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Read data and output latch
+    // ------------------------------------------------------------------------
+
+    // Every read and every reset takes a new number, so data that arrives
+    // after a later read or a reset is dropped.
+    int read_count = 0;
+    int dout_count = 0;
+
+    task automatic deliver(input logic [15:0] word, input real wait_ns,
+                           input int read_number, input int dout_number);
+        #(wait_ns);
+        if (read_number == read_count) read_data = word;
+        if (dout_number == dout_count) dout = word;
+    endtask
+
+    always @(rst_n)
+        if (rst_n === 1'b0) begin
+            dout_count++;
+            dout = 16'h0000;
+        end
+
+    always @(rsel or loaded)
+        if (rsel === 1'b0 || rsel === 1'b1) standby_ua = range_standby_ua[rsel];
+        else standby_ua = (range_standby_ua[0] > range_standby_ua[1]) ?
+                          range_standby_ua[0] : range_standby_ua[1];
+
+    // ------------------------------------------------------------------------
+    // One access at each rising edge
+    // ------------------------------------------------------------------------
+
+    always @(posedge clk) begin : access
+        logic        range;
+        logic        write;
+        logic [3:0]  row;
+        logic        flips;
+        logic [15:0] data;
+        int          user_number;
+
+        range = rsel;
+        if (trim_en !== 1'b0) begin
+            write = trim_sel ? trim_we : we;
+            row   = addr;
+            flips = table_flag(trim_sel === 1'b1, range, code);
+            if (unknown({trim_en, trim_sel, write})) flips = 1'bx;
+
+            // write
+            if (write !== 1'b0) begin
+                if (trim_sel !== 1'b0)
+                    memory[TRIM_ROW] = written(memory[TRIM_ROW], trim_word,
+                                               (trim_sel === 1'b1) ? flips : 1'bx);
+                if (trim_sel !== 1'b1)
+                    for (int i = 0; i < TRIM_ROW; i++)
+                        if (row === 4'(i) || unknown(row))
+                            memory[i] = written(memory[i], din,
+                                                (row === 4'(i)) ? flips : 1'bx);
+                if (!unknown({range, code}))
+                    bitline_min_mv = bitline_mv[range][code];
+            end
+
+            // read
+            if (write !== 1'b1) begin
+                if (trim_sel === 1'b1)   data = memory[TRIM_ROW];
+                else if (!unknown(row))  data = memory[row];
+                else                     data = 16'bx;
+                if (unknown({trim_en, trim_sel, write})) data = 16'bx;
+
+                // Nonblocking, so the logic still takes the old read data at
+                // this edge, as the macro's read latch holds it past the edge.
+                read_count++;
+                read_data <= 16'bx;
+                user_number = -1;
+                if (trim_sel !== 1'b1) begin
+                    dout_count++;
+                    user_number = dout_count;
+                    dout <= 16'bx;
+                end
+                fork
+                    deliver(sensed(data), access_time(range), read_count, user_number);
+                join_none
+            end
+
+            energy_pj += access_pj(write, range);
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // Parameter file reader
     // ------------------------------------------------------------------------
 
@@ -60,17 +233,11 @@ module qs_macro_model #(parameter string PARAMS = "") (
     string key_text [KEYS];
     bit    key_seen [KEYS];
 
-    // Icarus 13 gives $isunknown true for some known vectors, so an XOR
-    // reduction stands in for it.
-    function automatic bit unknown(input logic [31:0] bits);
-        return (^bits) === 1'bx;
-    endfunction
-
     function automatic bit is_digit(input byte symbol);
         return symbol >= "0" && symbol <= "9";
     endfunction
 
-    // decimal with optional sign, fraction and exponent; no nan or inf
+    // decimal with optional sign, fraction and exponent
     function automatic bit is_number(input string text);
         int  i;
         bit  digits;
@@ -203,175 +370,6 @@ module qs_macro_model #(parameter string PARAMS = "") (
             end
         end
         loaded = 1'b1;
-    end
-
-    // ------------------------------------------------------------------------
-    // Trim logic
-    // ------------------------------------------------------------------------
-
-    logic        trim_sel;
-    logic        trim_en;
-    logic        trim_we;
-    logic        trim_pat;
-    logic [1:0]  code;
-    logic [15:0] trim_word;
-    logic [15:0] read_data = 16'bx;
-
-    qs_trim trim (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .rsel      (rsel),
-        .rdata     (read_data),
-        .trim_sel  (trim_sel),
-        .trim_en   (trim_en),
-        .trim_we   (trim_we),
-        .trim_pat  (trim_pat),
-        .code      (code),
-        .trim_done (trim_done),
-        .trim_fail (trim_fail)
-    );
-
-    assign trim_word = {8{trim_pat, ~trim_pat}};
-
-    // ------------------------------------------------------------------------
-    // Array
-    // ------------------------------------------------------------------------
-
-    localparam int TRIM_ROW = 16;
-
-    logic [15:0] memory [0:TRIM_ROW];
-
-    // With +qs_resolve_reads an unknown bit reads as 0, as a sense amplifier
-    // resolves a cell that was never written. Gate netlists need it, because
-    // their cells carry an unknown read into the search state.
-    bit resolve_reads = 1'b0;
-    initial resolve_reads = $test$plusargs("qs_resolve_reads");
-
-    function automatic logic [15:0] sensed(input logic [15:0] word);
-        if (!resolve_reads) return word;
-        for (int i = 0; i < 16; i++)
-            sensed[i] = (word[i] === 1'b1);
-    endfunction
-
-    // bits that a write of unknown outcome may have moved become unknown
-    function automatic logic [15:0] written(input logic [15:0] old_word,
-                                            input logic [15:0] new_word,
-                                            input logic        flips);
-        if (flips === 1'b1) return new_word;
-        if (flips === 1'b0) return old_word;
-        for (int i = 0; i < 16; i++)
-            written[i] = (old_word[i] === new_word[i]) ? old_word[i] : 1'bx;
-    endfunction
-
-    function automatic logic table_flag(input bit trim_access, input logic range,
-                                        input logic [1:0] level);
-        if (unknown({range, level})) return 1'bx;
-        return trim_access ? trim_write[range][level] : user_write[range][level];
-    endfunction
-
-    // the larger figure stands for an access of unknown range or direction
-    function automatic real access_pj(input logic write, input logic range);
-        real worst;
-        worst = 0.0;
-        for (int r = 0; r < 2; r++)
-            if (range === 1'(r) || unknown(range)) begin
-                if (write !== 1'b0 && write_pj[r] > worst) worst = write_pj[r];
-                if (write !== 1'b1 && read_pj[r] > worst)  worst = read_pj[r];
-            end
-        return worst;
-    endfunction
-
-    function automatic real access_time(input logic range);
-        if (range === 1'b0 || range === 1'b1) return access_ns[range];
-        return (access_ns[0] > access_ns[1]) ? access_ns[0] : access_ns[1];
-    endfunction
-
-    // ------------------------------------------------------------------------
-    // Read data and output latch
-    // ------------------------------------------------------------------------
-
-    // Every read and every reset takes a new number, so data that arrives
-    // after a later read or a reset is dropped.
-    int read_count = 0;
-    int dout_count = 0;
-
-    task automatic deliver(input logic [15:0] word, input real wait_ns,
-                           input int read_number, input int dout_number);
-        #(wait_ns);
-        if (read_number == read_count) read_data = word;
-        if (dout_number == dout_count) dout = word;
-    endtask
-
-    always @(rst_n)
-        if (rst_n === 1'b0) begin
-            dout_count++;
-            dout = 16'h0000;
-        end
-
-    always @(rsel or loaded)
-        if (rsel === 1'b0 || rsel === 1'b1) standby_ua = range_standby_ua[rsel];
-        else standby_ua = (range_standby_ua[0] > range_standby_ua[1]) ?
-                          range_standby_ua[0] : range_standby_ua[1];
-
-    // ------------------------------------------------------------------------
-    // One access at each rising edge
-    // ------------------------------------------------------------------------
-
-    always @(posedge clk) begin : access
-        logic        range;
-        logic        trim_access;
-        logic        write;
-        logic [3:0]  row;
-        logic [15:0] word;
-        logic        flips;
-        logic [15:0] data;
-        int          user_number;
-
-        range = rsel;
-        if (trim_en !== 1'b0) begin
-            trim_access = trim_sel;
-            write       = trim_sel ? trim_we : we;
-            row         = addr;
-            word        = trim_sel ? trim_word : din;
-            flips       = table_flag(trim_access, range, code);
-            if (unknown({trim_en, trim_sel})) flips = 1'bx;
-
-            // write
-            if (write !== 1'b0) begin
-                if (trim_sel !== 1'b0)
-                    memory[TRIM_ROW] = written(memory[TRIM_ROW], trim_word,
-                                               (trim_sel === 1'b1) ? flips : 1'bx);
-                if (trim_sel !== 1'b1)
-                    for (int i = 0; i < TRIM_ROW; i++)
-                        if (row === 4'(i) || unknown(row))
-                            memory[i] = written(memory[i], din,
-                                                (row === 4'(i)) ? flips : 1'bx);
-                if (!unknown({range, code}))
-                    bitline_min_mv = bitline_mv[range][code];
-            end
-
-            // read
-            if (write !== 1'b1) begin
-                if (trim_sel === 1'b1)      data = memory[TRIM_ROW];
-                else if (!unknown(row))  data = memory[row];
-                else                        data = 16'bx;
-                if (unknown({trim_en, trim_sel, write})) data = 16'bx;
-
-                read_count++;
-                read_data <= 16'bx;
-                user_number = -1;
-                if (trim_sel !== 1'b1) begin
-                    dout_count++;
-                    user_number = dout_count;
-                    dout <= 16'bx;
-                end
-                fork
-                    deliver(sensed(data), access_time(range), read_count, user_number);
-                join_none
-            end
-
-            energy_pj += access_pj(write, range);
-        end
     end
 
 endmodule
