@@ -73,6 +73,10 @@ module qs_macro_model_tb;
         return (^bits) === 1'bx;
     endfunction
 
+    function automatic bit differs(input real a, input real b);
+        return ((a > b) ? a - b : b - a) > 1e-9;
+    endfunction
+
     function automatic logic [15:0] pattern(input int set, input int word);
         return 16'((word + 1) * 16'h1357) ^ 16'(set * 16'h4A6C);
     endfunction
@@ -393,14 +397,14 @@ module qs_macro_model_tb;
         int missing;
 
         missing = 0;
-        if (!$value$plusargs("case=%s", name))                missing++;
-        if (!$value$plusargs("rsel=%d", range_trim))          missing++;
-        if (!$value$plusargs("reset_edge=%d", reset_edge))    missing++;
-        if (!$value$plusargs("found=%d", found))              missing++;
-        if (!$value$plusargs("user=%d", user_flips))          missing++;
-        if (!$value$plusargs("other=%d", other_flips))        missing++;
-        if (!$value$plusargs("access=%f", access_trim))       missing++;
-        if (!$value$plusargs("access_other=%f", access_other)) missing++;
+        if (!$value$plusargs("case=%s", name))                  missing++;
+        if (!$value$plusargs("rsel=%d", range_trim))            missing++;
+        if (!$value$plusargs("reset_edge=%d", reset_edge))      missing++;
+        if (!$value$plusargs("found=%d", found))                missing++;
+        if (!$value$plusargs("user=%d", user_flips))            missing++;
+        if (!$value$plusargs("other=%d", other_flips))          missing++;
+        if (!$value$plusargs("access=%f", access_trim))         missing++;
+        if (!$value$plusargs("access_other=%f", access_other))  missing++;
         if (missing > 0)
             $fatal(1, "qs_macro_model_tb: %0d case arguments missing", missing);
         if (user_flips == 0 && other_flips == 0)
@@ -412,7 +416,8 @@ module qs_macro_model_tb;
         for (int i = 0; i < 16; i++) expect_word[i] = 16'bx;
 
         wait (dut.loaded);
-        if (dut.access_ns[range_trim] != access_trim || dut.access_ns[range_other] != access_other)
+        if (differs(dut.access_ns[range_trim], access_trim) ||
+            differs(dut.access_ns[range_other], access_other))
             fail($sformatf("access times %f and %f read from the parameters, expected %f and %f",
                            dut.access_ns[range_trim], dut.access_ns[range_other],
                            access_trim, access_other));
