@@ -176,7 +176,8 @@ module qs_macro_model_tb;
     // ------------------------------------------------------------------------
 
     // dout may be unknown only inside a user read's access window. The grid is
-    // offset from the bench's own events, which fall on multiples of 0.05 ns.
+    // offset from every event of the cases, which fall on multiples of 0.05 ns,
+    // so no sample races an edge.
     bit armed    = 0;
     bit launched = 0;
 
@@ -190,7 +191,7 @@ module qs_macro_model_tb;
     task automatic sample();
         bit in_window;
         if (unknown({dut.trim_sel, dut.trim_en, dut.trim_we, dut.trim_pat, dut.code,
-                        trim_done, trim_fail})) begin
+                     trim_done, trim_fail})) begin
             reset_unknowns++;
             if (reset_unknowns <= 5)
                 $display("FAIL %s: unknown output at %0.3f ns: %b %b %b %b %b %b %b", name,
