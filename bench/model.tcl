@@ -220,7 +220,7 @@ proc slice {range loads} {
 
     set lines [list "Model read path, range $range" \
         {*}[includes {qs_bitcol qs_column qs_replica qs_ctrl qs_decoder qs_slice}]]
-    lappend lines ".param vr=$vr per=$per tr=$tr"
+    lappend lines ".param vr=$vr per=$per tr=$tr run=1"
 
     # supplies, each group metered
     set groups {control vdd decoder vdd_decoder footer vdd_footer column vdd_column
@@ -231,7 +231,7 @@ proc slice {range loads} {
     lappend lines "Vdrv vdrv 0 {vr}"
 
     # clock, reset, static trim port at code 3, pins
-    lappend lines "Vclk clk_s 0 pulse(0 {vr} {per/2} {tr} {tr} {per/2-tr} {per})"
+    lappend lines "Vclk clk_s 0 pulse(0 {run*vr} {per/2} {tr} {tr} {per/2-tr} {per})"
     lappend lines "Xbclk clk clk_s vdrv 0 sg13g2_buf_4"
     lappend lines {*}[pin rst_n $level(rst)] {*}[pin t_en $level(t_en)]
     foreach {name value} {t_sel 0 t_we 0 t_pat 0 tc0 1 tc1 1 dz 0} {
@@ -258,17 +258,9 @@ proc slice {range loads} {
     }
     lappend lines ".tran 20p [expr {$cycles * $per}] 0 0.2n uic"
 
-    # The standby point must find every cell holding its word, not balanced
-    # between its two states.
-    for {set r 0} {$r < 17} {incr r} {
-        set q [expr {$r % 2 == 0 && $r < 16}]
-        if {[dict exists $words $r]} {
-            set q [expr {[scan [dict get $words $r] %x] & 1}]
-        }
-        lappend lines ".nodeset v(xs.xcol0.xcol.xc$r.q)=[expr {$q * $vr}] v(xs.xcol0.xcol.xc$r.qb)=[expr {(1 - $q) * $vr}]"
-    }
+    # replica cells, which no wordline opens
     for {set r 0} {$r < 13} {incr r} {
-        lappend lines ".nodeset v(xs.xrep.xc$r.q)=0 v(xs.xrep.xc$r.qb)=$vr"
+        lappend lines ".ic v(xs.xrep.xc$r.q)=0 v(xs.xrep.xc$r.qb)=$vr"
     }
 
     # access of each timed read, and its bit
@@ -302,12 +294,13 @@ proc slice {range loads} {
         }
     }
 
-    # Standby comes from an operating point with the clock low, reset held
-    # and the array ground settled. The vectors of the transient go with
-    # its plot, so they are echoed first.
-    lappend control {*}[echo $names] "op"
+    # Standby: clock stopped low and reset held from the preset words, as
+    # the leakage bench does, until the array ground has settled. An op
+    # finds the cells balanced between their states instead. The vectors
+    # of the first transient go with its plot, so they are echoed first.
+    lappend control {*}[echo $names] "alterparam run = 0" "reset" "tran 1n 6u 0 20n uic"
     foreach {group net} $groups {
-        lappend control "let i_$group = -vs_$group#branch"
+        lappend control "meas tran q_$group avg i(vs_$group) from=5u to=6u" "let i_$group = -q_$group"
         lappend names i_$group
     }
     lappend control {*}[echo [lsearch -all -inline $names i_*]] ".endc" ".end"
@@ -466,11 +459,20 @@ proc model_run {range} {
 # Parameter file
 #------------------------------------------------------------------------------
 
+# the view of the column periphery that the sign-off handed over
+proc periphery {} {
+    global env
+    set f [open $env(SIGNOFF_NETLIST)]
+    set text [read $f]
+    close $f
+    return [expr {[regexp -line {^\* qs_colio, extracted} $text] ? "extracted" : "schematic"}]
+}
+
 proc write_params {table} {
     global corner supply codes
     set f [open model.params w]
     puts $f "# qs_macro_model parameters at corner $corner, written by bench/model.tcl"
-    puts $f "# from block runs of the read and write paths with the extracted column periphery"
+    puts $f "# from block runs of the read and write paths, column periphery [periphery]"
     puts $f [format "%-18s %s" corner $corner]
     foreach range {0 1} {
         puts $f [format "%-18s %.4f" supply_v_$range $supply($range)]

@@ -503,3 +503,16 @@ The function bench stops when pattern_done passes 0.475 V, but it looked
 for the edge at half the supply, which at ff, 1.32 V lay beyond the last
 stored point, so the run reported that the pattern had not finished. The
 edge is now found at 0.3 V.
+
+46. Standby of the model found at a balanced cell
+=================================================
+
+The first model bench took the standby current of the one-column read path
+from an operating point after the read transient. At tt, 1.2 V, 25 C it gave
+50 nA in the 17 cells of one column and 39 nA in the replica, about a
+hundred times the cells' share of the leakage bench. The operating point had
+found every cell balanced between its states (q and qb both at 0.94 V, the
+array ground at 0.62 V); .nodeset hints did not hold it off that point. The
+bench now stops the clock, holds reset and runs a 6 us transient from the
+preset words, as the leakage bench does, and averages the supply currents
+over its last microsecond.
