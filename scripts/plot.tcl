@@ -1,13 +1,26 @@
 #==============================================================================
 # plot.tcl    Stacked waveform plot from ngspice wrdata
 #==============================================================================
-# usage: tclsh scripts/plot.tcl WAVES OUT.png TITLE NAME...
+# usage: tclsh scripts/plot.tcl ?-window FROM TO? WAVES OUT.png TITLE NAME...
 #
 # WAVES holds ngspice wrdata columns, a time and a value for each NAME. The
-# drawing goes through ImageMagick's vector format, which needs no display.
+# window, in ns, draws only that part of the run, and a NAME of - leaves its
+# column out. The drawing goes through
+# ImageMagick's vector format, which needs no display.
 
+set window {}
+if {[lindex $argv 0] eq "-window"} {
+    set window [lrange $argv 1 2]
+    set argv [lrange $argv 3 end]
+    if {[llength $window] != 2 || ![string is double -strict [lindex $window 0]]
+            || ![string is double -strict [lindex $window 1]]
+            || [lindex $window 1] <= [lindex $window 0]} {
+        puts stderr "plot: -window needs two times in ns, the first below the second"
+        exit 2
+    }
+}
 if {[llength $argv] < 4} {
-    puts stderr "usage: plot.tcl WAVES OUT.png TITLE NAME..."
+    puts stderr "usage: plot.tcl ?-window FROM TO? WAVES OUT.png TITLE NAME..."
     exit 2
 }
 set names  [lassign $argv waves output title]
@@ -38,14 +51,18 @@ while {[gets $in line] >= 0} {
             exit 1
         }
     }
-    lappend time [lindex $fields 0]
+    set t [lindex $fields 0]
+    if {[llength $window] && ($t < [lindex $window 0] * 1e-9 || $t > [lindex $window 1] * 1e-9)} {
+        continue
+    }
+    lappend time $t
     for {set i 0} {$i < $traces} {incr i} {
         lappend value($i) [lindex $fields [expr {2 * $i + 1}]]
     }
 }
 close $in
 if {[llength $time] < 2} {
-    puts stderr "plot: $waves holds no waveform"
+    puts stderr "plot: $waves holds no waveform[expr {[llength $window] ? " in the window" : ""}]"
     exit 1
 }
 
@@ -57,13 +74,18 @@ set panel  60
 set left   110
 set right  20
 set top    40
-set height [expr {$top + $traces * $panel + 40}]
+set kept {}
+for {set i 0} {$i < $traces} {incr i} {
+    if {[lindex $names $i] ne "-"} { lappend kept $i }
+}
+set shown  [llength $kept]
+set height [expr {$top + $shown * $panel + 40}]
 set start  [lindex $time 0]
 set stop   [lindex $time end]
 set scale  [expr {($width - $left - $right) / ($stop - $start)}]
 
 set full 0.0
-for {set i 0} {$i < $traces} {incr i} {
+foreach i $kept {
     foreach v $value($i) { if {$v > $full} { set full $v } }
 }
 if {$full <= 0} { set full 1.0 }
@@ -71,8 +93,10 @@ if {$full <= 0} { set full 1.0 }
 set mvg "viewbox 0 0 $width $height\nfill white\nrectangle 0,0 $width,$height\n"
 append mvg "fill black\nstroke none\nfont DejaVu-Sans\nfont-size 16\ntext $left,24 '$title'\n"
 append mvg "font-size 13\n"
-for {set i 0} {$i < $traces} {incr i} {
-    set base [expr {$top + ($i + 1) * $panel - 10}]
+set row 0
+foreach i $kept {
+    incr row
+    set base [expr {$top + $row * $panel - 10}]
     append mvg "fill black\nstroke none\ntext 10,[expr {$base - 15}] '[lindex $names $i]'\n"
     append mvg "fill none\nstroke gray\nstroke-width 0.5\nline $left,$base [expr {$width - $right}],$base\n"
     set points {}
@@ -85,7 +109,7 @@ for {set i 0} {$i < $traces} {incr i} {
 }
 
 # time axis in ns
-set axis [expr {$top + $traces * $panel + 10}]
+set axis [expr {$top + $shown * $panel + 10}]
 append mvg "fill black\nstroke none\n"
 set span [expr {($stop - $start) * 1e9}]
 set tick [expr {$span > 200 ? 50 : ($span > 50 ? 10 : 2)}]
@@ -99,7 +123,7 @@ set mvgfile [file rootname $output].mvg
 set out [open $mvgfile w]
 puts -nonewline $out $mvg
 close $out
-if {[catch {exec convert mvg:$mvgfile $output} message]} {
+if {[catch {exec convert mvg:$mvgfile -colors 16 PNG8:$output} message]} {
     puts stderr "plot: ImageMagick failed: $message"
     exit 1
 }
