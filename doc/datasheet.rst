@@ -1,0 +1,1097 @@
+=============================================
+Quell-Store 16 x 16 SRAM macro, IHP SG13G2
+=============================================
+
+1. Design
+=========
+
+Quell-Store is a synchronous single-port SRAM of 16 words by 16 bits, built
+from sg13_lv devices on one supply. It is the packet and coefficient buffer
+of a low-power radio baseband. Every rising clock edge starts one access, a
+write when ``we`` is high and a read otherwise, and a read returns its word on
+``dout`` through output latches.
+
+The bitcell is a 6T cell under logic rules with its pull-up as wide as its
+pass gate, which keeps it small and makes it hard to write. A write
+therefore pulls the low bitline to ground, releases it and kicks it below
+ground through a switched cap_cmim bank. A 2-bit code sets the depth of the
+kick, and a trim search in SystemVerilog picks the code for the selected
+supply range after every reset. Reads use a StrongARM sense amplifier with
+the bitlines on its input gates, fired by a replica bitline.
+
+The array has 17 rows of 16 columns and no column multiplexer, so a word is
+a row. Row 16 is the trim row. It lies at the far end of the bitlines from
+the column periphery and only the trim search reaches it. A grounded shield
+runs at every column boundary, so the kick on one column does not depend on
+the data of its neighbours. Between accesses an array ground switch lets the
+cells' source node (vss_a) rise to a clamp level to cut their leakage, and
+after the trim the trim logic is switched off behind its own header.
+
+The block diagram is shown below.
+
+.. code-block:: text
+
+        addr[3:0] din[15:0] we          rsel   clk   rst_n
+              |       |     |             |     |      |
+        +-----v-------v-----v--+      +---v-----v------v----+
+        | trim mux,            | trim | qs_trim (SV) behind |--> trim_done
+        | input latches        |<-----| qs_tpower header,   |--> trim_fail
+        +---+-------------+----+ bus  | retained code       |
+            |             |           +----------^----------+
+            |             |                      | read data
+     +------v------+  +---v----------------------+----------------+
+     | qs_decoder  |  | qs_ctrl: pch_n, wl_en, wen, kick, sae      |
+     | qs_wldrv    |  +---+-------------------------------+--------+
+     +------+------+      |                               |
+            | wl[16:0]  +--v------------------------+  +---v--------+
+            +---------->| 16 qs_column, 17 cells    |  | qs_replica |
+                        | each, row 16 = trim row   |  | 4 cells    |
+                        | shield at every boundary  |  +------------+
+                        +---------------------------+
+                        | qs_colio per column:      |
+                        | precharge, write driver,  |
+                        | boost bank, sense amp     |
+                        +-------------+-------------+
+                                      | qs_dout
+                                      v
+                                  dout[15:0]
+
+2. Pins
+=======
+
+The pins are listed in the table below. Inputs are taken at the rising edge
+of ``clk``, and the macro's input latches are open while ``clk`` is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 8 68
+
+   * - Pin
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - Clock, 100 MHz in the normal range and 50 MHz in the retention range
+   * - rst_n
+     - in
+     - 1
+     - Reset, active low, asserted asynchronously. Its release starts the
+       trim search
+   * - addr
+     - in
+     - 4
+     - Word address
+   * - din
+     - in
+     - 16
+     - Write data
+   * - we
+     - in
+     - 1
+     - High for a write, low for a read
+   * - rsel
+     - in
+     - 1
+     - Supply range, low for normal (1.08 to 1.32 V), high for receive and
+       retention (0.95 to 1.08 V)
+   * - dout
+     - out
+     - 16
+     - Read data, held until the next user read and unchanged by writes.
+       Low from reset until the first read after trim_done
+   * - trim_done
+     - out
+     - 1
+     - High once the trim search has finished
+   * - trim_fail
+     - out
+     - 1
+     - High when code 3 failed the search, in which case the macro runs at
+       code 3
+   * - vdd, vss
+     - supply
+     -
+     - 0.95 to 1.32 V
+
+3. Operation and timing
+=======================
+
+3.1 Read
+--------
+
+At the clock edge the input latches close, precharge stops and the array
+ground switch pulls vss_a to ground while the address is decoded. The
+selected wordline and the replica wordline open together. When the replica
+bitline falls through the trip point of its sense inverter, sae fires the
+sense amplifiers, the output latches take the result and the wordline
+closes. Precharge restores the bitlines before the next edge. The access time
+is measured from the clock edge to valid ``dout``, with each pin loaded by
+12 fF and a kit inverter.
+
+3.2 Write
+---------
+
+At the clock edge precharge stops and the write drivers pull the low
+bitline of every column to ground with the wordlines still closed. One kick
+edge per column then turns the pull-down off and drops the bottom plates of
+the selected boost units, so the bitline is below ground before any cell
+connects. The wordline opens at the kick, and its own pulse timer closes it.
+The plates then return to vdd and precharge waits for the write enable to
+fall. The replica and the sense amplifiers do not fire on a write, so
+``dout`` keeps the last read word.
+
+3.3 Timing diagram
+------------------
+
+The figure shows one write followed by one read of the main job's pattern
+(``make function-tt``, then ``make timing``). It is drawn from the recorded
+waveforms of the whole macro at tt, 1.2 V and 25 C with the column periphery
+extracted and the rest of the macro as schematic, after the trim on
+transistors chose code 1.
+
+.. image:: timing.png
+
+The timing figures that the benches hold are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Parameter
+     - Normal range
+     - Retention range
+     - Limit source
+   * - Clock period
+     - 10 ns
+     - 20 ns
+     - specification
+   * - Read access, clock edge to dout, at most
+     - 4.0 ns at 1.08 V
+     - 10 ns at 0.95 V
+     - specification
+   * - Cell flip after the wordline reaches half supply, at most
+     - 1.5 ns
+     - 1.5 ns
+     - specification
+   * - Reset pulse, at least
+     - 1 clock cycle
+     - 1 clock cycle
+     - function bench
+   * - Trim search after reset release, at most
+     - 23 clock edges
+     - 23 clock edges
+     - trim logic
+
+Input setup and hold times at the pins have not been characterised. The
+function and energy benches change the pins at the falling clock edge, half
+a period from the capturing edge.
+
+3.4 Reset
+---------
+
+Reset stops new accesses but lets a started access finish, and it clears no
+address, data or ``we`` latch, so a write in progress completes on its own
+word and no other word changes. While reset is low, during the two cycles
+that synchronise its release and during the trim, pin accesses are ignored.
+A change of ``rsel`` calls for a reset, which trims again without touching
+user data. A range that has not been trimmed since reset runs at code 3.
+
+4. Supply ranges
+================
+
+The macro runs in the two ranges below, selected by ``rsel``. Both hold from
+-40 to 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 15 15 20
+
+   * - Range
+     - Supply
+     - rsel
+     - Clock
+     - Access limit
+   * - Normal
+     - 1.08 to 1.32 V
+     - 0
+     - 100 MHz
+     - 4.0 ns at 1.08 V
+   * - Receive and retention
+     - 0.95 to 1.08 V
+     - 1
+     - 50 MHz
+     - 10 ns at 0.95 V
+
+The sign-off corners are given in the next table. The rows that name a
+supply or a temperature override the corner's own values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 44
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.20 V
+     - 25 C
+     - typical
+   * - ss
+     - ss
+     - 1.08 V
+     - -40 C
+     - resistors, capacitors and HBT wcs
+   * - ff
+     - ff
+     - 1.32 V
+     - -40 C
+     - resistors, capacitors and HBT bcs
+   * - sf
+     - sf
+     - 0.95 V
+     - -40 C
+     - capacitors bcs
+   * - fs
+     - fs
+     - 1.32 V
+     - 85 C
+     - capacitors wcs
+
+5. Trim and boost codes
+=======================
+
+The boost bank on each bitline holds a one-unit and a two-unit weight of
+cap_cmim (1.23 um squares, about 2.5 fF a unit). Code bit 0 fires the
+one-unit weight and bit 1 the two-unit weight, on the low side of the write
+only. The codes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - Code
+     - Units fired
+     - Use
+   * - 0
+     - 0
+     - Bitline pulled to ground only
+   * - 1
+     - 1
+     - Chosen by the trim in every recorded function, energy and write run
+   * - 2
+     - 2
+     -
+   * - 3
+     - 3
+     - Reset value of both code registers, the code of an untrimmed range
+       and the code after trim_fail. Its depth is the bitline row
+
+Because the unfired units stay on the bitline, the kick depth follows the
+number of fired units, so code c is expected near c/3 of the code-3 depth.
+Only code 3 is simulated by the sign-off benches.
+
+After reset the logic synchronises ``rst_n``, records ``rsel`` and writes the
+complement of the first test word into the trim row at code 3. For each code
+from 0 upward it writes 0x5555, reads it back, writes 0xAAAA and reads it
+back, each write with the trim-mode wordline pulse, which is shorter than a
+user write's. The first code whose two read-backs are right is passed, and
+the logic keeps that code plus one, held at 3. When code 3 fails it keeps 3
+and raises trim_fail. Because the trim row passes with the short pulse, a
+user cell that is weaker than the trim cell still flips within 1.5 ns one
+code higher. The logic holds one code register for each range, both reset to
+3, and the boost bank takes its code from the register that ``rsel``
+selects. Once trim_done rises, always-on latches in ``qs_tpower`` keep the
+code and the done and fail flags, and the logic's supply is switched off.
+
+The function bench runs of ``doc/design_review.rst`` (R11) took 10 or 11
+cycles to code 1, and the write bench of the CI run chose code 1 in all of
+its 400 samples.
+
+6. Results against the specification
+====================================
+
+The table gives each row of the specification with its limit, its figure,
+where the figure was found and the view it was simulated on. Unless a row
+says otherwise, the figures come from the CI run of commit bfe54d7
+(``.ci/run`` on a fresh clone, ``signoff run`` of ``signoff/quell.toml`` and
+``signoff/colio.toml``). In every bench that holds a bitline, the column
+periphery ``qs_colio`` is simulated as its extraction from the drawn core and
+the rest of the macro as schematic, and the sign-off table labels such
+figures "schematic". Those figures are marked "core extracted" here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 22 18 14 12
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst at
+     - View
+     - State
+   * - function_typical
+     - 0 errors
+     - 0 of 256 bits, code 1
+     - tt
+     - core extracted
+     - met
+   * - function
+     - 0 errors
+     - no figure in the CI run
+     - all five corners
+     - core extracted
+     - open, see 12
+   * - access
+     - 4.0 ns at 1.08 V
+     - 3.52 ns
+     - ss, 85 C
+     - core extracted
+     - met
+   * - access_retention
+     - 10 ns at 0.95 V
+     - 5.03 ns
+     - ss, -40 C
+     - core extracted
+     - met
+   * - read_snm
+     - at least 50 mV, mean - 3 sigma of 40
+     - 74.8 mV
+     - fs, 0.95 V
+     - schematic
+     - met
+   * - write
+     - 1.5 ns, worst of 40
+     - 0.516 ns at code 1
+     - ss, 0.95 V, -40 C
+     - core extracted
+     - met
+   * - bitline
+     - -300 to -150 mV at code 3
+     - -285.2 to -165.2 mV
+     - ss 1.32 V, ff 0.95 V
+     - core extracted
+     - met
+   * - half_select
+     - 0 flips
+     - 0
+     - every corner, 0.95 and 1.32 V
+     - core extracted
+     - met
+   * - read_disturb
+     - 0 flips
+     - 0
+     - every corner
+     - core extracted
+     - met
+   * - leakage
+     - 1.5 nA per bit
+     - 2.78 nA per bit
+     - ff, 1.32 V, 85 C
+     - core extracted
+     - missed
+   * - energy
+     - 3 pJ per access
+     - 5.48 pJ at code 1
+     - tt, 1.2 V
+     - core extracted
+     - missed
+   * - model
+     - 10 % on access
+     - no model yet
+     -
+     - model
+     - open
+   * - logic_bench
+     - 0 failures
+     - 0
+     - Icarus
+     - RTL
+     - met
+   * - logic_reset
+     - 0 unknowns
+     - 0
+     - Icarus
+     - RTL
+     - met
+   * - flow_routing
+     - 0 violations
+     - 0
+     - stock flow
+     - routed
+     - met
+   * - flow_setup
+     - at least 0 ns
+     - 3.089 ns
+     - kit slow and fast, 5 % derate
+     - routed
+     - met
+   * - flow_hold
+     - at least 0 ns
+     - 0.052 ns
+     - kit slow and fast, 5 % derate
+     - routed
+     - met
+   * - access_stretch
+     - 2.5 ns (stretch)
+     - 3.52 ns
+     - ss, 85 C
+     - core extracted
+     - missed
+   * - leakage_stretch
+     - 0.5 nA (stretch)
+     - 2.78 nA
+     - ff, 85 C
+     - core extracted
+     - missed
+
+The project adds its own rows for the cases of the design review and for
+the standby scheme. Their figures, from the same run, are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 22 20 12 10
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst at
+     - View
+     - State
+   * - reset_write
+     - 0 errors
+     - 0
+     - tt, ff
+     - core extracted
+     - met
+   * - trim_supply
+     - 0 faulty searches
+     - no figure in the CI run
+     - every corner
+     - core extracted
+     - open, see 12
+   * - write_directed
+     - 1.5 ns
+     - 0.505 ns
+     - ss, 0.95 V
+     - core extracted
+     - met
+   * - retention
+     - at least 50 mV, mean - 3 sigma of 40
+     - 111.4 mV
+     - sf, 0.95 V
+     - schematic
+     - met
+   * - standby_stop
+     - 0 errors
+     - 0
+     - ff, 1.32 V, 85 C
+     - core extracted
+     - met
+   * - standby_stop_access
+     - 4.0 ns
+     - 1.80 ns
+     - ff, 1.32 V, 85 C
+     - core extracted
+     - met
+   * - standby_stop_retention
+     - 0 errors
+     - 0
+     - ss, 0.95 V, 85 C
+     - core extracted
+     - met
+   * - standby_stop_retention_access
+     - 10 ns
+     - 5.15 ns
+     - ss, 0.95 V, 85 C
+     - core extracted
+     - met
+   * - sa_offset
+     - -30 to 30 mV, mean and 3 sigma of 40
+     - -15.5 to 17.1 mV
+     - tt, 0.95 V
+     - schematic
+     - met
+   * - sa_read
+     - 0 wrong reads, 10 samples
+     - 0
+     - tt, 0.95 V
+     - core extracted
+     - met
+   * - colio_kick
+     - -300 to -150 mV at code 3
+     - -274.0 to -165.4 mV
+     - fs, sf
+     - extracted
+     - met
+
+The sign-off table of the CI run holds no figure for the function and
+trim_supply rows, because the fs run took the start-up edge of the
+trim_done pin for the end of the trim (``doc/failures.rst``, notes 44 and
+45, both mended in the bench since). The project README quotes 0 errors at
+the other corners of that run and, at fs, 0 errors and a search of 10
+cycles to code 1 from a development run of the mended bench. The next whole
+CI run replaces these figures.
+
+7. Characteristics over supply and temperature
+==============================================
+
+Every figure in this section comes from the CI run of bfe54d7. The corner
+sets the devices, passives and temperature (tt 25 C, ss, ff and sf -40 C,
+fs 85 C) unless a temperature is named.
+
+7.1 Read access
+---------------
+
+The read access of the access bench at each corner is given below, in ns.
+The bench reads rows 0, 5, 10 and 15 in turn and reports the worst dout
+bit of the timed reads. The column periphery is extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Supply, temperature
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 1.08 V, -40 C
+     - 2.69
+     - 3.32
+     - 2.18
+     - 2.72
+     - 2.67
+   * - 1.08 V, 85 C
+     - 2.86
+     - 3.52
+     - 2.36
+     - 2.86
+     - 2.88
+   * - 0.95 V, -40 C
+     -
+     - 5.03
+     -
+     -
+     -
+   * - 0.95 V, 85 C
+     -
+     - 4.94
+     -
+     -
+     -
+
+The first read after the array ground has settled in standby takes 1.80 ns
+at ff, 1.32 V, 85 C and 5.15 ns at ss, 0.95 V, 85 C.
+
+.. image:: access.png
+
+7.2 Write
+---------
+
+The write bench trims on a trim-row cell at the top of each range and then
+writes a user cell of the same column at the bottom of the range, at the
+chosen code, in 40 mismatch samples. The worst flip of the 40 samples, in ns
+from the wordline at half supply, is given below. The column periphery is
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Supply
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 0.95 V
+     - 0.432
+     - 0.516
+     - 0.307
+     - 0.394
+     - 0.470
+   * - 1.08 V
+     - 0.327
+     - 0.356
+     - 0.240
+     - 0.294
+     - 0.360
+
+The sign-off table holds the flip at the chosen code only, code 1 in every
+sample. The flip at the other codes was not run, so the figure shows the 40
+samples at code 1.
+
+.. image:: write.png
+
+7.3 Bitline depth
+-----------------
+
+The bitline bench writes three columns at code 3 with the four data patterns
+and reports the minimum of the middle column's bitlines. The table gives the
+deeper and the shallower of the two bitlines, in mV. The bl side is kicked
+about 30 mV deeper than blb, because its boost plates couple more strongly
+to it in the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Supply
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 0.95 V
+     - -199.1, -170.9
+     - -205.4, -178.0
+     - -194.6, -165.2
+     - -194.7, -165.4
+     - -200.8, -174.4
+   * - 1.32 V
+     - -276.1, -237.6
+     - -285.2, -247.3
+     - -269.8, -229.7
+     - -270.8, -230.0
+     - -274.1, -240.8
+
+Only code 3 is in the sign-off table. The figure shows the top code at both
+ends of the supply range, with the drawn core's own kick bench
+(``colio_kick``) at the supply of its corner.
+
+.. image:: bitline.png
+
+7.4 Noise margins
+-----------------
+
+The read noise margin (wordline open, bitlines at vdd) and the hold margin
+at the settled array ground are given below in mV, as the mean minus 3 sigma
+of 40 mismatch samples on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Margin
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Read, 0.95 V
+     - 121.3
+     - 166.2
+     - 113.2
+     - 165.5
+     - 74.8
+   * - Hold at vss_a, 0.95 V
+     - 264.9
+     - 152.6
+     - 248.2
+     - 111.4
+     - 256.8
+   * - Hold at vss_a, 1.32 V
+     - 384.6
+     - 273.4
+     - 370.5
+     - 251.9
+     - 355.8
+
+The butterfly curve below is the nominal cell at tt, 0.95 V and 25 C on the
+schematic, without mismatch (``make butterfly``, which runs the sign-off
+noise-margin bench with no samples and keeps its curves). Both squares are
+174.4 mV.
+
+.. image:: butterfly.png
+
+8. Sense amplifier
+==================
+
+The sense amplifier is a StrongARM latch with a split input pair of four
+5/0.30 um devices in a common-centroid row, a 2.4/0.50 um latch NMOS pair,
+a 1.6/0.15 um latch PMOS pair and a two-device tail stack. The table gives
+its input offset from the sign-off run beside its input-referred noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 32
+
+   * - Figure
+     - 1.2 V
+     - 0.95 V
+     - Source
+   * - Offset, mean and 3 sigma of 40 samples
+     - not run
+     - -15.5 to 17.1 mV
+     - CI run of bfe54d7, schematic
+   * - Offset sigma
+     - not run
+     - 5.4 mV
+     - from the row above
+   * - Integration window
+     - 208 ps
+     - 439 ps
+     - ``make sa-noise``, schematic
+   * - Noise bandwidth, 1/(2 t_int)
+     - 2.41 GHz
+     - 1.14 GHz
+     - ``make sa-noise``, schematic
+   * - Input pair gm, one side
+     - 1.37 mS
+     - 0.59 mS
+     - ``make sa-noise``, schematic
+   * - Input-referred noise, rms
+     - 0.26 mV
+     - 0.49 mV
+     - ``make sa-noise``, schematic
+
+The noise figure is an estimate from ``.noise``, because ngspice has no
+periodic noise analysis and its devices are silent in a transient. The
+deck ``bench/sa_noise.sp`` runs the ``qs_sa`` leaf at tt and 25 C with its
+``qs_dout`` load and 28 fF on each bitline. A transient first finds the
+integration window, from sae at half supply to the outputs' common mode
+reaching the level where the latch PMOS turns on. The window acts on the
+input pair's current as a boxcar of that length, whose noise bandwidth is
+1/(2 t_int). ``.noise`` then runs at the bias of the middle of the window
+(tail on, inputs at the precharge level, outputs held so that the pair's
+drains sit at their mid-window voltage) and integrates the noise referred to
+the input gates from 1 kHz to that bandwidth. At this bias the pair has
+166 mV across it at 1.2 V against a saturation voltage of 0.20 V, and 58 mV
+against 0.18 V at 0.95 V, so the 0.95 V estimate is the rougher one. The
+noise is about a tenth of the offset sigma at 0.95 V and adds little to the
+30 mV offset budget.
+
+9. Standby and energy
+=====================
+
+Between accesses the array footer is off and vss_a rises on the cells' own
+leakage to the clamp level, and after trim_done the trim logic draws only
+its header's off current. The leakage bench starts from the state that a
+trim leaves (code and done retained, header off) with the clock stopped low
+and the array holding a checkerboard. Its result at ff, 1.32 V and 85 C is
+2.78 nA per bit (712 nA for the macro), with vss_a settled at 269 mV. The
+split by supply group is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Group
+     - Current
+     - Per bit
+   * - Column periphery (qs_colio, core extracted)
+     - 202 nA
+     - 0.79 nA
+   * - Control and latches
+     - 189 nA
+     - 0.74 nA
+   * - Output latches
+     - 117 nA
+     - 0.46 nA
+   * - Cells
+     - 89 nA
+     - 0.35 nA
+   * - Decoder and wordline drivers
+     - 56 nA
+     - 0.22 nA
+   * - Array footer buffers
+     - 32 nA
+     - 0.13 nA
+   * - Trim logic with header and retention latches
+     - 28 nA
+     - 0.11 nA
+
+The energy bench runs the trim on transistors (the synthesised logic behind
+its header, code 1 after 10 cycles) and then alternates writes and reads of
+complementary words at changing addresses. At tt and 1.2 V it gives
+5.48 pJ per access, 4.86 pJ per write and 6.10 pJ per read, which is about
+0.55 mW at 100 MHz with an access in every cycle. The split is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Group
+     - Energy per access
+   * - Column periphery (core extracted)
+     - 3.33 pJ
+   * - Control, sae drivers and replica
+     - 1.07 pJ
+   * - Cells and array ground
+     - 0.50 pJ
+   * - Output latches
+     - 0.25 pJ
+   * - Input latches and trim mux
+     - 0.22 pJ
+   * - Decoder
+     - 0.11 pJ
+   * - Gated trim logic
+     - 0.0001 pJ
+
+Reads cost more than writes because sae comes late, so every read swings
+the bitlines by about 1.25 V (``doc/failures.rst``, note 41).
+
+10. Drawn core
+==============
+
+The column periphery ``qs_colio`` (precharge and equaliser, write driver,
+boost bank and sense amplifier) is drawn by ``layout/qs_colio.tcl`` in
+Magic. It is 14.8 um wide and 108.2 um tall, and the array's bitlines and
+shields meet it on Metal2 at the top edge. The picture below is made by
+``make layout-png``.
+
+.. image:: qs_colio.png
+
+The checks of ``signoff run signoff/colio.toml`` in the CI run of bfe54d7
+are given below. The configuration reached SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - DRC, kit deck
+     - no violation
+   * - LVS against ``spice/qs_colio.spice``
+     - 76 devices and 13 ports match
+   * - Extracted wiring
+     - 179 fF in all, 16 to 17 fF on each bitline
+   * - colio_kick, code 3, bl then blb kicked
+     - -251.2 and -216.0 mV at tt, -194.7 and -165.4 mV at sf,
+       -274.0 and -240.7 mV at fs
+   * - Kit rules LU.b and wide-line spacing (``make kit-rules``)
+     - farthest N+ 7.4 um from a tie, no wide-line violation
+
+The placement of the matched devices and the port order are described in
+``doc/colio.rst``.
+
+11. Real-number model
+=====================
+
+``model/qs_macro_model.sv`` is a SystemVerilog model with ``real``
+arithmetic for the chip's simulations. It has the macro's pins and runs the
+real trim logic ``qs_trim`` inside, from the RTL or from the synthesised
+gate netlist, which define the same module. Its access time, boost depth and
+write pass or fail come from a parameter file, and the specification holds
+its access time within 10 % of the extracted transistors.
+
+The model's pins are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 10 60
+
+   * - Pin
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - Clock
+   * - rst_n
+     - in
+     - 1
+     - Reset, active low
+   * - rsel
+     - in
+     - 1
+     - Range, 0 normal, 1 retention
+   * - addr
+     - in
+     - 4
+     - Word address
+   * - din
+     - in
+     - 16
+     - Write data
+   * - we
+     - in
+     - 1
+     - High for a write
+   * - dout
+     - out
+     - 16
+     - Read data
+   * - trim_done, trim_fail
+     - out
+     - 1 each
+     - From qs_trim
+
+The real variables ``energy_pj`` (the energy of every access so far) and
+``standby_ua`` (the standby current of the range that ``rsel`` selects) can
+be read hierarchically for power estimates.
+
+The parameter file is named by the ``PARAMS`` parameter, or by the plusarg
+``+qs_params=PATH`` when ``PARAMS`` is empty, and is read at time 0. It holds
+one ``name value`` pair a line, where a line starting with ``#`` is a
+comment. In the keys below, r is the range (0 normal, 1 retention) and c the
+code 0 to 3. Every key must be present for both ranges and all four codes.
+A missing file, a missing or unknown key, or a value that is not a number
+ends the simulation with ``$fatal``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Key
+     - Value
+   * - corner
+     - Name of the corner, for information
+   * - supply_v_r
+     - Supply of the block runs of range r, V
+   * - period_ns_r
+     - Clock period of range r, ns
+   * - access_ns_r
+     - Clock edge to valid dout, ns
+   * - bitline_mv_r_c
+     - Bitline minimum of a write at code c, mV, negative
+   * - trim_write_r_c
+     - 1 if a trim-mode write at code c flips the cell, else 0
+   * - user_write_r_c
+     - 1 if a user write at code c flips the cell, else 0
+   * - standby_ua_r
+     - Standby current of the whole macro, uA
+   * - read_pj_r
+     - Energy of one read, pJ
+   * - write_pj_r
+     - Energy of one write, pJ
+
+The model holds 16 user words and the trim row, all unknown at time 0, and
+reset clears no word. Each rising clock edge starts at most one access,
+decided from the pins and the trim bus as they stand just before the edge.
+While qs_trim holds the trim bus in trim mode, the access goes to the trim
+row with the trim logic's own write enable and pattern, and the user pins
+are ignored. A write at range r and code c takes the word when the row's
+``trim_write_r_c`` or ``user_write_r_c`` is 1 and otherwise leaves the old
+word. A user read sets ``dout`` unknown at the edge and to the word after
+``access_ns_r``, and a read of an unknown word gives unknown. ``dout`` holds
+through writes and trim accesses, and ``rst_n`` low clears it
+asynchronously. Every access adds ``read_pj_r`` or ``write_pj_r`` to
+``energy_pj``.
+
+The parameters are written for each corner by the model bench in every CI
+run, from the block benches at that corner. Its figures go in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Key
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - access_ns_0
+     -
+     -
+     -
+     -
+     -
+   * - access_ns_1
+     -
+     -
+     -
+     -
+     -
+   * - bitline_mv_0_3
+     -
+     -
+     -
+     -
+     -
+   * - bitline_mv_1_3
+     -
+     -
+     -
+     -
+     -
+   * - trim_write_r_c, lowest passing code
+     -
+     -
+     -
+     -
+     -
+   * - user_write_r_c, lowest passing code
+     -
+     -
+     -
+     -
+     -
+   * - standby_ua_0
+     -
+     -
+     -
+     -
+     -
+   * - read_pj_0, write_pj_0
+     -
+     -
+     -
+     -
+     -
+   * - Access against the extracted transistors
+     -
+     -
+     -
+     -
+     -
+
+12. Known limits
+================
+
+The items below were open in ``signoff/pending`` when this datasheet was
+written. The sign-off prints each of them in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Item
+     - State
+   * - leakage
+     - 2.78 nA per bit at ff, 1.32 V, 85 C against 1.5 nA. The column
+       periphery, control, latches and drivers draw about twice what the
+       limit leaves after the cells. Three attempts are recorded in
+       ``doc/failures.rst`` (notes 30, 31 and 33)
+   * - energy
+     - 5.48 pJ per access at tt, 1.2 V against 3 pJ. The extracted column
+       periphery takes 3.33 pJ, and reads swing the bitlines by about 1.25 V
+       because sae comes late (notes 40 to 43)
+   * - model
+     - The real-number model has no bench in the sign-off yet, so the model
+       row has no figure and the logic bench runs the RTL against its own
+       behavioural trim row
+   * - faults
+     - Three of the four planted faults exist. The circuit fault that must
+       move a figure of the model comes with the model
+   * - datasheet
+     - Listed as missing until this datasheet lands
+   * - crossings
+     - At ss, -40 C the access bench did not finish in 1 of 6 mismatch
+       samples at 1.32 V and 3 of 6 at 0.95 V (timestep too small in the kit
+       buffers that drive clock and reset). The cause is not found yet.
+       Every row held where a figure came
+   * - architecture_review
+     - The changes since the plan have had no independent review
+   * - array_pitch
+     - The drawn core is 14.8 um wide while the array is not drawn, and the
+       bitline wire estimate assumes a logic-rule cell. The cell has to be
+       drawn at the core's pitch, or the core narrowed, before the two agree
+   * - ci_cost
+     - The whole CI run took 67.6 minutes and 432 CPU minutes on 8 cores,
+       above the aims of 60 minutes and 300 CPU minutes
+
+The access_stretch and leakage_stretch rows are missed (3.52 ns against
+2.5 ns and 2.78 nA against 0.5 nA) and gate nothing. Input setup and hold
+times at the pins, the kick depth and the write flip at codes 0 to 2, and
+the sense amplifier's offset at 1.2 V have not been simulated.

@@ -12,6 +12,8 @@ through a switched cap_cmim bank. A 2-bit code sets the kick depth, and a trim
 search in SystemVerilog picks the code for the selected range after every
 reset. Reads use a StrongARM sense amplifier timed by a replica bitline.
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
 ## 1 Block diagram
 
 ```
