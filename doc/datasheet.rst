@@ -548,8 +548,8 @@ fs 85 C) unless a temperature is named.
 ---------------
 
 The read access of the access bench at each corner is given below, in ns.
-The bench reads rows 0, 5, 10 and 15 in turn and reports the worst dout
-bit of the timed reads. The column periphery is extracted.
+The bench reads rows 0, 5, 10 and 15 in turn with every dout bit moving
+both ways, and the column periphery is extracted.
 
 .. list-table::
    :header-rows: 1

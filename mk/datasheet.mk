@@ -21,9 +21,26 @@ butterfly: cells scripts/butterfly.tcl scripts/chart.tcl scripts/snm.tcl
 	tclsh scripts/butterfly.tcl $(SNM_CURVES)/curve_a.dat $(SNM_CURVES)/curve_b.dat \
 	    doc/butterfly.png "Read butterfly, tt, 0.95 V, 25 C, schematic"
 
-# one write and one read of the main job's pattern, from make function-tt
+# The fourth write of the main job's pattern and the two reads after it,
+# from make function-tt. At tt the pattern starts on the cycle after
+# trim_done, and the second read is the first to change dout.
+TIMING_WINDOW := 133 165
+
 timing: scripts/plot.tcl
 	@test -s $(WAVES) || { echo "timing: no waveforms, run make function-tt first"; exit 1; }
 	tclsh scripts/plot.tcl -window $(TIMING_WINDOW) $(WAVES) doc/timing.png \
-	    "Write then read at tt, 1.2 V, 25 C, column periphery extracted (make function-tt)" \
-	    clk wl_en kick sae dout0 dout1
+	    "Write, then reads of 0x5555 and 0xAAAA, tt, 1.2 V, 25 C, periphery extracted (make function-tt)" \
+	    clk - - - - wl_en sae kick dout0 dout1
+
+# kick depth of the drawn core at every code, each corner at both ends of
+# the supply range; the summary lines go to KICK_TABLE for the chart
+KICK_TABLE := build/kick_code/kick_code.txt
+
+.PHONY: kick-code
+kick-code: cells layout bench/kick_code.sp signoff/sweeps/kick_code.toml scripts/kick_plot.tcl
+	rm -rf build/kick_code
+	signoff sim signoff/sweeps/kick_code.toml kick_code --at vdd=0.95,1.32 -j 1 \
+	    --out build/kick_code > build/kick_code.log 2>&1 || { cat build/kick_code.log; exit 1; }
+	grep '^kick_code ' build/kick_code.log > $(KICK_TABLE)
+	cat $(KICK_TABLE)
+	tclsh scripts/kick_plot.tcl $(KICK_TABLE) doc/kick_code.png "make kick-code"

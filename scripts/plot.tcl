@@ -115,6 +115,7 @@ set span [expr {($stop - $start) * 1e9}]
 set tick [expr {$span > 200 ? 50 : ($span > 50 ? 10 : 2)}]
 for {set ns [expr {ceil($start * 1e9 / $tick) * $tick}]} {$ns <= $stop * 1e9} {set ns [expr {$ns + $tick}]} {
     set x [expr {$left + ($ns * 1e-9 - $start) * $scale}]
+    if {$x > $width - 80} break
     append mvg "text [format %.1f [expr {$x - 8}]],[expr {$axis + 15}] '[format %g $ns]'\n"
 }
 append mvg "text [expr {$width - 60}],[expr {$axis + 15}] 'ns'\n"

@@ -1,0 +1,111 @@
+Bitline depth of one column at each boost code, drawn core
+*==============================================================================
+* kick_code.sp    Kick depth of the drawn column periphery by code
+*==============================================================================
+
+.include $ROOT/spice/qs_bitcol.spice
+.include $ROOT/spice/qs_colio.spice
+
+.param period = {vdd < 1.08 ? 20n : 10n}
+.param t_edge = 0.5n
+.param t_stop = {t_edge + period/2 + 3n}
+.param dval   = 0
+.param code0  = 1
+.param code1  = 1
+
+*------------------------------------------------------------------------------
+* Supply and stimulus
+*------------------------------------------------------------------------------
+Vdd    vdd    0  {vdd}
+Vclk   clk_s  0  pulse(0 {vdd} {t_edge} 100p 100p {period/2-100p} {period})
+Vcode0 code0_s 0 {code0*vdd}
+Vcode1 code1_s 0 {code1*vdd}
+Vd     d_s    0  {dval*vdd}
+
+Xbclk  clk    clk_s  vdd 0 sg13g2_buf_2
+Xbst   start  clk    vdd 0 sg13g2_buf_2
+Xbd    d      d_s    vdd 0 sg13g2_buf_1
+Xbc0   code0  code0_s vdd 0 sg13g2_buf_1
+Xbc1   code1  code1_s vdd 0 sg13g2_buf_1
+
+*------------------------------------------------------------------------------
+* Write control and row 0 driver
+*------------------------------------------------------------------------------
+Xtim   start 0 wen kick wlw vdd 0 qs_wtimer
+Xdec   wl_n  wlw vdd vdd 0 sg13g2_nand2_1
+Xpch   pch_n start wen vdd 0 sg13g2_or2_1
+Xwld   wl_n  wl0 vdd 0 qs_wldrv
+
+* the other 15 columns on kick and wen (14.1 and 1.7 fF each, extracted)
+* and on the row
+Xkl    kick   0  cparasitic c=212f
+Xwl    wen    0  cparasitic c=25f
+Xrow   wl0    0  cparasitic c=19f
+
+*------------------------------------------------------------------------------
+* Column: array cells, drawn periphery, sense outputs to the latch
+*------------------------------------------------------------------------------
+Xcol   bl blb wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vss_a 0 qs_bitcol
+Xio    bl blb pch_n wen kick d code0 code1 0 q_n qb_n vdd 0 qs_colio
+Xcqn   q_n  0 cparasitic c=1.5f
+Xcqbn  qb_n 0 cparasitic c=1.5f
+
+* array ground slice, on while precharge is off
+Xva    vss_a pch_n vdd 0 qs_vssa
+
+* every cell holds the complement of d, so row 0 flips and the low bitline
+* is kicked
+.ic v(xcol.xc0.q)={vdd-dval*vdd} v(xcol.xc0.qb)={dval*vdd}
+.ic v(xcol.xc1.q)={vdd-dval*vdd} v(xcol.xc1.qb)={dval*vdd}
+.ic v(xcol.xc2.q)={vdd-dval*vdd} v(xcol.xc2.qb)={dval*vdd}
+.ic v(xcol.xc3.q)={vdd-dval*vdd} v(xcol.xc3.qb)={dval*vdd}
+.ic v(xcol.xc4.q)={vdd-dval*vdd} v(xcol.xc4.qb)={dval*vdd}
+.ic v(xcol.xc5.q)={vdd-dval*vdd} v(xcol.xc5.qb)={dval*vdd}
+.ic v(xcol.xc6.q)={vdd-dval*vdd} v(xcol.xc6.qb)={dval*vdd}
+.ic v(xcol.xc7.q)={vdd-dval*vdd} v(xcol.xc7.qb)={dval*vdd}
+.ic v(xcol.xc8.q)={vdd-dval*vdd} v(xcol.xc8.qb)={dval*vdd}
+.ic v(xcol.xc9.q)={vdd-dval*vdd} v(xcol.xc9.qb)={dval*vdd}
+.ic v(xcol.xc10.q)={vdd-dval*vdd} v(xcol.xc10.qb)={dval*vdd}
+.ic v(xcol.xc11.q)={vdd-dval*vdd} v(xcol.xc11.qb)={dval*vdd}
+.ic v(xcol.xc12.q)={vdd-dval*vdd} v(xcol.xc12.qb)={dval*vdd}
+.ic v(xcol.xc13.q)={vdd-dval*vdd} v(xcol.xc13.qb)={dval*vdd}
+.ic v(xcol.xc14.q)={vdd-dval*vdd} v(xcol.xc14.qb)={dval*vdd}
+.ic v(xcol.xc15.q)={vdd-dval*vdd} v(xcol.xc15.qb)={dval*vdd}
+.ic v(xcol.xc16.q)={vdd-dval*vdd} v(xcol.xc16.qb)={dval*vdd}
+
+* kick depth needs the tighter tolerance
+.option reltol=1e-4
+.tran 10p {t_stop}
+
+.control
+set num_threads=1
+save vdd bl blb clk kick xcol.xc0.q xcol.xc0.qb
+
+* every code with both data values: bl is kicked for a 0, blb for a 1
+foreach code 0 1 2 3
+    let bit0 = $code % 2
+    let bit1 = floor($code / 2)
+    alterparam code0 = $&bit0
+    alterparam code1 = $&bit1
+    foreach value 0 1
+        alterparam dval = $value
+        reset
+        run
+        let half = v(vdd)[0] / 2
+        let t_kick = -1
+        meas tran t_kick when v(kick)=$&half rise=1
+        if t_kick lt 0
+            echo "error: kick never rose at code $code, d = $value"
+        else
+            if $value = 0
+                let depth_mv = vecmin(v(bl)) * 1000
+                echo "bl_mv_code$code = $&depth_mv"
+            else
+                let depth_mv = vecmin(v(blb)) * 1000
+                echo "blb_mv_code$code = $&depth_mv"
+            end
+        end
+    end
+end
+.endc
+.end
