@@ -268,32 +268,44 @@ supply or a temperature override the corner's own values.
 The boost bank on each bitline holds a one-unit and a two-unit weight of
 cap_cmim (1.23 um squares, about 2.5 fF a unit). Code bit 0 fires the
 one-unit weight and bit 1 the two-unit weight, on the low side of the write
-only. The codes are listed below.
+only. The codes are listed below with the bitline minimum that each gives on
+the drawn core (``make kick-code``, one column with the extracted
+``qs_colio`` at tt, sf and fs, both data values). The range spans the three
+corners and both bitlines, and bl is always the deeper side.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 18 70
+   :widths: 8 10 26 26 30
 
    * - Code
-     - Units fired
+     - Units
+     - Bitline at 0.95 V
+     - Bitline at 1.32 V
      - Use
    * - 0
      - 0
-     - Bitline pulled to ground only
+     - -13.3 to -5.5 mV
+     - -19.7 to -8.2 mV
+     - Pull-down release only
    * - 1
      - 1
+     - -86.5 to -62.5 mV
+     - -121.0 to -89.0 mV
      - Chosen by the trim in every recorded function, energy and write run
    * - 2
      - 2
+     - -138.5 to -111.8 mV
+     - -192.3 to -156.8 mV
      -
    * - 3
      - 3
+     - -200.7 to -165.4 mV
+     - -276.0 to -230.1 mV
      - Reset value of both code registers, the code of an untrimmed range
        and the code after trim_fail. Its depth is the bitline row
 
-Because the unfired units stay on the bitline, the kick depth follows the
-number of fired units, so code c is expected near c/3 of the code-3 depth.
-Only code 3 is simulated by the sign-off benches.
+No code takes a bitline below -300 mV at any supply, so an untrimmed range
+is safe at code 3.
 
 After reset the logic synchronises ``rst_n``, records ``rsel`` and writes the
 complement of the first test word into the trim row at code 3. For each code
@@ -661,11 +673,17 @@ to it in the drawn core.
      - -270.8, -230.0
      - -274.1, -240.8
 
-Only code 3 is in the sign-off table. The figure shows the top code at both
-ends of the supply range, with the drawn core's own kick bench
-(``colio_kick``) at the supply of its corner.
+The figure shows the top code at both ends of the supply range, with the
+drawn core's own kick bench (``colio_kick``) at the supply of its corner.
 
 .. image:: bitline.png
+
+The sign-off benches hold code 3 only. The depth at every code comes from
+``make kick-code`` (section 5), which runs one column with the extracted
+core at tt, sf and fs, the corners of ``signoff/colio.toml``. Its code-3
+figures agree with the three-column bitline bench at tt within 0.2 mV.
+
+.. image:: kick_code.png
 
 7.4 Noise margins
 -----------------
@@ -1093,5 +1111,6 @@ written. The sign-off prints each of them in every run.
 
 The access_stretch and leakage_stretch rows are missed (3.52 ns against
 2.5 ns and 2.78 nA against 0.5 nA) and gate nothing. Input setup and hold
-times at the pins, the kick depth and the write flip at codes 0 to 2, and
-the sense amplifier's offset at 1.2 V have not been simulated.
+times at the pins, the write flip at codes 0 to 2, the kick depth at codes 0
+to 2 at the ss and ff corners, and the sense amplifier's offset at 1.2 V
+have not been simulated.

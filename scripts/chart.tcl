@@ -137,13 +137,14 @@ proc chart::box {chartName x0 y0 x1 y1 colour} {
         $colour [x $chart $x0] [y $chart $y1] [x $chart $x1] [y $chart $y0]]
 }
 
-# Horizontal limit line with its label at the right end
-proc chart::limit {chartName value label {colour #888888}} {
+# Horizontal limit line with its label at the right or left end
+proc chart::limit {chartName value label {colour #888888} {side right}} {
     upvar 1 $chartName chart
     dict with chart {}
     set py [format %.1f [y $chart $value]]
+    set px [expr {$side eq "left" ? $left + 6 : $right - 7 * [string length $label] - 4}]
     dict append chart mvg "fill none\nstroke $colour\nstroke-width 1\nstroke-dasharray 6 4\nline $left,$py $right,$py\nstroke-dasharray none\n"
-    dict append chart mvg "fill $colour\nstroke none\nfont-size 11\ntext [expr {$right - 7 * [string length $label] - 4}],[expr {$py - 4}] '[quote $label]'\n"
+    dict append chart mvg "fill $colour\nstroke none\nfont-size 11\ntext $px,[expr {$py - 4}] '[quote $label]'\n"
 }
 
 # Legend rows in a corner of the plot area: left, right or lower-left
@@ -178,7 +179,7 @@ proc chart::write {chart output} {
     set channel [open $mvgfile w]
     puts -nonewline $channel [dict get $chart mvg]
     close $channel
-    set status [catch {exec convert mvg:$mvgfile -colors 32 PNG8:$output} message]
+    set status [catch {exec convert mvg:$mvgfile -colors 32 -strip PNG8:$output} message]
     file delete $mvgfile
     if {$status} {
         error "chart: ImageMagick failed on $output: $message"

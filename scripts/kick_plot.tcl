@@ -61,7 +61,7 @@ set corners [lsort -unique $corners]
 set chart [chart::create 560 330 "Kick depth by code, core extracted, [llength $corners] corners ($run)" \
     {-0.2 3.2} {-320 20} "code" "bitline minimum (mV)"]
 chart::ticks chart 1 40 %g %g
-chart::limit chart -150 "-150 mV at code 3"
+chart::limit chart -150 "-150 mV at code 3" #888888 left
 chart::limit chart -300 "-300 mV at any code"
 
 set colour [dict create 0.95 #1f4e9c 1.32 #c0392b]

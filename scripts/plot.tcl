@@ -124,7 +124,7 @@ set mvgfile [file rootname $output].mvg
 set out [open $mvgfile w]
 puts -nonewline $out $mvg
 close $out
-if {[catch {exec convert mvg:$mvgfile -colors 16 PNG8:$output} message]} {
+if {[catch {exec convert mvg:$mvgfile -colors 16 -strip PNG8:$output} message]} {
     puts stderr "plot: ImageMagick failed: $message"
     exit 1
 }
