@@ -145,11 +145,14 @@ fall. The replica and the sense amplifiers do not fire on a write, so
 3.3 Timing diagram
 ------------------
 
-The figure shows one write followed by one read of the main job's pattern
-(``make function-tt``, then ``make timing``). It is drawn from the recorded
-waveforms of the whole macro at tt, 1.2 V and 25 C with the column periphery
-extracted and the rest of the macro as schematic, after the trim on
-transistors chose code 1.
+The figure shows the last write of the main job's first group and the two
+reads after it (``make function-tt``, then ``make timing``). It is drawn
+from the recorded waveforms of the whole macro at tt, 1.2 V and 25 C with
+the column periphery extracted and the rest of the macro as schematic,
+after the trim on transistors chose code 1. The write fires kick and holds
+the wordline for about 4 ns, and the reads fire sae instead. The first read
+returns 0x5555, which ``dout`` already holds, and the second returns 0xAAAA,
+which reaches ``dout`` 2.2 ns after its clock edge.
 
 .. image:: timing.png
 
