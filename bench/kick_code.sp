@@ -79,9 +79,11 @@ Xva    vss_a pch_n vdd 0 qs_vssa
 
 .control
 set num_threads=1
-save vdd bl blb clk kick xcol.xc0.q xcol.xc0.qb
+save vdd bl blb clk kick wl0 xcol.xc0.q xcol.xc0.qb
 
-* every code with both data values: bl is kicked for a 0, blb for a 1
+* Every code with both data values: bl is kicked for a 0, blb for a 1. The
+* flip is timed from wl0 at half supply to the falling cell node below 10 %
+* and the rising one above 90 % of vdd, as in the write bench.
 foreach code 0 1 2 3
     let bit0 = $code % 2
     let bit1 = floor($code / 2)
@@ -92,17 +94,39 @@ foreach code 0 1 2 3
         reset
         run
         let half = v(vdd)[0] / 2
+        let low = v(vdd)[0] / 10
+        let high = v(vdd)[0] * 0.9
         let t_kick = -1
+        let t_wl = -1
+        let t_fall = -1
+        let t_rise = -1
         meas tran t_kick when v(kick)=$&half rise=1
+        meas tran t_wl when v(wl0)=$&half rise=1
+        if $value = 0
+            meas tran t_fall when v(xcol.xc0.q)=$&low fall=1
+            meas tran t_rise when v(xcol.xc0.qb)=$&high rise=1
+        else
+            meas tran t_fall when v(xcol.xc0.qb)=$&low fall=1
+            meas tran t_rise when v(xcol.xc0.q)=$&high rise=1
+        end
+        let flip_ps = -1
+        if t_fall gt 0 and t_rise gt 0
+            let flip_ps = 1e12 * (t_fall - t_wl)
+            if t_rise gt t_fall
+                let flip_ps = 1e12 * (t_rise - t_wl)
+            end
+        end
         if t_kick lt 0
             echo "error: kick never rose at code $code, d = $value"
         else
             if $value = 0
                 let depth_mv = vecmin(v(bl)) * 1000
                 echo "bl_mv_code$code = $&depth_mv"
+                echo "flip0_ps_code$code = $&flip_ps"
             else
                 let depth_mv = vecmin(v(blb)) * 1000
                 echo "blb_mv_code$code = $&depth_mv"
+                echo "flip1_ps_code$code = $&flip_ps"
             end
         end
     end

@@ -150,7 +150,7 @@ reads after it (``make function-tt``, then ``make timing``). It is drawn
 from the recorded waveforms of the whole macro at tt, 1.2 V and 25 C with
 the column periphery extracted and the rest of the macro as schematic,
 after the trim on transistors chose code 1. The write fires kick and holds
-the wordline for about 4 ns, and the reads fire sae instead. The first read
+wl_en for about 4.4 ns, and the reads fire sae instead. The first read
 returns 0x5555, which ``dout`` already holds, and the second returns 0xAAAA,
 which reaches ``dout`` 2.2 ns after its clock edge.
 
@@ -178,7 +178,7 @@ The timing figures that the benches hold are given in the table below.
      - 1.5 ns
      - 1.5 ns
      - specification
-   * - Reset pulse, at least
+   * - Reset pulse, as tested
      - 1 clock cycle
      - 1 clock cycle
      - function bench
@@ -639,10 +639,38 @@ extracted.
      - 0.360
 
 The sign-off table holds the flip at the chosen code only, code 1 in every
-sample. The flip at the other codes was not run, so the figure shows the 40
-samples at code 1.
+sample, and the figure shows those 40 samples at each point.
 
 .. image:: write.png
+
+The flip at every code is taken from ``make kick-code`` (section 5) on the
+nominal cell of row 0, without mismatch, at tt, sf and fs. It is timed as in
+the write bench, with the normal wordline pulse. The range over the three
+corners and both data values is given below in ps. The cell flips at every
+code, code 0 included, so the kick buys margin for the weak samples rather
+than the nominal cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Supply
+     - Code 0
+     - Code 1
+     - Code 2
+     - Code 3
+   * - 0.95 V
+     - 389 to 473
+     - 332 to 419
+     - 297 to 377
+     - 261 to 338
+   * - 1.32 V
+     - 203 to 260
+     - 181 to 237
+     - 166 to 218
+     - 151 to 201
+
+.. image:: write_code.png
 
 7.3 Bitline depth
 -----------------
@@ -1114,6 +1142,6 @@ written. The sign-off prints each of them in every run.
 
 The access_stretch and leakage_stretch rows are missed (3.52 ns against
 2.5 ns and 2.78 nA against 0.5 nA) and gate nothing. Input setup and hold
-times at the pins, the write flip at codes 0 to 2, the kick depth at codes 0
-to 2 at the ss and ff corners, and the sense amplifier's offset at 1.2 V
-have not been simulated.
+times at the pins, the kick depth and the write flip at codes 0 to 2 at the
+ss and ff corners and with mismatch, and the sense amplifier's offset at
+1.2 V have not been simulated.

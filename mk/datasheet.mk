@@ -32,8 +32,9 @@ timing: scripts/plot.tcl
 	    "Write, then reads of 0x5555 and 0xAAAA, tt, 1.2 V, 25 C, periphery extracted (make function-tt)" \
 	    clk - - - - wl_en sae kick dout0 dout1
 
-# kick depth of the drawn core at every code, each corner at both ends of
-# the supply range; the summary lines go to KICK_TABLE for the chart
+# kick depth and write flip on the drawn core at every code, each corner at
+# both ends of the supply range; the summary lines go to KICK_TABLE
+# for the charts
 KICK_TABLE := build/kick_code/kick_code.txt
 
 .PHONY: kick-code
@@ -43,4 +44,4 @@ kick-code: cells layout bench/kick_code.sp signoff/sweeps/kick_code.toml scripts
 	    --out build/kick_code > build/kick_code.log 2>&1 || { cat build/kick_code.log; exit 1; }
 	grep '^kick_code ' build/kick_code.log > $(KICK_TABLE)
 	cat $(KICK_TABLE)
-	tclsh scripts/kick_plot.tcl $(KICK_TABLE) doc/kick_code.png "make kick-code"
+	tclsh scripts/kick_plot.tcl $(KICK_TABLE) doc/kick_code.png doc/write_code.png "make kick-code"

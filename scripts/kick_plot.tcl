@@ -1,7 +1,7 @@
 #==============================================================================
-# kick_plot.tcl    Kick depth against code and supply
+# kick_plot.tcl    Kick depth and write flip against code
 #==============================================================================
-# usage: tclsh scripts/kick_plot.tcl TABLE OUT.png RUN
+# usage: tclsh scripts/kick_plot.tcl TABLE KICK.png FLIP.png RUN
 #
 # TABLE holds the summary lines that `signoff sim` prints for the kick_code
 # bench, one a corner and supply.
@@ -15,11 +15,11 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: kick_plot.tcl TABLE OUT.png RUN"
+if {[llength $argv] != 4} {
+    puts stderr "usage: kick_plot.tcl TABLE KICK.png FLIP.png RUN"
     exit 2
 }
-lassign $argv table output run
+lassign $argv table output flip_output run
 if {![file isfile $table] || ![file readable $table]} {
     fail "no table $table"
 }
@@ -45,6 +45,17 @@ while {[gets $channel line] >= 0} {
                 fail "$table line $number has no number for $side at code $code"
             }
             lappend depth($supply,$side,$code) $value
+        }
+    }
+
+    # a flip of -1 means the cell kept its data
+    foreach data {0 1} {
+        for {set code 0} {$code < 4} {incr code} {
+            if {![regexp "(?:^|, )flip${data}_ps_code$code=(\[^,\]+)" $figures -> value]
+                    || ![string is double -strict $value]} {
+                fail "$table line $number has no flip for data $data at code $code"
+            }
+            lappend flip($supply,$code) $value
         }
     }
 }
@@ -83,5 +94,37 @@ foreach supply {0.95 1.32} {
 chart::legend chart {"0.95 V" #1f4e9c "1.32 V" #c0392b} lower-left
 chart::note chart 1.6 -10 "solid: deepest, dashed: shallowest"
 if {[catch {chart::write $chart $output} message]} {
+    fail $message
+}
+
+#------------------------------------------------------------------------------
+# Write flip
+#------------------------------------------------------------------------------
+
+set chart [chart::create 560 330 "Write flip by code, nominal cell, core extracted, [llength $corners] corners ($run)" \
+    {-0.2 3.2} {0 600} "code" "flip after wordline (ps)"]
+chart::ticks chart 1 100 %g %g
+puts [format "%-6s %-5s %s" supply code "fastest to slowest flip over the corners (ps)"]
+foreach supply {0.95 1.32} {
+    set slow {}
+    set fast {}
+    for {set code 0} {$code < 4} {incr code} {
+        if {[tcl::mathfunc::min {*}$flip($supply,$code)] < 0} {
+            puts [format "%-6s %-5d no flip at one corner" $supply $code]
+            continue
+        }
+        set low  [tcl::mathfunc::min {*}$flip($supply,$code)]
+        set high [tcl::mathfunc::max {*}$flip($supply,$code)]
+        lappend slow [list $code $high]
+        lappend fast [list $code $low]
+        puts [format "%-6s %-5d %.0f to %.0f" $supply $code $low $high]
+    }
+    chart::line chart $slow [dict get $colour $supply]
+    chart::line chart $fast [dict get $colour $supply] 1.5 "5 3"
+    chart::dots chart [concat $slow $fast] [dict get $colour $supply]
+}
+chart::legend chart {"0.95 V" #1f4e9c "1.32 V" #c0392b} lower-left
+chart::note chart 1.6 560 "solid: slowest, dashed: fastest"
+if {[catch {chart::write $chart $flip_output} message]} {
     fail $message
 }
