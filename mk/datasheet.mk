@@ -9,7 +9,12 @@ RUN          ?= signoff run of this checkout
 
 SNM_CURVES := build/butterfly/spec/snm/tt_vdd_0.95
 
-.PHONY: datasheet-plots butterfly timing
+.PHONY: datasheet-plots butterfly timing charts-test
+
+TESTS += charts-test
+
+charts-test:
+	tclsh tests/charts.test
 
 datasheet-plots: scripts/datasheet_plots.tcl scripts/chart.tcl
 	tclsh scripts/datasheet_plots.tcl $(VALUES) $(COLIO_VALUES) "$(RUN)" doc

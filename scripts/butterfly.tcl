@@ -85,4 +85,7 @@ if {[catch {chart::write $chart $output} message]} {
     puts stderr $message
     exit 1
 }
+foreach {name corner_a corner_b} [list upper $corner_a1 $corner_b1 lower $corner_a2 $corner_b2] {
+    puts [format "%s square %.4f,%.4f to %.4f,%.4f V" $name {*}$corner_b {*}$corner_a]
+}
 puts [format "butterfly: snm_mv = %.2f, %s" [expr {min($upper_mv, $lower_mv)}] $output]
