@@ -156,7 +156,7 @@ which reaches ``dout`` 2.2 ns after its clock edge.
 
 .. image:: timing.png
 
-The timing figures that the benches hold are given in the table below.
+The timing figures of the macro are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -307,8 +307,8 @@ corners and both bitlines, and bl is always the deeper side.
      - Reset value of both code registers, the code of an untrimmed range
        and the code after trim_fail. Its depth is the bitline row
 
-No code takes a bitline below -300 mV at any supply, so an untrimmed range
-is safe at code 3.
+Code 3 is the deepest, and the bitline row holds it above -300 mV at every
+corner, so an untrimmed range is safe at code 3.
 
 After reset the logic synchronises ``rst_n``, records ``rsel`` and writes the
 complement of the first test word into the trim row at code 3. For each code
@@ -319,9 +319,10 @@ the logic keeps that code plus one, held at 3. When code 3 fails it keeps 3
 and raises trim_fail. Because the trim row passes with the short pulse, a
 user cell that is weaker than the trim cell still flips within 1.5 ns one
 code higher. The logic holds one code register for each range, both reset to
-3, and the boost bank takes its code from the register that ``rsel``
-selects. Once trim_done rises, always-on latches in ``qs_tpower`` keep the
-code and the done and fail flags, and the logic's supply is switched off.
+3. Once trim_done rises, always-on latches in ``qs_tpower`` keep the trimmed
+range, its code and the done and fail flags, and the logic's supply is
+switched off. From then on the boost bank takes the retained code when
+``rsel`` selects the trimmed range and code 3 otherwise.
 
 The function bench runs of ``doc/design_review.rst`` (R11) took 10 or 11
 cycles to code 1, and the write bench of the CI run chose code 1 in all of
@@ -360,7 +361,7 @@ figures "schematic". Those figures are marked "core extracted" here.
      - no figure in the CI run
      - all five corners
      - core extracted
-     - open, see 12
+     - no figure, see below
    * - access
      - 4.0 ns at 1.08 V
      - 3.52 ns
@@ -488,7 +489,7 @@ the standby scheme. Their figures, from the same run, are given below.
      - no figure in the CI run
      - every corner
      - core extracted
-     - open, see 12
+     - no figure, see below
    * - write_directed
      - 1.5 ns
      - 0.505 ns
@@ -546,18 +547,18 @@ the standby scheme. Their figures, from the same run, are given below.
 
 The sign-off table of the CI run holds no figure for the function and
 trim_supply rows, because the fs run took the start-up edge of the
-trim_done pin for the end of the trim (``doc/failures.rst``, notes 44 and
-45, both mended in the bench since). The project README quotes 0 errors at
-the other corners of that run and, at fs, 0 errors and a search of 10
-cycles to code 1 from a development run of the mended bench. The next whole
-CI run replaces these figures.
+trim_done pin for the end of the trim (``doc/failures.rst``, note 44,
+mended in the bench since). The project README quotes 0 errors at the other
+corners of that run and, at fs, 0 errors and a search of 10 cycles to
+code 1 from a development run of the mended bench. The next whole CI run
+replaces these figures.
 
 7. Characteristics over supply and temperature
 ==============================================
 
-Every figure in this section comes from the CI run of bfe54d7. The corner
-sets the devices, passives and temperature (tt 25 C, ss, ff and sf -40 C,
-fs 85 C) unless a temperature is named.
+The figures in this section come from the CI run of bfe54d7 unless they
+name another source. The corner sets the devices, passives and temperature
+(tt 25 C, ss, ff and sf -40 C, fs 85 C) unless a temperature is named.
 
 7.1 Read access
 ---------------

@@ -1,5 +1,5 @@
 #==============================================================================
-# datasheet.mk    Datasheet pictures, outside CI
+# datasheet.mk    Datasheet pictures and their script tests
 #==============================================================================
 
 # sign-off tables of a whole run and the name it goes by in the titles
@@ -37,9 +37,8 @@ timing: scripts/plot.tcl
 	    "Write, then reads of 0x5555 and 0xAAAA, tt, 1.2 V, 25 C, periphery extracted (make function-tt)" \
 	    clk - - - - wl_en sae kick dout0 dout1
 
-# kick depth and write flip on the drawn core at every code, each corner at
-# both ends of the supply range; the summary lines go to KICK_TABLE
-# for the charts
+# Kick depth and write flip on the drawn core at every code, at the corners
+# of signoff/colio.toml and both ends of the supply range, outside CI.
 KICK_TABLE := build/kick_code/kick_code.txt
 
 .PHONY: kick-code
