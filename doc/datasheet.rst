@@ -777,13 +777,13 @@ its input offset from the sign-off run beside its input-referred noise.
      - 0.95 V
      - Source
    * - Offset, mean and 3 sigma of 40 samples
-     - not run
+     - -19.2 to 22.7 mV
      - -15.5 to 17.1 mV
-     - CI run of bfe54d7, schematic
+     - CI run of bfe54d7 at 0.95 V, ``make sa-offset`` at 1.2 V, schematic
    * - Offset sigma
-     - not run
-     - 5.4 mV
-     - from the row above
+     - 6.98 mV
+     - 5.42 mV
+     - same runs
    * - Integration window
      - 208 ps
      - 439 ps
@@ -801,6 +801,10 @@ its input offset from the sign-off run beside its input-referred noise.
      - 0.49 mV
      - ``make sa-noise``, schematic
 
+The offset at 1.2 V is outside the sign-off row, which holds 0.95 V only.
+``make sa-offset`` runs the row's bench at both supplies with the same fixed
+seeds, and its 0.95 V figures equal those of the CI run.
+
 The noise figure is an estimate from ``.noise``, because ngspice has no
 periodic noise analysis and its devices are silent in a transient. The
 deck ``bench/sa_noise.sp`` runs the ``qs_sa`` leaf at tt and 25 C with its
@@ -815,7 +819,7 @@ the input gates from 1 kHz to that bandwidth. At this bias the pair has
 166 mV across it at 1.2 V against a saturation voltage of 0.20 V, and 58 mV
 against 0.18 V at 0.95 V, so the 0.95 V estimate is the rougher one. The
 noise is about a tenth of the offset sigma at 0.95 V and adds little to the
-30 mV offset budget.
+30 mV offset budget. At 1.2 V it is under a twentieth of the offset sigma.
 
 9. Standby and energy
 =====================
@@ -1143,6 +1147,5 @@ written. The sign-off prints each of them in every run.
 
 The access_stretch and leakage_stretch rows are missed (3.52 ns against
 2.5 ns and 2.78 nA against 0.5 nA) and gate nothing. Input setup and hold
-times at the pins, the kick depth and the write flip at codes 0 to 2 at the
-ss and ff corners and with mismatch, and the sense amplifier's offset at
-1.2 V have not been simulated.
+times at the pins, and the kick depth and the write flip at codes 0 to 2 at
+the ss and ff corners and with mismatch, have not been simulated.
