@@ -557,7 +557,8 @@ replaces these figures.
 ==============================================
 
 The figures in this section come from the CI run of bfe54d7 unless they
-name another source. The corner sets the devices, passives and temperature
+name a make target, which was run on this revision outside CI. The circuits
+have not changed since bfe54d7. The corner sets the devices, passives and temperature
 (tt 25 C, ss, ff and sf -40 C, fs 85 C) unless a temperature is named.
 
 7.1 Read access
