@@ -550,8 +550,10 @@ trim_supply rows, because the fs run took the start-up edge of the
 trim_done pin for the end of the trim (``doc/failures.rst``, note 44,
 mended in the bench since). The project README quotes 0 errors at the other
 corners of that run and, at fs, 0 errors and a search of 10 cycles to
-code 1 from a development run of the mended bench. The next whole CI run
-replaces these figures.
+code 1 from a development run of the mended bench. ``make function-tt`` on
+this revision, which drew the timing diagram, gave 0 errors and no trim
+fault at tt, with trim_done 94 ns into the run and code 1. The next whole
+CI run replaces these figures.
 
 7. Characteristics over supply and temperature
 ==============================================
