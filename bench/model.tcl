@@ -48,8 +48,8 @@ proc model_settings {} {
         fail "corner name is not a word: $corner"
     }
     set vdd $env(SIGNOFF_VDD)
-    if {![string is double -strict $vdd] || $vdd < 0.9 || $vdd > 1.4} {
-        fail "SIGNOFF_VDD is not a supply of the macro: $vdd"
+    if {![string is double -strict $vdd] || $vdd < 0.95 - 1e-6 || $vdd > 1.32 + 1e-6} {
+        fail "SIGNOFF_VDD is outside both supply ranges: $vdd"
     }
     set kit     [file join $env(PDK_ROOT) ihp-sg13g2]
     set stdcell [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
@@ -58,11 +58,17 @@ proc model_settings {} {
         fail "no kit cells at $stdcell"
     }
 
-    # Each range runs at the corner's supply held inside that range, so a
-    # corner in one range gives the other its nearer end.
-    set supply(0) [expr {min(max($vdd, 1.08), 1.32)}]
-    set supply(1) [expr {min(max($vdd, 0.95), 1.08)}]
+    # The corner's own range runs at the corner's supply, and the other
+    # range at its slow end, because a chip that selects it may run there.
+    # 1.08 V counts as the normal range, as in the access bench.
     set own [expr {$vdd < 1.08 - 1e-6}]
+    if {$own} {
+        set supply(0) 1.08
+        set supply(1) $vdd
+    } else {
+        set supply(0) $vdd
+        set supply(1) 0.95
+    }
 }
 
 proc period_of {range} {
@@ -294,13 +300,18 @@ proc slice {range loads} {
         }
     }
 
-    # Standby: clock stopped low and reset held from the preset words, as
-    # the leakage bench does, until the array ground has settled. An op
-    # finds the cells balanced between their states instead. The vectors
-    # of the first transient go with its plot, so they are echoed first.
-    lappend control {*}[echo $names] "alterparam run = 0" "reset" "tran 1n 6u 0 20n uic"
+    # Standby: clock stopped low and reset held, the cells at their preset
+    # words and the array ground at 0 V, as an access leaves it. A plain op
+    # finds the cells balanced between their states, so the operating point
+    # of a short transient without uic holds them at their .ic words and
+    # then lets them go. The array ground takes microseconds to rise and
+    # cut the cells' leakage, which costs minutes of simulation at the cold
+    # corners, so this is the standby current at its start, an upper bound.
+    # The vectors of the first transient go with its plot, so they are
+    # echoed first.
+    lappend control {*}[echo $names] "alterparam run = 0" "reset" "tran 20p 2n"
     foreach {group net} $groups {
-        lappend control "meas tran q_$group avg i(vs_$group) from=5u to=6u" "let i_$group = -q_$group"
+        lappend control "let i_$group = -vs_$group#branch\[length(time)-1\]"
         lappend names i_$group
     }
     lappend control {*}[echo [lsearch -all -inline $names i_*]] ".endc" ".end"
@@ -501,6 +512,7 @@ proc model_main {} {
     cd $env(SIGNOFF_DIR)
     spiceinit
 
+    set cpu_before [child_cpu]
     set loads [loads]
     set table [dict create]
     foreach range {0 1} {
@@ -527,6 +539,7 @@ proc model_main {} {
     }
 
     puts [format "access_error_pct = %.2f" [lindex $worst 0]]
+    puts [format "cpu_s = %.1f" [expr {[child_cpu] - $cpu_before}]]
     puts [format "access_ns = %.4f" [lindex $modelled [lindex $worst 1]]]
     puts [format "macro_access_ns = %.4f" [lindex $measured [lindex $worst 1]]]
 

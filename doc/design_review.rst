@@ -202,7 +202,9 @@ an independent review of their own.
   same load as a data bitline.
 * The energy bench drives the trim port static at code 3 and counts the
   synthesised trim logic clocked and held in reset, instead of running the
-  trim search on transistors.
+  trim search on transistors. The second revision replaced this: the bench
+  now runs the search on transistors and then gates the logic (section 8,
+  C3).
 
 The second revision added these changes of its own, which have not had an
 independent review either.
@@ -220,6 +222,25 @@ independent review either.
   trim_done and ends the run when the last read has been taken.
 * The array footer turns on with the precharge stop, and the replica column
   carries a data column's whole periphery.
+
+The third revision added the real-number model and its bench, which have
+had the review of section 8.
+
+* The model takes its access time from a read path with one column
+  (``spice/qs_slice.spice``): the macro with column 0 alone, the other 15
+  columns replaced by the charge that one column's inputs draw, measured in
+  a block run of one ``qs_column`` at the same corner. Its boost depth and
+  its write pass or fail at each code come from the write bench's
+  one-column write path, with the trim-mode pulse on the trim row and the
+  normal pulse on a user row. Its standby current and its energy per read
+  and per write come from the read path, the column's supply groups counted
+  sixteen times and the replica, control, decoder and footers once.
+* The corner's own range is simulated at the corner's supply and the other
+  range at its slow end (1.08 V or 0.95 V). The model's access is compared
+  with the whole macro's in the access bench's pattern at the corner's own
+  supply, and must also meet 4 ns in the normal range at ss and 10 ns in the
+  retention range at ss and sf (own rows ``model_access`` and
+  ``model_access_retention``).
 
 5 Review of the second revision
 ===============================
@@ -399,3 +420,80 @@ The access bench ran 6 mismatch samples too. At ss, -40 C, 1.32 V one of
 them, and at ss, -40 C, 0.95 V three, stopped with "timestep too small" at
 an internal node of the bench's kit buffers (clock and reset drivers), so no
 figure came from those runs. The case is listed in ``signoff/pending``.
+
+8 Review of the third revision
+==============================
+
+The changes of section 4 had a review of their own, by a reviewer who was
+given only the specification, the plan and the list of changes, and who
+checked them by reading, arithmetic and small ngspice decks of kit devices.
+The table gives each finding with its fix or the reason for none, and the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run, result
+   * - C1
+     - The model took each range at the corner's supply held inside that
+       range, so at ss (1.08 V) its retention entries came from 1.08 V, the
+       fast end of the range. On a proxy read path at ss, 0.95 V is 1.40 to
+       1.57 times slower than 1.08 V, so the model's retention access would
+       be about 30 % short, its boost depth 14 % deep, and a write passing
+       at 1.08 V could need 1.6 ns at 0.95 V. The comparison with the macro
+       sees only the corner's own range.
+     - serious
+     - The other range is now simulated at its slow end (0.95 V or 1.08 V).
+       A new own row holds the model's retention access at ss as well as at
+       sf. The comparison still covers the corner's own range alone, and
+       so the retention entries are compared with the macro only at sf.
+     - ``model`` row at every corner, ``model_access_retention`` at ss and
+       sf. Figures in the README from the CI run.
+   * - C2
+     - qs_tpower latches the range from rsel when its done latch sets, up
+       to 23 edges after the logic recorded the range at reset release. If
+       rsel changes during the search without the reset that a change of
+       range calls for, the code of one range is used in the other.
+     - minor
+     - No change. The datasheet requires a reset after every change of
+       rsel, and the search of the new range then runs again. The
+       finding stays listed in ``signoff/pending``.
+     - none
+   * - C3
+     - The energy bench counted the trim logic clocked and held in reset,
+       a state the gated macro never enters, adding about 0.4 to 0.5 pJ per
+       access.
+     - serious
+     - Already replaced in the second revision. The energy bench runs the
+       search on transistors and then gates the logic, whose share is
+       0.0001 pJ per access.
+     - ``energy`` row, CI run of bfe54d7: 5.48 pJ, gated trim logic
+       0.0001 pJ
+   * - C4
+     - The vddt detector trips near 0.6 of vdd (0.52 to 0.66 over the
+       corners). At ss, -40 C a kit flop takes 5.3 ns at 0.65 V and does
+       not switch at 0.60 V, so the logic's reset and the access enable
+       could be released while the logic cannot clock.
+     - serious
+     - No change so far. The function bench starts from a discharged vddt
+       and holds the search at every corner; at ss, -40 C, 1.08 V vddt
+       reached 90 % of vdd 17.5 ns after the start (development run), and
+       a flop that misses the first edge only delays the reset
+       synchroniser by a cycle. The slow corner at 0.95 V had not been run.
+     - ``trim_supply`` at every corner (CI run of bfe54d7, 0 faulty
+       searches); ss, -40 C, 0.95 V in a development run, see below
+
+The reviewer found no fault in the 23-edge search, the replica holding sae,
+the wen-gated precharge, the hold delays on the trim bus, the replica's
+periphery, the plate trunks, the footer switching, the function bench's
+stimulus module, or the model's pin sampling and unknown dout. It left two
+items open that it could not show either way: whether the input latches
+hold while a write outlasts the clock-high phase (the function bench
+changes pins after falling edges and has passed at every corner), and the
+trim logic's standby share against the leakage row (28 nA of the 713 nA
+that the macro draws at ff, 85 C in the CI run of bfe54d7).

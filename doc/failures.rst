@@ -512,7 +512,11 @@ from an operating point after the read transient. At tt, 1.2 V, 25 C it gave
 50 nA in the 17 cells of one column and 39 nA in the replica, about a
 hundred times the cells' share of the leakage bench. The operating point had
 found every cell balanced between its states (q and qb both at 0.94 V, the
-array ground at 0.62 V); .nodeset hints did not hold it off that point. The
-bench now stops the clock, holds reset and runs a 6 us transient from the
-preset words, as the leakage bench does, and averages the supply currents
-over its last microsecond.
+array ground at 0.62 V), and .nodeset hints did not hold it off that point.
+A 6 us transient from the preset words, as the leakage bench runs, took
+about 4.5 CPU minutes at ff, -40 C, and one with a 100 ns step ceiling was
+no faster. The bench now stops the clock, holds reset and takes the
+operating point of a 2 ns transient without uic, which holds the cells at
+their preset words, with the array ground at 0 V as an access leaves it.
+That is the standby current at its start, above the settled figure, and the
+model says so.
