@@ -1124,22 +1124,15 @@ written. The sign-off prints each of them in every run.
      - 5.48 pJ per access at tt, 1.2 V against 3 pJ. The extracted column
        periphery takes 3.33 pJ, and reads swing the bitlines by about 1.25 V
        because sae comes late (notes 40 to 43)
-   * - model
-     - The real-number model has no bench in the sign-off yet, so the model
-       row has no figure and the logic bench runs the RTL against its own
-       behavioural trim row
-   * - faults
-     - Three of the four planted faults exist. The circuit fault that must
-       move a figure of the model comes with the model
-   * - datasheet
-     - Listed as missing until this datasheet lands
+   * - range_latch
+     - qs_tpower takes the range from rsel when the search ends, not when
+       the trim logic recorded it at reset release. rsel must therefore
+       change only under reset, or be followed by one, as section 3 states
    * - crossings
      - At ss, -40 C the access bench did not finish in 1 of 6 mismatch
        samples at 1.32 V and 3 of 6 at 0.95 V (timestep too small in the kit
        buffers that drive clock and reset). The cause is not found yet.
        Every row held where a figure came
-   * - architecture_review
-     - The changes since the plan have had no independent review
    * - array_pitch
      - The drawn core is 14.8 um wide while the array is not drawn, and the
        bitline wire estimate assumes a logic-rule cell. The cell has to be

@@ -12,7 +12,20 @@ through a switched cap_cmim bank. A 2-bit code sets the kick depth, and a trim
 search in SystemVerilog picks the code for the selected range after every
 reset. Reads use a StrongARM sense amplifier timed by a replica bitline.
 
-The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+Build everything from source, run the unit tests and then the sign-off of
+every configuration in `signoff/`:
+
+    make test
+
+Sign off the macro alone (the last line of its output is the verdict):
+
+    signoff run signoff/quell.toml
+
+`signoff` is the sign-off command that the project needs; it is installed
+apart from the project and judges every row of the specification. Only
+SIGNOFF PASS is signed off. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst), and chip simulations use the
+real-number model `model/qs_macro_model.sv` (section 3).
 
 ## 1 Block diagram
 
@@ -50,7 +63,9 @@ of the revision before the last (`.ci/run` on a fresh clone, commit bfe54d7,
 every bench that holds a bitline the column periphery `qs_colio` is its
 extraction from the drawn core and the rest of the macro is schematic
 (signoff labels such figures "schematic"); the noise-margin, retention and
-offset benches are schematic alone. The model does not exist yet.
+offset benches are schematic alone. The model rows come from development
+runs of the model bench (`signoff sim signoff/quell.toml model --corner X`)
+on the last revision.
 
 | Row | Limit | Figure | Worst at | View | State |
 |---|---|---|---|---|---|
@@ -65,7 +80,7 @@ offset benches are schematic alone. The model does not exist yet.
 | read_disturb | 0 flips | 0 | all | core extracted | met |
 | leakage | 1.5 nA per bit | 2.78 nA | ff, 85 C | core extracted | missed, pending |
 | energy | 3 pJ | 5.48 pJ at code 1, after the trim on transistors (development run) | tt | core extracted | missed, pending |
-| model | 10 % | no model yet | | | pending |
+| model | 10 % | 2.18 % (model 2.003 ns, macro 1.960 ns) | fs | model against core extracted | met |
 | logic_bench, logic_reset | 0 | 0, 0 | Icarus | RTL | met |
 | flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 3.09 ns, 0.052 ns (trim logic unchanged since the first cut, whose CI run made them) | kit slow and fast | routed | met |
 | access_stretch (stretch) | 2.5 ns | 3.52 ns | ss, 85 C | core extracted | missed |
@@ -84,12 +99,30 @@ scheme.
 | sa_offset | +-30 mV, mean +- 3 sigma of 40 at tt | -15.5 to 17.1 mV (fs in a development run: -19.2 to 21.8 mV) | | schematic | met |
 | sa_read | 0 wrong reads, 10 samples at tt | 0 (ss and fs in development runs: 0) | all | core extracted | met |
 | colio_kick (signoff/colio.toml) | -300 to -150 mV | -165.4 to -274.0 mV | sf, fs | extracted | met |
+| model_access | 4.0 ns | 3.33 ns, normal range at 1.08 V | ss, -40 C | model | met |
+| model_access_retention | 10 ns | 5.06 ns at 0.95 V | ss, -40 C | model | met |
 
 The drawn core passes the kit's DRC deck and LVS (`signoff run
 signoff/colio.toml`, SIGNOFF PASS), and is described in `doc/colio.rst`.
 Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 
-## 3 Use
+## 3 The model
+
+`model/qs_macro_model.sv` is the view of the macro for the chip's
+simulations: SystemVerilog with `real` arithmetic, the macro's pins, and the
+real trim logic `rtl/qs_trim.sv` inside it. It reads a parameter file named
+by its `PARAMS` parameter or by `+qs_params=PATH`: for each range, the
+access time, the boost depth and whether a write passes at each code (with
+the trim's short pulse and with the user's), the standby current and the
+energy of a read and of a write. The model bench (`bench/model.tcl`) writes
+that file for each corner in every sign-off run, from block runs of the read
+path with one column (`spice/qs_slice.spice`) and of the write path, and
+leaves it as `build/signoff/quell/spec/model/CORNER/model.params`. It then
+runs the model in Icarus with the read pattern of the access bench and
+compares its access time with the whole macro's in the same run. The
+datasheet, section 11, gives the parameters and their limits.
+
+## 4 Use
 
 The main job, the whole macro at the typical corner (a one-cycle reset, the
 trim search on the synthesised logic behind its header, then eight writes and
@@ -103,11 +136,10 @@ The drawn column periphery, its flat CIF and the kit-rule measurement
     make layout
     make kit-rules
 
-The tests: the unit tests (noise-margin extraction, trim logic, write-bench
-measurement, kit rules), then `signoff run` on every configuration in
-`signoff/`:
+The unit tests alone (noise-margin extraction, trim logic against the
+model, write-bench and model-bench measurement, charts, kit rules):
 
-    make test
+    make unit
 
 `.ci/run` installs what is missing, builds everything from source, runs
 `make test` and prints `signoff/pending`.
@@ -118,7 +150,7 @@ transistors), outside CI, with results in `build/crossings/`:
 
     make crossings
 
-## 4 Tools
+## 5 Tools
 
 The project needs ngspice (45, with XSPICE and d_cosim), xschem, Icarus
 Verilog, Yosys, Magic, KLayout and netgen, Tcl 8.6 with tcltest, ImageMagick
@@ -128,13 +160,14 @@ command, which judges every row of the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. Items not met yet are listed in
 `signoff/pending`, which CI prints.
 
-## 5 Layout of the sources
+## 6 Layout of the sources
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells, netlisted by `make` into `build/cells/` |
 | `spice/` | Hand-written and generated SPICE above the leaves |
 | `rtl/` | Trim logic |
+| `model/` | Real-number model for chip simulations |
 | `layout/` | Magic script of the drawn core and its picture |
 | `bench/` | ngspice decks and Tcl command benches |
 | `scripts/` | Netlisting, generators, noise-margin extraction, synthesis |
