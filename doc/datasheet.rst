@@ -1034,9 +1034,20 @@ through writes and trim accesses, and ``rst_n`` low clears it
 asynchronously. Every access adds ``read_pj_r`` or ``write_pj_r`` to
 ``energy_pj``.
 
-The parameters are written for each corner by the model bench in every CI
-run, from the block benches at that corner. Its figures go in the table
-below.
+The parameters are written for each corner by the model bench in every
+sign-off run, from block runs at that corner: a read path with column 0
+alone and the other 15 columns as the charge that one column's inputs draw
+(``spice/qs_slice.spice``), and the write bench's one-column write path
+with the trim's short pulse on the trim row and the user's pulse on a user
+row. The corner's own range is simulated at the corner's supply and the
+other range at its slow end (1.08 V or 0.95 V). The standby current is
+taken with the array ground at 0 V, as an access leaves it, so it is an
+upper bound of the settled standby. Energy and standby scale the one
+column's supply groups by sixteen and count the replica, control, decoder
+and footers once. The bench then runs the model in Icarus with the access
+bench's read pattern and compares its access with the whole macro's, at
+the corner's own supply, word by word. The retention entries are therefore
+compared with the transistors only at sf, whose supply lies in that range.
 
 .. list-table::
    :header-rows: 1
