@@ -4,7 +4,7 @@
 
 .PHONY: write-leaves write-bitcol test-write
 
-# retype the write-path schematics from their device tables
+# retype the leaf schematics from their device tables
 write-leaves:
 	tclsh scripts/leafdraw.tcl
 

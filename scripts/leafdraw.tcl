@@ -332,6 +332,81 @@ set cells(qs_tgate) {
 }
 
 #------------------------------------------------------------------------------
+# Sense amplifier
+#------------------------------------------------------------------------------
+
+set cells(qs_sa) {
+    "StrongARM sense latch, bitlines on the gates"
+    {bl blb sae q_n qb_n vdd vss}
+    {
+        {n T1  tail sae  ts   1.50u 0.13u "tail stack, half the first cut's: the offset row, not speed, sets it"}
+        {n T2  ts   sae  vss  1.50u 0.13u "second tail device, the stack cuts the off current fivefold"}
+        {n IA1 p    bl   tail 5.00u 0.30u "input half A1, its gate holds the bitline load that keeps the top-code kick above -300 mV"}
+        {n IB1 pb   blb  tail 5.00u 0.30u "input half B1, mirror of A1"}
+        {n IB2 pb   blb  tail 5.00u 0.30u "input half B2, drawn diagonal to B1"}
+        {n IA2 p    bl   tail 5.00u 0.30u "input half A2, drawn diagonal to A1; one finger, as a shared drain on p raises the offset"}
+        {n NA  q_n  qb_n p    2.40u 0.50u "latch nmos, long for its offset; its gate is most of the q_n load"}
+        {n NB  qb_n q_n  pb   2.40u 0.50u "latch nmos, mirror"}
+        {p PA  q_n  qb_n vdd  1.60u 0.15u "latch pmos, short for a quick winner recovery after the common dip"}
+        {p PB  qb_n q_n  vdd  1.60u 0.15u "latch pmos, mirror"}
+        {p RA  q_n  sae  vdd  0.50u 0.40u "output precharge, kept long: a faster turn-off raises the NA offset term"}
+        {p RB  qb_n sae  vdd  0.50u 0.40u "output precharge, mirror"}
+        {p RC  p    sae  vdd  0.60u 0.13u "inner precharge, also recharges the tail through the input pair"}
+        {p RD  pb   sae  vdd  0.60u 0.13u "inner precharge, mirror"}
+        {p RE  qb_n sae  q_n  0.40u 0.13u "output equaliser, leaves no trace of the last decision"}
+    }
+}
+
+#------------------------------------------------------------------------------
+# Read data and pin latches, pin driver
+#------------------------------------------------------------------------------
+
+set cells(qs_dout) {
+    "Read data latch, pin latch and pin driver"
+    {q_n qb_n user rst_n rd dout vdd vss}
+    {
+        {p UP1 ue_b   user   vdd 0.15u 0.30u "pin enable nand, static, long channel"}
+        {p UP2 ue_b   rst_n  vdd 0.15u 0.30u "pin enable nand, static, long channel"}
+        {n UN1 ue_b   user   u1  0.15u 0.13u "pin enable nand stack"}
+        {n UN2 u1     rst_n  vss 0.15u 0.13u "pin enable nand stack"}
+        {p TP  rst    rst_n  vdd 0.15u 0.30u "reset inverter, static, long channel"}
+        {n TN1 rst    rst_n  t1  0.15u 0.13u "reset inverter stack, off in standby"}
+        {n TN2 t1     rst_n  vss 0.15u 0.13u "reset inverter stack, second device"}
+        {p RA1 ra     q_n    vdd 0.15u 0.30u "read data nand, weak pull-up puts the trip below the common dip"}
+        {p RA2 ra     rb     vdd 0.15u 0.30u "read data nand, holds the state"}
+        {n RA4 ra     rb     r1  0.15u 0.13u "feedback stack, off in standby in one state"}
+        {n RA5 r1     rb     r2  0.15u 0.13u "feedback stack, second device"}
+        {n RA3 r2     q_n    vss 0.15u 0.13u "at the rail, so the load on q_n does not depend on the stored bit"}
+        {p RB1 rb     qb_n   vdd 0.15u 0.30u "as RA1"}
+        {p RB2 rb     ra     vdd 0.15u 0.30u "as RA2"}
+        {n RB4 rb     ra     r3  0.15u 0.13u "as RA4"}
+        {n RB5 r3     ra     r4  0.15u 0.13u "as RA5"}
+        {n RB3 r4     qb_n   vss 0.15u 0.13u "as RA3"}
+        {p OP  rd     rb     vdd 0.30u 0.30u "rd buffer, long channel for standby"}
+        {n O1N rd     rb     o1  0.30u 0.13u "rd buffer stack"}
+        {n O2N o1     rb     vss 0.30u 0.13u "rd buffer stack, second device"}
+        {p AP1 a1     ue_b   vdd 5.00u 0.13u "user gate of the set pull-up, static and wide so it adds no delay"}
+        {p AP2 dout_q q_n    a1  1.60u 0.20u "set pull-up, with AN1 puts the trip near vdd/4, past the common dip"}
+        {p AP3 dout_q dout_b vdd 0.15u 0.30u "pin latch feedback, only holds the state"}
+        {n AN3 dout_q dout_b a3  0.30u 0.13u "pin latch feedback stack, off in standby in one state"}
+        {n AN5 a3     dout_b a2  0.30u 0.13u "pin latch feedback stack, second device"}
+        {n AN1 a2     q_n    vss 0.80u 0.13u "skew pull-down at the rail, keeps the load on q_n independent of dout"}
+        {n AN2 a2     ue_b   vss 0.15u 0.13u "holds the latch while user is low"}
+        {n AN4 dout_q rst    a4  0.30u 0.13u "reset clears the pin latch"}
+        {n AN6 a4     rst    vss 0.30u 0.13u "reset stack, off in standby"}
+        {p BP1 b1     ue_b   vdd 5.00u 0.13u "as AP1"}
+        {p BP2 dout_b qb_n   b1  1.60u 0.20u "reset pull-up, as AP2, drives the pin driver directly"}
+        {p BP3 dout_b dout_q vdd 0.15u 0.30u "pin latch feedback, pulls dout_b up in reset"}
+        {n BN3 dout_b dout_q b3  1.60u 0.13u "set path into the pin driver, stacked for the standby leak"}
+        {n BN5 b3     dout_q b2  1.60u 0.13u "set path, second device"}
+        {n BN1 b2     qb_n   vss 0.80u 0.13u "as AN1"}
+        {n BN2 b2     ue_b   vss 0.15u 0.13u "as AN2"}
+        {p FP  dout   dout_b vdd 1.60u 0.20u "pin pull-up, 15 fF, 0.2 um trades 0.14 ns for a quarter of the leak"}
+        {n FN  dout   dout_b vss 1.00u 0.13u "pin pull-down, 15 fF, a single device leaks less than a wide stack's gates"}
+    }
+}
+
+#------------------------------------------------------------------------------
 # Main
 #------------------------------------------------------------------------------
 

@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {qs_sa    StrongARM sense latch, bitlines on the gates} -600 -620 0 0 0.4 0.4 {}
-T {typed out by xschem/type_read_cells.tcl from its device table} -600 -585 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -600 -560 0 0 {name=p1 lab=bl}
-C {devices/iopin.sym} -600 -530 0 0 {name=p2 lab=blb}
-C {devices/iopin.sym} -600 -500 0 0 {name=p3 lab=sae}
-C {devices/iopin.sym} -600 -470 0 0 {name=p4 lab=q_n}
-C {devices/iopin.sym} -600 -440 0 0 {name=p5 lab=qb_n}
-C {devices/iopin.sym} -600 -410 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -600 -380 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -520 0 0 {name=T1
+T {qs_sa    StrongARM sense latch, bitlines on the gates} -400 -480 0 0 0.4 0.4 {}
+T {typed out by scripts/leafdraw.tcl from its device table} -400 -445 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=bl}
+C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=blb}
+C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=sae}
+C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=q_n}
+C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=qb_n}
+C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=T1
 w=1.50u
 l=0.13u
 ng=1
@@ -21,12 +21,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -550 0 1 {name=p8 lab=tail}
-C {devices/lab_pin.sym} -20 -520 0 0 {name=p9 lab=sae}
-C {devices/lab_pin.sym} 20 -490 0 1 {name=p10 lab=ts}
-C {devices/lab_pin.sym} 20 -520 0 1 {name=p11 lab=vss}
-T {tail stack, half the first cut's: the offset row, not speed, sets it} 80 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -370 0 0 {name=T2
+C {devices/lab_pin.sym} 20 -30 0 1 {name=p8 lab=tail}
+C {devices/lab_pin.sym} 20 30 0 1 {name=p9 lab=ts}
+C {devices/lab_pin.sym} -20 0 0 0 {name=p10 lab=sae}
+C {devices/lab_pin.sym} 20 0 0 1 {name=p11 lab=vss}
+T {tail stack, half the first cut's: the offset row, not speed, sets it} 110 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=T2
 w=1.50u
 l=0.13u
 ng=1
@@ -34,12 +34,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -400 0 1 {name=p12 lab=ts}
-C {devices/lab_pin.sym} -20 -370 0 0 {name=p13 lab=sae}
-C {devices/lab_pin.sym} 20 -340 0 1 {name=p14 lab=vss}
-C {devices/lab_pin.sym} 20 -370 0 1 {name=p15 lab=vss}
-T {second tail device, the stack cuts the off current fivefold} 80 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -220 0 0 {name=IA1
+C {devices/lab_pin.sym} 580 -30 0 1 {name=p12 lab=ts}
+C {devices/lab_pin.sym} 580 30 0 1 {name=p13 lab=vss}
+C {devices/lab_pin.sym} 540 0 0 0 {name=p14 lab=sae}
+C {devices/lab_pin.sym} 580 0 0 1 {name=p15 lab=vss}
+T {second tail device, the stack cuts the off current fivefold} 670 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 0 0 0 {name=IA1
 w=5.00u
 l=0.30u
 ng=1
@@ -47,12 +47,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -250 0 1 {name=p16 lab=p}
-C {devices/lab_pin.sym} -20 -220 0 0 {name=p17 lab=bl}
-C {devices/lab_pin.sym} 20 -190 0 1 {name=p18 lab=tail}
-C {devices/lab_pin.sym} 20 -220 0 1 {name=p19 lab=vss}
-T {input half A1, its gate holds the bitline load that keeps the top-code kick above -300 mV} 80 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -70 0 0 {name=IB1
+C {devices/lab_pin.sym} 1140 -30 0 1 {name=p16 lab=p}
+C {devices/lab_pin.sym} 1140 30 0 1 {name=p17 lab=tail}
+C {devices/lab_pin.sym} 1100 0 0 0 {name=p18 lab=bl}
+C {devices/lab_pin.sym} 1140 0 0 1 {name=p19 lab=vss}
+T {input half A1, its gate holds the bitline load that keeps the top-code kick above -300 mV} 1230 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=IB1
 w=5.00u
 l=0.30u
 ng=1
@@ -60,12 +60,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -100 0 1 {name=p20 lab=pb}
-C {devices/lab_pin.sym} -20 -70 0 0 {name=p21 lab=blb}
-C {devices/lab_pin.sym} 20 -40 0 1 {name=p22 lab=tail}
-C {devices/lab_pin.sym} 20 -70 0 1 {name=p23 lab=vss}
-T {input half B1, mirror of A1} 80 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=IB2
+C {devices/lab_pin.sym} 20 170 0 1 {name=p20 lab=pb}
+C {devices/lab_pin.sym} 20 230 0 1 {name=p21 lab=tail}
+C {devices/lab_pin.sym} -20 200 0 0 {name=p22 lab=blb}
+C {devices/lab_pin.sym} 20 200 0 1 {name=p23 lab=vss}
+T {input half B1, mirror of A1} 110 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 200 0 0 {name=IB2
 w=5.00u
 l=0.30u
 ng=1
@@ -73,12 +73,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 50 0 1 {name=p24 lab=pb}
-C {devices/lab_pin.sym} -20 80 0 0 {name=p25 lab=blb}
-C {devices/lab_pin.sym} 20 110 0 1 {name=p26 lab=tail}
-C {devices/lab_pin.sym} 20 80 0 1 {name=p27 lab=vss}
-T {input half B2, drawn diagonal to B1} 80 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 230 0 0 {name=IA2
+C {devices/lab_pin.sym} 580 170 0 1 {name=p24 lab=pb}
+C {devices/lab_pin.sym} 580 230 0 1 {name=p25 lab=tail}
+C {devices/lab_pin.sym} 540 200 0 0 {name=p26 lab=blb}
+C {devices/lab_pin.sym} 580 200 0 1 {name=p27 lab=vss}
+T {input half B2, drawn diagonal to B1} 670 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 200 0 0 {name=IA2
 w=5.00u
 l=0.30u
 ng=1
@@ -86,12 +86,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 200 0 1 {name=p28 lab=p}
-C {devices/lab_pin.sym} -20 230 0 0 {name=p29 lab=bl}
-C {devices/lab_pin.sym} 20 260 0 1 {name=p30 lab=tail}
-C {devices/lab_pin.sym} 20 230 0 1 {name=p31 lab=vss}
-T {input half A2, drawn diagonal to A1; one finger, as a shared drain on p raises the offset} 80 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=NA
+C {devices/lab_pin.sym} 1140 170 0 1 {name=p28 lab=p}
+C {devices/lab_pin.sym} 1140 230 0 1 {name=p29 lab=tail}
+C {devices/lab_pin.sym} 1100 200 0 0 {name=p30 lab=bl}
+C {devices/lab_pin.sym} 1140 200 0 1 {name=p31 lab=vss}
+T {input half A2, drawn diagonal to A1; one finger, as a shared drain on p raises the offset} 1230 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=NA
 w=2.40u
 l=0.50u
 ng=1
@@ -99,12 +99,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 350 0 1 {name=p32 lab=q_n}
-C {devices/lab_pin.sym} -20 380 0 0 {name=p33 lab=qb_n}
-C {devices/lab_pin.sym} 20 410 0 1 {name=p34 lab=p}
-C {devices/lab_pin.sym} 20 380 0 1 {name=p35 lab=vss}
-T {latch nmos, long for its offset; its gate is most of the q_n load} 80 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 530 0 0 {name=NB
+C {devices/lab_pin.sym} 20 370 0 1 {name=p32 lab=q_n}
+C {devices/lab_pin.sym} 20 430 0 1 {name=p33 lab=p}
+C {devices/lab_pin.sym} -20 400 0 0 {name=p34 lab=qb_n}
+C {devices/lab_pin.sym} 20 400 0 1 {name=p35 lab=vss}
+T {latch nmos, long for its offset; its gate is most of the q_n load} 110 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 400 0 0 {name=NB
 w=2.40u
 l=0.50u
 ng=1
@@ -112,12 +112,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 500 0 1 {name=p36 lab=qb_n}
-C {devices/lab_pin.sym} -20 530 0 0 {name=p37 lab=q_n}
-C {devices/lab_pin.sym} 20 560 0 1 {name=p38 lab=pb}
-C {devices/lab_pin.sym} 20 530 0 1 {name=p39 lab=vss}
-T {latch nmos, mirror} 80 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -520 0 0 {name=PA
+C {devices/lab_pin.sym} 580 370 0 1 {name=p36 lab=qb_n}
+C {devices/lab_pin.sym} 580 430 0 1 {name=p37 lab=pb}
+C {devices/lab_pin.sym} 540 400 0 0 {name=p38 lab=q_n}
+C {devices/lab_pin.sym} 580 400 0 1 {name=p39 lab=vss}
+T {latch nmos, mirror} 670 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 400 0 0 {name=PA
 w=1.60u
 l=0.15u
 ng=1
@@ -125,12 +125,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -550 0 1 {name=p40 lab=vdd}
-C {devices/lab_pin.sym} 680 -520 0 0 {name=p41 lab=qb_n}
-C {devices/lab_pin.sym} 720 -490 0 1 {name=p42 lab=q_n}
-C {devices/lab_pin.sym} 720 -520 0 1 {name=p43 lab=vdd}
-T {latch pmos, short for a quick winner recovery after the common dip} 780 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -370 0 0 {name=PB
+C {devices/lab_pin.sym} 1140 370 0 1 {name=p40 lab=vdd}
+C {devices/lab_pin.sym} 1140 430 0 1 {name=p41 lab=q_n}
+C {devices/lab_pin.sym} 1100 400 0 0 {name=p42 lab=qb_n}
+C {devices/lab_pin.sym} 1140 400 0 1 {name=p43 lab=vdd}
+T {latch pmos, short for a quick winner recovery after the common dip} 1230 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=PB
 w=1.60u
 l=0.15u
 ng=1
@@ -138,12 +138,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -400 0 1 {name=p44 lab=vdd}
-C {devices/lab_pin.sym} 680 -370 0 0 {name=p45 lab=q_n}
-C {devices/lab_pin.sym} 720 -340 0 1 {name=p46 lab=qb_n}
-C {devices/lab_pin.sym} 720 -370 0 1 {name=p47 lab=vdd}
-T {latch pmos, mirror} 780 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -220 0 0 {name=RA
+C {devices/lab_pin.sym} 20 570 0 1 {name=p44 lab=vdd}
+C {devices/lab_pin.sym} 20 630 0 1 {name=p45 lab=qb_n}
+C {devices/lab_pin.sym} -20 600 0 0 {name=p46 lab=q_n}
+C {devices/lab_pin.sym} 20 600 0 1 {name=p47 lab=vdd}
+T {latch pmos, mirror} 110 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 600 0 0 {name=RA
 w=0.50u
 l=0.40u
 ng=1
@@ -151,12 +151,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -250 0 1 {name=p48 lab=vdd}
-C {devices/lab_pin.sym} 680 -220 0 0 {name=p49 lab=sae}
-C {devices/lab_pin.sym} 720 -190 0 1 {name=p50 lab=q_n}
-C {devices/lab_pin.sym} 720 -220 0 1 {name=p51 lab=vdd}
-T {output precharge, kept long: a faster turn-off raises the NA offset term} 780 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -70 0 0 {name=RB
+C {devices/lab_pin.sym} 580 570 0 1 {name=p48 lab=vdd}
+C {devices/lab_pin.sym} 580 630 0 1 {name=p49 lab=q_n}
+C {devices/lab_pin.sym} 540 600 0 0 {name=p50 lab=sae}
+C {devices/lab_pin.sym} 580 600 0 1 {name=p51 lab=vdd}
+T {output precharge, kept long: a faster turn-off raises the NA offset term} 670 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 600 0 0 {name=RB
 w=0.50u
 l=0.40u
 ng=1
@@ -164,12 +164,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -100 0 1 {name=p52 lab=vdd}
-C {devices/lab_pin.sym} 680 -70 0 0 {name=p53 lab=sae}
-C {devices/lab_pin.sym} 720 -40 0 1 {name=p54 lab=qb_n}
-C {devices/lab_pin.sym} 720 -70 0 1 {name=p55 lab=vdd}
-T {output precharge, mirror} 780 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 80 0 0 {name=RC
+C {devices/lab_pin.sym} 1140 570 0 1 {name=p52 lab=vdd}
+C {devices/lab_pin.sym} 1140 630 0 1 {name=p53 lab=qb_n}
+C {devices/lab_pin.sym} 1100 600 0 0 {name=p54 lab=sae}
+C {devices/lab_pin.sym} 1140 600 0 1 {name=p55 lab=vdd}
+T {output precharge, mirror} 1230 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=RC
 w=0.60u
 l=0.13u
 ng=1
@@ -177,12 +177,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 50 0 1 {name=p56 lab=vdd}
-C {devices/lab_pin.sym} 680 80 0 0 {name=p57 lab=sae}
-C {devices/lab_pin.sym} 720 110 0 1 {name=p58 lab=p}
-C {devices/lab_pin.sym} 720 80 0 1 {name=p59 lab=vdd}
-T {inner precharge, also recharges the tail through the input pair} 780 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 230 0 0 {name=RD
+C {devices/lab_pin.sym} 20 770 0 1 {name=p56 lab=vdd}
+C {devices/lab_pin.sym} 20 830 0 1 {name=p57 lab=p}
+C {devices/lab_pin.sym} -20 800 0 0 {name=p58 lab=sae}
+C {devices/lab_pin.sym} 20 800 0 1 {name=p59 lab=vdd}
+T {inner precharge, also recharges the tail through the input pair} 110 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 800 0 0 {name=RD
 w=0.60u
 l=0.13u
 ng=1
@@ -190,12 +190,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 200 0 1 {name=p60 lab=vdd}
-C {devices/lab_pin.sym} 680 230 0 0 {name=p61 lab=sae}
-C {devices/lab_pin.sym} 720 260 0 1 {name=p62 lab=pb}
-C {devices/lab_pin.sym} 720 230 0 1 {name=p63 lab=vdd}
-T {inner precharge, mirror} 780 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 380 0 0 {name=RE
+C {devices/lab_pin.sym} 580 770 0 1 {name=p60 lab=vdd}
+C {devices/lab_pin.sym} 580 830 0 1 {name=p61 lab=pb}
+C {devices/lab_pin.sym} 540 800 0 0 {name=p62 lab=sae}
+C {devices/lab_pin.sym} 580 800 0 1 {name=p63 lab=vdd}
+T {inner precharge, mirror} 670 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 800 0 0 {name=RE
 w=0.40u
 l=0.13u
 ng=1
@@ -203,8 +203,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 350 0 1 {name=p64 lab=q_n}
-C {devices/lab_pin.sym} 680 380 0 0 {name=p65 lab=sae}
-C {devices/lab_pin.sym} 720 410 0 1 {name=p66 lab=qb_n}
-C {devices/lab_pin.sym} 720 380 0 1 {name=p67 lab=vdd}
-T {output equaliser, leaves no trace of the last decision} 780 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1140 770 0 1 {name=p64 lab=q_n}
+C {devices/lab_pin.sym} 1140 830 0 1 {name=p65 lab=qb_n}
+C {devices/lab_pin.sym} 1100 800 0 0 {name=p66 lab=sae}
+C {devices/lab_pin.sym} 1140 800 0 1 {name=p67 lab=vdd}
+T {output equaliser, leaves no trace of the last decision} 1230 760 0 0 0.2 0.2 {}
