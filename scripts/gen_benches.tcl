@@ -3,8 +3,9 @@
 #==============================================================================
 # usage: tclsh scripts/gen_benches.tcl BENCHDIR
 #
-# The pattern decks are regular but long (one source per pin, one check per
-# bit and cycle), so they are written by this script and committed beside it.
+# The pattern decks are regular but long (one source per pin, one .ic line per
+# row), so they are written by this script and committed beside it. Their
+# checks are loops of the control language.
 
 if {[llength $argv] != 1} {
     puts stderr "usage: gen_benches.tcl BENCHDIR"
@@ -342,59 +343,108 @@ for {set r 0} {$r < 16} {incr r} {
 #------------------------------------------------------------------------------
 # Checks
 #------------------------------------------------------------------------------
+# Loop variables are written {$k}, because a bare $k takes a following dot
+# or letter into its name. An if condition does not read that form, so the
+# test goes into a let first. Each measure gets a name of its own (r4_0),
+# because a failed meas leaves an existing vector at its old value, while a
+# new one stays undefined and fails every line that uses it.
+
+# numbers from 0 to count-1, as a list for foreach
+proc numbers {count} {
+    set list {}
+    for {set n 0} {$n < $count} {incr n} { lappend list $n }
+    return $list
+}
+
+# lists of the bit and row numbers for foreach
+proc loop_lists {names} {
+    set text ""
+    foreach name $names {
+        append text "set $name = ( [numbers [set ::$name]] )\n"
+    }
+    return $text
+}
+
+# indices of the accesses of one kind in an access list
+proc accesses_of {accesses kind} {
+    set list {}
+    set k 0
+    foreach access $accesses {
+        if {[lindex $access 0] eq $kind} { lappend list $k }
+        incr k
+    }
+    return $list
+}
+
+# a control vector of words, given in decimal because the control language
+# reads no hex
+proc words_vector {name words} {
+    return "compose $name values [lmap word $words {expr {$word}}]\n"
+}
+
+# bit c (a loop variable) of a word, as a control expression
+proc bit_of {word index} {
+    return "floor($word/2^{\$$index}) % 2"
+}
+
+# the saved cell nodes of some rows
+proc save_cells {rows} {
+    return [string map [list @ROWS@ $rows @NODE@ [cellq {{$c}} {{$r}}]] {foreach r @ROWS@
+  foreach c $bits
+    save v(@NODE@)
+  end
+end
+}]
+}
+
 # Cycle k of an access list starting at cycle base, plus a fraction, as a
 # time; base is a number or a control vector (the function bench's k0).
 proc cycle_time {base k fraction} {
     return "($base+[expr {$k + $fraction}])*per"
 }
 
+# the same, for the loop variable k
+proc loop_time {base fraction} {
+    return "($base+{\$k}+$fraction)*per"
+}
+
 # read data is taken 0.2 ns before the next rising edge
 proc check_reads {accesses base} {
-    set text "* read data\n"
-    set k 0
-    foreach access $accesses {
-        lassign $access kind address word
-        if {$kind eq "R"} {
-            for {set i 0} {$i < 16} {incr i} {
-                append text "let t = [cycle_time $base $k 1.5]-0.2n\nmeas tran r${k}_$i find v(dout$i) at=\$&t\n"
-                if {[bit $word $i]} {
-                    append text "let errors = errors + (r${k}_$i lt half)\n"
-                } else {
-                    append text "let errors = errors + (r${k}_$i gt half)\n"
-                }
-                append text "let compared = compared + 1\n"
-            }
-        }
-        incr k
-    }
-    return $text
+    return "* read data
+[words_vector words [lmap access $accesses {lindex $access 2}]]foreach k [accesses_of $accesses R]
+  let t = [loop_time $base 1.5]-0.2n
+  foreach i \$bits
+    meas tran r{\$k}_{\$i} find v(dout{\$i}) at=\$&t
+    let expected = [bit_of {words[{$k}]} i]
+    let errors = errors + ((r{\$k}_{\$i} gt half) ne expected)
+    let compared = compared + 1
+  end
+end
+"
 }
 
 # dout must not move through any write cycle
 proc check_writes {accesses base} {
-    set text "* dout through writes\n"
-    set k 0
-    foreach access $accesses {
-        lassign $access kind address word
-        if {$kind eq "W"} {
-            append text "let t1 = [cycle_time $base $k 0.5]\nlet t2 = [cycle_time $base $k 1.5]\n"
-            for {set i 0} {$i < 16} {incr i} {
-                append text "meas tran hi${k}_$i max v(dout$i) from=\$&t1 to=\$&t2\n"
-                append text "meas tran lo${k}_$i min v(dout$i) from=\$&t1 to=\$&t2\n"
-                append text "let errors = errors + ((hi${k}_$i - lo${k}_$i) gt half)\n"
-            }
-        }
-        incr k
-    }
-    return $text
+    return "* dout through writes
+foreach k [accesses_of $accesses W]
+  let t1 = [loop_time $base 0.5]
+  let t2 = [loop_time $base 1.5]
+  foreach i \$bits
+    meas tran hi{\$k}_{\$i} max v(dout{\$i}) from=\$&t1 to=\$&t2
+    meas tran lo{\$k}_{\$i} min v(dout{\$i}) from=\$&t1 to=\$&t2
+    let errors = errors + ((hi{\$k}_{\$i} - lo{\$k}_{\$i}) gt half)
+  end
+end
+"
 }
 
-# one stored bit read from a node at time t and counted when wrong
-proc check_cell {name node value} {
-    set test [expr {$value ? "lt" : "gt"}]
-    return "meas tran $name find v($node) at=\$&t
-let errors = errors + ($name $test half)
-let compared = compared + 1
+# one stored bit of a row in column c (a loop variable) read at time t and
+# counted when it differs from the word
+proc check_cell {name row word} {
+    return "    meas tran $name find v([cellq {{$c}} $row]) at=\$&t
+    let expected = [bit_of $word c]
+    let errors = errors + (($name gt half) ne expected)
+    let compared = compared + 1
 "
 }
 
@@ -402,15 +452,17 @@ let compared = compared + 1
 proc check_unwritten {accesses preset end} {
     set written {}
     foreach access $accesses { lappend written [lindex $access 1] }
-    set text "* unwritten words\nlet t = $end\n"
+    set rows {}
     for {set r 0} {$r < 16} {incr r} {
-        if {$r in $written} continue
-        set word [lindex $preset $r]
-        for {set c 0} {$c < 16} {incr c} {
-            append text [check_cell u${r}_$c [cellq $c $r] [bit $word $c]]
-        }
+        if {$r ni $written} { lappend rows $r }
     }
-    return $text
+    return "* unwritten words
+[words_vector preset $preset]let t = $end
+foreach r $rows
+  foreach c \$bits
+[check_cell u{\$r}_{\$c} {{$r}} {preset[{$r}]}]  end
+end
+"
 }
 
 proc write_file {name text} {
@@ -451,11 +503,7 @@ Xltf tfl trim_fail vdrv vss sg13g2_inv_1
 
 .control
 save vdd clk rst_n trim_done trim_fail tc0 tc1 t_sel t_en vddt pattern_done xm.sae xm.wl_en xm.kick dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-"
-for {set r 0} {$r < 16} {incr r} {
-    for {set c 0} {$c < 16} {incr c} { append deck "save v([cellq $c $r])\n" }
-}
-append deck "stop when v(pattern_done) > [expr {0.5 * 0.95}]
+[loop_lists {bits rows}][save_cells \$rows]stop when v(pattern_done) > [expr {0.5 * 0.95}]
 run
 let half = v(vdd)\[0\]/2
 [period_control]let errors = 0
@@ -535,33 +583,33 @@ append deck "\n[clock]\n* reset clears dout\n[pwl rst_n $rst]
 
 .control
 save vdd clk xm.sae dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-"
-foreach r $access_rows {
-    for {set c 0} {$c < 16} {incr c} { append deck "save v([cellq $c $r])\n" }
-}
-append deck "run
+[loop_lists bits][save_cells $access_rows]run
 let half = v(vdd)\[0\]/2
 [period_control]let errors = 0
 let compared = 0
 let access = 0
 "
-set k $first
 set timed {}
-foreach access $access_pattern {
-    lassign $access kind address word
-    if {$kind eq "R" && $k >= $first_timed} {
-        # every bit moves, so its first crossing after the edge is the access
-        append deck "let t = $k.5*per-1n\nmeas tran edge$k when v(clk)=\$&half rise=1 td=\$&t\nlet word = 0\n"
-        for {set i 0} {$i < 16} {incr i} {
-            append deck "meas tran a${k}_$i when v(dout$i)=\$&half cross=1 td=\$&t\n"
-            append deck "let delay = a${k}_$i - edge$k\nlet word = word + (delay - word)*(delay gt word)\n"
-        }
-        append deck "let read${k}_ns = word*1e9\nlet access = access + (word - access)*(word gt access)\n"
-        lappend timed read${k}_ns
-    }
-    incr k
+foreach k [accesses_of $access_pattern R] {
+    set cycle [expr {$k + $first}]
+    if {$cycle >= $first_timed} { lappend timed $cycle }
 }
+# every bit moves, so its first crossing after the edge is the access
 append deck "
+* timed reads, worst bit of each
+foreach k [join $timed]
+  let t = (\{\$k\}+0.5)*per-1n
+  meas tran edge\{\$k\} when v(clk)=\$&half rise=1 td=\$&t
+  let word = 0
+  foreach i \$bits
+    meas tran a\{\$k\}_\{\$i\} when v(dout\{\$i\})=\$&half cross=1 td=\$&t
+    let delay = a\{\$k\}_\{\$i\} - edge\{\$k\}
+    let word = word + (delay - word)*(delay gt word)
+  end
+  let read\{\$k\}_ns = word*1e9
+  let access = access + (word - access)*(word gt access)
+end
+
 [check_reads $access_pattern $first]
 * sense enable stays low through the writes
 let t1 = $write_cycle.5*per
@@ -570,24 +618,20 @@ meas tran sae_write max v(xm.sae) from=\$&t1 to=\$&t2
 let sense_in_write = sae_write gt half
 
 * the cells read keep their words
-let t = $cycles*per-0.1n
+[words_vector held $access_preset]let t = $cycles*per-0.1n
 let read_flips = 0
-"
-foreach r $access_rows word $access_words {
-    for {set c 0} {$c < 16} {incr c} {
-        append deck "meas tran f${r}_$c find v([cellq $c $r]) at=\$&t\n"
-        if {[bit $word $c]} {
-            append deck "let read_flips = read_flips + (f${r}_$c lt half)\n"
-        } else {
-            append deck "let read_flips = read_flips + (f${r}_$c gt half)\n"
-        }
-    }
-}
-append deck "
+foreach r [join $access_rows]
+  foreach c \$bits
+    meas tran f\{\$r\}_\{\$c\} find v([cellq {{$c}} {{$r}}]) at=\$&t
+    let expected = [bit_of {held[{$r}]} c]
+    let read_flips = read_flips + ((f\{\$r\}_\{\$c\} gt half) ne expected)
+  end
+end
+
 let access_ns = access*1e9
 print errors sense_in_write read_flips
 if errors eq 0
-  print access_ns [join $timed]
+  print access_ns [join [lmap cycle $timed {string cat read $cycle _ns}]]
 end
 .endc
 .end
@@ -715,14 +759,23 @@ let t0 = t1 - 1e-6
 "
 set total ""
 set macro ""
+set looped {}
+set single ""
 foreach {group source node} $leak_groups {
-    append deck "meas tran i_$group avg i($source) from=\$&t1 to=\$&t2\nlet leak_${group}_na = -i_$group*1e9\n"
+    if {$source eq "V$group"} {
+        lappend looped $group
+    } else {
+        append single "meas tran i_$group avg i($source) from=\$&t1 to=\$&t2\nlet leak_${group}_na = -i_$group*1e9\n"
+    }
     append total " + leak_${group}_na"
     if {$group ne "trim"} { append macro " + leak_${group}_na" }
 }
-append deck "meas tran i_slice avg i(Vslice) from=\$&t1 to=\$&t2
-let leak_slice_na = -i_slice*1e9
-meas tran va_macro avg v(xm.vss_a) from=\$&t1 to=\$&t2
+# each group's supply is named after it, except the control group's vdd
+append deck "foreach group [join $looped] slice
+  meas tran i_\{\$group\} avg i(V\{\$group\}) from=\$&t1 to=\$&t2
+  let leak_\{\$group\}_na = -i_\{\$group\}*1e9
+end
+${single}meas tran va_macro avg v(xm.vss_a) from=\$&t1 to=\$&t2
 meas tran va_slice avg v(svss_a) from=\$&t1 to=\$&t2
 meas tran va_before find v(xm.vss_a) at=\$&t0
 let vssa_macro_mv = va_macro*1e3
@@ -934,43 +987,45 @@ let code = (code0 gt half) + 2*(code1 gt half)
 let energy_per_write_pj = 0
 let energy_per_read_pj = 0
 "
-set k 0
-foreach access $energy_pattern {
-    set kind [expr {[lindex $access 0] eq "W" ? "write" : "read"}]
-    append deck "let t1 = [cycle_time k0 $k 0.45]\nlet t2 = [cycle_time k0 $k 1.45]
-meas tran cycle$k integ supply from=\$&t1 to=\$&t2
-let energy_per_${kind}_pj = energy_per_${kind}_pj + cycle$k*scale*2
+set writes [accesses_of $energy_pattern W]
+set reads  [accesses_of $energy_pattern R]
+foreach kind {write read} list [list $writes $reads] {
+    append deck "foreach k [join $list]
+  let t1 = [loop_time k0 0.45]
+  let t2 = [loop_time k0 1.45]
+  meas tran cycle\{\$k\} integ supply from=\$&t1 to=\$&t2
+  let energy_per_${kind}_pj = energy_per_${kind}_pj + cycle\{\$k\}*scale*2
+end
 "
-    incr k
 }
 append deck "let energy_pj = (energy_per_write_pj + energy_per_read_pj)/2
 
 * block groups
+set groups = ( [join $energy_groups] )
 let t1 = [cycle_time k0 0 0.45]
 let t2 = [cycle_time k0 $accesses 0.45]
 meas tran charge_rest integ i(Vdd) from=\$&t1 to=\$&t2
 let energy_rest_pj = -charge_rest*scale
-"
-foreach group $energy_groups {
-    append deck "meas tran charge_$group integ i(Vgroup_$group) from=\$&t1 to=\$&t2
-let energy_${group}_pj = -charge_$group*scale
-"
-}
+foreach group \$groups
+  meas tran charge_\{\$group\} integ i(Vgroup_\{\$group\}) from=\$&t1 to=\$&t2
+  let energy_\{\$group\}_pj = -charge_\{\$group\}*scale
+end
 
-# each group again, split between writes and reads
-append deck "\n* block groups by access kind\n"
-foreach group $energy_groups {
-    append deck "let ${group}_write_pj = 0\nlet ${group}_read_pj = 0\n"
-    set k 0
-    foreach access $energy_pattern {
-        set kind [expr {[lindex $access 0] eq "W" ? "write" : "read"}]
-        append deck "let t1 = [cycle_time k0 $k 0.45]\nlet t2 = [cycle_time k0 $k 1.45]
-meas tran ${group}_$k integ i(Vgroup_$group) from=\$&t1 to=\$&t2
-let ${group}_${kind}_pj = ${group}_${kind}_pj - ${group}_$k*scale*2
+* block groups by access kind
+foreach group \$groups
 "
-        incr k
-    }
+foreach kind {write read} list [list $writes $reads] {
+    append deck "  let \{\$group\}_${kind}_pj = 0
+  foreach k [join $list]
+    let t1 = [loop_time k0 0.45]
+    let t2 = [loop_time k0 1.45]
+    meas tran \{\$group\}_\{\$k\} integ i(Vgroup_\{\$group\}) from=\$&t1 to=\$&t2
+    let \{\$group\}_${kind}_pj = \{\$group\}_${kind}_pj - \{\$group\}_\{\$k\}*scale*2
+  end
+"
 }
+append deck "end
+"
 append deck "
 let trim_cycles = k0
 print energy_pj energy_per_write_pj energy_per_read_pj code trim_cycles
@@ -1028,24 +1083,23 @@ Xbt_en t_en t_en_src vdrv vss sg13g2_buf_1
 
 .control
 save vdd
-"
-for {set r 0} {$r < 16} {incr r} {
-    for {set c 0} {$c < 16} {incr c} { append deck "save v([cellq $c $r])\n" }
-}
-append deck "run
+[loop_lists {bits rows}][save_cells \$rows]run
 let half = v(vdd)\[0\]/2
 [period_control]let errors = 0
 let compared = 0
 
-* the interrupted write completes on word 5
 "
+set written [lrepeat $cycles 0]
 foreach event $events word $words {
-    append deck "let t = [expr {$event + 1}]*per\n"
-    for {set c 0} {$c < 16} {incr c} {
-        append deck [check_cell w${event}_$c [cellq $c 5] [bit $word $c]]
-    }
+    lset written $event $word
 }
-append deck "
+append deck "* the interrupted write completes on word 5
+[words_vector written $written]foreach event [join $events]
+  let t = (\{\$event\}+1)*per
+  foreach c \$bits
+[check_cell w\{\$event\}_\{\$c\} 5 {written[{$event}]}]  end
+end
+
 [check_unwritten {{W 5 0}} $preset "$cycles*per-0.1n"]
 print errors compared
 .endc
@@ -1108,11 +1162,7 @@ $stop_sources
 
 .control
 save vdd clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xm.vss_a xm.wl$stop_row
-"
-for {set r 0} {$r < 16} {incr r} {
-    for {set c 0} {$c < 16} {incr c} { append deck "save v([cellq $c $r])\n" }
-}
-append deck "run
+[loop_lists {bits rows}][save_cells \$rows]run
 let half = v(vdd)\[0\]/2
 [period_control]let idle = $stop_idle
 let errors = 0
@@ -1133,53 +1183,39 @@ meas tran t_wl when v(xm.wl$stop_row)=\$&half rise=1 td=\$&t
 meas tran va_wl find v(xm.vss_a) at=t_wl
 let vssa_wl_mv = va_wl*1e3
 
-* read data: the written word in the normal range, the stored word in the
-* retention range; the read of cycle 1, or of cycle 0 in the retention range,
-* is timed on the bits that rise
+* Read data: the written word in the normal range, the stored word in the
+* retention range. The read of cycle 1, or of cycle 0 in the retention
+* range, is timed on the bits that rise. A write leaves dout at its reset
+* value, so cycle 0 shows nothing in the normal range.
 let read_cycle = 1 - (normal eq 0)
 let access = 0
-"
-for {set k 0} {$k < 2} {incr k} {
-    append deck "let t = idle+[expr {$k + 1}].5*per-0.2n\n"
-    append deck "let edge = idle+$k.5*per\n"
-    for {set i 0} {$i < 16} {incr i} {
-        set written [bit $stop_word $i]
-        set stored  [bit 0xAAAA $i]
-        append deck "meas tran r${k}_$i find v(dout$i) at=\$&t\n"
-        if {$k == 0} {
-            # a write leaves dout at its reset value
-            append deck "let expected = (normal eq 0)*$stored\n"
-        } else {
-            append deck "let expected = normal*$written + (normal eq 0)*$stored\n"
-        }
-        append deck "let errors = errors + ((r${k}_$i gt half) ne expected)\n"
-        append deck "let compared = compared + 1\n"
-        append deck "if expected gt 0 and read_cycle eq $k\n"
-        append deck "  meas tran a${k}_$i when v(dout$i)=\$&half rise=1 td=\$&edge\n"
-        append deck "  let delay = a${k}_$i - edge\n"
-        append deck "  let access = access + (delay - access)*(delay gt access)\n"
-        append deck "end\n"
-    }
-}
-append deck "
+foreach k 0 1
+  let t = idle+(\{\$k\}+1.5)*per-0.2n
+  let edge = idle+(\{\$k\}+0.5)*per
+  foreach i \$bits
+    meas tran r\{\$k\}_\{\$i\} find v(dout\{\$i\}) at=\$&t
+    let written = [bit_of [expr {$stop_word}] i]
+    let stored = [bit_of [expr {0xAAAA}] i]
+    let expected = normal*(\{\$k\} eq 1)*written + (normal eq 0)*stored
+    let errors = errors + ((r\{\$k\}_\{\$i\} gt half) ne expected)
+    let compared = compared + 1
+    let timed = expected gt 0 and read_cycle eq \{\$k\}
+    if timed
+      meas tran a\{\$k\}_\{\$i\} when v(dout\{\$i\})=\$&half rise=1 td=\$&edge
+      let delay = a\{\$k\}_\{\$i\} - edge
+      let access = access + (delay - access)*(delay gt access)
+    end
+  end
+end
+
 * every cell holds its word at the end
+[words_vector held $checker]let held\[$stop_row\] = normal*[expr {$stop_word}] + (normal eq 0)*[expr {[lindex $checker $stop_row]}]
 let t = idle+3*per-0.1n
-"
-for {set r 0} {$r < 16} {incr r} {
-    for {set c 0} {$c < 16} {incr c} {
-        set stored [bit [lindex $checker $r] $c]
-        if {$r == $stop_row} {
-            set written [bit $stop_word $c]
-            append deck "meas tran s${r}_$c find v([cellq $c $r]) at=\$&t\n"
-            append deck "let expected = normal*$written + (normal eq 0)*$stored\n"
-            append deck "let errors = errors + ((s${r}_$c gt half) ne expected)\n"
-            append deck "let compared = compared + 1\n"
-        } else {
-            append deck [check_cell s${r}_$c [cellq $c $r] $stored]
-        }
-    }
-}
-append deck "
+foreach r \$rows
+  foreach c \$bits
+[check_cell s\{\$r\}_\{\$c\} {{$r}} {held[{$r}]}]  end
+end
+
 let access_ns = access*1e9
 let time_points = length(time)
 print errors compared vssa_start_mv vssa_drift_mv vssa_wl_mv time_points
