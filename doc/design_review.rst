@@ -154,6 +154,12 @@ comparison.
      - not recorded
      - 0.8 min
      - ``signoff sim ... leakage --corner ff``
+   * - Model bench at tt and at ss (block runs of both ranges, the macro's
+       access pattern, the model in Icarus)
+     - not recorded
+     - 6.0 min each (361 and 360 s)
+     - development runs, ``signoff sim ... model --corner tt`` and
+       ``--corner ss``, the bench's own ``cpu_s``
    * - Whole CI run on this 8-core machine
      -
      - 432 min (25,817 s user, 105 s system)
@@ -484,9 +490,12 @@ run that covers it.
        and holds the search at every corner; at ss, -40 C, 1.08 V vddt
        reached 90 % of vdd 17.5 ns after the start (development run), and
        a flop that misses the first edge only delays the reset
-       synchroniser by a cycle. The slow corner at 0.95 V had not been run.
+       synchroniser by a cycle. The slowest point, ss, -40 C, 0.95 V, which
+       the sign-off does not run, was run once for this finding.
      - ``trim_supply`` at every corner (CI run of bfe54d7, 0 faulty
-       searches); ss, -40 C, 0.95 V in a development run, see below
+       searches). ``signoff sim signoff/quell.toml function --corner ss
+       --at vdd=0.95``: vddt at 90 % of vdd 33.3 ns after the start,
+       trim_done at 208 ns with code 1, no faulty search, 0 wrong bits
 
 The reviewer found no fault in the 23-edge search, the replica holding sae,
 the wen-gated precharge, the hold delays on the trim bus, the replica's
