@@ -520,3 +520,15 @@ operating point of a 2 ns transient without uic, which holds the cells at
 their preset words, with the array ground at 0 V as an access leaves it.
 That is the standby current at its start, above the settled figure, and the
 model says so.
+
+47. Retention entries of the model taken at the fast end of the range
+=====================================================================
+
+The first model bench simulated each range at the corner's supply held
+inside that range. At ss the corner's supply, 1.08 V, lies in both ranges,
+so the retention entries came from 1.08 V as well, the fast end of the
+retention range, and the comparison with the macro at the corner's own
+supply could not show it (design review, section 8, C1). The retention
+access at ss was 3.33 ns where the access bench gives 5.03 ns at 0.95 V.
+The other range is now simulated at its slow end, which gives 5.06 ns at
+ss, and an own row holds the model's retention access at ss as well as sf.
