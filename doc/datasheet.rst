@@ -333,9 +333,11 @@ its 400 samples.
 
 The table gives each row of the specification with its limit, its figure,
 where the figure was found and the view it was simulated on. Unless a row
-says otherwise, the figures come from the CI run of commit bfe54d7
+says otherwise, the figures come from the CI run of commit a765ff5
 (``.ci/run`` on a fresh clone, ``signoff run`` of ``signoff/quell.toml`` and
-``signoff/colio.toml``). In every bench that holds a bitline, the column
+``signoff/colio.toml``). Every circuit figure of that run equals the one of
+the earlier CI run of commit bfe54d7, from which the charts of this
+datasheet were drawn. In every bench that holds a bitline, the column
 periphery ``qs_colio`` is simulated as its extraction from the drawn core and
 the rest of the macro as schematic, and the sign-off table labels such
 figures "schematic". Those figures are marked "core extracted" here.
@@ -358,10 +360,10 @@ figures "schematic". Those figures are marked "core extracted" here.
      - met
    * - function
      - 0 errors
-     - no figure in the CI run
+     - 0 of 256 bits at every corner, code 1
      - all five corners
      - core extracted
-     - no figure, see below
+     - met
    * - access
      - 4.0 ns at 1.08 V
      - 3.52 ns
@@ -418,10 +420,10 @@ figures "schematic". Those figures are marked "core extracted" here.
      - missed
    * - model
      - 10 % on access
-     - no model yet
-     -
-     - model
-     - open
+     - 2.18 % (model 2.003 ns, macro 1.960 ns)
+     - fs, 1.32 V, 85 C
+     - model against core extracted
+     - met
    * - logic_bench
      - 0 failures
      - 0
@@ -486,10 +488,10 @@ the standby scheme. Their figures, from the same run, are given below.
      - met
    * - trim_supply
      - 0 faulty searches
-     - no figure in the CI run
+     - 0, code 1 after 10 cycles (11 at ss)
      - every corner
      - core extracted
-     - no figure, see below
+     - met
    * - write_directed
      - 1.5 ns
      - 0.505 ns
@@ -544,16 +546,22 @@ the standby scheme. Their figures, from the same run, are given below.
      - fs, sf
      - extracted
      - met
+   * - model_access
+     - 4.0 ns
+     - 3.33 ns, normal range at 1.08 V
+     - ss, -40 C
+     - model
+     - met
+   * - model_access_retention
+     - 10 ns
+     - 5.06 ns at 0.95 V (3.87 ns at sf)
+     - ss, -40 C
+     - model
+     - met
 
-The sign-off table of the CI run holds no figure for the function and
-trim_supply rows, because the fs run took the start-up edge of the
-trim_done pin for the end of the trim (``doc/failures.rst``, note 44,
-mended in the bench since). The project README quotes 0 errors at the other
-corners of that run and, at fs, 0 errors and a search of 10 cycles to
-code 1 from a development run of the mended bench. ``make function-tt`` on
-this revision, which drew the timing diagram, gave 0 errors and no trim
-fault at tt, with trim_done 94 ns into the run and code 1. The next whole
-CI run replaces these figures.
+The function bench writes and reads back eight words after the trim on
+transistors at every corner, and ``make function-tt``, which drew the
+timing diagram, gave the same result at tt.
 
 7. Characteristics over supply and temperature
 ==============================================
@@ -1049,6 +1057,11 @@ bench's read pattern and compares its access with the whole macro's, at
 the corner's own supply, word by word. The retention entries are therefore
 compared with the transistors only at sf, whose supply lies in that range.
 
+The table gives the parameters that the model bench wrote at each corner in
+the CI run of commit a765ff5, and the model's agreement with the whole
+macro. Range 0 is the normal range and range 1 the retention range; the
+bitline minima are in mV, the energies in pJ.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 14 14 14 14 14
@@ -1059,60 +1072,78 @@ compared with the transistors only at sf, whose supply lies in that range.
      - ff
      - sf
      - fs
+   * - supply_v_0, supply_v_1
+     - 1.20, 0.95
+     - 1.08, 0.95
+     - 1.32, 0.95
+     - 1.08, 0.95
+     - 1.32, 0.95
    * - access_ns_0
-     -
-     -
-     -
-     -
-     -
+     - 2.20
+     - 3.33
+     - 1.45
+     - 2.66
+     - 2.00
    * - access_ns_1
-     -
-     -
-     -
-     -
-     -
-   * - bitline_mv_0_3
-     -
-     -
-     -
-     -
-     -
-   * - bitline_mv_1_3
-     -
-     -
-     -
-     -
-     -
-   * - trim_write_r_c, lowest passing code
-     -
-     -
-     -
-     -
-     -
-   * - user_write_r_c, lowest passing code
-     -
-     -
-     -
-     -
-     -
-   * - standby_ua_0
-     -
-     -
-     -
-     -
-     -
+     - 3.83
+     - 5.06
+     - 2.93
+     - 3.87
+     - 3.87
+   * - bitline_mv_0_c, codes 0 to 3
+     - -20, -103, -173, -253
+     - -14, -96, -160, -235
+     - -22, -111, -185, -272
+     - -18, -91, -151, -223
+     - -22, -115, -195, -279
+   * - bitline_mv_1_c, codes 0 to 3
+     - -16, -82, -137, -201
+     - -16, -84, -141, -207
+     - -16, -80, -133, -196
+     - -16, -80, -132, -197
+     - -15, -83, -140, -203
+   * - trim_write, lowest passing code, ranges 0 and 1
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - user_write, lowest passing code, ranges 0 and 1
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - standby_ua_0, standby_ua_1
+     - 19.6 nA, 10.7 nA
+     - 1.4 nA, 0.8 nA
+     - 42.7 nA, 9.7 nA
+     - 5.7 nA, 3.4 nA
+     - 282.6 nA, 213.1 nA
    * - read_pj_0, write_pj_0
-     -
-     -
-     -
-     -
-     -
-   * - Access against the extracted transistors
-     -
-     -
-     -
-     -
-     -
+     - 5.93, 5.16
+     - 4.69, 4.71
+     - 7.22, 6.33
+     - 4.56, 4.04
+     - 7.49, 6.55
+   * - read_pj_1, write_pj_1
+     - 3.64, 3.19
+     - 3.57, 3.16
+     - 3.65, 3.17
+     - 3.48, 3.13
+     - 3.81, 3.29
+   * - Access against the macro, worst word
+     - 0.73 %
+     - 1.33 %
+     - 1.62 %
+     - 1.92 %
+     - 2.18 %
+
+Every write passes at every code in both ranges at the nominal corners, so
+the trim in the model stops at code 0 and keeps code 1, as the transistors
+do in the function bench. The model's energy at tt, 1.2 V (5.93 pJ a read,
+5.16 pJ a write, 5.55 pJ for the pair's mean) lies within 2 % of the energy
+bench's 5.48 pJ. The standby figures are the upper bounds described above.
 
 12. Known limits
 ================
@@ -1149,8 +1180,9 @@ written. The sign-off prints each of them in every run.
        bitline wire estimate assumes a logic-rule cell. The cell has to be
        drawn at the core's pitch, or the core narrowed, before the two agree
    * - ci_cost
-     - The whole CI run took 67.6 minutes and 432 CPU minutes on 8 cores,
-       above the aims of 60 minutes and 300 CPU minutes
+     - The whole CI run of a765ff5 took 57.1 minutes and 393 CPU minutes on
+       8 cores, above the plan's 300 CPU minutes and twice the
+       specification's aim of 30 minutes
 
 The access_stretch and leakage_stretch rows are missed (3.52 ns against
 2.5 ns and 2.78 nA against 0.5 nA) and gate nothing. Input setup and hold

@@ -160,19 +160,24 @@ comparison.
      - 6.0 min each (361 and 360 s)
      - development runs, ``signoff sim ... model --corner tt`` and
        ``--corner ss``, the bench's own ``cpu_s``
+   * - Model bench in the CI run, each of the five corners
+     - not recorded
+     - 5.9 to 6.4 min (355 to 384 s)
+     - the bench's own ``cpu_s``, CI run of a765ff5
    * - Whole CI run on this 8-core machine
      -
-     - 432 min (25,817 s user, 105 s system)
-     - ``.ci/run`` on a fresh clone of bfe54d7 with ``../shared`` beside
-       it and an empty HOME, wall time 67.6 min, with one more function run
-       beside it for 26 of those minutes
+     - 393 min (23,494 s user, 92 s system)
+     - ``.ci/run`` on a fresh clone of a765ff5 with ``../shared`` beside
+       it and an empty HOME, wall time 57.1 min. The run of bfe54d7 took
+       432 min and 67.6 min with one more function run beside it for 26 of
+       those minutes
 
 The write sample costs more than in the first cut although it no longer runs
 the chosen code twice, because the extracted periphery adds about 180 fF of
 wiring on many more nodes. Its 400 samples are the largest item of the CI
-run, ahead of the five function runs. The whole run is above the aims of
-60 minutes and 300 CPU minutes; the write samples and the extracted core's
-wiring are the next places to cut.
+run, ahead of the five function runs and the five model runs. The whole
+run is within the 60 minutes of the plan but above its 300 CPU minutes; the
+write samples and the extracted core's wiring are the next places to cut.
 
 4 Changes since the plan
 ========================
@@ -459,7 +464,9 @@ run that covers it.
        sf. The comparison still covers the corner's own range alone, and
        so the retention entries are compared with the macro only at sf.
      - ``model`` row at every corner, ``model_access_retention`` at ss and
-       sf. Figures in the README from the CI run.
+       sf. CI run of a765ff5: retention access of the model 5.06 ns at ss,
+       0.95 V, -40 C, against 5.03 ns in the access bench; agreement with
+       the macro 0.73 to 2.18 %.
    * - C2
      - qs_tpower latches the range from rsel when its done latch sets, up
        to 23 edges after the logic recorded the range at reset release. If

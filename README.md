@@ -57,20 +57,18 @@ trim search.
 ## 2 Results
 
 The table gives each row of the specification with its limit and its worst
-figure over the corners that the row names. The figures come from the CI run
-of the revision before the last (`.ci/run` on a fresh clone, commit bfe54d7,
-`signoff run signoff/quell.toml`), except where a row says otherwise. In
-every bench that holds a bitline the column periphery `qs_colio` is its
-extraction from the drawn core and the rest of the macro is schematic
-(signoff labels such figures "schematic"); the noise-margin, retention and
-offset benches are schematic alone. The model rows come from development
-runs of the model bench (`signoff sim signoff/quell.toml model --corner X`)
-on the last revision.
+figure over the corners that the row names. The figures come from the CI
+run of commit a765ff5 (`.ci/run` on a fresh clone, `signoff run
+signoff/quell.toml`). In every bench that holds a bitline the column
+periphery `qs_colio` is its extraction from the drawn core and the rest of
+the macro is schematic (signoff labels such figures "schematic"); the
+noise-margin, retention and offset benches are schematic alone, and the
+model rows compare the model with the macro whose core is extracted.
 
 | Row | Limit | Figure | Worst at | View | State |
 |---|---|---|---|---|---|
 | function_typical | 0 errors | 0 of 256 bits, code 1 | tt | core extracted | met |
-| function | 0 errors | 0 at every corner (fs from a development run of the last revision's bench: the CI run of bfe54d7 took a glitch of trim_done at the start for the end of the trim, doc/failures.rst note 44) | all five corners | core extracted | met |
+| function | 0 errors | 0 at every corner | all five corners | core extracted | met |
 | access | 4.0 ns at 1.08 V | 3.52 ns | ss, 85 C | core extracted | met |
 | access_retention | 10 ns at 0.95 V | 5.03 ns | ss, -40 C | core extracted | met |
 | read_snm | 50 mV, mean - 3 sigma of 40 | 74.8 mV | fs, 0.95 V | schematic | met |
@@ -79,10 +77,10 @@ on the last revision.
 | half_select | 0 flips | 0 | all | core extracted | met |
 | read_disturb | 0 flips | 0 | all | core extracted | met |
 | leakage | 1.5 nA per bit | 2.78 nA | ff, 85 C | core extracted | missed, pending |
-| energy | 3 pJ | 5.48 pJ at code 1, after the trim on transistors (development run) | tt | core extracted | missed, pending |
-| model | 10 % | 2.18 % (model 2.003 ns, macro 1.960 ns) | fs | model against core extracted | met |
+| energy | 3 pJ | 5.48 pJ at code 1, after the trim on transistors | tt | core extracted | missed, pending |
+| model | 10 % | 2.18 % (model 2.003 ns, macro 1.960 ns); 0.73 % at tt | fs | model against core extracted | met |
 | logic_bench, logic_reset | 0 | 0, 0 | Icarus | RTL | met |
-| flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 3.09 ns, 0.052 ns (trim logic unchanged since the first cut, whose CI run made them) | kit slow and fast | routed | met |
+| flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 3.09 ns, 0.052 ns | kit slow and fast | routed | met |
 | access_stretch (stretch) | 2.5 ns | 3.52 ns | ss, 85 C | core extracted | missed |
 | leakage_stretch (stretch) | 0.5 nA | 2.78 nA | ff, 85 C | core extracted | missed |
 
@@ -91,7 +89,7 @@ scheme.
 
 | Row | Limit | Figure | Worst at | View | State |
 |---|---|---|---|---|---|
-| trim_supply | 0 faulty searches | 0, the search 10 or 11 cycles to code 1 (fs as above) | all five corners | core extracted | met |
+| trim_supply | 0 faulty searches | 0, the search 10 or 11 cycles to code 1 | all five corners | core extracted | met |
 | reset_write | 0 errors | 0 | tt, ff | core extracted | met |
 | write_directed | 1.5 ns | 0.50 ns | ss, 0.95 V | core extracted | met |
 | retention | 50 mV, mean - 3 sigma of 40 | 111.4 mV | sf, 0.95 V | schematic | met |
@@ -100,7 +98,7 @@ scheme.
 | sa_read | 0 wrong reads, 10 samples at tt | 0 (ss and fs in development runs: 0) | all | core extracted | met |
 | colio_kick (signoff/colio.toml) | -300 to -150 mV | -165.4 to -274.0 mV | sf, fs | extracted | met |
 | model_access | 4.0 ns | 3.33 ns, normal range at 1.08 V | ss, -40 C | model | met |
-| model_access_retention | 10 ns | 5.06 ns at 0.95 V | ss, -40 C | model | met |
+| model_access_retention | 10 ns | 5.06 ns at 0.95 V (3.87 ns at sf) | ss, -40 C | model | met |
 
 The drawn core passes the kit's DRC deck and LVS (`signoff run
 signoff/colio.toml`, SIGNOFF PASS), and is described in `doc/colio.rst`.
