@@ -71,6 +71,15 @@ proc model_settings {} {
     }
 }
 
+# bit 0 of row r of column 0 as the access bench presets it, the trim row 0
+proc preset_bit {r} {
+    global words
+    if {[dict exists $words $r]} {
+        return [expr {[scan [dict get $words $r] %x] & 1}]
+    }
+    return [expr {$r % 2 == 0 && $r < 16}]
+}
+
 proc period_of {range} {
     return [expr {$range ? 20e-9 : 10e-9}]
 }
@@ -79,14 +88,11 @@ proc period_of {range} {
 # Runs
 #------------------------------------------------------------------------------
 
-proc spiceinit {} {
-    global kit
-    set init [open .spiceinit w]
-    puts $init "set num_threads=1"
-    foreach library {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
-        puts $init "osdi '[file join $kit libs.tech ngspice osdi $library]'"
-    }
-    close $init
+proc read_text {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
 }
 
 # One ngspice run in the bench folder; returns its log.
@@ -99,10 +105,7 @@ proc simulate {name lines} {
     if {[catch {exec ngspice -b $name.sp > $name.log 2> $name.err} message]} {
         fail "ngspice failed on $name: $message (see $env(SIGNOFF_DIR)/$name.log)"
     }
-    set log [open $name.log]
-    set text [read $log]
-    close $log
-    return $text
+    return [read_text $name.log]
 }
 
 proc includes {files} {
@@ -193,7 +196,7 @@ proc pin {name levels} {
 }
 
 proc slice {range loads} {
-    global supply first pattern timed_rows words tr
+    global supply first pattern tr
     set vr  $supply($range)
     set per [period_of $range]
     set cycles [expr {$first + [llength $pattern] + 1}]
@@ -256,10 +259,7 @@ proc slice {range loads} {
 
     # column 0 preset as in the access bench
     for {set r 0} {$r < 17} {incr r} {
-        set q [expr {$r % 2 == 0 && $r < 16}]
-        if {[dict exists $words $r]} {
-            set q [expr {[scan [dict get $words $r] %x] & 1}]
-        }
+        set q [preset_bit $r]
         lappend lines ".ic v(xs.xcol0.xcol.xc$r.q)=[expr {$q * $vr}] v(xs.xcol0.xcol.xc$r.qb)=[expr {(1 - $q) * $vr}]"
     }
     lappend lines ".tran 20p [expr {$cycles * $per}] 0 0.2n uic"
@@ -277,7 +277,7 @@ proc slice {range loads} {
     foreach {k row} $reads {
         set from [expr {($k + 0.5) * $per - 1e-9}]
         set end  [expr {($k + 1.5) * $per - 0.2e-9}]
-        set bit  [expr {[scan [dict get $words $row] %x] & 1}]
+        set bit  [preset_bit $row]
         lappend control "meas tran edge$k when v(clk)=$half rise=1 td=$from"
         lappend control "meas tran bit$k find v(dout0) at=$end"
         lappend control "let errors = errors + ([expr {$bit ? "bit$k lt $half" : "bit$k gt $half"}])"
@@ -361,7 +361,7 @@ proc slice {range loads} {
 # on the trim row with the trim-mode pulse, then on a user row with the
 # normal pulse. The bitline minimum of each code comes from the user run.
 proc write_path {range} {
-    global supply period t_edge trim_row user_row codes max_cycles
+    global supply period t_edge trim_row user_row codes
     set vr $supply($range)
     set period [period_of $range]
     set writes {{0 3} {1 0} {0 0} {1 1} {0 1} {1 2} {0 2} {1 3} {0 3}}
@@ -414,9 +414,7 @@ proc write_path {range} {
 
 proc transistors {} {
     global env root
-    set f [open [file join $root bench access.sp]]
-    set text [read $f]
-    close $f
+    set text [read_text [file join $root bench access.sp]]
     set lines [list "Model reference: access pattern on the macro" \
         ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
     foreach line [lrange [split $text \n] 1 end] {
@@ -457,10 +455,7 @@ proc model_run {range} {
     if {[catch {exec vvp -n model.vvp +qs_params=model.params +range=$range > icarus.log 2>@1} message]} {
         fail "the model run failed: $message (see icarus.log)"
     }
-    set f [open icarus.log]
-    set text [read $f]
-    close $f
-    if {[catch {modelfig::model_reads $text} reads]} {
+    if {[catch {modelfig::model_reads [read_text icarus.log]} reads]} {
         fail $reads
     }
     return $reads
@@ -473,9 +468,7 @@ proc model_run {range} {
 # the view of the column periphery that the sign-off handed over
 proc periphery {} {
     global env
-    set f [open $env(SIGNOFF_NETLIST)]
-    set text [read $f]
-    close $f
+    set text [read_text $env(SIGNOFF_NETLIST)]
     return [expr {[regexp -line {^\* qs_colio, extracted} $text] ? "extracted" : "schematic"}]
 }
 
@@ -507,7 +500,7 @@ proc write_params {table} {
 #------------------------------------------------------------------------------
 
 proc model_main {} {
-    global env own timed_rows words codes
+    global env own timed_rows words
     model_settings
     cd $env(SIGNOFF_DIR)
     spiceinit
@@ -544,13 +537,11 @@ proc model_main {} {
     puts [format "macro_access_ns = %.4f" [lindex $measured [lindex $worst 1]]]
 
     # the parameters as the model takes them
-    set f [open model.params]
-    foreach line [split [read $f] \n] {
+    foreach line [split [read_text model.params] \n] {
         if {[regexp {^(\w+_\d+)\s+(\S+)$} $line -> name value]} {
             puts "$name = $value"
         }
     }
-    close $f
 }
 
 if {[catch model_main message]} {

@@ -457,18 +457,23 @@ proc parse_results {text {repeat 0}} {
     return $result
 }
 
-proc main {arguments} {
-    global env kit mode
-    settings $arguments
-
-    cd $env(SIGNOFF_DIR)
-
+# one simulator thread and the kit's compiled models, in the run folder
+proc spiceinit {} {
+    global kit
     set init [open .spiceinit w]
     puts $init "set num_threads=1"
     foreach library {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
         puts $init "osdi '[file join $kit libs.tech ngspice osdi $library]'"
     }
     close $init
+}
+
+proc main {arguments} {
+    global env mode
+    settings $arguments
+
+    cd $env(SIGNOFF_DIR)
+    spiceinit
 
     set deck [open write.sp w]
     puts $deck [join [concat [netlist] [list ""] [control]] \n]

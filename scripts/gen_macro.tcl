@@ -23,6 +23,18 @@ proc names {prefix n} {
     return $out
 }
 proc rule {} { return "* [string repeat - 76]" }
+proc write_netlist {name text} {
+    set out [open [file join $::dir $name] w]
+    puts -nonewline $out $text
+    close $out
+}
+
+# column i of the array, wired as in the macro
+proc column {i} {
+    return [format "Xcol%-2d [names wl 17]\n" $i][join [list \
+        "+      pch_n wen kick d_l$i code0 code1 sae user rst_b rd$i dout$i" \
+        "+      vdd_column vdd_cells vdd_output vss_a vss qs_column"] \n]\n
+}
 
 #------------------------------------------------------------------------------
 # qs_decoder.spice
@@ -93,9 +105,7 @@ Xd16  row16_n wl16 vdd vss qs_wldrv
 
 .ends qs_decoder
 "
-set out [open [file join $dir qs_decoder.spice] w]
-puts -nonewline $out $text
-close $out
+write_netlist qs_decoder.spice $text
 
 #------------------------------------------------------------------------------
 # qs_macro.spice
@@ -214,11 +224,8 @@ Xcact  act   vss cparasitic c=8f
 [rule]
 "
 set core $text
-set text $core
 foreach i [range 16] {
-    append text [format "Xcol%-2d [names wl 17]\n" $i]
-    append text "+      pch_n wen kick d_l$i code0 code1 sae user rst_b rd$i dout$i\n"
-    append text "+      vdd_column vdd_cells vdd_output vss_a vss qs_column\n"
+    append text [column $i]
 }
 set footers "
 [rule]
@@ -230,9 +237,7 @@ foreach i [range 16] {
 }
 append footers "Xvar   vss_a act vdd_footer vss qs_vssa\n"
 append text $footers "\n.ends qs_macro\n"
-set out [open [file join $dir qs_macro.spice] w]
-puts -nonewline $out $text
-close $out
+write_netlist qs_macro.spice $text
 
 #------------------------------------------------------------------------------
 # qs_slice.spice
@@ -253,14 +258,16 @@ set head "* [string repeat = 76]
 + vdd vdd_cells vdd_footer vdd_column vdd_decoder vdd_output vdd_replica vss
 + params: c_wl=0 c_pch=0 c_wen=0 c_kick=0 c_code=0 c_sae=0 c_user=0 c_rst=0 c_vssa=0
 "
-set body [string range $core [string first "\n[rule]\n* clock and reset buffers" $core] end]
-set body [string map {"Xrep   rwl pch_n trip vdd_column vdd_cells vss_a vss qs_replica"
-                      "Xrep   rwl pch_n trip vdd_replica vdd_replica vss_a vss qs_replica"} $body]
-set text "$head$body"
-append text "Xcol0  [names wl 17]
-+      pch_n wen kick d_l0 code0 code1 sae user rst_b rd0 dout0
-+      vdd_column vdd_cells vdd_output vss_a vss qs_column
-
+set start   [string first "\n[rule]\n* clock and reset buffers" $core]
+set replica "Xrep   rwl pch_n trip vdd_column vdd_cells vss_a vss qs_replica"
+if {$start < 0 || [string first $replica $core] < 0} {
+    puts stderr "gen_macro: the macro text no longer has the lines that the slice edits"
+    exit 1
+}
+set body [string map [list $replica \
+    "Xrep   rwl pch_n trip vdd_replica vdd_replica vss_a vss qs_replica"] \
+    [string range $core $start end]]
+set text "$head$body[column 0]
 * inputs of columns 1 to 15
 "
 foreach row [range 17] {
@@ -274,6 +281,4 @@ Xlc1    code1  vss cparasitic c={15*c_code}
 $footers
 .ends qs_slice
 "
-set out [open [file join $dir qs_slice.spice] w]
-puts -nonewline $out $text
-close $out
+write_netlist qs_slice.spice $text
