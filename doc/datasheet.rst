@@ -1180,7 +1180,7 @@ written. The sign-off prints each of them in every run.
        bitline wire estimate assumes a logic-rule cell. The cell has to be
        drawn at the core's pitch, or the core narrowed, before the two agree
    * - ci_cost
-     - The whole CI run of a765ff5 took 57.1 minutes and 393 CPU minutes on
+     - The whole CI run of 0f5beca took 59.8 minutes and 409 CPU minutes on
        8 cores, above the plan's 300 CPU minutes and twice the
        specification's aim of 30 minutes
 

@@ -166,9 +166,10 @@ comparison.
      - the bench's own ``cpu_s``, CI run of a765ff5
    * - Whole CI run on this 8-core machine
      -
-     - 393 min (23,494 s user, 92 s system)
-     - ``.ci/run`` on a fresh clone of a765ff5 with ``../shared`` beside
-       it and an empty HOME, wall time 57.1 min. The run of bfe54d7 took
+     - 409 min (24,439 s user, 101 s system)
+     - ``.ci/run`` on a fresh clone of 0f5beca with ``../shared`` beside
+       it and an empty HOME, wall time 59.8 min (a765ff5: 393 min and
+       57.1 min, with the same figures). The run of bfe54d7 took
        432 min and 67.6 min with one more function run beside it for 26 of
        those minutes
 
