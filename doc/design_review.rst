@@ -24,8 +24,11 @@ The table gives each finding, its severity, the fix and its coverage.
    * - R1
      - Code 3 on a bare 17-cell bitline takes it to -414 mV at 1.32 V
      - serious
-     - cap_cmim padding to vss on every data and replica bitline
-     - ``bitline`` row, every corner at 0.95 and 1.32 V. Met at every corner: -175 mV (ff, 0.95 V) to -266 mV (ss, 1.32 V), development run ``signoff sim signoff/quell.toml bitline``, schematic with estimated wire and the sense amplifiers in place.
+     - The plan put cap_cmim padding to vss on every data and replica
+       bitline. None was built: the sense amplifier's input gates and the
+       wire loaded the bitline instead (plan, section 8), and in the third
+       revision the boost bank's own units set the kick depth
+     - ``bitline`` row, every corner at 0.95 and 1.32 V. First cut: -175 mV (ff, 0.95 V) to -266 mV (ss, 1.32 V), development run ``signoff sim signoff/quell.toml bitline``, schematic with estimated wire and the sense amplifiers in place. Later figures are in the README's results table.
    * - R2
      - Facing bitlines kicked together lose their coupling from Cbl
      - serious

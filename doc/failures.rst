@@ -41,7 +41,7 @@ lines.
 ====================================
 
 A bit never written read as X and spread into the gate netlist's state. The
-gate-level run uses ``+resolve_reads``, which makes an unwritten bit read 0
+gate-level run uses ``+qs_resolve_reads``, which makes an unwritten bit read 0
 as a sense amplifier would.
 
 6. Undriven outputs after synthesis

@@ -150,13 +150,29 @@ transistors), outside CI, with results in `build/crossings/`:
 
 ## 5 Tools
 
-The project needs ngspice (45, with XSPICE and d_cosim), xschem, Icarus
-Verilog, Yosys, Magic, KLayout and netgen, Tcl 8.6 with tcltest, ImageMagick
-for the layout picture, the IHP SG13G2 kit under `$PDK_ROOT`,
-the stock OpenROAD flow for the trim logic, and `signoff`, the sign-off
-command, which judges every row of the specification. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. Items not met yet are listed in
-`signoff/pending`, which CI prints.
+The project needs the tools below on the `PATH`, the IHP SG13G2 kit under
+`$PDK_ROOT` (`ihp-sg13g2`), the stock OpenROAD flow under `$FLOW_HOME` for
+the trim logic, and `signoff`, the sign-off command. The versions are those
+that the last CI run used.
+
+| Tool | Version | Used for |
+|---|---|---|
+| ngspice | 45, with XSPICE and d_cosim | every bench |
+| xschem | 3.4.7 (the schematics carry the 3.4.8 file header) | netlists of the leaf cells |
+| Magic | 8.3.629 | the drawn core and its extraction |
+| Netgen | 1.5.321 | LVS |
+| KLayout | 0.30.8 | DRC |
+| Icarus Verilog | 13.0 | trim logic, model and co-simulation |
+| Yosys | 0.69 | synthesis of the trim logic |
+| Tcl | 8.6 with tcllib and tcltest | scripts, command benches and unit tests |
+| ImageMagick | 7.1 | the layout picture |
+
+The distribution's packages may be older than these or missing: Debian
+offers ngspice 44.2, Icarus 12.0 and xschem 3.4.4, and no Magic at all.
+`.ci/run` installs a missing tool from the distribution where it can, and
+stops with a message that names the tool when it cannot, or when ngspice is
+older than release 45. `signoff` has no package and must be installed
+apart.
 
 ## 6 Layout of the sources
 
