@@ -532,3 +532,25 @@ supply could not show it (design review, section 8, C1). The retention
 access at ss was 3.33 ns where the access bench gives 5.03 ns at 0.95 V.
 The other range is now simulated at its slow end, which gives 5.06 ns at
 ss, and an own row holds the model's retention access at ss as well as sf.
+
+48. Cold access samples stopped by the time step
+================================================
+
+At ss, -40 C, 0.95 V (passives bcs) three of six access mismatch samples
+stopped with "timestep too small" at an internal node of a kit buffer in
+the bench, in the run that followed a failed operating point. The first
+repeat without KLU, at the sign-off tolerance of 1e-3, stopped in sample 1
+at 53.1 ns with a step of 2.5e-22 s on ``xbrst_n.net1``, the reset driver's
+inner node, 3 ns after the clock edge of the first read. So KLU is not the
+cause. With the gear method at reltol=1e-4 all seven runs (the nominal one
+and six samples) finished, with access times of 4.76 to 5.00 ns, at about
+6.7 CPU minutes a run against 4.3 minutes at 1e-3. At ss, -40 C, 1.32 V,
+where one sample of six had stopped, all seven runs at 1e-4 finished too
+(1.95 to 2.00 ns). The cause is therefore
+the step control at the looser tolerance. The most likely mechanism, not
+shown by a run, is that the buffer's inner node, which carries almost no
+charge, takes a step from which Newton cannot recover when the macro's
+first read couples into the pin through the input driver's gate. ``make crossings``
+now runs at reltol=1e-4 through the ``reltol`` entry of ``[vars]`` in
+``signoff/quell.toml``, and the sign-off runs keep 1e-3, since no CI run
+has stopped.
