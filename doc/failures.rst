@@ -542,7 +542,9 @@ the bench, in the run that followed a failed operating point. The first
 repeat without KLU, at the sign-off tolerance of 1e-3, stopped in sample 1
 at 53.1 ns with a step of 2.5e-22 s on ``xbrst_n.net1``, the reset driver's
 inner node, 3 ns after the clock edge of the first read. So KLU is not the
-cause. With the gear method at reltol=1e-4 all seven runs (the nominal one
+cause. These repeats were development runs of the access bench alone at the
+crossing, with 6 samples and the solver options changed in an uncommitted
+copy of the configuration. With the gear method at reltol=1e-4 all seven runs (the nominal one
 and six samples) finished, with access times of 4.76 to 5.00 ns, at about
 6.7 CPU minutes a run against 4.3 minutes at 1e-3. At ss, -40 C, 1.32 V,
 where one sample of six had stopped, all seven runs at 1e-4 finished too
