@@ -12,21 +12,18 @@ module energy_pins (
     output wire we, pattern_done
 );
 
-    localparam int LENGTH = 8;
+    localparam int LENGTH = 5;
 
     logic [3:0]  address [LENGTH];
     logic [15:0] data    [LENGTH];
     logic        write   [LENGTH];
 
     initial begin
-        address[ 0] = 4'd0 ;  data[ 0] = 16'h5555;  write[ 0] = 1'b1;
-        address[ 1] = 4'd15;  data[ 1] = 16'h6996;  write[ 1] = 1'b0;
-        address[ 2] = 4'd5 ;  data[ 2] = 16'hAAAA;  write[ 2] = 1'b1;
-        address[ 3] = 4'd10;  data[ 3] = 16'h9669;  write[ 3] = 1'b0;
-        address[ 4] = 4'd3 ;  data[ 4] = 16'h5555;  write[ 4] = 1'b1;
-        address[ 5] = 4'd12;  data[ 5] = 16'h9669;  write[ 5] = 1'b0;
-        address[ 6] = 4'd6 ;  data[ 6] = 16'hAAAA;  write[ 6] = 1'b1;
-        address[ 7] = 4'd9 ;  data[ 7] = 16'h6996;  write[ 7] = 1'b0;
+        address[ 0] = 4'd0 ;  data[ 0] = 16'h9669;  write[ 0] = 1'b0;
+        address[ 1] = 4'd0 ;  data[ 1] = 16'h5555;  write[ 1] = 1'b1;
+        address[ 2] = 4'd15;  data[ 2] = 16'h6996;  write[ 2] = 1'b0;
+        address[ 3] = 4'd5 ;  data[ 3] = 16'hAAAA;  write[ 3] = 1'b1;
+        address[ 4] = 4'd10;  data[ 4] = 16'h9669;  write[ 4] = 1'b0;
     end
 
     // -1 until trim_done is seen at a falling edge, then the access index

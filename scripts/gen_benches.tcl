@@ -807,41 +807,51 @@ write_file leakage.sp $deck
 #------------------------------------------------------------------------------
 # energy.sp
 #------------------------------------------------------------------------------
-# A one-cycle reset, then the synthesised trim logic on transistors behind
-# its supply gate, as in the function bench. Writes and reads of
-# complementary words at changing addresses start at the first falling edge
-# after trim_done, at the code the trim chose.
+# The run starts from the state that a trim leaves, as the leakage bench
+# does: search done and retained at code 3, the logic's header off, reset
+# released. Code 3 kicks deepest, so the figure bounds every code that a
+# trim can choose. The trim itself runs on transistors in the function
+# bench. Writes and reads of complementary words at changing addresses start
+# at the first falling edge, after a warm-up read that leaves every dout bit
+# at the complement of the first read's.
 #
 # The deck carries copies of qs_macro and qs_column in which each block
 # group has a supply port of its own, fed from its own source, so that the
 # energy is split by group. The column periphery (qs_colio) is the drawn
-# core and is simulated as its extraction, so it stays one group. What no
+# core and is simulated as its extraction, so it stays one group, and the
+# sense amplifiers are metered apart inside it by their share of sae. What no
 # rule names stays on vdd, the rest.
+set energy_warmup {{R 0 0x9669}}
 set energy_pattern {
     {W 0  0x5555} {R 15 0x6996} {W 5  0xAAAA} {R 10 0x9669}
-    {W 3  0x5555} {R 12 0x9669} {W 6  0xAAAA} {R 9  0x6996}
 }
 
 # printed groups: cells and array ground switch, column periphery
-# (precharge, write drivers, boost banks, sense amplifiers), sae and
-# control drivers with the replica, decoder and wordline drivers, input
-# latches and trim mux, output latches and pin drivers, trim logic with its
-# supply gate
-set energy_groups {array periphery control decoder input output trim}
+# (precharge, write drivers, boost banks, sense amplifiers), sae drivers
+# with the sae lines, the rest of the control with the replica, decoder and
+# wordline drivers, input latches and trim mux, output latches and pin
+# drivers, trim logic with its supply gate
+set energy_groups {array periphery sense control decoder input output trim}
 
-# instance name pattern, then a group or a subcircuit to meter inside
+# instance name pattern, then a group, or a subcircuit to meter inside
+# (with the group that its own supply joins)
 set energy_rules {
     qs_macro {
         {^Xcol[0-9]+$}                          {cell qs_column}
+        {^Xctl$}                                {cell qs_ctrl control}
+        {^Xsae[0-9]+$}                          sense
         {^Xdec$}                                decoder
         {^Xva(r|[0-9]+)$}                       array
-        {^X(ctl|rep|ckb|ckn|ckl|rst|usr|cd0|cd1)$} control
+        {^X(rep|ckb|ckn|ckl|rst|usr|cd0|cd1)$}  control
         {^X(h|t|m|l)[a-z]*[0-9]*$}              input
     }
     qs_column {
         {^Xcol$}                                array
         {^Xio$}                                 periphery
         {^Xout$}                                output
+    }
+    qs_ctrl {
+        {^Xsae[0-9]+$}                          sense
     }
 }
 
@@ -877,9 +887,28 @@ proc read_subckts {directory} {
     return $subckts
 }
 
+# Supply nodes (vdd*) of an instance line, between its name and its
+# subcircuit, moved to the port of a group
+proc regroup {words group instance cell} {
+    set at 0
+    set found 0
+    foreach word $words {
+        if {$at > 0 && $at < [llength $words] - 1 && [regexp {^vdd} $word]} {
+            lset words $at vgroup_$group
+            set found 1
+        }
+        incr at
+    }
+    if {!$found} {
+        error "energy.sp: $instance in $cell has no supply node"
+    }
+    return $words
+}
+
 # Copy of CELL named CELL_metered, with a supply port vgroup_<group> for
-# every group. An instance that a rule gives a group takes that port in place of
-# each of its supply nodes (vdd*); one given a cell takes the copy of it.
+# every group. An instance that a rule gives a group takes that port in place
+# of each of its supply nodes; one given a cell takes the copy of it, and
+# its own supply nodes the port of the group that the rule adds, if any.
 proc metered {subckts cell rules groups} {
     if {![dict exists $subckts $cell]} {
         error "energy.sp: no subcircuit $cell in the SPICE levels"
@@ -898,6 +927,13 @@ proc metered {subckts cell rules groups} {
                 }
             }
         }
+        set group [expr {[lindex $rule 0] eq "cell" ? [lindex $rule 2] : $rule}]
+        if {$group ne "" && $group ni $groups} {
+            error "energy.sp: no group $group"
+        }
+        if {$group ne ""} {
+            set words [regroup $words $group $instance $cell]
+        }
         if {$rule eq ""} {
             append body "$line\n"
         } elseif {[lindex $rule 0] eq "cell"} {
@@ -908,21 +944,6 @@ proc metered {subckts cell rules groups} {
             set words [concat [lrange $words 0 end-1] $supplies ${inner}_metered]
             append body "[wrap $words]\n"
         } else {
-            if {$rule ni $groups} {
-                error "energy.sp: no group $rule"
-            }
-            set at 0
-            set found 0
-            foreach word $words {
-                if {$at > 0 && $at < [llength $words] - 1 && [regexp {^vdd} $word]} {
-                    lset words $at vgroup_$rule
-                    set found 1
-                }
-                incr at
-            }
-            if {!$found} {
-                error "energy.sp: $instance in $cell has no supply node"
-            }
             append body "[wrap $words]\n"
         }
     }
@@ -934,8 +955,11 @@ set spicedir [file join [file dirname [file dirname [file normalize [info script
 set subckts [read_subckts $spicedir]
 set supplies [lmap group $energy_groups {set group vgroup_$group}]
 
-# longest search (code 3 failing) and the pattern
-set longest 40
+# The stimulus starts at the first falling edge, so the first access is
+# taken at cycle 1, and the run ends with the last access's window.
+set energy_accesses [concat $energy_warmup $energy_pattern]
+set warmup [llength $energy_warmup]
+set first [expr {1 + $warmup}]
 set accesses [llength $energy_pattern]
 set deck [header "energy.sp    Energy per access, writes and reads alternating"]
 set macro [macro]
@@ -945,15 +969,21 @@ if {![regsub { qs_macro\n} $macro "\n+ [lrange $supplies 0 end-1] qs_macro_meter
 append deck "
 * copies of the macro levels with a supply for each block group
 "
-foreach cell {qs_column qs_macro} {
+foreach cell {qs_ctrl qs_column qs_macro} {
     append deck "[metered $subckts $cell $energy_rules [lrange $energy_groups 0 end-1]]\n"
 }
 foreach group $energy_groups {
     append deck "Vgroup_$group vgroup_$group 0 {vdd}\n"
 }
-append deck "\n[clock]\n[trim_reset]
+append deck "\n[clock]
+* reset released, range select follows the supply
+Vrst_n rst_n_src 0 {vdd}
+Xbrst_n rst_n rst_n_src vdrv vss sg13g2_buf_1
+Vrsel rsel_src 0 {vdd < 1.08 ? vdd : 0}
+Xbrsel rsel rsel_src vdrv vss sg13g2_buf_1
+
 [pin_stimulus energy]
-* trim logic on transistors, behind its supply gate on its own supply
+* trim logic behind its supply gate on its own supply
 .include \$ROOT/spice/qs_tpower.spice
 .include \$ROOT/build/trim/qs_trim_synth.spice
 Xtp [wrap "rst_n clk rsel l_sel l_en l_we l_pat l_c0 l_c1 l_done l_fail t_sel t_en t_we t_pat tc0 tc1 trim_done trim_fail vddt clk_t rst_t vgroup_trim vss"] qs_tpower
@@ -961,24 +991,50 @@ Xtrim [wrap "clk_t rst_t rsel rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 
 Xltd tdl trim_done vdrv vss sg13g2_inv_1
 Xltf tfl trim_fail vdrv vss sg13g2_inv_1
 
+* search done at code 3 for the normal range, header off, logic unpowered;
+* in the retention range the range select forces code 3 as well
+.ic v(vddt)=0 v(xtp.done_r)={vdd} v(xtp.done_rn)=0 v(xtp.done_n)=0
+.ic v(xtp.code0_r)={vdd} v(xtp.xrc0.x)=0 v(xtp.code1_r)={vdd} v(xtp.xrc1.x)=0
+.ic v(xtp.fail_r)=0 v(xtp.xrfl.x)={vdd} v(xtp.range_r)=0 v(xtp.xrrg.x)={vdd}
+
 $macro
 * preset user rows
 [initial $preset]
-.tran 50p {$longest*per} 0 0.5n uic
+.tran 50p {[expr {$first + $accesses}].5*per} 0 0.5n uic
 
 .control
-save vdd clk trim_done trim_fail tc0 tc1 pattern_done i(Vdd) [lmap group $energy_groups {set group i(Vgroup_$group)}]
-stop when v(pattern_done) > [expr {0.5 * 0.95}]
+save vdd clk we trim_done tc0 tc1 vddt i(Vdd) [lmap group $energy_groups {set group i(Vgroup_$group)}]
 run
 let half = v(vdd)\[0\]/2
 [period_control]let scale = v(vdd)\[0\]/$accesses*1e12
 let supply = -(i(Vdd)[join [lmap group $energy_groups {set group " + i(Vgroup_$group)"}] ""])
 
-* trim finished, the pattern ran to its end, and the code it chose
-[trim_start energy $longest]let t = k0*per
-meas tran code0 find v(tc0) at=\$&t
-meas tran code1 find v(tc1) at=\$&t
-let code = (code0 gt half) + 2*(code1 gt half)
+* The retained state must hold trim_done and code 3 from the first falling
+* edge, where the stimulus looks for trim_done, to the end. The write enable
+* pin then marks the first write and read where the windows expect them.
+let k0 = $first
+let t1 = per
+let t2 = [expr {$first + $accesses}].45*per
+meas tran done_low min v(trim_done) from=\$&t1 to=\$&t2
+meas tran code0_low min v(tc0) from=\$&t1 to=\$&t2
+meas tran code1_low min v(tc1) from=\$&t1 to=\$&t2
+meas tran vddt_high max v(vddt) from=\$&t1 to=\$&t2
+let retained = (done_low gt half) * (code0_low gt half) * (code1_low gt half)
+if retained eq 0
+  echo \"energy: error the retained trim state did not hold trim_done and code 3\"
+  quit 1
+end
+let t = [cycle_time k0 [lindex [accesses_of $energy_pattern W] 0] 0.3]
+meas tran we_write find v(we) at=\$&t
+let t = [cycle_time k0 [lindex [accesses_of $energy_pattern R] 0] 0.3]
+meas tran we_read find v(we) at=\$&t
+let started = (we_write gt half) * (we_read lt half)
+if started eq 0
+  echo \"energy: error the pattern did not start at cycle $first\"
+  quit 1
+end
+let code = 3
+let vddt_mv = vddt_high*1e3
 
 * Each access is counted from just before its rising clock edge to just
 * before the next one. The sense-amplifier tails recharge through the input
@@ -1025,10 +1081,9 @@ foreach kind {write read} list [list $writes $reads] {
 "
 }
 append deck "end
-"
-append deck "
-let trim_cycles = k0
-print energy_pj energy_per_write_pj energy_per_read_pj code trim_cycles
+
+let time_points = length(time)
+print energy_pj energy_per_write_pj energy_per_read_pj code vddt_mv time_points
 print [join [lmap group [concat $energy_groups rest] {set group energy_${group}_pj}]]
 print [join [lmap group $energy_groups {set group ${group}_write_pj}]]
 print [join [lmap group $energy_groups {set group ${group}_read_pj}]]
@@ -1037,7 +1092,7 @@ print [join [lmap group $energy_groups {set group ${group}_read_pj}]]
 "
 write_file energy.sp $deck
 
-write_file energy_pins.sv [pin_module energy $energy_pattern]
+write_file energy_pins.sv [pin_module energy $energy_accesses]
 
 #------------------------------------------------------------------------------
 # reset_write.sp
