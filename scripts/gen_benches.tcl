@@ -571,6 +571,18 @@ set write_cycle [expr {$first + 1}]
 set cycles [expr {$first + [llength $access_pattern] + 1}]
 lassign [reset_and_enable $cycles $first] rst en
 
+# sae of each column group as the macro names it (two columns a group, as
+# in gen_macro.tcl), and the bitlines
+set sae_columns 2
+set sae_groups {}
+for {set group 0} {$group < $bits / $sae_columns} {incr group} {
+    lappend sae_groups [expr {$group ? "xm.sae$group" : "xm.sae"}]
+}
+set bitlines {}
+for {set c 0} {$c < $bits} {incr c} {
+    lappend bitlines xm.xcol$c.bl xm.xcol$c.blb
+}
+
 set deck [header "access.sp    Read access, read disturb and sense on writes"]
 append deck "\n[clock]\n* reset clears dout\n[pwl rst_n $rst]
 [static_port $en]
@@ -582,7 +594,8 @@ append deck "\n[clock]\n* reset clears dout\n[pwl rst_n $rst]
 .tran 20p {[expr {$cycles}]*per} 0 0.2n uic
 
 .control
-save vdd clk xm.sae dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
+save vdd clk xm.trip [join $sae_groups] dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
+save [wrap $bitlines]
 [loop_lists bits][save_cells $access_rows]run
 let half = v(vdd)\[0\]/2
 [period_control]let errors = 0
@@ -611,11 +624,50 @@ foreach k [join $timed]
 end
 
 [check_reads $access_pattern $first]
-* sense enable stays low through the writes
+* every sae group stays low through the writes
 let t1 = $write_cycle.5*per
 let t2 = [expr {$write_cycle + 1}].5*per
-meas tran sae_write max v(xm.sae) from=\$&t1 to=\$&t2
-let sense_in_write = sae_write gt half
+let sense_in_write = 0
+"
+set group 0
+foreach node $sae_groups {
+    append deck "meas tran sae_write$group max v($node) from=\$&t1 to=\$&t2
+let sense_in_write = sense_in_write + (sae_write$group gt half)
+"
+    incr group
+}
+append deck "
+* Bitline differential of every column when its group's sae crosses half
+* the supply, weakest over the timed reads, and the delay from the trip to
+* the latest group.
+let differential = vdd\[0\]
+let trip_to_sae = 0
+foreach k [join $timed]
+  let t = (\{\$k\}+0.5)*per-1n
+  meas tran trip\{\$k\} when v(xm.trip)=\$&half rise=1 td=\$&t
+"
+set group 0
+foreach node $sae_groups {
+    set columns {}
+    for {set c [expr {$group * $sae_columns}]} {$c < ($group + 1) * $sae_columns} {incr c} {
+        lappend columns $c
+    }
+    append deck "  meas tran sae\{\$k\}_$group when v($node)=\$&half rise=1 td=\$&t
+  let delay = sae\{\$k\}_$group - trip\{\$k\}
+  let trip_to_sae = trip_to_sae + (delay - trip_to_sae)*(delay gt trip_to_sae)
+  let t_sae = sae\{\$k\}_$group
+  foreach c [join $columns]
+    meas tran bl\{\$k\}_\{\$c\} find v(xm.xcol\{\$c\}.bl) at=\$&t_sae
+    meas tran blb\{\$k\}_\{\$c\} find v(xm.xcol\{\$c\}.blb) at=\$&t_sae
+    let split = abs(bl\{\$k\}_\{\$c\} - blb\{\$k\}_\{\$c\})
+    let differential = differential + (split - differential)*(split lt differential)
+  end
+"
+    incr group
+}
+append deck "end
+let sae_differential_mv = differential*1e3
+let trip_to_sae_ns = trip_to_sae*1e9
 
 * the cells read keep their words
 [words_vector held $access_preset]let t = $cycles*per-0.1n
@@ -629,9 +681,9 @@ foreach r [join $access_rows]
 end
 
 let access_ns = access*1e9
-print errors sense_in_write read_flips
+print errors sense_in_write read_flips trip_to_sae_ns
 if errors eq 0
-  print access_ns [join [lmap cycle $timed {string cat read $cycle _ns}]]
+  print access_ns sae_differential_mv [join [lmap cycle $timed {string cat read $cycle _ns}]]
 end
 .endc
 .end

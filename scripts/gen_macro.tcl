@@ -29,10 +29,35 @@ proc write_netlist {name text} {
     close $out
 }
 
+# sae in groups of two columns: qs_ctrl drives the first (sae), the macro
+# the others (sae1 to sae7)
+set sae_group 2
+proc sae_of {i} {
+    set group [expr {$i / $::sae_group}]
+    return [expr {$group ? "sae$group" : "sae"}]
+}
+
+proc sae_drivers {} {
+    set text ""
+    for {set group 1} {$group < 16 / $::sae_group} {incr group} {
+        append text [format "%-6s %-22s vdd vss qs_drv\n" Xsae$group "trip sae$group"]
+    }
+    return $text
+}
+
+proc sae_wires {} {
+    set text ""
+    for {set group 0} {$group < 16 / $::sae_group} {incr group} {
+        set net [sae_of [expr {$group * $::sae_group}]]
+        append text [format "Xc%-5s %-5s vss cparasitic c=1f\n" $net $net]
+    }
+    return $text
+}
+
 # column i of the array, wired as in the macro
 proc column {i} {
     return [format "Xcol%-2d [names wl 17]\n" $i][join [list \
-        "+      pch_n wen kick d_l$i code0 code1 sae user rst_b rd$i dout$i" \
+        "+      pch_n wen kick d_l$i code0 code1 [sae_of $i] user rst_b rd$i dout$i" \
         "+      vdd_column vdd_cells vdd_output vss_a vss qs_column"] \n]\n
 }
 
@@ -204,6 +229,12 @@ Xdec   a0_l a1_l a2_l a3_l tsel_l wl_en
 +      vdd_decoder vss qs_decoder
 Xrep   rwl pch_n trip vdd_column vdd_cells vss_a vss qs_replica
 
+* sense enable of the other column groups, each beside its group, so every
+* driver carries two sense amplifiers and its share of the line
+[sae_drivers]
+* trip runs across the array to the group drivers, about 40 um
+Xctrip trip  vss cparasitic c=6f
+
 * row wire across 16 columns and the replica, about 40 um at 0.15 fF/um
 "
 foreach row [range 17] {
@@ -214,8 +245,7 @@ append text "
 Xcpch  pch_n vss cparasitic c=8f
 Xcwen  wen   vss cparasitic c=8f
 Xckik  kick  vss cparasitic c=8f
-Xcsae  sae   vss cparasitic c=8f
-Xcc0   code0 vss cparasitic c=8f
+[sae_wires]Xcc0   code0 vss cparasitic c=8f
 Xcc1   code1 vss cparasitic c=8f
 Xcact  act   vss cparasitic c=8f
 
@@ -273,8 +303,12 @@ set text "$head$body[column 0]
 foreach row [range 17] {
     append text [format "Xlwl%-3d wl%-2d vss cparasitic c={15*c_wl}\n" $row $row]
 }
-foreach {name net} {pch pch_n wen wen kick kick sae sae user user rst rst_b vssa vss_a} {
+foreach {name net} {pch pch_n wen wen kick kick user user rst rst_b vssa vss_a} {
     append text [format "Xl%-5s %-6s vss cparasitic c={15*c_$name}\n" $name $net]
+}
+append text [format "Xl%-5s %-6s vss cparasitic c={%d*c_sae}\n" sae sae [expr {$sae_group - 1}]]
+for {set group 1} {$group < 16 / $sae_group} {incr group} {
+    append text [format "Xl%-5s %-6s vss cparasitic c={%d*c_sae}\n" sae$group sae$group $sae_group]
 }
 append text "Xlc0    code0  vss cparasitic c={15*c_code}
 Xlc1    code1  vss cparasitic c={15*c_code}

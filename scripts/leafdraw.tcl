@@ -358,6 +358,23 @@ set cells(qs_sa) {
 }
 
 #------------------------------------------------------------------------------
+# Replica sense inverter
+#------------------------------------------------------------------------------
+
+set cells(qs_rsense) {
+    "Replica sense inverter, skewed to trip high, and trip buffer"
+    {rbl trip vdd vss}
+    {
+        {p MP1 s1   rbl vdd 1.50u 0.20u "skewed first stage, loaded by one small gate so it follows rbl; 0.2 um for the standby leak"}
+        {n MN1 s1   rbl vss 0.15u 0.13u "minimum, so the pull-up sets the trip point"}
+        {p MP2 s2   s1  vdd 0.30u 0.20u "off while tripped"}
+        {n MN2 s2   s1  vss 0.60u 0.13u "fast fall once s1 rises"}
+        {p MP3 trip s2  vdd 3.20u 0.20u "lifts trip, with eight sae drivers, the close gate and 6 fF of wire, in 60 ps at tt"}
+        {n MN3 trip s2  vss 0.40u 0.13u "returns trip at precharge, no timing depends on it"}
+    }
+}
+
+#------------------------------------------------------------------------------
 # Read data and pin latches, pin driver
 #------------------------------------------------------------------------------
 

@@ -33,15 +33,15 @@ Xact   pch_i act              vdd vss qs_drv
 * ----------------------------------------------------------------------------
 * read: wordline open from the clock edge until the replica trips
 * ----------------------------------------------------------------------------
-* The replica bitline stays low until precharge, so trip holds sae high and
-* the wordline closed for the rest of the phase without a latch.
+* The replica wordline stays open past the trip (below), so rbl keeps
+* falling and trip holds sae high and the data wordline closed for the rest
+* of the phase without a latch.
 Xitr   trip trip_n            vdd vss qs_inv
-Xnrw   clk rden trip_n rd_n   vdd vss qs_nand3
-* sae carries the 16 sense-amplifier tails and precharge gates, about
-* 170 fF, so three drivers share it
+* two read gates side by side lift rd_n twice as fast at the trip
+Xnrw0  clk rden trip_n rd_n   vdd vss qs_nand3
+Xnrw1  clk rden trip_n rd_n   vdd vss qs_nand3
+* sae of the first column group; the macro drives the other groups from trip
 Xsae0  trip sae               vdd vss qs_drv
-Xsae1  trip sae               vdd vss qs_drv
-Xsae2  trip sae               vdd vss qs_drv
 
 * ----------------------------------------------------------------------------
 * write pulse
@@ -62,10 +62,11 @@ Xwld   wl_or wl_en            vdd vss qs_drv
 * ----------------------------------------------------------------------------
 * replica wordline, a copy of the read decode path
 * ----------------------------------------------------------------------------
-* The OR gate and the row gate are repeated with their write and address
-* inputs tied on, so the replica wordline opens on reads only and still
-* tracks the data wordline.
-Xrnwl  rd_n vdd rwl_or        vdd vss qs_nand2
+* The read gate, the OR gate and the row gate are repeated with the trip,
+* write and address inputs tied on, so the replica wordline opens on reads
+* only, tracks the data wordline, and stays open until the clock falls.
+Xrnrw  clk rden vdd rrd_n     vdd vss qs_nand3
+Xrnwl  rrd_n vdd rwl_or       vdd vss qs_nand2
 Xrwld  rwl_or rwl_en          vdd vss qs_drv
 Xcren  rwl_en vss cparasitic c=6f
 Xrrow  vdd vdd rwl_en rrow_n  vdd vss qs_nand3

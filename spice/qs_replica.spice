@@ -3,10 +3,11 @@
 * ============================================================================
 
 * The replica column carries the same cells, periphery and wire as a data
-* column. Four replica cells at the far end discharge rbl, so it
-* crosses the sense inverter while a data bitline has fallen by about vdd/8.
-* rbl is precharged with the data bitlines, so it stays low once tripped and
-* holds sae until the clock falls.
+* column. Four replica cells at the far end discharge rbl, and the sense
+* inverter trips high, so trip rises while a data bitline has fallen by
+* about 100 mV. rbl is precharged with the data bitlines and its wordline
+* stays open, so it falls to ground once tripped and holds sae until the
+* clock falls.
 
 .subckt qs_replica rwl pch_n trip vdd vdd_cells vss_a vss
 
@@ -40,8 +41,8 @@ Xx    rbl  rblb cparasitic c=0.94f
 * amplifier held idle, so the replica bitline carries the same drawn core
 Xio   rbl rblb pch_n vss vss vss vss vss vss rq_n rqb_n vdd vss qs_colio
 
-* sense inverter, trips near vdd/2
-Xsen  rbl trip vdd vss qs_inv
+* sense inverter, trips near 0.55 vdd, and its buffer
+Xsen  rbl trip vdd vss qs_rsense
 
 * replica wordline carries 8 pass gates where a data row carries 32
 Xcrwl rwl vss cparasitic c=14f
