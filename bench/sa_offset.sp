@@ -9,6 +9,8 @@ Sense amplifier input offset by bisection
 * Supply and bitlines
 *------------------------------------------------------------------------------
 Vdd    vdd    0 {vdd}
+* the sense amplifier alone on its own supply, for the energy per decision
+Vsa    vsa    0 {vdd}
 
 * One bitline stays at vdd and the other sits dv lower, as after precharge and
 * a cell read. 100 kOhm sets the level yet leaves the bitline floating for the
@@ -29,7 +31,7 @@ Xsae   sae sae_src vdd 0 sg13g2_buf_4
 *------------------------------------------------------------------------------
 * Device and load
 *------------------------------------------------------------------------------
-Xsa    bl blb sae q_n qb_n vdd 0 qs_sa
+Xsa    bl blb sae q_n qb_n vsa 0 qs_sa
 Xdout  q_n qb_n vdd vdd rd dout vdd 0 qs_dout
 Xcdout dout 0 cparasitic c=15f
 
@@ -79,5 +81,14 @@ if ends = 2
 else
   echo "sa_offset: offset beyond 100 mV, no figure"
 end
+
+* Energy of one decision at 100 mV from the amplifier's own supply, with the
+* precharge after sae falls at 3.6 ns, so the window ends at 8 ns.
+alterparam dv = 0.1
+reset
+tran 10p 8n
+meas tran charge integ i(Vsa) from=0 to=8n
+let decision_fj = -charge * v(vsa)[0] * 1e15
+echo "decision_fj = $&decision_fj"
 .endc
 .end
