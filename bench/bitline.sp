@@ -55,13 +55,13 @@ Xrow   wl0    0  cparasitic c=18.5f
 * Each column carries its whole periphery (qs_colio) with the sense amplifier
 * idle, sae low; its input gates add about 6.5 fF to each bitline.
 Xcol1  bl1 blb1 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vss_a 0 qs_bitcol
-Xio1   bl1 blb1 pch_n wen kick d1 code code 0 q1_n qb1_n vdd 0 qs_colio
+Xio1   bl1 blb1 pch_n wen kick d1 code code 0 q1_n qb1_n vdd vdd 0 qs_colio
 
 Xcol2  bl2 blb2 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vss_a 0 qs_bitcol
-Xio2   bl2 blb2 pch_n wen kick d2 code code 0 q2_n qb2_n vdd 0 qs_colio
+Xio2   bl2 blb2 pch_n wen kick d2 code code 0 q2_n qb2_n vdd vdd 0 qs_colio
 
 Xcol3  bl3 blb3 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vss_a 0 qs_bitcol
-Xio3   bl3 blb3 pch_n wen kick d3 code code 0 q3_n qb3_n vdd 0 qs_colio
+Xio3   bl3 blb3 pch_n wen kick d3 code code 0 q3_n qb3_n vdd vdd 0 qs_colio
 
 * array ground, one slice per column, on while precharge is off
 Xva1   vss_a pch_n vdd 0 qs_vssa

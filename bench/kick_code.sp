@@ -46,7 +46,7 @@ Xrow   wl0    0  cparasitic c=19f
 * Column: array cells, drawn periphery, sense outputs to the latch
 *------------------------------------------------------------------------------
 Xcol   bl blb wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vss_a 0 qs_bitcol
-Xio    bl blb pch_n wen kick d code0 code1 0 q_n qb_n vdd 0 qs_colio
+Xio    bl blb pch_n wen kick d code0 code1 0 q_n qb_n vdd vdd 0 qs_colio
 Xcqn   q_n  0 cparasitic c=1.5f
 Xcqbn  qb_n 0 cparasitic c=1.5f
 

@@ -148,7 +148,7 @@ proc loads {} {
         lappend rows [expr {$r ? 0 : "wl0"}]
     }
     lappend lines "Xcol [join $rows] pch_n wen kick d code0 code1 sae user rst_n rd dout"
-    lappend lines "+ vdd vdd vdd vss_a 0 qs_column"
+    lappend lines "+ vdd vdd vdd vdd vss_a 0 qs_column"
     lappend lines "Xva vss_a 0 vdd 0 qs_vssa"
 
     set slot 0

@@ -49,7 +49,7 @@ Xcw9   wl9 0 cparasitic c=17f
 * Column and pin load
 *------------------------------------------------------------------------------
 Xcol   0 0 0 0 0 wl5 0 0 0 wl9 0 0 0 0 0 0 0 pch_n wen kick 0 0 0 sae vdd rst_n
-+      rd dout vdd vdd vdd vss_a 0 qs_column
++      rd dout vdd vdd vdd vdd vss_a 0 qs_column
 Xvac   vss_a act vdd 0 qs_vssa
 Xcdout dout 0 cparasitic c=15f
 

@@ -174,7 +174,7 @@ proc netlist {} {
     }
     lappend rows "Xcol   bl blb [join $wordlines] vdd vss_a 0 qs_bitcol"
     lappend rows "Xvsa   vss_a pch_n vdd 0 qs_vssa"
-    lappend rows "Xio    bl blb pch_n wen kick d code0 code1 0 q_n qb_n vdd 0 qs_colio"
+    lappend rows "Xio    bl blb pch_n wen kick d code0 code1 0 q_n qb_n vdd vdd 0 qs_colio"
     lappend rows ""
 
     # Idle cells hold 0, so their node on blb, kicked in every write of a 1,

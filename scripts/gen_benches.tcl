@@ -675,7 +675,7 @@ Vslo slo_src 0 0
 Xbslo slo slo_src vdrv vss sg13g2_buf_1
 Vshi shi_src 0 {vdd}
 Xbshi shi shi_src vdrv vss sg13g2_buf_1
-Xs [wrap "$wordlines slo slo slo slo shi shi slo shi shi srd sdout vslice vslice vslice svss_a vss"] qs_column
+Xs [wrap "$wordlines slo slo slo slo shi shi slo shi shi srd sdout vslice vslice vslice vslice svss_a vss"] qs_column
 Xsva svss_a slo vslice vss qs_vssa
 "
     set line ".ic"

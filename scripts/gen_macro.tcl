@@ -33,7 +33,7 @@ proc write_netlist {name text} {
 proc column {i} {
     return [format "Xcol%-2d [names wl 17]\n" $i][join [list \
         "+      pch_n wen kick d_l$i code0 code1 sae user rst_b rd$i dout$i" \
-        "+      vdd_column vdd_cells vdd_output vss_a vss qs_column"] \n]\n
+        "+      vdd_column vdd_column vdd_cells vdd_output vss_a vss qs_column"] \n]\n
 }
 
 #------------------------------------------------------------------------------

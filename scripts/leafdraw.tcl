@@ -101,29 +101,29 @@ set cells(qs_precharge) {
 
 set cells(qs_wdrv) {
     "Write driver with kick release"
-    {bl blb d wen kick vdd vss}
+    {bl blb d wen kick vdd vdd_sw vss}
     {
         {n NDI   d_n    d      vss   0.15u 0.13u "data inverter, minimum"}
-        {p PDI   d_n    d      vdd   0.30u 0.20u "0.2 um channel for leakage, d is static in standby"}
+        {p PDI   d_n    d      vdd_sw 0.30u 0.20u "0.2 um channel for leakage, d is static in standby"}
         {n NWI   wen_n  wen    vss   0.15u 0.13u "off in standby, minimum width for leakage"}
-        {p PWI   wen_n  wen    vdd   0.30u 0.13u "on in standby"}
+        {p PWI   wen_n  wen    vdd   0.30u 0.13u "on in standby; on vdd, so that in sleep wen_n holds both selects, go and the hold stack off"}
         {n NS0A  sel_bl d      vss   0.20u 0.13u "select of bl: d low and wen high"}
         {n NS0B  sel_bl wen_n  vss   0.20u 0.13u "parallel pull-down of the NOR"}
         {p PS0A  sel_bl wen_n  s0m   0.60u 0.30u "series pair, 0.3 um channel because wen_n holds it off in standby"}
-        {p PS0B  s0m    d      vdd   0.60u 0.20u "series pair"}
+        {p PS0B  s0m    d      vdd_sw 0.60u 0.20u "series pair"}
         {n NS1A  sel_blb d_n   vss   0.20u 0.13u "select of blb: d high and wen high"}
         {n NS1B  sel_blb wen_n vss   0.20u 0.13u "parallel pull-down of the NOR"}
         {p PS1A  sel_blb wen_n s1m   0.60u 0.30u "series pair, off in standby"}
-        {p PS1B  s1m    d_n    vdd   0.60u 0.20u "series pair"}
+        {p PS1B  s1m    d_n    vdd_sw 0.60u 0.20u "series pair"}
         {n NGA   go     wen_n  vss   0.30u 0.13u "go = wen and not kick"}
         {n NGB   go     kick   vss   0.60u 0.13u "kick turns the pull-downs off one gate after its edge, before ks rises; no leakage, go is low in standby"}
         {p PGA   go     wen_n  gm    1.20u 0.30u "series pair driving two pull-down gates, off in standby"}
-        {p PGB   gm     kick   vdd   1.20u 0.13u "series pair"}
+        {p PGB   gm     kick   vdd_sw 1.20u 0.13u "series pair"}
         {n NPS0  bl     sel_bl p0m   1.20u 0.13u "stacked pull-down, 30 fF to ground in 0.4 ns at ss 0.95 V"}
         {n NPG0  p0m    go     vss   1.20u 0.13u "released by kick; two off devices in standby for leakage"}
         {n NPS1  blb    sel_blb p1m  1.20u 0.13u "as NPS0"}
         {n NPG1  p1m    go     vss   1.20u 0.13u "as NPG0"}
-        {p PHW0  h0m    wen_n  vdd   0.50u 0.13u "holds the high bitline against the cell's low node"}
+        {p PHW0  h0m    wen_n  vdd   0.50u 0.13u "holds the high bitline against the cell's low node; on vdd because its stack ends on the bitline"}
         {p PHS0  bl     sel_bl h0m   0.50u 0.13u "series with PHW0, on unless bl itself is written low"}
         {p PHW1  h1m    wen_n  vdd   0.50u 0.13u "as PHW0"}
         {p PHS1  blb    sel_blb h1m  0.50u 0.13u "series with PHW1, on unless blb itself is written low"}
@@ -136,36 +136,36 @@ set cells(qs_wdrv) {
 
 set cells(qs_boost) {
     "Kick capacitor bank on both bitlines"
-    {bl blb d kick code0 code1 vdd vss}
+    {bl blb d kick code0 code1 vdd vdd_sw vss}
     {
         {n NKI   kick_n  kick    vss  0.40u 0.13u "drops kick_n, 4 fF of wiring and the ks gates, in 0.2 ns at sf 0.95 V"}
-        {p PKI   kick_n  kick    vdd  0.30u 0.13u "on in standby"}
+        {p PKI   kick_n  kick    vdd_sw  0.30u 0.13u "on in standby"}
         {n NDI   d_n     d       vss  0.15u 0.13u "data inverter, minimum"}
-        {p PDI   d_n     d       vdd  0.30u 0.20u "0.2 um channel for leakage, d is static in standby"}
+        {p PDI   d_n     d       vdd_sw  0.30u 0.20u "0.2 um channel for leakage, d is static in standby"}
         {n NK0A  ks_bl   kick_n  vss  0.20u 0.13u "ks_bl = kick and not d: bl is the low side"}
         {n NK0B  ks_bl   d       vss  0.20u 0.13u "parallel pull-down of the NOR"}
         {p PK0A  ks_bl   kick_n  k0m  1.20u 0.20u "series pair lifts ks_bl and its 5 to 7 fF of wiring in 0.15 ns at sf 0.95 V, off in standby"}
-        {p PK0B  k0m     d       vdd  1.20u 0.13u "series pair"}
+        {p PK0B  k0m     d       vdd_sw  1.20u 0.13u "series pair"}
         {n NK1A  ks_blb  kick_n  vss  0.20u 0.13u "ks_blb = kick and d: blb is the low side"}
         {n NK1B  ks_blb  d_n     vss  0.20u 0.13u "parallel pull-down of the NOR"}
         {p PK1A  ks_blb  kick_n  k1m  1.20u 0.20u "as PK0A"}
-        {p PK1B  k1m     d_n     vdd  1.20u 0.13u "series pair"}
+        {p PK1B  k1m     d_n     vdd_sw  1.20u 0.13u "series pair"}
         {n NA0   pa_bl   ks_bl   a0m  0.60u 0.13u "stack drops the 1-unit plate and its 6 to 7 fF of wiring to 10 % 0.15 ns before the wordline at sf 0.95 V and 0.07 ns before it at ff 1.32 V"}
         {n NA0C  a0m     code0   vss  1.20u 0.13u "code bit in the stack keeps an unselected unit at vdd, twice NA0 because it is on in standby"}
-        {p PA0   pa_bl   ks_bl   vdd  0.30u 0.13u "restores the plate after the wordline closes"}
-        {p PA0C  pa_bl   code0   vdd  0.30u 0.13u "holds an unselected plate at vdd"}
+        {p PA0   pa_bl   ks_bl   vdd_sw  0.30u 0.13u "restores the plate after the wordline closes"}
+        {p PA0C  pa_bl   code0   vdd_sw  0.30u 0.13u "holds an unselected plate at vdd"}
         {n NB0   pb_bl   ks_bl   b0m  0.90u 0.13u "the 2-unit plate with 7 to 9 fF of wiring, as fast as the 1-unit plate"}
         {n NB0C  b0m     code1   vss  1.80u 0.13u "code bit in the stack, twice NB0"}
-        {p PB0   pb_bl   ks_bl   vdd  0.60u 0.13u "restores the plate"}
-        {p PB0C  pb_bl   code1   vdd  0.30u 0.13u "holds an unselected plate at vdd"}
+        {p PB0   pb_bl   ks_bl   vdd_sw  0.60u 0.13u "restores the plate"}
+        {p PB0C  pb_bl   code1   vdd_sw  0.30u 0.13u "holds an unselected plate at vdd"}
         {n NA1   pa_blb  ks_blb  a1m  0.60u 0.13u "as NA0"}
         {n NA1C  a1m     code0   vss  1.20u 0.13u "as NA0C"}
-        {p PA1   pa_blb  ks_blb  vdd  0.30u 0.13u "as PA0"}
-        {p PA1C  pa_blb  code0   vdd  0.30u 0.13u "as PA0C"}
+        {p PA1   pa_blb  ks_blb  vdd_sw  0.30u 0.13u "as PA0"}
+        {p PA1C  pa_blb  code0   vdd_sw  0.30u 0.13u "as PA0C"}
         {n NB1   pb_blb  ks_blb  b1m  0.90u 0.13u "as NB0"}
         {n NB1C  b1m     code1   vss  1.80u 0.13u "as NB0C"}
-        {p PB1   pb_blb  ks_blb  vdd  0.60u 0.13u "as PB0"}
-        {p PB1C  pb_blb  code1   vdd  0.30u 0.13u "as PB0C"}
+        {p PB1   pb_blb  ks_blb  vdd_sw  0.60u 0.13u "as PB0"}
+        {p PB1C  pb_blb  code1   vdd_sw  0.30u 0.13u "as PB0C"}
         {c CA0   bl      pa_bl   1.23u 1.23u "one unit, about 2.5 fF: code-3 ratio 0.18 against the finished bitline, whose sense-amplifier gates take the place of padding"}
         {c CB0A  bl      pb_bl   1.23u 1.23u "2-unit weight as two units, for matching"}
         {c CB0B  bl      pb_bl   1.23u 1.23u "second half of the 2-unit weight"}
