@@ -311,6 +311,58 @@ set cells(qs_vssa) {
 }
 
 #------------------------------------------------------------------------------
+# Clock-stop detector
+#------------------------------------------------------------------------------
+
+set cells(qs_sleep) {
+    "Clock-stop detector, raises sleep after t_sleep"
+    {clk sleep vdd vss}
+    {
+        {n NC   ck_n   clk    vss   0.15u 0.13u "clock input, one small load on the clock buffer"}
+        {p PC   ck_n   clk    vdd   0.30u 0.20u "clock input, 0.2 um channel for leakage"}
+        {n ND1  e1     ck_n   vss   0.15u 0.13u "edge delay"}
+        {p PD1  e1     ck_n   vdd   0.30u 0.20u "edge delay"}
+        {n ND2  e2     e1     e2m   0.15u 0.13u "starved edge delay, a stack of minimum nmos in place of one long device that leaks more"}
+        {n ND2B e2m    e1     e2n   0.15u 0.13u "second device of the stack"}
+        {n ND2C e2n    e1     vss   0.15u 0.13u "third device of the stack"}
+        {p PD2  e2     e1     vdd   0.15u 4.00u "starved edge delay"}
+        {c CD2  e2     vss    2.60u 2.60u "edge delay load, about 10 fF: a 2 ns restart pulse at ss -40 C 0.95 V"}
+        {n ND3  ckd    e2     vss   0.15u 0.13u "delayed clock"}
+        {p PD3  ckd    e2     vdd   0.30u 0.20u "delayed clock"}
+        {n ND4  ckd_n  ckd    vss   0.15u 0.13u "delayed clock, inverted"}
+        {p PD4  ckd_n  ckd    vdd   0.30u 0.20u "delayed clock, inverted"}
+        {p PRA  t      ck_n   ram   2.40u 0.30u "rising edge: clk high while the delayed clock is still low; charges the timer within the pulse"}
+        {p PRB  ram    ckd    vdd   2.40u 0.30u "series pair, one of the two is off in sleep and leaks into NFB, so 0.3 um channels"}
+        {p PFA  t      clk    fam   2.40u 0.30u "falling edge: clk low while the delayed clock is still high"}
+        {p PFB  fam    ckd_n  vdd   2.40u 0.30u "series pair"}
+        {c CT   t      vss    6.00u 6.00u "timer capacitor, about 54 fF, small enough that one restart pulse fills it at ss -40 C"}
+        {n NT1  t      sink  t1    0.15u 10.0u "timer sink, fourteen long devices in series center t_sleep near 0.5 us; off in sleep so their gates draw nothing"}
+        {n NT2  t1     sink  t2    0.15u 10.0u "timer sink"}
+        {n NT3  t2     sink  t3    0.15u 10.0u "timer sink"}
+        {n NT4  t3     sink  t4    0.15u 10.0u "timer sink"}
+        {n NT5  t4     sink  t5    0.15u 10.0u "timer sink"}
+        {n NT6  t5     sink  t6    0.15u 10.0u "timer sink"}
+        {n NT7  t6     sink  t7    0.15u 10.0u "timer sink"}
+        {n NT8  t7     sink  t8    0.15u 10.0u "timer sink"}
+        {n NT9  t8     sink  t9    0.15u 10.0u "timer sink"}
+        {n NT10 t9     sink  t10   0.15u 10.0u "timer sink"}
+        {n NT11 t10    sink  t11   0.15u 10.0u "timer sink"}
+        {n NT12 t11    sink  t12   0.15u 10.0u "timer sink"}
+        {n NT13 t12    sink  t13   0.15u 10.0u "timer sink"}
+        {n NT14 t13    sink  vss   0.15u 10.0u "timer sink"}
+        {n NS1  s1     t      vss   0.30u 0.13u "timer sense, quick on the wake-up edge"}
+        {p PS1  s1     t      vdd   0.15u 0.50u "timer sense, long for leakage; its crowbar on the slow ramp flows once per stop"}
+        {n NFB  t      s1     vss   0.15u 1.00u "snaps the timer to ground once sleep is set; weaker than the restart pairs"}
+        {n NG   sink   s1     vss   0.15u 0.13u "sink gate, apart from sleep_n to keep its 100 fF off the wake-up path"}
+        {p PG   sink   s1     vdd   0.30u 0.20u "sink gate"}
+        {n NS2  sleep_n s1    vss   0.15u 0.13u "squares the sense output"}
+        {p PS2  sleep_n s1    vdd   0.30u 0.20u "squares the sense output"}
+        {n NS3  sleep  sleep_n vss  0.30u 0.13u "sleep output, one buffer load"}
+        {p PS3  sleep  sleep_n vdd  0.60u 0.20u "sleep output, on in sleep"}
+    }
+}
+
+#------------------------------------------------------------------------------
 # Trim logic supply gate
 #------------------------------------------------------------------------------
 
