@@ -38,7 +38,7 @@ Xx    rbl  rblb cparasitic c=0.94f
 
 * a data column's whole periphery, write driver, boost bank and sense
 * amplifier held idle, so the replica bitline carries the same drawn core
-Xio   rbl rblb pch_n vss vss vss vss vss vss rq_n rqb_n vdd vss qs_colio
+Xio   rbl rblb pch_n vss vss vss vss vss vss rq_n rqb_n vdd vdd vss qs_colio
 
 * sense inverter, trips near vdd/2
 Xsen  rbl trip vdd vss qs_inv
