@@ -25,7 +25,8 @@ build/cells/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/netlist.tcl
 # regular netlists and decks are typed out by script and committed; under
 # CI the build writes them again and stops if they differ from the commit
 GENERATED := spice/qs_macro.spice spice/qs_decoder.spice bench/function.sp \
-             bench/access.sp bench/leakage.sp bench/energy.sp \
+             bench/access.sp bench/leakage.sp bench/leakage_clock_high.sp \
+             bench/leakage_reset.sp bench/energy.sp \
              bench/reset_write.sp bench/standby_stop.sp bench/function_pins.sv \
              bench/energy_pins.sv
 generated:

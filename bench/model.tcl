@@ -253,7 +253,7 @@ proc slice {range loads} {
     set parameters [join [lmap {name value} $loads {format "%s=%.4g" $name $value}]]
     lappend lines "Xs clk rst_n a0 a1 a2 a3 din0 [lrepeat 15 dz] we dout0"
     lappend lines "+ t_sel t_en t_we t_pat tc0 tc1 rd0"
-    lappend lines "+ vdd vdd_cells vdd_footer vdd_column vdd_decoder vdd_output vdd_replica 0"
+    lappend lines "+ vdd vdd_cells vdd_footer vdd_column vdd_decoder vdd_output vdd_column vdd_replica 0"
     lappend lines "+ qs_slice $parameters"
     lappend lines "Xld dl dout0 vdrv 0 sg13g2_inv_1" "Xcd dout0 0 cparasitic c=12f"
 

@@ -72,8 +72,8 @@ Xbclk clk clk_src vdrv vss sg13g2_buf_4
 }
 
 # supplies in the port order of qs_macro: control, cells, array footer,
-# column periphery, decoder, output latches
-proc macro {{supplies {vdd vdd vdd vdd vdd vdd}}} {
+# column periphery, decoder, output latches, switched periphery
+proc macro {{supplies {vdd vdd vdd vdd vdd vdd vdd}}} {
     set pins "clk rst_n a0 a1 a2 a3"
     for {set i 0} {$i < 16} {incr i} { append pins " din$i" }
     append pins " we"
@@ -662,6 +662,7 @@ set leak_groups {
     decoder Vdecoder vdd_decoder
     control Vdd      vdd
     output  Voutput  vdd_output
+    switched Vswitched vdd_switched
     trim    Vtrim    vdd_trim
 }
 set settle 6e-6
@@ -713,14 +714,44 @@ proc replica_initial {} {
     return "[wrap $line]\n"
 }
 
-set deck [header "leakage.sp    Standby supply current per bit"]
+# sleep state of the clock path, the detector and the header, clock low or
+# high, so that no start-up edge restarts the detector
+proc sleep_initial {clock} {
+    set high [expr {$clock ? {{vdd}} : 0}]
+    set low  [expr {$clock ? 0 : {{vdd}}}]
+    set line ".ic v(xm.clk_b)=$high v(xm.xckb.mid)=$low"
+    append line " v(xm.clk_n)=$low v(xm.lat_en)=$low v(xm.xckl.mid)=$high"
+    append line " v(xm.vdd_sw)=0 v(xm.xhdr.hg)={vdd} v(xm.good)=0"
+    append line " v(xm.xslp.ck_n)=$low v(xm.xslp.e1)=$high v(xm.xslp.e2)=$low"
+    append line " v(xm.xslp.ckd)=$high v(xm.xslp.ckd_n)=$low v(xm.xslp.t)=0"
+    append line " v(xm.xslp.s1)={vdd} v(xm.xslp.sink)=0 v(xm.sleep)={vdd}"
+    return "[wrap $line]\n"
+}
+
+# dout holds 0x5555: even bits 1, odd bits 0
+proc dout_initial {} {
+    set line ".ic"
+    for {set c 0} {$c < 16} {incr c} {
+        set one [expr {$c % 2 == 0}]
+        append line " v(xm.xcol$c.xout.dout_q)=[expr {$one ? {{vdd}} : 0}]"
+        append line " v(xm.xcol$c.xout.dout_b)=[expr {$one ? 0 : {{vdd}}}]"
+    }
+    return "[wrap $line]\n"
+}
+
+foreach {variant clock reset title} {
+    leakage            0 1 "leakage.sp    Sleep supply current per bit, clock low"
+    leakage_clock_high 1 1 "leakage_clock_high.sp    Sleep supply current per bit, clock high"
+    leakage_reset      0 0 "leakage_reset.sp    Sleep supply current per bit, reset held"
+} {
+set deck [header $title]
 append deck "
 * a supply for each leakage group, control and latches on vdd
 $sources
-* clock stopped low, reset released, pins low
-Vclk clk_src 0 0
+* clock stopped [expr {$clock ? "high" : "low"}], reset [expr {$reset ? "released" : "held"}], pins low
+Vclk clk_src 0 [expr {$clock ? "{vdd}" : 0}]
 Xbclk clk clk_src vdrv vss sg13g2_buf_4
-Vrst rst_n_src 0 {vdd}
+Vrst rst_n_src 0 [expr {$reset ? "{vdd}" : 0}]
 Xbrst rst_n rst_n_src vdrv vss sg13g2_buf_1
 Vrsel rsel_src 0 0
 Xbrsel rsel rsel_src vdrv vss sg13g2_buf_1
@@ -733,12 +764,14 @@ Xtrim [wrap "clk_t rst_t rsel rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 
 Xltd tdl trim_done vdrv vss sg13g2_inv_1
 Xltf tfl trim_fail vdrv vss sg13g2_inv_1
 
-* search done at code 1 for the normal range, header off, logic unpowered
+* search done at code 3 for the normal range, header off, logic unpowered
 .ic v(vddt)=0 v(xtp.done_r)={vdd} v(xtp.done_rn)=0 v(xtp.done_n)=0
-.ic v(xtp.code0_r)={vdd} v(xtp.xrc0.x)=0 v(xtp.code1_r)=0 v(xtp.xrc1.x)={vdd}
+.ic v(xtp.code0_r)={vdd} v(xtp.xrc0.x)=0 v(xtp.code1_r)={vdd} v(xtp.xrc1.x)=0
 .ic v(xtp.fail_r)=0 v(xtp.xrfl.x)={vdd} v(xtp.range_r)=0 v(xtp.xrrg.x)={vdd}
 
-[macro {vdd vdd_cells vdd_footer vdd_column vdd_decoder vdd_output}]
+[macro {vdd vdd_cells vdd_footer vdd_column vdd_decoder vdd_output vdd_switched}]
+* macro asleep, rail and plates at 0 V, dout holding a word of both values
+[sleep_initial $clock][dout_initial]
 * checkerboard, trim row as the search leaves it, replica cells
 [initial $checker][wrap $trim_row]
 [replica_initial]
@@ -749,7 +782,7 @@ Xltf tfl trim_fail vdrv vss sg13g2_inv_1
 .tran 1n $settle 0 20n uic
 
 .control
-save vdd xm.vss_a svss_a trim_done tc0 tc1 t_en vddt"
+save vdd xm.vss_a svss_a trim_done tc0 tc1 t_en vddt xm.vdd_sw xm.sleep"
 foreach {group source node} $leak_groups { append deck " i($source)" }
 append deck " i(Vslice)
 run
@@ -787,22 +820,31 @@ meas tran code0_end find v(tc0) at=\$&t2
 meas tran code1_end find v(tc1) at=\$&t2
 meas tran en_end find v(t_en) at=\$&t2
 meas tran vddt_end find v(vddt) at=\$&t2
+meas tran rail avg v(xm.vdd_sw) from=\$&t1 to=\$&t2
+meas tran asleep min v(xm.sleep) from=\$&t1 to=\$&t2
 let half = v(vdd)\[0\]/2
-let retained = (done_end gt half) * (code0_end gt half) * (code1_end lt half) * (en_end gt half)
+let rail_mv = rail*1e3
+let header_na = leak_switched_na
+let retained = (asleep gt half) * (vddt_end lt half)
+if $reset eq 1
+  let retained = retained * (done_end gt half) * (code0_end gt half) * (code1_end gt half) * (en_end gt half)
+end
 let vddt_mv = vddt_end*1e3
 let leak_macro_na = [string range $macro 3 end]
 let leak_per_bit_na = ([string range $total 3 end])/256
 let time_points = length(time)
 print [join [lmap {group source node} $leak_groups {string cat leak_ $group _na}]] leak_macro_na
 print vssa_macro_mv vssa_slice_mv vssa_drift_mv leak_slice_na retained vddt_mv time_points
-* a trim state that did not hold gives no figure
+print rail_mv header_na
+* a sleep or trim state that did not hold gives no figure
 if retained eq 1
   print leak_per_bit_na
 end
 .endc
 .end
 "
-write_file leakage.sp $deck
+write_file $variant.sp $deck
+}
 
 #------------------------------------------------------------------------------
 # energy.sp

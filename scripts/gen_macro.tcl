@@ -33,7 +33,7 @@ proc write_netlist {name text} {
 proc column {i} {
     return [format "Xcol%-2d [names wl 17]\n" $i][join [list \
         "+      pch_n wen kick d_l$i code0 code1 sae user rst_b rd$i dout$i" \
-        "+      vdd_column vdd_column vdd_cells vdd_output vss_a vss qs_column"] \n]\n
+        "+      vdd_column vdd_sw vdd_cells vdd_output vss_a vss qs_column"] \n]\n
 }
 
 #------------------------------------------------------------------------------
@@ -118,8 +118,9 @@ set text "* [string repeat = 76]
 * The trim logic sits outside this subcircuit and connects through the
 * t_* ports, tcode0/tcode1 and rd0..rd15, so a bench can hold it static.
 * Each leakage group has a supply port of its own. vdd feeds the control,
-* the input latches and the trim mux. Every bench but the leakage bench ties
-* the six supplies together.
+* the input latches, the trim mux and the sleep detector, vdd_switched the
+* header of the write drivers and boost banks. Every bench but the leakage
+* bench ties the seven supplies together.
 
 .subckt qs_macro clk rst_n a0 a1 a2 a3
 + [names din 16]
@@ -127,7 +128,7 @@ set text "* [string repeat = 76]
 + [names dout 16]
 + t_sel t_en t_we t_pat tcode0 tcode1
 + [names rd 16]
-+ vdd vdd_cells vdd_footer vdd_column vdd_decoder vdd_output vss
++ vdd vdd_cells vdd_footer vdd_column vdd_decoder vdd_output vdd_switched vss
 
 [rule]
 * clock and reset buffers
@@ -136,6 +137,13 @@ Xckb   clk clk_b              vdd vss qs_drv
 Xckn   clk_b clk_n            vdd vss qs_inv
 Xckl   clk_n lat_en           vdd vss qs_drv
 Xrst   rst_n rst_b            vdd vss qs_drv
+
+[rule]
+* sleep on a stopped clock
+[rule]
+Xslp   clk_b sleep            vdd vss qs_sleep
+Xawk   sleep awake            vdd vss qs_inv
+Xhdr   sleep good vdd_sw vdd_switched vdd vss qs_swhdr
 
 [rule]
 * trim bus hold delay
@@ -191,14 +199,23 @@ foreach i [range 16] {
 }
 append text "
 * code lines and the output-latch gate run along all 16 columns
-Xcd0   code0_l code0          vdd vss qs_drv
-Xcd1   code1_l code1          vdd vss qs_drv
+* The code lines are high only for a write while awake, because an on code
+* device draws gate current in every column.
+Xnwk   en_l we_l awake wk_n   vdd vss qs_nand3
+Xiwk   wk_n wk                vdd vss qs_inv
+Xgc0   code0_l wk c0_n        vdd vss qs_nand2
+Xgc1   code1_l wk c1_n        vdd vss qs_nand2
+Xic0   c0_n c0                vdd vss qs_inv
+Xic1   c1_n c1                vdd vss qs_inv
+Xcd0   c0 code0               vdd vss qs_drv
+Xcd1   c1 code1               vdd vss qs_drv
 Xusr   tsel_l user            vdd vss qs_inv
 
 [rule]
 * timing, decoder and replica
 [rule]
-Xctl   clk_b en_l we_l tsel_l trip pch_n wl_en rwl wen kick sae act vdd vss qs_ctrl
+Xctl   clk_b en_l we_l tsel_l trip pch_n wl_en rwl wen kick sae act sleep good
++      vdd vss qs_ctrl
 Xdec   a0_l a1_l a2_l a3_l tsel_l wl_en
 +      [names wl 17]
 +      vdd_decoder vss qs_decoder
@@ -255,7 +272,8 @@ set head "* [string repeat = 76]
 + [names din 16]
 + we dout0
 + t_sel t_en t_we t_pat tcode0 tcode1 rd0
-+ vdd vdd_cells vdd_footer vdd_column vdd_decoder vdd_output vdd_replica vss
++ vdd vdd_cells vdd_footer vdd_column vdd_decoder vdd_output vdd_switched vdd_replica
++ vss
 + params: c_wl=0 c_pch=0 c_wen=0 c_kick=0 c_code=0 c_sae=0 c_user=0 c_rst=0 c_vssa=0
 "
 set start   [string first "\n[rule]\n* clock and reset buffers" $core]

@@ -363,6 +363,34 @@ set cells(qs_sleep) {
 }
 
 #------------------------------------------------------------------------------
+# Periphery header
+#------------------------------------------------------------------------------
+
+set cells(qs_swhdr) {
+    "Switched periphery header, driver, decap and rail detector"
+    {sleep good vdd_sw vsup vdd vss}
+    {
+        {n  NI   sl_n  sleep  vss   0.30u 0.13u "header driver input"}
+        {p  PI   sl_n  sleep  vdd   0.60u 0.20u "off in sleep, 0.2 um channel for leakage"}
+        {n  NG1  hg    sl_n   gm    6.00u 0.13u "turns the header on within 0.3 ns of the wake-up edge at ss 1.08 V"}
+        {n  NG2  gm    sl_n   vss   6.00u 0.13u "stack of two, off in sleep, a fifth of the leakage of one"}
+        {p  PG   hg    sl_n   vdd   2.00u 0.20u "turns the header off, not timed"}
+        {hp H1   vdd_sw hg    vsup  60.0u 0.45u "thick oxide, 240 um in all: 0.5 nA off per slice at ff 85 C, about 80 ohm at ss -40 C 0.95 V"}
+        {hp H2   vdd_sw hg    vsup  60.0u 0.45u "second slice"}
+        {hp H3   vdd_sw hg    vsup  60.0u 0.45u "third slice"}
+        {hp H4   vdd_sw hg    vsup  60.0u 0.45u "fourth slice"}
+        {n  NR   vdd_sw sleep vss   1.00u 0.13u "holds the rail at 0 V in sleep, so the rail detector never sits half-way and draws no crowbar current"}
+        {n  CD1  vss   vdd_sw vss   20.0u 3.00u "decap, about 0.5 pF each, holds the rail at the kick; its gate leaks only while awake"}
+        {n  CD2  vss   vdd_sw vss   20.0u 3.00u "decap"}
+        {p  DP   vlow  vdd_sw vdd   1.00u 0.13u "strong pull-up puts the trip near 0.6 vdd"}
+        {n  DN1  vlow  vdd_sw dm    0.15u 0.13u "weak stacked pull-down, short for leakage"}
+        {n  DN2  dm    vdd_sw vss   0.15u 0.13u "second of the stack"}
+        {p  GP   good  vlow   vdd   0.30u 0.30u "off in sleep, long for leakage"}
+        {n  GN   good  vlow   vss   0.30u 0.13u "rail good"}
+    }
+}
+
+#------------------------------------------------------------------------------
 # Trim logic supply gate
 #------------------------------------------------------------------------------
 

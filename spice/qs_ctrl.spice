@@ -2,7 +2,8 @@
 * qs_ctrl.spice    Access timing: precharge, wordline, write, sense
 * ============================================================================
 
-.subckt qs_ctrl clk en we tsel trip pch_n wl_en rwl wen kick sae act vdd vss
+.subckt qs_ctrl clk en we tsel trip pch_n wl_en rwl wen kick sae act sleep good
++ vdd vss
 
 * ----------------------------------------------------------------------------
 * access kind, settled while the input latches are open
@@ -24,11 +25,13 @@ Xnpch  acc_n wen_n pch_i      vdd vss qs_nand2
 Xpch   pch_i pch_n            vdd vss qs_drv
 
 * ----------------------------------------------------------------------------
-* array footer on for the whole access
+* array footer on while the clock runs
 * ----------------------------------------------------------------------------
-* act follows the precharge stop, so the array footers turn on before the
-* wordline opens and stay on while a slow write holds wen.
-Xact   pch_i act              vdd vss qs_drv
+* The precharge stop also turns the footers on, because the wake-up edge
+* reaches act through the sleep detector later than the wordline opens.
+Xipi   pch_i pch_in           vdd vss qs_inv
+Xnact  pch_in sleep act_i     vdd vss qs_nand2
+Xact   act_i act              vdd vss qs_drv
 
 * ----------------------------------------------------------------------------
 * read: wordline open from the clock edge until the replica trips
@@ -46,7 +49,8 @@ Xsae2  trip sae               vdd vss qs_drv
 * ----------------------------------------------------------------------------
 * write pulse
 * ----------------------------------------------------------------------------
-Xnst   clk wren start_n       vdd vss qs_nand2
+* A write after sleep waits for the switched rail of the write drivers.
+Xnst   clk wren good start_n  vdd vss qs_nand3
 Xist   start_n start          vdd vss qs_inv
 Xtim   start tsel wen_i kick_i wlw vdd vss qs_wtimer
 Xwend  wen_i wen              vdd vss qs_drv

@@ -13,7 +13,10 @@
 * ----------------------------------------------------------------------------
 * header, decap and supply detector
 * ----------------------------------------------------------------------------
-Xgate  done_r vddt vgood      vdd vss qs_tgate
+* The header turns on when reset is released, so that a macro held in reset
+* with its clock stopped does not power the logic.
+Xpwr   done_n rst_n pwr_n     vdd vss qs_nand2
+Xgate  pwr_n vddt vgood       vdd vss qs_tgate
 Xivg   vgood vlow             vdd vss qs_inv
 
 * A one-cycle reset can end before vddt is up, so the logic's reset is held
@@ -40,7 +43,11 @@ Xidn   done_r done_n          vdd vss qs_inv
 Xrc0   l_c0 done_n code0_r    vdd vss qs_latch
 Xrc1   l_c1 done_n code1_r    vdd vss qs_latch
 Xrfl   l_fail done_n fail_r   vdd vss qs_latch
-Xrrg   rsel done_n range_r    vdd vss qs_latch
+* The range is taken while the logic is held in reset, as the logic records
+* it at its reset release, so a later change of rsel cannot retag the code.
+Xrg1   rst_tn done_n rg_n     vdd vss qs_nand2
+Xrg2   rg_n rg_en             vdd vss qs_inv
+Xrrg   rsel rg_en range_r     vdd vss qs_latch
 
 * ----------------------------------------------------------------------------
 * boost code
