@@ -715,7 +715,7 @@ proc replica_initial {} {
 }
 
 # sleep state of the clock path, the detector and the header, clock low or
-# high, so that no start-up edge restarts the detector
+# high
 proc sleep_initial {clock} {
     set high [expr {$clock ? {{vdd}} : 0}]
     set low  [expr {$clock ? 0 : {{vdd}}}]
@@ -776,10 +776,11 @@ Xltf tfl trim_fail vdrv vss sg13g2_inv_1
 [initial $checker][wrap $trim_row]
 [replica_initial]
 [leak_slice $checker $trim_word]
-* The array ground starts at 0 V, as an access leaves it, and takes
-* microseconds to settle at the hot corner. The step ceiling is loose
+* The run starts from an operating point that holds the initial states, so
+* that no start-up edge reaches the sleep detector. The array ground then
+* settles for microseconds at the hot corner. The step ceiling is loose
 * because nothing switches.
-.tran 1n $settle 0 20n uic
+.tran 1n $settle 0 20n
 
 .control
 save vdd xm.vss_a svss_a trim_done tc0 tc1 t_en vddt xm.vdd_sw xm.sleep"
@@ -1199,7 +1200,10 @@ $stop_sources
 [replica_initial]
 * The array ground starts at 0 V and settles during the idle time. Without a
 * step ceiling ngspice takes steps of up to 500 ns there (the print step),
-* and the edges of the accesses set their own steps.
+* and the edges of the accesses set their own steps. The sleep detector
+* fires within the first 1.5 us, and a 500 ns step across it leaves every
+* cell flipped, so a grid of breakpoints holds the steps to 2 ns there.
+[wrap "Vgrid grid 0 PWL([join [lmap k [numbers 751] {format "%dn %d" [expr {2*$k}] [expr {$k % 2}]}]])"]
 .tran 500n {tidle+3*per} uic
 
 .control

@@ -207,15 +207,18 @@ Xgc0   code0_l wk c0_n        vdd vss qs_nand2
 Xgc1   code1_l wk c1_n        vdd vss qs_nand2
 Xic0   c0_n c0                vdd vss qs_inv
 Xic1   c1_n c1                vdd vss qs_inv
-Xcd0   c0 code0               vdd vss qs_drv
-Xcd1   c1 code1               vdd vss qs_drv
+Xcd0   c0 code0               vdd_sw vss qs_drv
+Xcd1   c1 code1               vdd_sw vss qs_drv
+Xcc0h  code0 hold             vss qs_clamp
+Xcc1h  code1 hold             vss qs_clamp
+Xhld   good hold              vdd vss qs_inv
 Xusr   tsel_l user            vdd vss qs_inv
 
 [rule]
 * timing, decoder and replica
 [rule]
 Xctl   clk_b en_l we_l tsel_l trip pch_n wl_en rwl wen kick sae act sleep good
-+      vdd vss qs_ctrl
++      vdd vdd_sw vss qs_ctrl
 Xdec   a0_l a1_l a2_l a3_l tsel_l wl_en
 +      [names wl 17]
 +      vdd_decoder vss qs_decoder

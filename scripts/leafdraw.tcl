@@ -379,7 +379,7 @@ set cells(qs_swhdr) {
         {hp H2   vdd_sw hg    vsup  60.0u 0.45u "second slice"}
         {hp H3   vdd_sw hg    vsup  60.0u 0.45u "third slice"}
         {hp H4   vdd_sw hg    vsup  60.0u 0.45u "fourth slice"}
-        {n  NR   vdd_sw sleep vss   1.00u 0.13u "holds the rail at 0 V in sleep, so the rail detector never sits half-way and draws no crowbar current"}
+        {n  NR   vdd_sw sleep vss   0.15u 2.00u "takes the rail to 0 V within microseconds of sleep, so the rail detector draws no crowbar current; weak, as a fast pull-down stalls the simulator at sleep entry"}
         {n  CD1  vss   vdd_sw vss   20.0u 3.00u "decap, about 0.5 pF each, holds the rail at the kick; its gate leaks only while awake"}
         {n  CD2  vss   vdd_sw vss   20.0u 3.00u "decap"}
         {p  DP   vlow  vdd_sw vdd   1.00u 0.13u "strong pull-up puts the trip near 0.6 vdd"}
@@ -387,6 +387,14 @@ set cells(qs_swhdr) {
         {n  DN2  dm    vdd_sw vss   0.15u 0.13u "second of the stack"}
         {p  GP   good  vlow   vdd   0.30u 0.30u "off in sleep, long for leakage"}
         {n  GN   good  vlow   vss   0.30u 0.13u "rail good"}
+    }
+}
+
+set cells(qs_clamp) {
+    "Always-on clamp of a line from the switched rail"
+    {y hold vss}
+    {
+        {n N    y      hold   vss   0.60u 0.13u "holds a line low against its unpowered driver while the rail comes up; off while awake"}
     }
 }
 

@@ -3,7 +3,15 @@
 * ============================================================================
 
 .subckt qs_ctrl clk en we tsel trip pch_n wl_en rwl wen kick sae act sleep good
-+ vdd vss
++ vdd vdd_sw vss
+
+* The write timer and the drivers of sae, wen and kick sit on the switched
+* rail. Until the rail is good their lines are clamped low, and the timer's
+* outputs into the always-on gates are gated by good.
+Xigd   good hold              vdd vss qs_inv
+Xcsae  sae hold               vss qs_clamp
+Xcwen  wen hold               vss qs_clamp
+Xckik  kick hold              vss qs_clamp
 
 * ----------------------------------------------------------------------------
 * access kind, settled while the input latches are open
@@ -20,7 +28,7 @@ Xiwr   wren_n wren            vdd vss qs_inv
 * A slow write at 100 MHz can hold wen past the falling clock edge, so
 * precharge also waits for wen to fall.
 Xnacc  clk en acc_n           vdd vss qs_nand2
-Xiwen  wen_i wen_n            vdd vss qs_inv
+Xiwen  wen_i good wen_n       vdd vss qs_nand2
 Xnpch  acc_n wen_n pch_i      vdd vss qs_nand2
 Xpch   pch_i pch_n            vdd vss qs_drv
 
@@ -42,9 +50,9 @@ Xitr   trip trip_n            vdd vss qs_inv
 Xnrw   clk rden trip_n rd_n   vdd vss qs_nand3
 * sae carries the 16 sense-amplifier tails and precharge gates, about
 * 170 fF, so three drivers share it
-Xsae0  trip sae               vdd vss qs_drv
-Xsae1  trip sae               vdd vss qs_drv
-Xsae2  trip sae               vdd vss qs_drv
+Xsae0  trip sae               vdd_sw vss qs_drv
+Xsae1  trip sae               vdd_sw vss qs_drv
+Xsae2  trip sae               vdd_sw vss qs_drv
 
 * ----------------------------------------------------------------------------
 * write pulse
@@ -52,14 +60,14 @@ Xsae2  trip sae               vdd vss qs_drv
 * A write after sleep waits for the switched rail of the write drivers.
 Xnst   clk wren good start_n  vdd vss qs_nand3
 Xist   start_n start          vdd vss qs_inv
-Xtim   start tsel wen_i kick_i wlw vdd vss qs_wtimer
-Xwend  wen_i wen              vdd vss qs_drv
-Xkicd  kick_i kick            vdd vss qs_drv
+Xtim   start tsel wen_i kick_i wlw vdd_sw vss qs_wtimer
+Xwend  wen_i wen              vdd_sw vss qs_drv
+Xkicd  kick_i kick            vdd_sw vss qs_drv
 
 * ----------------------------------------------------------------------------
 * wordline enable, read or write
 * ----------------------------------------------------------------------------
-Xiwlw  wlw wlw_n              vdd vss qs_inv
+Xiwlw  wlw good wlw_n         vdd vss qs_nand2
 Xnwl   rd_n wlw_n wl_or       vdd vss qs_nand2
 Xwld   wl_or wl_en            vdd vss qs_drv
 

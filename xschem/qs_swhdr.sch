@@ -130,8 +130,8 @@ C {devices/lab_pin.sym} 1100 400 0 0 {name=p41 lab=hg}
 C {devices/lab_pin.sym} 1140 400 0 1 {name=p42 lab=vdd}
 T {fourth slice} 1230 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=NR
-w=1.00u
-l=0.13u
+w=0.15u
+l=2.00u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=p43 lab=vdd_sw}
 C {devices/lab_pin.sym} 20 630 0 1 {name=p44 lab=vss}
 C {devices/lab_pin.sym} -20 600 0 0 {name=p45 lab=sleep}
 C {devices/lab_pin.sym} 20 600 0 1 {name=p46 lab=vss}
-T {holds the rail at 0 V in sleep, so the rail detector never sits half-way and draws no crowbar current} 110 560 0 0 0.2 0.2 {}
+T {takes the rail to 0 V within microseconds of sleep, so the rail detector draws no crowbar current; weak, as a fast pull-down stalls the simulator at sleep entry} 110 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 600 0 0 {name=CD1
 w=20.0u
 l=3.00u
