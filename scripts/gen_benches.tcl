@@ -1201,9 +1201,10 @@ $stop_sources
 * The array ground starts at 0 V and settles during the idle time. Without a
 * step ceiling ngspice takes steps of up to 500 ns there (the print step),
 * and the edges of the accesses set their own steps. The sleep detector
-* fires within the first 1.5 us, and a 500 ns step across it leaves every
-* cell flipped, so a grid of breakpoints holds the steps to 2 ns there.
-[wrap "Vgrid grid 0 PWL([join [lmap k [numbers 751] {format "%dn %d" [expr {2*$k}] [expr {$k % 2}]}]])"]
+* fires within the first 2 us, and a 500 ns step across it leaves every cell
+* flipped or stops the run, so a grid of breakpoints holds the steps to 2 ns
+* for the first 3 us.
+[wrap "Vgrid grid 0 PWL([join [lmap k [numbers 1501] {format "%dn %d" [expr {2*$k}] [expr {$k % 2}]}]])"]
 .tran 500n {tidle+3*per} uic
 
 .control
