@@ -725,6 +725,17 @@ proc sleep_initial {clock} {
     append line " v(xm.xslp.ck_n)=$low v(xm.xslp.e1)=$high v(xm.xslp.e2)=$low"
     append line " v(xm.xslp.ckd)=$high v(xm.xslp.ckd_n)=$low v(xm.xslp.t)=0"
     append line " v(xm.xslp.s1)={vdd} v(xm.xslp.sink)=0 v(xm.sleep)={vdd}"
+    append line " v(xm.xctl.hi_stop)=$high v(xm.xctl.xhst.x)=$low"
+
+    # input latches as the last rising edge left them: address, data and we
+    # low, accesses enabled, user mode, code 3
+    set latched {la0 a0_l 0 la1 a1_l 0 la2 a2_l 0 la3 a3_l 0 lwe we_l 0 len en_l 1
+                 lts tsel_l 0 lc0 code0_l 1 lc1 code1_l 1}
+    for {set i 0} {$i < 16} {incr i} { lappend latched ld$i d_l$i 0 }
+    foreach {latch net value} $latched {
+        append line " v(xm.$net)=[expr {$value ? {{vdd}} : 0}]"
+        append line " v(xm.x$latch.x)=[expr {$value ? 0 : {{vdd}}}]"
+    }
     return "[wrap $line]\n"
 }
 

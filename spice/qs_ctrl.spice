@@ -14,12 +14,23 @@ Xcwen  wen hold               vss qs_clamp
 Xckik  kick hold              vss qs_clamp
 
 * ----------------------------------------------------------------------------
+* clock stopped high
+* ----------------------------------------------------------------------------
+* A clock that stops high would hold its access open through sleep, with the
+* precharge off and the footers on. The clock level is kept at sleep entry,
+* and a stop at the high level ends the access. A stop at the low level
+* blocks nothing, so the wake-up edge starts its access at once.
+Xiawk  sleep awake            vdd vss qs_inv
+Xhst   clk awake hi_stop      vdd vss qs_latch
+Xblk   sleep hi_stop go_n     vdd vss qs_nand2
+
+* ----------------------------------------------------------------------------
 * access kind, settled while the input latches are open
 * ----------------------------------------------------------------------------
 Xiwe   we we_n                vdd vss qs_inv
-Xnrd   en we_n rden_n         vdd vss qs_nand2
+Xnrd   en we_n go_n rden_n    vdd vss qs_nand3
 Xird   rden_n rden            vdd vss qs_inv
-Xnwr   en we wren_n           vdd vss qs_nand2
+Xnwr   en we go_n wren_n      vdd vss qs_nand3
 Xiwr   wren_n wren            vdd vss qs_inv
 
 * ----------------------------------------------------------------------------
@@ -27,7 +38,7 @@ Xiwr   wren_n wren            vdd vss qs_inv
 * ----------------------------------------------------------------------------
 * A slow write at 100 MHz can hold wen past the falling clock edge, so
 * precharge also waits for wen to fall.
-Xnacc  clk en acc_n           vdd vss qs_nand2
+Xnacc  clk en go_n acc_n      vdd vss qs_nand3
 Xiwen  wen_i good wen_n       vdd vss qs_nand2
 Xnpch  acc_n wen_n pch_i      vdd vss qs_nand2
 Xpch   pch_i pch_n            vdd vss qs_drv
