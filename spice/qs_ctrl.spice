@@ -5,11 +5,11 @@
 .subckt qs_ctrl clk en we tsel trip pch_n wl_en rwl wen kick sae act sleep good
 + vdd vdd_sw vss
 
-* The write timer and the drivers of sae, wen and kick sit on the switched
-* rail. Until the rail is good their lines are clamped low, and the timer's
-* outputs into the always-on gates are gated by good.
+* The write timer and the drivers of wen and kick sit on the switched rail.
+* Until the rail is good their lines are clamped low, and the timer's
+* outputs into the always-on gates are gated by good. The sae drivers stay
+* on vdd, because their current through the header slows every read.
 Xigd   good hold              vdd vss qs_inv
-Xcsae  sae hold               vss qs_clamp
 Xcwen  wen hold               vss qs_clamp
 Xckik  kick hold              vss qs_clamp
 
@@ -61,9 +61,9 @@ Xitr   trip trip_n            vdd vss qs_inv
 Xnrw   clk rden trip_n rd_n   vdd vss qs_nand3
 * sae carries the 16 sense-amplifier tails and precharge gates, about
 * 170 fF, so three drivers share it
-Xsae0  trip sae               vdd_sw vss qs_drv
-Xsae1  trip sae               vdd_sw vss qs_drv
-Xsae2  trip sae               vdd_sw vss qs_drv
+Xsae0  trip sae               vdd vss qs_drv
+Xsae1  trip sae               vdd vss qs_drv
+Xsae2  trip sae               vdd vss qs_drv
 
 * ----------------------------------------------------------------------------
 * write pulse
