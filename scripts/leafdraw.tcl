@@ -336,7 +336,7 @@ set cells(qs_sleep) {
         {p PFA  t      clk    fam   2.40u 0.30u "falling edge: clk low while the delayed clock is still high"}
         {p PFB  fam    ckd_n  vdd   2.40u 0.30u "series pair"}
         {c CT   t      vss    6.00u 6.00u "timer capacitor, about 54 fF, small enough that one restart pulse fills it at ss -40 C"}
-        {n NT1  t      sink  t1    0.15u 10.0u "timer sink, fourteen long devices in series center t_sleep near 0.5 us; off in sleep so their gates draw nothing"}
+        {n NT1  t      sink  t1    0.15u 10.0u "timer sink, fourteen long devices in series center t_sleep near 0.6 us; off in sleep so their gates draw nothing"}
         {n NT2  t1     sink  t2    0.15u 10.0u "timer sink"}
         {n NT3  t2     sink  t3    0.15u 10.0u "timer sink"}
         {n NT4  t3     sink  t4    0.15u 10.0u "timer sink"}
@@ -372,10 +372,10 @@ set cells(qs_swhdr) {
     {
         {n  NI   sl_n  sleep  vss   0.30u 0.13u "header driver input"}
         {p  PI   sl_n  sleep  vdd   0.60u 0.20u "off in sleep, 0.2 um channel for leakage"}
-        {n  NG1  hg    sl_n   gm    6.00u 0.13u "turns the header on within 0.3 ns of the wake-up edge at ss 1.08 V"}
+        {n  NG1  hg    sl_n   gm    6.00u 0.13u "turns the header on about 0.3 ns after sleep falls at ff 85 C 1.32 V"}
         {n  NG2  gm    sl_n   vss   6.00u 0.13u "stack of two, off in sleep, a fifth of the leakage of one"}
         {p  PG   hg    sl_n   vdd   2.00u 0.20u "turns the header off, not timed"}
-        {hp H1   vdd_sw hg    vsup  60.0u 0.45u "thick oxide, 240 um in all: 0.5 nA off per slice at ff 85 C, about 80 ohm at ss -40 C 0.95 V"}
+        {hp H1   vdd_sw hg    vsup  60.0u 0.45u "thick oxide, 240 um in all: 0.5 nA off per slice at ff 85 C, about 210 ohm at ss -40 C 0.95 V"}
         {hp H2   vdd_sw hg    vsup  60.0u 0.45u "second slice"}
         {hp H3   vdd_sw hg    vsup  60.0u 0.45u "third slice"}
         {hp H4   vdd_sw hg    vsup  60.0u 0.45u "fourth slice"}

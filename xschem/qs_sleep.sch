@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=p73 lab=t}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=p74 lab=t1}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=p75 lab=sink}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=p76 lab=vss}
-T {timer sink, fourteen long devices in series center t_sleep near 0.5 us; off in sleep so their gates draw nothing} 110 1160 0 0 0.2 0.2 {}
+T {timer sink, fourteen long devices in series center t_sleep near 0.6 us; off in sleep so their gates draw nothing} 110 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1200 0 0 {name=NT2
 w=0.15u
 l=10.0u

@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 1140 -30 0 1 {name=p15 lab=hg}
 C {devices/lab_pin.sym} 1140 30 0 1 {name=p16 lab=gm}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=p17 lab=sl_n}
 C {devices/lab_pin.sym} 1140 0 0 1 {name=p18 lab=vss}
-T {turns the header on within 0.3 ns of the wake-up edge at ss 1.08 V} 1230 -40 0 0 0.2 0.2 {}
+T {turns the header on about 0.3 ns after sleep falls at ff 85 C 1.32 V} 1230 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=NG2
 w=6.00u
 l=0.13u
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1140 170 0 1 {name=p27 lab=vsup}
 C {devices/lab_pin.sym} 1140 230 0 1 {name=p28 lab=vdd_sw}
 C {devices/lab_pin.sym} 1100 200 0 0 {name=p29 lab=hg}
 C {devices/lab_pin.sym} 1140 200 0 1 {name=p30 lab=vdd}
-T {thick oxide, 240 um in all: 0.5 nA off per slice at ff 85 C, about 80 ohm at ss -40 C 0.95 V} 1230 160 0 0 0.2 0.2 {}
+T {thick oxide, 240 um in all: 0.5 nA off per slice at ff 85 C, about 210 ohm at ss -40 C 0.95 V} 1230 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=H2
 w=60.0u
 l=0.45u
