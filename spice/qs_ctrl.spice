@@ -2,15 +2,35 @@
 * qs_ctrl.spice    Access timing: precharge, wordline, write, sense
 * ============================================================================
 
-.subckt qs_ctrl clk en we tsel trip pch_n wl_en rwl wen kick sae act vdd vss
+.subckt qs_ctrl clk en we tsel trip pch_n wl_en rwl wen kick sae act sleep good
++ vdd vdd_sw vss
+
+* The write timer and the drivers of wen and kick sit on the switched rail.
+* Until the rail is good their lines are clamped low, and the timer's
+* outputs into the always-on gates are gated by good. The sae drivers stay
+* on vdd, because their current through the header slows every read.
+Xigd   good hold              vdd vss qs_inv
+Xcwen  wen hold               vss qs_clamp
+Xckik  kick hold              vss qs_clamp
+
+* ----------------------------------------------------------------------------
+* clock stopped high
+* ----------------------------------------------------------------------------
+* A clock that stops high would hold its access open through sleep, with the
+* precharge off and the footers on. The clock level is kept at sleep entry,
+* and a stop at the high level ends the access. A stop at the low level
+* blocks nothing, so the wake-up edge starts its access at once.
+Xiawk  sleep awake            vdd vss qs_inv
+Xhst   clk awake hi_stop      vdd vss qs_latch
+Xblk   sleep hi_stop go_n     vdd vss qs_nand2
 
 * ----------------------------------------------------------------------------
 * access kind, settled while the input latches are open
 * ----------------------------------------------------------------------------
 Xiwe   we we_n                vdd vss qs_inv
-Xnrd   en we_n rden_n         vdd vss qs_nand2
+Xnrd   en we_n go_n rden_n    vdd vss qs_nand3
 Xird   rden_n rden            vdd vss qs_inv
-Xnwr   en we wren_n           vdd vss qs_nand2
+Xnwr   en we go_n wren_n      vdd vss qs_nand3
 Xiwr   wren_n wren            vdd vss qs_inv
 
 * ----------------------------------------------------------------------------
@@ -18,17 +38,19 @@ Xiwr   wren_n wren            vdd vss qs_inv
 * ----------------------------------------------------------------------------
 * A slow write at 100 MHz can hold wen past the falling clock edge, so
 * precharge also waits for wen to fall.
-Xnacc  clk en acc_n           vdd vss qs_nand2
-Xiwen  wen_i wen_n            vdd vss qs_inv
+Xnacc  clk en go_n acc_n      vdd vss qs_nand3
+Xiwen  wen_i good wen_n       vdd vss qs_nand2
 Xnpch  acc_n wen_n pch_i      vdd vss qs_nand2
 Xpch   pch_i pch_n            vdd vss qs_drv
 
 * ----------------------------------------------------------------------------
-* array footer on for the whole access
+* array footer on while the clock runs
 * ----------------------------------------------------------------------------
-* act follows the precharge stop, so the array footers turn on before the
-* wordline opens and stay on while a slow write holds wen.
-Xact   pch_i act              vdd vss qs_drv
+* The precharge stop also turns the footers on, because the wake-up edge
+* reaches act through the sleep detector later than the wordline opens.
+Xipi   pch_i pch_in           vdd vss qs_inv
+Xnact  pch_in sleep act_i     vdd vss qs_nand2
+Xact   act_i act              vdd vss qs_drv
 
 * ----------------------------------------------------------------------------
 * read: wordline open from the clock edge until the replica trips
@@ -46,16 +68,17 @@ Xsae0  trip sae               vdd vss qs_drv
 * ----------------------------------------------------------------------------
 * write pulse
 * ----------------------------------------------------------------------------
-Xnst   clk wren start_n       vdd vss qs_nand2
+* A write after sleep waits for the switched rail of the write drivers.
+Xnst   clk wren good start_n  vdd vss qs_nand3
 Xist   start_n start          vdd vss qs_inv
-Xtim   start tsel wen_i kick_i wlw vdd vss qs_wtimer
-Xwend  wen_i wen              vdd vss qs_drv
-Xkicd  kick_i kick            vdd vss qs_drv
+Xtim   start tsel wen_i kick_i wlw vdd_sw vss qs_wtimer
+Xwend  wen_i wen              vdd_sw vss qs_drv
+Xkicd  kick_i kick            vdd_sw vss qs_drv
 
 * ----------------------------------------------------------------------------
 * wordline enable, read or write
 * ----------------------------------------------------------------------------
-Xiwlw  wlw wlw_n              vdd vss qs_inv
+Xiwlw  wlw good wlw_n         vdd vss qs_nand2
 Xnwl   rd_n wlw_n wl_or       vdd vss qs_nand2
 Xwld   wl_or wl_en            vdd vss qs_drv
 
