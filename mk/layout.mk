@@ -8,9 +8,10 @@ COLIO_SRC := layout/qs_colio.tcl spice/qs_colio.spice \
              $(addprefix build/cells/,qs_precharge.spice qs_wdrv.spice qs_boost.spice qs_sa.spice)
 
 COLIO_CIF := build/layout/qs_colio.cif
+COLIO_PEX := build/layout/pex/qs_colio.spice
 
 BUILD += $(COLIO_GDS) $(COLIO_CIF)
-TESTS += kitrules-test
+TESTS += kitrules-test wiring-test
 
 .PHONY: layout
 layout: $(COLIO_GDS)
@@ -36,6 +37,22 @@ kitrules-test: $(COLIO_CIF) scripts/kitrules.tcl tests/kitrules.test
 
 kit-rules: $(COLIO_CIF)
 	tclsh scripts/kitrules.tcl $(COLIO_CIF)
+
+# wiring of the bitlines and kick input on the extracted core
+$(COLIO_PEX): $(COLIO_GDS) layout/qs_colio_extract.tcl
+	@mkdir -p build/layout/pex
+	rm -f $@
+	cd build/layout/pex && QS_GDS=$(CURDIR)/$(COLIO_GDS) QS_SPICE=$(CURDIR)/$@ \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/qs_colio_extract.tcl \
+	    > extract.log 2>&1 < /dev/null
+	@test -s $@ || { echo "qs_colio: no extracted netlist, see build/layout/pex/extract.log"; exit 1; }
+
+.PHONY: wiring wiring-test
+wiring: $(COLIO_PEX) scripts/wiring.tcl
+	tclsh scripts/wiring.tcl -mismatch 10 $(COLIO_PEX)
+
+wiring-test: $(COLIO_PEX) scripts/wiring.tcl tests/wiring.test
+	tclsh tests/wiring.test $(COLIO_PEX)
 
 # picture for the documentation, committed beside its script
 .PHONY: layout-png

@@ -1,0 +1,12 @@
+* blb carries more wiring and coupling than bl
+.subckt core bl blb pch_n kick vdd vss
+X0 bl pa_bl cap_cmim l=1.23u w=1.23u
+X1 blb pa_blb cap_cmim l=1.23u w=1.23u
+C0 bl vss 4f
+C1 blb vss 6f
+C2 kick vss 1f
+C3 pch_n bl 0.2f
+C4 pch_n blb 0.3f
+C5 pa_bl bl 1f
+C6 pa_blb blb 2f
+.ends
