@@ -125,23 +125,25 @@ if {$core_ports eq ""} { fail "no .subckt in spice/qs_colio.spice" }
 # Floorplan
 #------------------------------------------------------------------------------
 
-# Rows from the bottom up, PMOS ahead of NMOS where a row holds both, so
-# that each logic stage sits in one row and drives the row above it. A name
-# in parentheses is drawn mirrored; "dummy" copies the input device beside it
+# Rows from the bottom up, each logic stage in one row driving the row above
+# it. The kick inputs of the write driver and the boost bank share one row,
+# and the precharge and sense amplifier sit between the boost bank and the
+# top edge. A row holds at most three groups of one device type, PMOS, NMOS
+# and PMOS again where its bl and blb halves are mirror images. A name in
+# parentheses is drawn mirrored; "dummy" copies the input device beside it
 # with every terminal on vss.
 set rows {
     {Xwdrv.XPDI Xwdrv.XPWI Xwdrv.XNDI Xwdrv.XNWI}
-    {Xwdrv.XPGA Xwdrv.XPGB Xwdrv.XNGA Xwdrv.XNGB}
     {Xwdrv.XPS0B Xwdrv.XPS0A Xwdrv.XPS1A Xwdrv.XPS1B Xwdrv.XNS0A Xwdrv.XNS0B Xwdrv.XNS1B Xwdrv.XNS1A}
-    {Xwdrv.XPHW0 Xwdrv.XPHS0 (Xwdrv.XPHS1) (Xwdrv.XPHW1) Xwdrv.XNPG0 Xwdrv.XNPS0 (Xwdrv.XNPS1) (Xwdrv.XNPG1)}
+    {Xwdrv.XPGA Xwdrv.XPGB Xbst.XPKI Xbst.XPDI Xwdrv.XNGA Xwdrv.XNGB Xbst.XNKI Xbst.XNDI}
+    {Xwdrv.XPHW0 Xwdrv.XPHS0 Xwdrv.XNPG0 Xwdrv.XNPS0 (Xwdrv.XNPS1) (Xwdrv.XNPG1) (Xwdrv.XPHS1) (Xwdrv.XPHW1)}
+    {Xbst.XPK0B Xbst.XPK0A Xbst.XPK1A Xbst.XPK1B Xbst.XNK0B Xbst.XNK0A Xbst.XNK1A Xbst.XNK1B}
+    {Xbst.XPA0C Xbst.XPA0 Xbst.XPA1 Xbst.XPA1C Xbst.XNA0C Xbst.XNA0 Xbst.XNA1 Xbst.XNA1C}
+    {Xbst.XPB0C Xbst.XPB0 Xbst.XPB1 Xbst.XPB1C Xbst.XNB0C Xbst.XNB0 Xbst.XNB1 Xbst.XNB1C}
     {Xpre.XPBL Xpre.XPEQ (Xpre.XPBLB)}
-    {Xsa.XRC Xsa.XRA Xsa.XPA Xsa.XRE (Xsa.XPB) (Xsa.XRB) (Xsa.XRD)}
     {dummy Xsa.XIA1 Xsa.XIB1 (Xsa.XIB2) (Xsa.XIA2) dummy}
     {Xsa.XNA Xsa.XT1 (Xsa.XT2) (Xsa.XNB)}
-    {Xbst.XPKI Xbst.XPDI Xbst.XNKI Xbst.XNDI}
-    {Xbst.XPK0B Xbst.XPK0A Xbst.XPK1A Xbst.XPK1B Xbst.XNK0B Xbst.XNK0A Xbst.XNK1A Xbst.XNK1B}
-    {Xbst.XPA0C Xbst.XPA0 Xbst.XPB0 Xbst.XPB0C Xbst.XNA0C Xbst.XNA0 Xbst.XNB0 Xbst.XNB0C}
-    {Xbst.XPA1C Xbst.XPA1 Xbst.XPB1 Xbst.XPB1C Xbst.XNA1C Xbst.XNA1 Xbst.XNB1 Xbst.XNB1C}
+    {Xsa.XRC Xsa.XRA Xsa.XPA Xsa.XRE (Xsa.XPB) (Xsa.XRB) (Xsa.XRD)}
 }
 
 # rules in um
@@ -170,13 +172,15 @@ proc snap {value} {
 set placed [dict create]
 foreach names $rows {
     set previous p
+    set turns 0
     foreach name $names {
         set name [string trim $name ()]
         if {$name eq "dummy"} continue
         if {![dict exists $devices $name]} { fail "floorplan names $name, which the netlist lacks" }
         if {[dict exists $placed $name]} { fail "$name is placed twice" }
         set kind [lindex [dict get $devices $name] 0]
-        if {$kind eq "p" && $previous eq "n"} { fail "$name is a PMOS after an NMOS in its row" }
+        if {$kind ne $previous} { incr turns }
+        if {$turns > 2} { fail "$name splits its row into more than three groups" }
         set previous $kind
         dict set placed $name 1
     }
@@ -343,22 +347,27 @@ load $top
 # Plan: rows, terminals, channel tracks and trunks
 #------------------------------------------------------------------------------
 
-# x from the row's left edge: {width well_end taps devices}, with taps as
-# {kind x} and devices as {item origin}; well_end is where the NWell stops,
-# empty without PMOS
+# x from the row's left edge: {width wells taps devices}, with wells as
+# {start end} of each NWell, taps as {kind x} and devices as {item origin}
 proc row_plan {items} {
     global device_gap tap_gap tap_width well_gap cell_geometry
     set first [lindex $items 0 1]
     set last  [lindex $items end 1]
     set taps [list [list $first [expr {$tap_width / 2.0}]]]
     set x [expr {$tap_width + $tap_gap}]
-    set well_end ""
+    set wells {}
+    set well_start [expr {$first eq "p" ? 0.0 : ""}]
     set previous $first
     set placed {}
     foreach item $items {
         set kind [lindex $item 1]
-        if {$previous eq "p" && $kind eq "n"} {
-            set well_end [expr {$x - ($device_gap + $well_gap) / 2.0}]
+        if {$kind ne $previous} {
+            set edge [expr {$x - ($device_gap + $well_gap) / 2.0}]
+            if {$kind eq "n"} {
+                lappend wells [list $well_start $edge]
+            } else {
+                set well_start [expr {$edge + $well_gap}]
+            }
             set x [expr {$x + $well_gap}]
         }
         set half [lindex [dict get $cell_geometry [lindex $item 6]] 0]
@@ -369,8 +378,8 @@ proc row_plan {items} {
     set x [expr {$x - $device_gap + $tap_gap}]
     lappend taps [list $last [expr {$x + $tap_width / 2.0}]]
     set width [expr {$x + $tap_width}]
-    if {$well_end eq "" && $last eq "p"} { set well_end $width }
-    return [list $width $well_end $taps $placed]
+    if {$last eq "p"} { lappend wells [list $well_start $width] }
+    return [list $width $wells $taps $placed]
 }
 
 proc row_width {items} {
@@ -405,10 +414,33 @@ proc column_order {units} {
     return [list $order [lindex $nets 0] [lindex $nets 1]]
 }
 
-# bl and blb at the two ends of a group of tracks, so they never run side by side
-proc apart {nets} {
+# the other net of a mirrored pair, or nothing
+proc partner {net} {
+    if {$net eq "bl"} { return blb }
+    if {$net eq "blb"} { return bl }
+    foreach {from to} {_blb _bl _bl _blb _pb _p _p _pb qb_n q_n q_n qb_n 0m 1m 1m 0m} {
+        if {[string match *$from $net]} {
+            return "[string range $net 0 end-[string length $from]]$to"
+        }
+    }
+    return ""
+}
+
+# A group of tracks runs from bl at one end to blb at the other, the nets
+# between in the order of their drops from left to right. Each bitline's
+# neighbours are then the mirror images of the other's, so that a net drawn
+# mirrored couples equally into both.
+proc apart {nets drops} {
+    set mean [dict create]
+    foreach net $nets {
+        set xs [lmap drop $drops { expr {[lindex $drop 0] eq $net ? [lindex $drop 1] : [continue]} }]
+        set total 0.0
+        foreach x $xs { set total [expr {$total + $x}] }
+        dict set mean $net [expr {[llength $xs] ? $total / [llength $xs] : 0.0}]
+    }
     set middle {}
-    foreach net $nets { if {$net ni {bl blb}} { lappend middle $net } }
+    foreach net $nets { if {$net ni {bl blb}} { lappend middle [list $net [dict get $mean $net]] } }
+    set middle [lmap pair [lsort -real -index 1 [lsort -index 0 $middle]] { lindex $pair 0 }]
     if {"bl" in $nets} { set middle [linsert $middle 0 bl] }
     if {"blb" in $nets} { lappend middle blb }
     return $middle
@@ -419,7 +451,7 @@ proc apart {nets} {
 # drops of a row from its centre: {net x up|down}
 proc row_drops {items} {
     global cell_geometry
-    lassign [row_plan $items] width well_end taps placed
+    lassign [row_plan $items] width wells taps placed
     set centre [expr {$width / 2.0}]
     set drops {}
     foreach tap $taps {
@@ -478,35 +510,104 @@ proc shared_order {shared below above} {
     return $order
 }
 
-set channel_levels {}
-set bodies {}
-set y $row_margin
+# The bitline trunks sit under the cap columns, cap_offset from the centre.
+# The two columns sit apart by a plate gap and by TopMetal1's 1.64 um space.
+set plate_half 0.0
+set top_half 0.82
+dict for {plate units} $cap_columns {
+    foreach unit $units {
+        lassign $unit name bottom w l
+        set plate_half [expr {max($plate_half, max($w, $l) / 2.0 + 0.6)}]
+        set top_half [expr {max($top_half, max($w, $l) / 2.0 + 0.2)}]
+    }
+}
+set cap_offset [snap [expr {max($plate_half + $cap_gap / 2.0, $top_half + 0.82)}]]
+
+# groups of tracks in each channel: {lower shared upper lower_drops upper_drops}
+set plans {}
+set groups_of [dict create]
 for {set channel -1} {$channel < $nrows} {incr channel} {
     set lower {}
     set upper {}
+    set lower_drops {}
+    set upper_drops {}
     if {$channel >= 0} {
         foreach item [lindex $row_items $channel] {
             lassign [lindex $item 2] d g s
             lappend lower $d $s [supply_of [lindex $item 1]]
         }
-        set lower [apart [lsort -unique $lower]]
+        set lower_drops [lmap drop [row_drops [lindex $row_items $channel]] {
+            expr {[lindex $drop 2] eq "up" ? $drop : [continue]}
+        }]
+        set lower [apart [lsort -unique $lower] $lower_drops]
     }
     if {$channel + 1 < $nrows} {
         foreach item [lindex $row_items [expr {$channel + 1}]] {
             lappend upper [lindex $item 2 1]
         }
-        set upper [apart [lsort -unique $upper]]
+        set upper_drops [lmap drop [row_drops [lindex $row_items [expr {$channel + 1}]]] {
+            expr {[lindex $drop 2] eq "down" ? $drop : [continue]}
+        }]
+        set upper [apart [lsort -unique $upper] $upper_drops]
     }
     set shared {}
     if {$channel >= 0 && $channel + 1 < $nrows} {
-        set both [lmap net $lower { expr {$net in $upper ? $net : [continue]} }]
+        set both [lmap net $lower { expr {$net in $upper && $net ni {bl blb} ? $net : [continue]} }]
         set shared [shared_order $both [row_drops [lindex $row_items $channel]] \
             [row_drops [lindex $row_items [expr {$channel + 1}]]]]
     }
+    foreach net [lsort -unique [concat $lower $upper]] { dict incr groups_of $net }
+    lappend plans [list $lower $shared $upper $lower_drops $upper_drops]
+}
+
+# x extent of a net's track from the row centre, its trunk included
+proc extent {net drops} {
+    global cap_offset
+    set xs [lmap drop $drops { expr {[lindex $drop 0] eq $net ? [lindex $drop 1] : [continue]} }]
+    if {$net eq "bl"} { lappend xs [expr {-$cap_offset}] }
+    if {$net eq "blb"} { lappend xs $cap_offset }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+# Levels of a group from the bottom up. A net and its mirror image share
+# one level where their tracks lie apart, each on its own side of the
+# centre line, so that both see the same neighbours; this holds for the
+# bitlines, whose trunks are fixed, and for nets of one track.
+proc levels {nets shared drops} {
+    global groups_of core_ports
+    set levels {}
+    set done {}
+    foreach net $nets {
+        if {$net in $shared || $net in $done} continue
+        set level [list $net]
+        set other [partner $net]
+        if {$other in $nets && $other ni $shared} {
+            set alone 1
+            foreach candidate [list $net $other] {
+                if {$candidate in {bl blb}} continue
+                if {[dict get $groups_of $candidate] > 1 || $candidate in $core_ports} { set alone 0 }
+            }
+            lassign [extent $net $drops] a0 a1
+            lassign [extent $other $drops] b0 b1
+            if {$alone && ($a1 + 0.5 < $b0 || $b1 + 0.5 < $a0)} {
+                lappend level $other
+                lappend done $other
+            }
+        }
+        lappend done $net
+        lappend levels $level
+    }
+    return $levels
+}
+
+set channel_levels {}
+set bodies {}
+set y $row_margin
+for {set channel -1} {$channel < $nrows} {incr channel} {
+    lassign [lindex $plans [expr {$channel + 1}]] lower shared upper lower_drops upper_drops
     set level [dict create]
-    foreach net $lower {
-        if {$net in $shared} continue
-        dict set level lower,$net [snap $y]
+    foreach nets [levels $lower $shared $lower_drops] {
+        foreach net $nets { dict set level lower,$net [snap $y] }
         set y [expr {$y + $track_pitch}]
     }
     foreach net $shared {
@@ -514,9 +615,8 @@ for {set channel -1} {$channel < $nrows} {incr channel} {
         dict set level upper,$net [snap $y]
         set y [expr {$y + $track_pitch}]
     }
-    foreach net $upper {
-        if {$net in $shared} continue
-        dict set level upper,$net [snap $y]
+    foreach nets [levels $upper $shared $upper_drops] {
+        foreach net $nets { dict set level upper,$net [snap $y] }
         set y [expr {$y + $track_pitch}]
     }
     lappend channel_levels $level
@@ -554,17 +654,6 @@ foreach plate {bl blb} side {-1 1} {
     lassign [column_order [dict get $cap_columns $plate]] order outer inner
     lappend cap_plan [list $plate $side $order $outer $inner]
 }
-# the two columns sit apart by a plate gap and by TopMetal1's 1.64 um space
-set plate_half 0.0
-set top_half 0.82
-dict for {plate units} $cap_columns {
-    foreach unit $units {
-        lassign $unit name bottom w l
-        set plate_half [expr {max($plate_half, max($w, $l) / 2.0 + 0.6)}]
-        set top_half [expr {max($top_half, max($w, $l) / 2.0 + 0.2)}]
-    }
-}
-set cap_offset [snap [expr {max($plate_half + $cap_gap / 2.0, $top_half + 0.82)}]]
 
 set cap_nets {bl blb}
 foreach column $cap_plan { lappend cap_nets [lindex $column 3] [lindex $column 4] }
@@ -597,9 +686,16 @@ foreach net $trunk_nets {
     dict set spans $net [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] \
         [expr {$total / [llength $offsets]}]]
 }
+# ports within one channel first, so that each gets the slot over its own
+# drops (pch_n over the precharge row's centre line)
 set trunk_nets [lsort -command {apply {{a b} {
     upvar spans spans
-    expr {[lindex [dict get $spans $a] 0] < [lindex [dict get $spans $b] 0] ? -1 : 1}
+    lassign [dict get $spans $a] a_low a_high
+    lassign [dict get $spans $b] b_low b_high
+    set a_short [expr {$a_high - $a_low < 1.0}]
+    set b_short [expr {$b_high - $b_low < 1.0}]
+    if {$a_short != $b_short} { return [expr {$a_short ? -1 : 1}] }
+    expr {$a_low < $b_low ? -1 : 1}
 }}} $trunk_nets]
 
 proc cap_trunks {pitch} {
@@ -621,7 +717,10 @@ proc free_slots {pitch} {
     set slots {}
     set reserved [dict values [cap_trunks $pitch]]
     set first [expr {$shield + 0.21 + $wire / 2.0 + 0.05}]
-    for {set x $first} {$x <= $pitch - $first} {set x [expr {$x + $trunk_pitch}]} {
+    set centre [expr {$pitch / 2.0}]
+    set count [expr {int(floor(($centre - $first) / $trunk_pitch))}]
+    for {set k -$count} {$k <= $count} {incr k} {
+        set x [expr {$centre + $k * $trunk_pitch}]
         set clear 1
         foreach r $reserved { if {abs($x - $r) < $trunk_pitch} { set clear 0 } }
         if {$clear} { lappend slots [snap $x] }
@@ -629,13 +728,17 @@ proc free_slots {pitch} {
     return $slots
 }
 
+
 # each trunk takes the free slot nearest the middle of its vias, one clear
 # slot away from any trunk beside it where it can, so that neither its tracks
-# nor its parallel runs add much load
+# nor its parallel runs add much load; the second net of a mirrored pair
+# takes the mirror image of the first one's slot, so that both couple
+# equally into bl and blb
 proc pack_trunks {pitch slots} {
-    global trunk_nets spans shield trunk_pitch
+    global trunk_nets spans shield trunk_pitch bitline_low
     set placement [dict create]
-    set fixed [concat [dict values [cap_trunks $pitch]] [list [expr {$shield / 2.0}] [expr {$pitch - $shield / 2.0}]]]
+    set cap_x [cap_trunks $pitch]
+    set fixed [concat [dict values $cap_x] [list [expr {$shield / 2.0}] [expr {$pitch - $shield / 2.0}]]]
     foreach net $trunk_nets {
         lassign [dict get $spans $net] low high offset
         set mean [expr {$pitch / 2.0 + $offset}]
@@ -644,6 +747,16 @@ proc pack_trunks {pitch slots} {
         set spaced {}
         foreach pair $ranked {
             set slot [lindex $pair 0]
+
+            # beside the bitlines only the centre line, equally far from both
+            if {$high > $bitline_low && abs($slot - $pitch / 2.0) > 0.01} {
+                set near 0
+                foreach bitline {bl blb} {
+                    if {abs($slot - [dict get $cap_x $bitline]) < 1.7} { set near 1 }
+                }
+                if {$near} continue
+            }
+
             set distance 1e9
             foreach x $fixed { set distance [expr {min($distance, abs($slot - $x))}] }
             set clear 1
@@ -659,9 +772,22 @@ proc pack_trunks {pitch slots} {
             if {$distance > 2 * $trunk_pitch - 1e-6} { lappend spaced $slot }
         }
         if {[llength $free] == 0} { return "" }
+        if {$high - $low < 1.0} { set spaced {} }
+        set other [partner $net]
+        if {[dict exists $placement $other]} {
+            set mirror [snap [expr {$pitch - [dict get $placement $other]}]]
+            if {$mirror in $free} { set spaced [list $mirror] }
+        }
         dict set placement $net [lindex [expr {[llength $spaced] ? $spaced : $free}] 0]
     }
     return $placement
+}
+
+set bitline_low 1e9
+foreach bitline {bl blb} {
+    foreach track [dict get $net_tracks $bitline] {
+        set bitline_low [expr {min($bitline_low, [lindex $track 2])}]
+    }
 }
 
 set pitch [expr {ceil(($widest + 1.0) / 0.1) * 0.1}]
@@ -725,13 +851,15 @@ proc tap {kind x y} {
 set row 0
 foreach body $bodies {
     lassign $body gate_y row_top items
-    lassign [row_plan $items] width well_end taps placed
+    lassign [row_plan $items] width wells taps placed
     set x0 [snap [expr {($pitch - $width) / 2.0}]]
 
-    # a row of PMOS alone takes the well across the whole column
-    if {$well_end ne ""} {
-        set right [expr {$well_end == $width ? $pitch : $x0 + $well_end}]
-        rect nwell 0 [expr {$gate_y - 0.09}] $right $row_top
+    # a well at either end of the row runs on to the column's edge
+    foreach well $wells {
+        lassign $well start end
+        set left  [expr {$start == 0.0 ? 0.0 : $x0 + $start}]
+        set right [expr {$end == $width ? $pitch : $x0 + $end}]
+        rect nwell $left [expr {$gate_y - 0.09}] $right $row_top
     }
 
     foreach entry $taps {
@@ -749,6 +877,7 @@ foreach body $bodies {
         set origin_x [snap [expr {$x0 + $origin}]]
         set origin_y [snap [expr {$gate_y - $g_y}]]
         place $cell $origin_x $origin_y
+        identify [string map {. _} $name]
         if {$mirrored} { lassign [list $s $d] d s }
 
         # the generator's contact pads on narrow devices are below the
@@ -775,12 +904,19 @@ foreach body $bodies {
 # Boost caps
 #------------------------------------------------------------------------------
 
-set cap_y [expr {$rows_top + 0.6}]
+# The caps sit over the rows of their plate drivers, their Metal5 plates
+# above the rows' Metal4, so that the plate trunks stay short.
 set core_top 0.0
 foreach column $cap_plan {
     lassign $column plate side order outer inner
     set x [expr {$centre + $side * $cap_offset}]
-    set y $cap_y
+    set ys {}
+    foreach net [list $outer $inner] {
+        foreach track [dict get $net_tracks $net] { lappend ys [lindex $track 2] }
+    }
+    set height [expr {-$cap_gap}]
+    foreach unit $order { set height [expr {$height + [lindex $unit 3] + 1.2 + $cap_gap}] }
+    set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys] - $height) / 2.0}]
     set first_y ""
     foreach unit $order {
         lassign $unit name bottom w l cell
@@ -803,7 +939,7 @@ foreach column $cap_plan {
     dict lappend trunk_ends $plate $pad_y
     set core_top [expr {max($core_top, $pad_y + 0.82 + 0.6)}]
 }
-set core_top [snap $core_top]
+set core_top [snap [expr {max($core_top, $rows_top + 2.6)}]]
 
 #------------------------------------------------------------------------------
 # Tracks, trunks and shields
