@@ -939,6 +939,8 @@ foreach column $cap_plan {
     dict lappend trunk_ends $plate $pad_y
     set core_top [expr {max($core_top, $pad_y + 0.82 + 0.6)}]
 }
+
+# room above the rows for the Metal2 stubs of the bitlines and shields
 set core_top [snap [expr {max($core_top, $rows_top + 2.6)}]]
 
 #------------------------------------------------------------------------------
@@ -982,7 +984,7 @@ foreach x $shield_x {
 }
 
 # the array's bitlines and shields are on Metal2, so both come down to it
-# over the cap region and meet the array at the top edge
+# in the strip above the rows and meet the array at the top edge
 set stub_y [expr {$core_top - 1.0}]
 foreach net {bl blb} {
     set x [dict get $trunk_x $net]
