@@ -16,27 +16,43 @@ Magic's generator refuses a cap_cmim under 2 um.
 
 .. image:: qs_colio.png
 
-The core is 14.8 um wide and 108.2 um tall. The array sits above it, and
+The core is 14.8 um wide and 93.1 um tall. The array sits above it, and
 the bitlines and shields meet the array at the top edge on Metal2, the array's
 bitline layer. The 14.8 um column pitch is set by the widest rows of eight
 devices, so the array's cell must be drawn at that pitch, which
 any 6T cell under logic rules can meet. A grounded shield runs along both
-column boundaries on Metal4 over the full height and on Metal2 over the cap
-region, so abutted columns share a 0.6 um shield at every boundary.
+column boundaries on Metal4 over the full height and on Metal2 in the strip
+above the rows, so abutted columns share a 0.6 um shield at every boundary.
 
-Twelve rows of devices run from the write driver at the bottom, through
-precharge and the sense amplifier, to the boost bank at the top, with the two
-cap columns right above it. The boost bank sits under its caps because its
-plate trunks run beside the bitline trunks, and every fF they couple to a
-bitline adds to the boost capacitance. In the boost bank and the write driver each row
-holds one logic stage, its PMOS on the left in an NWell and its NMOS on the
-right, and drives the stage in the row above. Every row has a substrate or
-well tie at each end. The drain and source of every device rise on Metal2
+Eleven rows of devices run from the write driver's inverters at the bottom,
+through its select row, the kick row, the write driver's bitline row and the
+boost bank, to the precharge and the sense amplifier at the top edge. The kick
+row holds the write driver's go stage and the boost bank's kick and data
+inverters, so kick enters the core on a single track. The two cap columns
+sit over the boost bank's plate rows, their Metal5 plates above the rows'
+Metal4, so a plate runs only from its driver to the unit above it. Every row
+holds one logic stage, drives the stage in the row above and has a substrate
+or well tie at each end. The drain and source of every device rise on Metal2
 to a channel above its row, and its gate drops on Metal2 to the channel below.
 Each net has its own Metal3 track in a channel, one track where it leaves a
 row and enters the next through the same channel, and a net that spans
-channels runs on a vertical Metal4 trunk, placed near the middle of its connections
-and one free slot away from its neighbours where there is room.
+channels runs on a vertical Metal4 trunk, placed near the middle of its
+connections and one free slot away from its neighbours where there is room.
+The sources of the write driver and the boost bank on vdd_sw have tracks and
+a trunk of their own, while every tie and NWell stays on vdd.
+
+The core is drawn so that every net couples equally into bl and blb. Where
+a row holds devices of both bitlines, its blb half is the mirror image of its
+bl half. In a channel the tracks run from bl at the bottom to blb at the top,
+with the nets between in the order of their connections from left to right,
+and a net and its mirror image (bl and blb, h0m and h1m) share one height
+where each stays on its own side of the centre line. The bitline trunks lie
+under the cap columns, symmetric about the centre line. A trunk that reaches
+the bitline rows keeps 1.7 um from both bitline trunks unless it runs on the
+centre line, and the second net of a pair (sel_bl and sel_blb, q_n and qb_n)
+takes the mirror image of the first one's slot. Above the precharge row
+bl and blb share one height, apart from the sense amplifier's input tracks in
+the same channel, so the precharge gates see both bitlines alike.
 
 The matched parts are placed as follows.
 
@@ -48,6 +64,10 @@ Input pair                 One row, dummy A B B A dummy, each device 5/0.30 um;
 Latch and tail             NA T1 T2 NB, mirrored about the centre line
 Sense PMOS                 RC RA PA RE PB RB RD, mirrored about the centre line
 Precharge                  PBL PEQ PBLB, mirrored about the centre line
+Write driver, bitline row  PHW0 PHS0 NPG0 NPS0, then its mirror image for blb,
+                           an NWell at each end
+Plate drivers              One row for each weight, the bl plate's devices
+                           beside the blb plate's
 Boost units                Two columns of cap_cmim, one per bitline, two-unit
                            weight above and below the one-unit weight
 =========================  ==================================================
@@ -69,7 +89,10 @@ Order  Port      Function
 7, 8   code0, 1  Boost code
 9      sae       Sense-amplifier enable
 10, 11 q_n, qb_n Sense-amplifier outputs
-12, 13 vdd, vss  Supply; vss is also the shield
+12     vdd       Supply of the precharge, the sense amplifier and every
+                 NWell
+13     vdd_sw    Switched supply of the write driver and the boost bank
+14     vss       Ground, also the shield
 =====  ========  =================================================
 
 3. Checks
@@ -78,33 +101,51 @@ Order  Port      Function
 ``signoff/colio.toml`` holds the core to the kit's KLayout deck, LVS against
 ``spice/qs_colio.spice``, Magic's capacitance extraction and one row, the
 bitline minimum at the top code on one column for both data values
-(``bench/colio_kick.sp``), at tt and the two kick extremes. The results below are from
-``signoff run signoff/colio.toml`` in the CI run of this revision (about
-25 s), except the split of the bitline wiring, which comes from a
-development run before the sense amplifier's last resize.
+(``bench/colio_kick.sp``), at tt and the two kick extremes. The results below
+are from ``signoff run signoff/colio.toml`` on the layout of 8b3910e (about
+25 s).
 
 ==========================  ================================================
 Check                       Result
 ==========================  ================================================
 DRC, kit deck               no violation
-LVS                         76 devices and 13 ports match
-Extracted wiring            179 fF in all; 16 to 17 fF on each bitline, of
-                            which 3.6 fF (bl) and 2.3 fF (blb) couple it to
-                            its own boost plates
-colio_kick, extracted       -251 and -216 mV at tt, -195 and -165 mV at sf,
-                            -274 and -241 mV at fs (bl, then blb kicked)
-colio_kick, schematic       -233 mV at tt, -179 mV at sf, -260 mV at fs, both
-                            data values, development run before the last
-                            resize (``signoff sim ... --schematic``)
+LVS                         circuits match uniquely, 14 ports
+colio_kick, extracted       -205 and -211 mV at tt, -163 and -168 mV at sf,
+                            -226 and -232 mV at fs (bl, then blb kicked)
 Planted fault               live end dummies in the input row, caught by LVS
 ==========================  ================================================
 
-The boost bank's kick path is sized for its drawn wiring. In the bitline
-bench at sf, 0.95 V, -40 C the plates reach 10 % of vdd 0.94 ns after kick
-crosses half supply and 0.15 ns before the wordline reaches 30 % of vdd
-(``doc/failures.rst``, notes 36 and 37). The
-plate coupling is larger on bl than on blb, so blb is kicked about 30 mV
-less, and it sets the shallow end of the row.
+``make wiring`` extracts the core flat with Magic, as sign-off does, and
+``scripts/wiring.tcl`` reports the wiring capacitance of bl, blb and kick and
+the coupling of pch_n and of each bitline's own plates into it. It fails when
+a pair differs by more than 10 % of the smaller value. The figures below come
+from the extracted layout of 21f9baf, the core before this floorplan, and of
+8b3910e.
+
+==========================  ===============  ===============
+Figure                      21f9baf          8b3910e
+==========================  ===============  ===============
+Core height                 108.2 um         93.1 um
+Wiring on bl, blb           16.1, 16.4 fF    13.7, 12.7 fF
+Wiring on kick              9.6 fF           2.5 fF
+pch_n into bl, blb          0.06, 0.52 fF    0.09, 0.09 fF
+Own plates into bl, blb     3.6, 2.3 fF      2.15, 2.16 fF
+colio_kick, shallowest      -165 mV at sf    -163 mV at sf
+==========================  ===============  ===============
+
+The bitline wiring falls by less than the kick input's. Seven rows lie between
+the lowest bitline connection and the top edge. The bitline's trunk carries
+about 5 fF over its 64 um, and its tracks at the precharge and the sense
+amplifier's inputs, the write driver's bitline row and its own plates about
+2 to 3 fF each. The plate coupling acts in parallel with the boost units,
+which were sized with it. Cutting it would make the kick shallower, and the
+kick at sf, 0.95 V, -40 C is only 13 mV inside the row. Both bitlines now see the same plate coupling, so bl and
+blb are kicked within 6 mV of each other.
+
+The boost bank's kick path is sized for its drawn wiring (``doc/failures.rst``,
+notes 36 and 37). With the kick inverter beside the go stage, kick_n and the
+boost bank's d_n cross the write driver's bitline row and carry 7.8 and 8.0 fF,
+against 3.9 and 3.5 fF before.
 
 4. Kit rules
 ============
@@ -126,7 +167,7 @@ TopMetal2      5 um        50 um      5 um
 =============  ==========  =========  ==========
 
 A wide line that the CIF splits into narrow boxes is not seen as wide. The
-drawn core has its farthest N+ 7.4 um from a tie and no wide-line
+drawn core has its farthest N+ 11.3 um from a tie and no wide-line
 violation. ``tests/kitrules.test`` runs the script on the cases in
 ``tests/cases/kitrules/``, which ``tests/kitrules_cases.tcl`` writes, and on
 the drawn core.
