@@ -556,3 +556,105 @@ first read couples into the pin through the input driver's gate. ``make crossing
 now runs at reltol=1e-4 through the ``reltol`` entry of ``[vars]`` in
 ``signoff/quell.toml``, and the sign-off runs keep 1e-3, since no CI run
 has stopped.
+
+49. Clock-stop detector that never charged
+==========================================
+
+The first ``qs_sleep`` had a 192 fF timer, 1 um restart pairs, a 0.4 ns
+restart pulse and a minimum feedback NMOS. At ff, 85 C, 1.32 V the timer
+peaked at 0.2 V, because the feedback device, still on from sleep, beat the
+restart pairs within the short pulse. The pairs are now 2.4/0.30 um, the
+pulse about 2 ns, and the feedback device 0.15/1.0 um.
+
+50. Detector current in sleep
+=============================
+
+With the long sink devices' gates at vdd the detector drew 110 nA in sleep
+at ff, 85 C, 1.32 V, all of it gate current. The sink's gate now follows the
+sense output, so the sink is off in sleep. A 0.15/2 um NMOS in the pulse
+delay and 0.2 um restart pairs still left 14 nA, and the delay now uses a
+stack of three minimum NMOS and the pairs 0.3 um channels (8.3 nA).
+
+51. Second edge needed to wake
+==============================
+
+At ss and at 0.95 V one restart pulse did not fill a 96 fF timer past the
+sense trip, so the macro woke 11 to 13 ns after the first edge, on the
+second one. The timer is now a 54 fF cap_cmim with a 10 fF load on the
+pulse delay, and the sink was re-centred with fourteen 0.15/10 um devices
+in series. The sleep_timer bench gives a wake-up of 0.54 to 2.09 ns and
+t_sleep of 292.8 to 1150.8 ns over every corner at 0.95 and 1.32 V, -40
+and 85 C.
+
+52. Switched rail left floating in sleep
+========================================
+
+The first leakage run of the macro in sleep gave 5.46 uA in the control
+group, with the switched rail at 0.94 V. The run started with uic, so a
+clock edge from the nodes' start-up restarted the detector, which slept
+only at 0.9 us. The rail then decayed on leakage alone, and the rail
+detector drew crowbar current at mid-rail. An NMOS now pulls the rail to
+ground in sleep, and the leakage decks start from an operating point that
+holds the sleep state. A 1 um pull-down took the rail down within a few
+nanoseconds while the header was still turning off, and the run stopped
+with timestep too small. The pull-down is 0.15/2 um and brings the rail to
+0 V within microseconds.
+
+53. Sleep entry stepped over
+============================
+
+With sleep now entered inside its 40 us idle, the standby_stop bench at
+ff, 85 C, 1.32 V read 112 wrong bits, every odd row of the checkerboard.
+The idle ran with 500 ns steps and stepped over the entry, where act falls
+and vss_a dips to -75 mV. With 2 ns steps no cell moves. A breakpoint
+grid holds the steps to 2 ns over the first 3 us. A grid of 1.5 us was too
+short at ss, 0.95 V, where sleep begins at 1.58 us. The range_latch deck
+likewise needed a 0.2 ns step ceiling, because with 5 ns it stepped over
+the trim supply's ramp and set the done latch at reset release.
+
+54. Output latch set enable from sae
+====================================
+
+Gating the set devices of ``qs_dout`` with sae, as the plan's standby list
+asks, moved the output group from 125 to 127 nA at ff, 85 C, 1.32 V. The
+change was dropped so that the read path keeps a verified latch. About
+7 nA a column remains in the output latch and was not traced to a device.
+
+55. Skewed replica sense slower than the plain inverter
+=======================================================
+
+A single skewed inverter (3.0/0.20 um PMOS over a 0.15 um NMOS, DC trip at
+0.57 of vdd) driving the trip line tripped later than the plain inverter:
+its output began to rise only with rbl at 0.47 of vdd and reached half
+with rbl at 0.26 of vdd, because the PMOS has little overdrive near the DC
+trip while rbl falls at 2.7 V/ns. The skewed stage now drives one small
+gate and a two-stage buffer drives the trip line (``qs_rsense``). With four
+columns on each sae driver the trip to sae was still 0.30 ns at tt, 85 C,
+1.08 V (about 68 fF a group), and groups of two columns bring it to
+0.24 ns.
+
+56. Energy bench without a rising trim_done
+===========================================
+
+The energy bench from the retained trim state first reported that
+trim_done never rose. Under uic trim_done starts at 0.69 V and is above
+half from the first time point, so there is no rising crossing to find.
+The deck now checks its level from the first falling clock edge. The same
+run showed about 45 CPU s for each cycle of the macro on the extracted
+core, so the pattern is one warm-up read and two writes and two reads.
+
+57. Column core with its bitline rows under the caps
+====================================================
+
+A floorplan that put the precharge, the sense amplifier and the write
+driver's bitline row right under the caps, and left the write driver's
+select and go rows and the kick inverter at the bottom, cut the bitline
+wiring to 12.5 fF, but the colio_kick bench gave +172 mV at tt and -3 mV at
+sf. The moved nets crossed five rows (kick_n 16.5 fF from 3.9, wen_n 23 fF
+from 9.3), and the write had not finished before the kick. Every logic
+stage again drives the row right above it, and only the kick inverter
+moved, into the go row. Two asymmetries of the redraw were mended on the
+way: bl's track over the mirrored precharge row lay one pitch nearer the
+gates than blb's (0.087 against 0.065 fF from pch_n), and the pch_n trunk
+took a slot 1.5 um from blb's trunk. Mirrored track pairs now share one
+level, and the second net of a pair takes the mirror slot of the first.

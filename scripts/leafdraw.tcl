@@ -431,8 +431,8 @@ set cells(qs_sa) {
         {n T2  ts   sae  vss  1.50u 0.13u "second tail device, the stack cuts the off current fivefold"}
         {n IA1 p    bl   tail 5.00u 0.30u "input half A1, its gate holds the bitline load that keeps the top-code kick above -300 mV"}
         {n IB1 pb   blb  tail 5.00u 0.30u "input half B1, mirror of A1"}
-        {n IB2 pb   blb  tail 5.00u 0.30u "input half B2, drawn diagonal to B1"}
-        {n IA2 p    bl   tail 5.00u 0.30u "input half A2, drawn diagonal to A1; one finger, as a shared drain on p raises the offset"}
+        {n IB2 pb   blb  tail 5.00u 0.30u "input half B2, beside B1 in the common-centroid row A1 B1 B2 A2"}
+        {n IA2 p    bl   tail 5.00u 0.30u "input half A2, at the far end of that row from A1; one finger, as a shared drain on p raises the offset"}
         {n NA  q_n  qb_n p    2.40u 0.50u "latch nmos, long for its offset; its gate is most of the q_n load"}
         {n NB  qb_n q_n  pb   2.40u 0.50u "latch nmos, mirror"}
         {p PA  q_n  qb_n vdd  1.60u 0.15u "latch pmos, short for a quick winner recovery after the common dip"}

@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 580 170 0 1 {name=p24 lab=pb}
 C {devices/lab_pin.sym} 580 230 0 1 {name=p25 lab=tail}
 C {devices/lab_pin.sym} 540 200 0 0 {name=p26 lab=blb}
 C {devices/lab_pin.sym} 580 200 0 1 {name=p27 lab=vss}
-T {input half B2, drawn diagonal to B1} 670 160 0 0 0.2 0.2 {}
+T {input half B2, beside B1 in the common-centroid row A1 B1 B2 A2} 670 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 200 0 0 {name=IA2
 w=5.00u
 l=0.30u
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 1140 170 0 1 {name=p28 lab=p}
 C {devices/lab_pin.sym} 1140 230 0 1 {name=p29 lab=tail}
 C {devices/lab_pin.sym} 1100 200 0 0 {name=p30 lab=bl}
 C {devices/lab_pin.sym} 1140 200 0 1 {name=p31 lab=vss}
-T {input half A2, drawn diagonal to A1; one finger, as a shared drain on p raises the offset} 1230 160 0 0 0.2 0.2 {}
+T {input half A2, at the far end of that row from A1; one finger, as a shared drain on p raises the offset} 1230 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=NA
 w=2.40u
 l=0.50u
