@@ -737,6 +737,7 @@ Xsva svss_a slo vslice vss qs_vssa
         append line " v(xs.xcol.xc$r.q)=[expr {$q ? {{vdd}} : 0}]"
         append line " v(xs.xcol.xc$r.qb)=[expr {$q ? 0 : {{vdd}}}]"
     }
+    append line [output_initial xs 1]
     append text "[wrap $line]\n"
     return $text
 }
@@ -791,13 +792,23 @@ proc sleep_initial {clock} {
     return "[wrap $line]\n"
 }
 
+# Output latch of one column holding a bit. The trim's read-data latch (ra,
+# rb) gets the same bit, because an operating point without it can settle
+# with ra and rb balanced at mid-supply and draw about 15 uA a column.
+proc output_initial {column one} {
+    set high {{vdd}}
+    set line ""
+    foreach {node value} [list dout_q $one dout_b [expr {!$one}] ra [expr {!$one}] rb $one] {
+        append line " v($column.xout.$node)=[expr {$value ? $high : 0}]"
+    }
+    return $line
+}
+
 # dout holds 0x5555: even bits 1, odd bits 0
 proc dout_initial {} {
     set line ".ic"
     for {set c 0} {$c < 16} {incr c} {
-        set one [expr {$c % 2 == 0}]
-        append line " v(xm.xcol$c.xout.dout_q)=[expr {$one ? {{vdd}} : 0}]"
-        append line " v(xm.xcol$c.xout.dout_b)=[expr {$one ? 0 : {{vdd}}}]"
+        append line [output_initial xm.xcol$c [expr {$c % 2 == 0}]]
     }
     return "[wrap $line]\n"
 }
