@@ -658,3 +658,17 @@ way: bl's track over the mirrored precharge row lay one pitch nearer the
 gates than blb's (0.087 against 0.065 fF from pch_n), and the pch_n trunk
 took a slot 1.5 um from blb's trunk. Mirrored track pairs now share one
 level, and the second net of a pair takes the mirror slot of the first.
+
+58. Read-data latch balanced at the leakage operating point
+===========================================================
+
+After the sleep scheme and the read timing were merged, the leakage bench
+at ff, 85 C, 1.32 V gave 929 nA per bit, 237 uA of it in the output group
+and 14.9 uA in the one-column slice. Printing the nodes at the end of the
+run showed the trim's read-data latch in every ``qs_dout`` (ra and rb)
+balanced at 0.59 V, with its output inverter conducting. The decks start
+from an operating point that holds the sleep state, and ra and rb had no
+initial state, so the operating point found the balanced solution, which
+the merged netlist reached where each branch alone had not. The decks now
+give ra and rb the state of the dout bit, and the run gives 2.35 nA per bit
+with the output group at 123 nA.
