@@ -672,3 +672,96 @@ initial state, so the operating point found the balanced solution, which
 the merged netlist reached where each branch alone had not. The decks now
 give ra and rb the state of the dout bit, and the run gives 2.35 nA per bit
 with the output group at 123 nA.
+
+59. Leakage in sleep
+====================
+
+Each attempt below is a leakage run at ff, 85 C, 1.32 V (``signoff sim
+signoff/quell.toml leakage --corner ff``), column periphery extracted, the
+rest schematic, with the macro asleep at code 3 and dout holding 0x5555.
+The figures are in nA: cells, footers, column periphery, decoder, control
+with the clock path and input latches, output latches, switched rail, trim
+logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 36
+
+   * - Change
+     - Per bit
+     - Groups
+   * - Second revision (CI run of a765ff5, code 1, clock stopped low)
+     - 2.78
+     - 89, 32, 202, 56, 189, 117, none, 28
+   * - Write drivers and boost banks on a switched rail, footers held on
+       while the clock runs, code lines driven only in a write, code 3
+     - 2.35
+     - 88, 32, 71, 56, 197, 125, 2.1, 29
+   * - Write timer and the sae, wen, kick and code drivers on the rail,
+       clamps on their lines, start from an operating point
+     - 2.18
+     - 88, 32, 66, 56, 160, 125, 2.1, 29
+   * - sae drivers back on the always-on supply (on the rail they slowed
+       every read), the access ended when the clock stops high
+     - 2.25
+     - 88, 32, 66, 56, 177, 125, 2.1, 29
+   * - Merged with the read timing (eight sae drivers, the replica's
+       sense buffer) and the redrawn core
+     - 2.35
+     - 88, 32, 71, 56, 200, 123, 2.1, 29
+
+The header and the rail work as planned: the rail sits at 0.26 mV in sleep
+and the header passes 2.1 nA, so the write drivers and boost banks no
+longer count. With the clock stopped high the figure is the same within
+0.01 nA, and with reset held it is 2.17 nA, the trim header staying off
+(29 nA for the logic where it was 748 nA). The row misses by 0.85 nA per
+bit, about 220 nA. The current that remains sits in logic that the first
+read needs at once: the control, clock path and 21 input latches (200 nA),
+the decoder (56 nA), the output latches (123 nA, about 7 nA a column that
+was not traced to a device) and the precharge and sense amplifiers
+(71 nA). Moving the decoder and control behind the header would add the
+rail's 0.5 to 2.1 ns wake-up to the first read, past the 3.4 ns budget.
+The next step is the always-on logic itself: stacked or long-channel off
+devices in the control and input latches, the trim mux folded into the
+input latch (about 25 nA from its 51 gates), and a traced output latch.
+
+60. Energy per access
+=====================
+
+Each attempt below is an energy run at tt, 1.2 V, code 3, from the retained
+trim state (``signoff sim signoff/quell.toml energy --corner tt``), column
+periphery extracted, the rest schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 36
+
+   * - Change
+     - pJ
+     - Writes, reads and the largest groups
+   * - Second revision on the new bench (sae 0.92 ns after the replica
+       crosses half the supply)
+     - 5.66
+     - 5.05 and 6.27; column periphery 3.44, control 0.82, cells and
+       footers 0.50, output 0.33, sae drivers 0.25
+   * - Replica sense with a trip buffer, sae in eight groups of two
+       columns, replica wordline open until the clock falls
+     - 5.86
+     - 5.06 and 6.66; periphery 3.52, control 0.87, sae drivers 0.32
+   * - Sleep scheme merged (footers held on while the clock runs, code
+       lines driven only in a write) and the core redrawn
+     - 5.55
+     - 5.00 and 6.11; periphery 3.73, control 0.83, output 0.33, sae
+       drivers 0.30, cells and footers 0.01
+
+Holding the footers on removed their 0.49 pJ. The earlier sae did not save
+energy, because the data wordline still closes about 1 ns after the trip,
+through the read gate, the wordline OR, the wl_en driver, the row gate and
+three driver stages. The bitlines therefore still swing close to ground on
+every read, and the input pairs, now enabled on bitlines that are still
+high, add about 0.16 pJ a read. The row misses by 2.55 pJ. The column
+periphery holds it: 3.7 pJ for 16 columns, which is the recharge of both
+bitlines after a read and of the driven bitline and the plates after a
+write. The next step is a wordline that closes at the trip itself, so the
+swing stops near the 70 mV that sae needs, with the write's kick lead kept,
+and then the sense amplifier sized for offset and energy together.
