@@ -238,8 +238,8 @@ independent review either.
 * The array footer turns on with the precharge stop, and the replica column
   carries a data column's whole periphery.
 
-The third revision added the real-number model and its bench, which have
-had the review of section 8.
+The real-number model and its bench came after the second revision and
+have had the review of section 8.
 
 * The model takes its access time from a read path with one column
   (``spice/qs_slice.spice``): the macro with column 0 alone, the other 15
@@ -436,8 +436,8 @@ them, and at ss, -40 C, 0.95 V three, stopped with "timestep too small" at
 an internal node of the bench's kit buffers (clock and reset drivers), so no
 figure came from those runs. The case is listed in ``signoff/pending``.
 
-8 Review of the third revision
-==============================
+8 Review of the changes after the second revision
+=================================================
 
 The changes of section 4 had a review of their own, by a reviewer who was
 given only the specification, the plan and the list of changes, and who
@@ -517,3 +517,111 @@ hold while a write outlasts the clock-high phase (the function bench
 changes pins after falling edges and has passed at every corner), and the
 trim logic's standby share against the leakage row (28 nA of the 713 nA
 that the macro draws at ff, 85 C in the CI run of bfe54d7).
+
+9 Third revision: sleep on a stopped clock, limited-swing reads
+===============================================================
+
+The third revision of the plan answers the leakage and energy rows, which
+the second revision missed. It was reviewed by one reviewer with the
+specification, the plan and the landed netlists, by reading and
+arithmetic. The table gives each finding, what was built for it and the run
+that covers it. Figures are from development runs of the merged design
+(``signoff sim signoff/quell.toml BENCH --corner C``), with the column
+periphery as its extraction from the redrawn core and the rest schematic,
+unless a CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run, result
+   * - R14
+     - ff, 85 C, 1.32 V, clock stopped: a hold-stack PMOS of the write
+       driver with its drain on the precharged bitline and its well on the
+       switched rail powers the rail from the precharge (about 310 nA)
+     - serious
+     - The write drivers and boost banks take their sources from the
+       switched rail vdd_sw and keep every n-well on vdd. The write
+       driver's wen inverter and its bitline hold stack stay on vdd, so
+       wen_n holds both selects and the stack off from the always-on
+       domain in sleep. An NMOS pulls the rail to ground in sleep
+     - ``leakage``, ``leakage_clock_high`` at ff, 85 C: rail at 0.26 mV,
+       header 2.1 nA (notes 52, 59)
+   * - R15
+     - tt, 1.2 V: a sense amplifier shrunk only to a 6 sigma offset keeps
+       reads near 2.5 pJ, past the 2.3 pJ read budget
+     - serious
+     - Not built. The amplifier's input gates still hold the kick floor,
+       so their sizing waits for the boost units to be re-centred. The
+       offset bench prints the energy per decision (67.5 fJ at tt,
+       0.95 V)
+     - ``sa_offset`` at tt: -15.5 to 17.1 mV; listed as ``read_swing`` in
+       ``signoff/pending``
+   * - R16
+     - At -40 C the cells take milliseconds to lift vss_a, so a 40 us idle
+       wakes from a state that sleep never leaves, and the first write
+       after sleep runs only at sf
+     - serious
+     - Not built. standby_stop still idles 40 us, now with sleep entered
+       inside the idle, and its two rows hold at ff, 85 C and ss, 85 C,
+       0.95 V
+     - ``standby_stop`` rows; the after-sleep cases are listed as
+       ``after_sleep`` in ``signoff/pending``
+   * - R17
+     - Function runs of about 28 CPU minutes under load fail a 15-minute
+       cap; the energy bench with its trim on transistors (17.4 CPU
+       minutes) timed out at 20 minutes beside seven other runs
+     - serious
+     - The five function runs stay whole. The energy row is taken at code
+       3 from the retained trim state with the logic's header off, in
+       5.3 to 5.6 CPU minutes, and its limit is 15 minutes
+     - run times of the final CI run, section 3
+   * - R18
+     - ff, 85 C, 1.32 V, rst_n held low and the clock stopped: the trim
+       header stays on and the kit-cell logic draws 748 nA
+     - moderate
+     - The trim header turns on at the release of reset
+       (``qs_tpower``); the logic's own reset is still held until its
+       supply is good
+     - ``leakage_reset``: trim logic 29 nA, vddt at 0.8 mV, 2.17 nA per
+       bit in all (row missed with the leakage row)
+
+Five repairs of the second revision were made with the third.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Repair
+     - Run, result
+   * - The energy bench timed out in CI
+     - Code 3 from the retained trim state, one warm-up read, then two
+       writes and two reads, energy by block with writes, reads and the
+       sae drivers apart (note 56)
+     - ``energy`` at tt: 5.55 pJ in 5.5 CPU minutes (row missed, note 60)
+   * - qs_tpower took the range from rsel when the search ended (section
+       8, C2)
+     - The range latch closes while the logic's reset is held, as the
+       logic records the range at reset release
+     - ``range_latch`` at every corner: 0 errors; the latch of the second
+       revision gives 4 errors in the same deck
+   * - Cold access samples stopped with timestep too small (section 7)
+     - At reltol 1e-4 every sample finishes; without KLU at 1e-3 one still
+       stops, so KLU is not the cause. make crossings runs at 1e-4
+       (note 48)
+     - ss, -40 C, 0.95 V and 1.32 V, 6 samples each: 14 of 14 runs
+       finished
+   * - Stale text
+     - R1 no longer names padding, the sense amplifier's schematic names
+       its common-centroid row, and note 5 names ``+qs_resolve_reads``
+     - read again after the change
+   * - README and CI
+     - Tool versions, the meaning of SIGNOFF OPEN, the time of each
+       command; ``.ci/run`` stops with the tool's name when it cannot be
+       installed, and refuses an ngspice before release 45
+     - the tool section of ``.ci/run`` run with an empty HOME
