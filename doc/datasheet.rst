@@ -23,9 +23,11 @@ The array has 17 rows of 16 columns and no column multiplexer, so a word is
 a row. Row 16 is the trim row. It lies at the far end of the bitlines from
 the column periphery and only the trim search reaches it. A grounded shield
 runs at every column boundary, so the kick on one column does not depend on
-the data of its neighbours. Between accesses an array ground switch lets the
-cells' source node (vss_a) rise to a clamp level to cut their leakage, and
-after the trim the trim logic is switched off behind its own header.
+the data of its neighbours. When the clock stops, at either level, a
+clock-stop detector puts the macro to sleep: the array ground switch lets
+the cells' source node (vss_a) rise to a clamp level, and a header switches
+off the write drivers and boost banks. After the trim the trim logic is
+switched off behind its own header.
 
 The block diagram is shown below.
 
@@ -319,9 +321,12 @@ the logic keeps that code plus one, held at 3. When code 3 fails it keeps 3
 and raises trim_fail. Because the trim row passes with the short pulse, a
 user cell that is weaker than the trim cell still flips within 1.5 ns one
 code higher. The logic holds one code register for each range, both reset to
-3. Once trim_done rises, always-on latches in ``qs_tpower`` keep the trimmed
-range, its code and the done and fail flags, and the logic's supply is
-switched off. From then on the boost bank takes the retained code when
+3. The range is recorded at the release of reset, as the logic records it,
+so a change of ``rsel`` during the search does not tag the code with the
+other range. Once trim_done rises, always-on latches in ``qs_tpower`` keep
+that range, its code and the done and fail flags, and the logic's supply is
+switched off. The logic's header turns on at the release of reset, so a
+macro held in reset does not power the logic. From then on the boost bank takes the retained code when
 ``rsel`` selects the trimmed range and code 3 otherwise.
 
 The function bench runs of ``doc/design_review.rst`` (R11) took 10 or 11
@@ -332,15 +337,13 @@ its 400 samples.
 ====================================
 
 The table gives each row of the specification with its limit, its figure,
-where the figure was found and the view it was simulated on. Unless a row
-says otherwise, the figures come from the CI run of commit a765ff5
-(``.ci/run`` on a fresh clone, ``signoff run`` of ``signoff/quell.toml`` and
-``signoff/colio.toml``). Every circuit figure of that run equals the one of
-the earlier CI run of commit bfe54d7, from which the charts of this
-datasheet were drawn. In every bench that holds a bitline, the column
-periphery ``qs_colio`` is simulated as its extraction from the drawn core and
-the rest of the macro as schematic, and the sign-off table labels such
-figures "schematic". Those figures are marked "core extracted" here.
+where the figure was found and the view it was simulated on. The figures
+come from the CI run of commit aa1e72c (``.ci/run`` on a fresh clone,
+``signoff run`` of ``signoff/quell.toml`` and ``signoff/colio.toml``). In
+every bench that holds a bitline, the column periphery ``qs_colio`` is
+simulated as its extraction from the redrawn core and the rest of the macro
+as schematic, and the sign-off table labels such figures "schematic".
+Those figures are marked "core extracted" here.
 
 .. list-table::
    :header-rows: 1
@@ -366,13 +369,13 @@ figures "schematic". Those figures are marked "core extracted" here.
      - met
    * - access
      - 4.0 ns at 1.08 V
-     - 3.52 ns
+     - 3.05 ns
      - ss, 85 C
      - core extracted
      - met
    * - access_retention
      - 10 ns at 0.95 V
-     - 5.03 ns
+     - 4.40 ns
      - ss, -40 C
      - core extracted
      - met
@@ -384,14 +387,14 @@ figures "schematic". Those figures are marked "core extracted" here.
      - met
    * - write
      - 1.5 ns, worst of 40
-     - 0.516 ns at code 1
+     - 0.522 ns at code 1, the code of all 400 samples
      - ss, 0.95 V, -40 C
      - core extracted
      - met
    * - bitline
      - -300 to -150 mV at code 3
-     - -285.2 to -165.2 mV
-     - ss 1.32 V, ff 0.95 V
+     - -239.0 to -162.7 mV
+     - ff 0.95 V
      - core extracted
      - met
    * - half_select
@@ -408,20 +411,20 @@ figures "schematic". Those figures are marked "core extracted" here.
      - met
    * - leakage
      - 1.5 nA per bit
-     - 2.78 nA per bit
+     - 2.35 nA per bit, in sleep
      - ff, 1.32 V, 85 C
      - core extracted
      - missed
    * - energy
      - 3 pJ per access
-     - 5.48 pJ at code 1
+     - 5.55 pJ at code 3
      - tt, 1.2 V
      - core extracted
      - missed
    * - model
      - 10 % on access
-     - 2.18 % (model 2.003 ns, macro 1.960 ns)
-     - fs, 1.32 V, 85 C
+     - 2.21 %
+     - sf, 0.95 V, -40 C
      - model against core extracted
      - met
    * - logic_bench
@@ -456,19 +459,20 @@ figures "schematic". Those figures are marked "core extracted" here.
      - met
    * - access_stretch
      - 2.5 ns (stretch)
-     - 3.52 ns
+     - 3.05 ns
      - ss, 85 C
      - core extracted
      - missed
    * - leakage_stretch
      - 0.5 nA (stretch)
-     - 2.78 nA
+     - 2.35 nA
      - ff, 85 C
      - core extracted
      - missed
 
-The project adds its own rows for the cases of the design review and for
-the standby scheme. Their figures, from the same run, are given below.
+The project adds its own rows for the cases of the design review, the
+sleep scheme and the read timing. Their figures, from the same run, are
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -488,13 +492,13 @@ the standby scheme. Their figures, from the same run, are given below.
      - met
    * - trim_supply
      - 0 faulty searches
-     - 0, code 1 after 10 cycles (11 at ss)
+     - 0, code 1 after 11 cycles (12 at ss)
      - every corner
      - core extracted
      - met
    * - write_directed
      - 1.5 ns
-     - 0.505 ns
+     - 0.499 ns
      - ss, 0.95 V
      - core extracted
      - met
@@ -512,7 +516,7 @@ the standby scheme. Their figures, from the same run, are given below.
      - met
    * - standby_stop_access
      - 4.0 ns
-     - 1.80 ns
+     - 1.57 ns
      - ff, 1.32 V, 85 C
      - core extracted
      - met
@@ -524,9 +528,39 @@ the standby scheme. Their figures, from the same run, are given below.
      - met
    * - standby_stop_retention_access
      - 10 ns
-     - 5.15 ns
+     - 4.50 ns
      - ss, 0.95 V, 85 C
      - core extracted
+     - met
+   * - leakage_clock_high
+     - 1.5 nA per bit
+     - 2.35 nA per bit
+     - ff, 1.32 V, 85 C
+     - core extracted
+     - missed
+   * - leakage_reset
+     - 1.5 nA per bit
+     - 2.17 nA per bit
+     - ff, 1.32 V, 85 C
+     - core extracted
+     - missed
+   * - sleep_timer
+     - at least 100 ns
+     - 292.8 ns
+     - ff, -40 C, 1.32 V
+     - schematic
+     - met
+   * - sleep_timer_longest
+     - at most 2 us
+     - 1150.8 ns
+     - ss, 85 C, 0.95 V
+     - schematic
+     - met
+   * - range_latch
+     - 0 errors
+     - 0
+     - every corner
+     - schematic
      - met
    * - sa_offset
      - -30 to 30 mV, mean and 3 sigma of 40
@@ -540,35 +574,52 @@ the standby scheme. Their figures, from the same run, are given below.
      - tt, 0.95 V
      - core extracted
      - met
+   * - sae_differential
+     - at least 70 mV
+     - 359.4 mV
+     - sf, 85 C, 1.08 V
+     - core extracted
+     - met
+   * - sae_differential_retention
+     - at least 70 mV
+     - 331.1 mV
+     - ss, 85 C, 0.95 V
+     - core extracted
+     - met
    * - colio_kick
      - -300 to -150 mV at code 3
-     - -274.0 to -165.4 mV
+     - -231.6 to -163.4 mV
      - fs, sf
      - extracted
      - met
    * - model_access
      - 4.0 ns
-     - 3.33 ns, normal range at 1.08 V
+     - 2.86 ns, normal range at 1.08 V
      - ss, -40 C
      - model
      - met
    * - model_access_retention
      - 10 ns
-     - 5.06 ns at 0.95 V (3.87 ns at sf)
+     - 4.35 ns at 0.95 V (3.40 ns at sf)
      - ss, -40 C
      - model
      - met
 
 The function bench writes and reads back eight words after the trim on
-transistors at every corner, and ``make function-tt``, which drew the
-timing diagram, gave the same result at tt.
+transistors at every corner. The same run reached SIGNOFF FAIL on one
+planted fault, the quarter-width ``qs_drv``, which no longer carries the
+model's access past 4 ns (3.28 ns) now that the read path is faster; it is
+kept as a listed miss, and a fault that wires the replica's sense stage to
+the wrong bitline now fails the model's access row.
 
 7. Characteristics over supply and temperature
 ==============================================
 
 The figures in this section come from the CI run of bfe54d7 unless they
-name a make target, which was run on this revision outside CI. The circuits
-have not changed since bfe54d7. The corner sets the devices, passives and temperature
+name a make target. They were taken before the third revision (the sleep
+scheme, the read timing and the redrawn core) and have not been taken
+again, so section 6 gives the figures of the present design. The corner
+sets the devices, passives and temperature
 (tt 25 C, ss, ff and sf -40 C, fs 85 C) unless a temperature is named.
 
 7.1 Read access
@@ -832,89 +883,201 @@ against 0.18 V at 0.95 V, so the 0.95 V estimate is the rougher one. The
 noise is about a tenth of the offset sigma at 0.95 V and adds little to the
 30 mV offset budget. At 1.2 V it is under a twentieth of the offset sigma.
 
-9. Standby and energy
-=====================
+9. Sleep, standby and energy
+============================
 
-Between accesses the array footer is off and vss_a rises on the cells' own
-leakage to the clamp level, and after trim_done the trim logic draws only
-its header's off current. The leakage bench starts from the state that a
-trim leaves (code and done retained, header off) with the clock stopped low
-and the array holding a checkerboard. Its result at ff, 1.32 V and 85 C is
-2.78 nA per bit (712 nA for the macro), with vss_a settled at 269 mV. The
-split by supply group is given below.
+9.1 Sleep
+---------
+
+The macro sleeps whenever its clock stops, high or low, and needs no pin
+for it. A clock-stop detector (``qs_sleep``) on the always-on supply is
+restarted by every clock edge, rising and falling, and raises sleep when no
+edge has come for t_sleep. While the clock runs, the array footers stay on
+and no supply switches, so back-to-back accesses pay nothing for standby.
+In sleep the footers are off, vss_a rises on the cells' own leakage to its
+clamp level, and the header of the write drivers and boost banks is off
+with its rail pulled to ground. The clock path, precharge, decoder,
+control, input and output latches, the detector and the trim retention
+stay on. dout keeps its word through sleep.
+
+The first clock edge after sleep wakes the macro. The footers turn on with
+the precharge stop of that edge, and a write waits for the switched rail to
+be good before its pulse starts. A rising first edge starts its access at
+once, and that access meets the access rows. A clock that stops high ends
+the access it started, so that the precharge is on in sleep. The figures
+below are from the sleep_timer and standby_stop benches of the CI run
+of aa1e72c.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 50 25 25
+
+   * - Parameter
+     - Value
+     - Condition
+   * - t_sleep, shortest
+     - 292.8 ns
+     - ff, -40 C, 1.32 V
+   * - t_sleep, longest
+     - 1150.8 ns
+     - ss, 85 C, 0.95 V
+   * - Wake-up of the detector after the first edge
+     - 0.54 to 2.09 ns
+     - every corner, 0.95 and 1.32 V
+   * - First access after a 40 us stop, write then read, 100 MHz
+     - 0 errors, read access 1.57 ns
+     - ff, 85 C, 1.32 V
+   * - First read after a 40 us stop, retention range
+     - 0 errors, access 4.50 ns
+     - ss, 85 C, 0.95 V
+
+A stop shorter than t_sleep is no stop, so the user must not rely on the
+macro sleeping before 2 us. The first read and write from a fully settled
+sleep at the cold corners, where vss_a takes milliseconds to settle, are
+not yet simulated (``signoff/pending``, ``after_sleep``).
+
+9.2 Leakage
+-----------
+
+The leakage benches start asleep from an operating point that holds the
+state a trim and a stop leave: code 3 retained, trim header off, switched
+rail at 0 V, the array holding a checkerboard and dout holding 0x5555. Each
+group has its own supply. The results at ff, 1.32 V and 85 C, from the CI
+run of aa1e72c, are given below. The specification allows 1.5 nA per bit,
+so the rows are missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 15 15 15
 
    * - Group
-     - Current
-     - Per bit
-   * - Column periphery (qs_colio, core extracted)
-     - 202 nA
-     - 0.79 nA
-   * - Control and latches
-     - 189 nA
-     - 0.74 nA
-   * - Output latches
-     - 117 nA
-     - 0.46 nA
+     - Clock low
+     - Clock high
+     - Reset held
    * - Cells
-     - 89 nA
-     - 0.35 nA
+     - 88.5
+     - 88.5
+     - 88.5
+   * - Array footers
+     - 32.0
+     - 32.0
+     - 32.0
+   * - Column periphery (core extracted)
+     - 70.9
+     - 70.9
+     - 71.0
    * - Decoder and wordline drivers
-     - 56 nA
-     - 0.22 nA
-   * - Array footer buffers
-     - 32 nA
-     - 0.13 nA
+     - 55.8
+     - 55.8
+     - 52.6
+   * - Control, clock path, input latches and sleep detector
+     - 199.9
+     - 200.8
+     - 190.3
+   * - Output latches
+     - 122.8
+     - 122.8
+     - 89.8
+   * - Switched rail through its header
+     - 2.1
+     - 2.1
+     - 2.1
    * - Trim logic with header and retention latches
-     - 28 nA
-     - 0.11 nA
+     - 29.4
+     - 29.8
+     - 29.2
+   * - Macro, nA
+     - 601.4
+     - 602.6
+     - 555.5
+   * - Per bit, nA
+     - 2.35
+     - 2.35
+     - 2.17
 
-The energy bench runs the trim on transistors (the synthesised logic behind
-its header, code 1 after 10 cycles) and then alternates writes and reads of
-complementary words at changing addresses. At tt and 1.2 V it gives
-5.48 pJ per access, 4.86 pJ per write and 6.10 pJ per read, which is about
-0.55 mW at 100 MHz with an access in every cycle. The split is given below.
+The switched rail settles at 0.26 mV and its header passes 2.1 nA. With reset
+held the trim header stays off, so the kit-cell logic draws its off
+current alone.
+
+9.3 Energy
+----------
+
+The energy bench starts from the retained trim state at code 3, the deepest
+kick and so the upper bound of every code that a trim can choose. After a
+warm-up read it alternates two writes and two reads of complementary words
+at changing addresses. At tt and 1.2 V the CI run of aa1e72c gives
+5.55 pJ per access, 5.00 pJ per write and 6.11 pJ per read, against
+the specification's 3 pJ. The split is given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 70 30
+   :widths: 55 15 15 15
 
    * - Group
-     - Energy per access
+     - Access
+     - Write
+     - Read
    * - Column periphery (core extracted)
-     - 3.33 pJ
-   * - Control, sae drivers and replica
-     - 1.07 pJ
-   * - Cells and array ground
-     - 0.50 pJ
+     - 3.73
+     - 3.75
+     - 3.71
+   * - Control and replica
+     - 0.83
+     - 0.84
+     - 0.81
    * - Output latches
-     - 0.25 pJ
+     - 0.33
+     - 0.00
+     - 0.65
+   * - sae drivers and lines
+     - 0.30
+     - 0.00
+     - 0.61
    * - Input latches and trim mux
-     - 0.22 pJ
+     - 0.20
+     - 0.23
+     - 0.17
    * - Decoder
-     - 0.11 pJ
+     - 0.11
+     - 0.11
+     - 0.12
+   * - Cells and array footers
+     - 0.01
+     - 0.02
+     - 0.00
+   * - Remainder on the main supply, outside the metered groups
+     - 0.05
+     - not split
+     - not split
    * - Gated trim logic
-     - 0.0001 pJ
+     - 0.0001
+     - 0.0001
+     - 0.0001
+   * - Total
+     - 5.55
+     - 5.00
+     - 6.11
 
-Reads cost more than writes because sae comes late, so every read swings
-the bitlines by about 1.25 V (``doc/failures.rst``, note 41).
+Reads cost more than writes because the data wordline closes about 1 ns
+after the replica trip, so every read swings the bitlines nearly to ground
+(``doc/failures.rst``, note 60). The sense amplifier spends 67.5 fJ per
+decision at tt and 0.95 V (``sa_offset`` bench).
 
 10. Drawn core
 ==============
 
 The column periphery ``qs_colio`` (precharge and equaliser, write driver,
 boost bank and sense amplifier) is drawn by ``layout/qs_colio.tcl`` in
-Magic. It is 14.8 um wide and 108.2 um tall, and the array's bitlines and
-shields meet it on Metal2 at the top edge. The picture below is made by
-``make layout-png``.
+Magic. It is 14.8 um wide and 93.1 um tall, and the array's bitlines and
+shields meet it on Metal2 at the top edge. The write driver and the boost
+bank take their sources from the switched rail vdd_sw, and every NWell and
+tie stays on vdd. The picture below is made by ``make layout-png``.
 
 .. image:: qs_colio.png
 
-The checks of ``signoff run signoff/colio.toml`` in the CI run of bfe54d7
-are given below. The configuration reached SIGNOFF PASS.
+The checks of ``signoff run signoff/colio.toml`` in the CI run of aa1e72c
+and the wiring report (``make wiring``, the flat Magic extraction that the
+sign-off also uses) are given below. The configuration reached SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -925,14 +1088,17 @@ are given below. The configuration reached SIGNOFF PASS.
    * - DRC, kit deck
      - no violation
    * - LVS against ``spice/qs_colio.spice``
-     - 76 devices and 13 ports match
+     - 76 devices and 14 ports match
    * - Extracted wiring
-     - 179 fF in all, 16 to 17 fF on each bitline
+     - 183.7 fF in all; 13.70 fF on bl, 12.69 fF on blb and 2.53 fF on
+       kick, against 16.08, 16.44 and 9.61 fF before the redraw
+   * - Coupling into bl and blb
+     - pch_n 0.092 and 0.092 fF, the plates 2.15 and 2.16 fF
    * - colio_kick, code 3, bl then blb kicked
-     - -251.2 and -216.0 mV at tt, -194.7 and -165.4 mV at sf,
-       -274.0 and -240.7 mV at fs
+     - -205.1 and -210.6 mV at tt, -163.4 and -168.1 mV at sf,
+       -226.5 and -231.6 mV at fs
    * - Kit rules LU.b and wide-line spacing (``make kit-rules``)
-     - farthest N+ 7.4 um from a tie, no wide-line violation
+     - farthest N+ 11.3 um from a tie, no wide-line violation
 
 The placement of the matched devices and the port order are described in
 ``doc/colio.rst``.
@@ -1058,8 +1224,10 @@ the corner's own supply, word by word. The retention entries are therefore
 compared with the transistors only at sf, whose supply lies in that range.
 
 The table gives the parameters that the model bench wrote at each corner in
-the CI run of commit a765ff5, and the model's agreement with the whole
-macro. Range 0 is the normal range and range 1 the retention range; the
+the CI run of commit a765ff5, before the third revision, and the model's
+agreement with the whole macro. In the CI run of aa1e72c the agreement was
+0.47 to 2.21 % and the model's access at ss 2.86 ns (section 6); its
+parameters were not copied into this table. Range 0 is the normal range and range 1 the retention range; the
 bitline minima are in mV, the energies in pJ.
 
 .. list-table::
@@ -1157,34 +1325,44 @@ written. The sign-off prints each of them in every run.
 
    * - Item
      - State
-   * - leakage
-     - 2.78 nA per bit at ff, 1.32 V, 85 C against 1.5 nA. The column
-       periphery, control, latches and drivers draw about twice what the
-       limit leaves after the cells. Three attempts are recorded in
-       ``doc/failures.rst`` (notes 30, 31 and 33)
+   * - leakage, leakage_clock_high, leakage_reset
+     - 2.35, 2.35 and 2.17 nA per bit (clock low, clock high, reset held) against 1.5 nA at ff, 1.32 V, 85 C. The always-on
+       control, clock path, input and output latches and decoder hold the
+       rows. Attempts are recorded in ``doc/failures.rst`` (notes 30, 31,
+       33 and 59)
    * - energy
-     - 5.48 pJ per access at tt, 1.2 V against 3 pJ. The extracted column
-       periphery takes 3.33 pJ, and reads swing the bitlines by about 1.25 V
-       because sae comes late (notes 40 to 43)
-   * - range_latch
-     - qs_tpower takes the range from rsel when the search ends, not when
-       the trim logic recorded it at reset release. rsel must therefore
-       change only under reset, or be followed by one, as section 3 states
+     - 5.55 pJ per access against 3 pJ at tt, 1.2 V. The data wordline closes about
+       1 ns after the replica trip, so reads still swing the bitlines nearly
+       to ground (note 60)
+   * - after_sleep
+     - The first read and write from a fully settled sleep at the cold
+       corners are not simulated
+   * - read_swing
+     - sae follows the trip within 0.24 to 0.30 ns, but the swing is not
+       yet limited. The sense amplifier is not yet sized for offset and
+       energy together, and its input gates still hold the kick floor
+   * - sleep_scope
+     - Decoder and read control stay on the always-on supply, and only
+       wen, kick and the code lines carry clamps
+   * - core_wiring
+     - The redrawn core cut the bitline wiring by about a fifth, not by
+       half
+   * - model_sleep
+     - The real-number model does not model sleep or the range tag
    * - crossings
-     - At ss, -40 C the access bench did not finish in 1 of 6 mismatch
-       samples at 1.32 V and 3 of 6 at 0.95 V (timestep too small in the kit
-       buffers that drive clock and reset). The cause is not found yet.
-       Every row held where a figure came
+     - The block benches have not been run at the crossings since the
+       sleep scheme. The cold access samples that stopped now finish at
+       reltol 1e-4 (note 48)
    * - array_pitch
      - The drawn core is 14.8 um wide while the array is not drawn, and the
        bitline wire estimate assumes a logic-rule cell. The cell has to be
        drawn at the core's pitch, or the core narrowed, before the two agree
    * - ci_cost
-     - The whole CI run of 0f5beca took 59.8 minutes and 409 CPU minutes on
-       8 cores, above the plan's 300 CPU minutes and twice the
-       specification's aim of 30 minutes
+     - The whole CI run of aa1e72c took 71.9 minutes and 497 CPU minutes on 8 cores, against 60 minutes and 420 CPU minutes, and the function runs took 28 to 32 minutes each under load
 
-The access_stretch and leakage_stretch rows are missed (3.52 ns against
-2.5 ns and 2.78 nA against 0.5 nA) and gate nothing. Input setup and hold
-times at the pins, and the kick depth and the write flip at codes 0 to 2 at
-the ss and ff corners and with mismatch, have not been simulated.
+The access_stretch and leakage_stretch rows are missed and gate nothing.
+Input setup and hold times at the pins, and the kick depth and the write
+flip at codes 0 to 2 at the ss and ff corners and with mismatch, have not
+been simulated. The charts of section 7 and the timing diagram were drawn
+from the CI run of bfe54d7, before the sleep scheme, the read timing and
+the redrawn core, and have not been drawn again.

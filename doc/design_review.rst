@@ -183,6 +183,77 @@ run, ahead of the five function runs and the five model runs. The whole
 run is within the 60 minutes of the plan but above its 300 CPU minutes; the
 write samples and the extracted core's wiring are the next places to cut.
 
+The table below gives each bench's runs in the CI run of aa1e72c, after the
+third revision, from the start and end of each run's log: wall time of one
+thread each, on 8 cores loaded by the run itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Bench
+     - Runs
+     - Sum
+     - Longest run
+   * - write
+     - 400
+     - 149.3 min
+     - 0.6 min
+   * - function
+     - 5
+     - 145.5 min
+     - 31.7 min (ff); tt 29.4, ss 29.2, sf 29.3, fs 27.4
+   * - access
+     - 17
+     - 58.9 min
+     - 4.4 min
+   * - model
+     - 5
+     - 42.3 min
+     - 8.9 min
+   * - retention
+     - 400
+     - 17.3 min
+     - 0.1 min
+   * - standby_stop
+     - 2
+     - 17.0 min
+     - 8.6 min
+   * - reset_write
+     - 2
+     - 13.0 min
+     - 6.9 min
+   * - bitline
+     - 10
+     - 8.7 min
+     - 1.0 min
+   * - energy
+     - 1
+     - 6.4 min
+     - 6.4 min (limit 15)
+   * - leakage, leakage_clock_high, leakage_reset
+     - 3
+     - 7.8 min
+     - 2.8 min
+   * - sa_offset, sa_read, snm, sleep_timer, range_latch, write_directed,
+       flow, logic
+     - 281
+     - 15.5 min
+     - 2.3 min (flow)
+   * - planted faults
+     - 3
+     - 6.6 min
+     - not recorded
+   * - Whole CI run
+     -
+     - 497 CPU min (494.9 min user, 2.0 min system)
+     - 71.9 min wall
+
+The run is above the 60 minutes and 420 CPU minutes of the plan, and the
+function run at ff took 31.7 minutes under load against 30. The write
+samples and the function runs are nearly 300 CPU minutes together, so the
+aim of 300 cannot be reached without a cheaper write bench.
+
 4 Changes since the plan
 ========================
 

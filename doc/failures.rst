@@ -765,3 +765,16 @@ bitlines after a read and of the driven bitline and the plates after a
 write. The next step is a wordline that closes at the trip itself, so the
 swing stops near the 70 mV that sae needs, with the write's kick lead kept,
 and then the sense amplifier sized for offset and energy together.
+
+61. Planted fault no longer caught
+==================================
+
+In the CI run of aa1e72c the planted fault drv_quarter_width (the output
+stage of ``qs_drv`` at a quarter of its width) was not caught: the model's
+access at ss, 1.08 V rose from 2.86 to 3.28 ns, inside the 4 ns row,
+because the read path of the third revision is about 0.45 ns faster. The
+fault stays in as a listed miss. A replica with three of its four cells'
+wordlines tied to vss, tried as a replacement, took the model's access only
+to 3.75 ns. The fault added in its place wires the replica's sense stage to
+rblb, which no replica cell discharges, so no read completes and the model
+bench finds no access at ss.
