@@ -154,6 +154,11 @@ The drawn column periphery, its flat CIF and the kit-rule measurement
     make layout
     make kit-rules
 
+The extracted wiring of the drawn core on the bitlines and the kick input,
+and the coupling of pch_n and the plates into each bitline:
+
+    make wiring
+
 The unit tests alone (noise-margin extraction, trim logic against the
 model, write-bench and model-bench measurement, charts, kit rules):
 
