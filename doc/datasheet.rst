@@ -903,7 +903,8 @@ stay on. dout keeps its word through sleep.
 The first clock edge after sleep wakes the macro. The footers turn on with
 the precharge stop of that edge, and a write waits for the switched rail to
 be good before its pulse starts. A rising first edge starts its access at
-once, and that access meets the access rows. A clock that stops high ends
+once, and that access must meet the access rows, which the standby_stop
+rows show at the two corners below. A clock that stops high ends
 the access it started, so that the precharge is on in sleep. The figures
 below are from the sleep_timer and standby_stop benches of the CI run
 of aa1e72c.
@@ -931,8 +932,8 @@ of aa1e72c.
      - 0 errors, access 4.50 ns
      - ss, 85 C, 0.95 V
 
-A stop shorter than t_sleep is no stop, so the user must not rely on the
-macro sleeping before 2 us. The first read and write from a fully settled
+A stop shorter than t_sleep leaves the macro awake, so the macro can be
+relied on to sleep only from 2 us after the last clock edge. The first read and write from a fully settled
 sleep at the cold corners, where vss_a takes milliseconds to settle, are
 not yet simulated (``signoff/pending``, ``after_sleep``).
 
@@ -950,7 +951,7 @@ so the rows are missed.
    :header-rows: 1
    :widths: 55 15 15 15
 
-   * - Group
+   * - Group, nA
      - Clock low
      - Clock high
      - Reset held
@@ -986,11 +987,11 @@ so the rows are missed.
      - 29.4
      - 29.8
      - 29.2
-   * - Macro, nA
+   * - Macro
      - 601.4
      - 602.6
      - 555.5
-   * - Per bit, nA
+   * - Per bit
      - 2.35
      - 2.35
      - 2.17
@@ -1013,7 +1014,7 @@ the specification's 3 pJ. The split is given below.
    :header-rows: 1
    :widths: 55 15 15 15
 
-   * - Group
+   * - Group, pJ
      - Access
      - Write
      - Read
