@@ -901,9 +901,9 @@ let half = v(vdd)\[0\]/2
 let rail_mv = rail*1e3
 let header_na = leak_switched_na
 let retained = (asleep gt half) * (vddt_end lt half)
-if $reset eq 1
-  let retained = retained * (done_end gt half) * (code0_end gt half) * (code1_end gt half) * (en_end gt half)
-end
+[expr {$reset
+    ? "let retained = retained * (done_end gt half) * (code0_end gt half) * (code1_end gt half) * (en_end gt half)"
+    : "* reset held clears done, so only sleep and the trim supply are checked"}]
 let vddt_mv = vddt_end*1e3
 let leak_macro_na = [string range $macro 3 end]
 let leak_per_bit_na = ([string range $total 3 end])/256
