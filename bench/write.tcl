@@ -369,28 +369,31 @@ proc control {} {
     lappend c "let user_offset = m_close - $t_edge"
     lappend c "let m_open = -1" "meas tran m_open when v(wl$user_row)=[expr {$bottom / 2}] rise=1"
     lappend c "let normal_pulse = m_close - m_open"
-    lappend c {*}[judge_pair $user_row 1 $bottom pass_final]
-    lappend c "let user_code = 4"
-    lappend c "if pass_final" "    let user_code = final" "end"
-    lappend c ""
 
-    # then downward, two codes a run, while the user cell still passes
-    lappend c "let stop_user = $t_edge + 3 * $period + user_offset + 0.5n"
-    lappend c "let lower = final"
-    lappend c "while user_code = lower and lower ge 1"
-    lappend c "    let lower = lower - 1"
-    lappend c "    let lowest = lower - 1"
-    lappend c "    let stop_low = stop_user"
-    lappend c "    if lowest lt 0" "        let lowest = 0" "        let stop_low = stop_user - 2 * $period" "    end"
-    lappend c {*}[cycles {{1 $&lower} {0 $&lower} {1 $&lowest} {0 $&lowest}} 0 0 "\$&stop_low"]
-    lappend c {*}[judge_pair $user_row 1 $bottom pass_lower]
-    lappend c "    let pass_lowest = 0"
-    lappend c "    if lowest lt lower"
-    lappend c {*}[judge_pair $user_row 3 $bottom pass_lowest]
-    lappend c "    end"
-    lappend c "    if pass_lower" "        let user_code = lower" "    end"
-    lappend c "    if pass_lower and pass_lowest" "        let user_code = lowest" "        let lower = lowest" "    end"
-    lappend c "end"
+    # Then downward, two codes a run, while the user cell still passes. Only
+    # the directed case, whose user cell is the weak one against a strong trim
+    # cell, looks for the lowest passing code; the samples stop at the flip.
+    if {$mode eq "directed"} {
+        lappend c {*}[judge_pair $user_row 1 $bottom pass_final]
+        lappend c "let user_code = 4"
+        lappend c "if pass_final" "    let user_code = final" "end"
+        lappend c "let stop_user = $t_edge + 3 * $period + user_offset + 0.5n"
+        lappend c "let lower = final"
+        lappend c "while user_code = lower and lower ge 1"
+        lappend c "    let lower = lower - 1"
+        lappend c "    let lowest = lower - 1"
+        lappend c "    let stop_low = stop_user"
+        lappend c "    if lowest lt 0" "        let lowest = 0" "        let stop_low = stop_user - 2 * $period" "    end"
+        lappend c {*}[cycles {{1 $&lower} {0 $&lower} {1 $&lowest} {0 $&lowest}} 0 0 "\$&stop_low"]
+        lappend c {*}[judge_pair $user_row 1 $bottom pass_lower]
+        lappend c "    let pass_lowest = 0"
+        lappend c "    if lowest lt lower"
+        lappend c {*}[judge_pair $user_row 3 $bottom pass_lowest]
+        lappend c "    end"
+        lappend c "    if pass_lower" "        let user_code = lower" "    end"
+        lappend c "    if pass_lower and pass_lowest" "        let user_code = lowest" "        let lower = lowest" "    end"
+        lappend c "end"
+    }
     lappend c ""
 
     foreach name [result_names [expr {$mode eq "directed"}]] {
@@ -417,15 +420,18 @@ proc flip_names {} {
     return [expr {$mode eq "directed" ? {flip_first flip_again} : {flip_first}}]
 }
 
-proc result_names {repeat} {
-    set names {final chosen trim_fail user_code trim_flip flip_first trim_pulse normal_pulse points}
-    return [expr {$repeat ? [linsert $names 6 flip_again] : $names}]
+proc result_names {directed} {
+    set names {final chosen trim_fail trim_flip flip_first trim_pulse normal_pulse points}
+    if {$directed} {
+        set names [linsert [linsert $names 3 user_code] 6 flip_again]
+    }
+    return $names
 }
 
 # The figures that the control block echoes, checked for number and
-# presence, and for a flip in every place one is needed; with repeat, the
-# repeated flip must equal the first.
-proc parse_results {text {repeat 0}} {
+# presence, and for a flip in every place one is needed; in the directed
+# case the repeated flip must equal the first.
+proc parse_results {text {directed 0}} {
     if {[regexp -line {^qs: error (.*)$} $text -> reason]} {
         fail $reason
     }
@@ -438,16 +444,16 @@ proc parse_results {text {repeat 0}} {
             dict set result $name $value
         }
     }
-    foreach name [result_names $repeat] {
+    foreach name [result_names $directed] {
         if {![dict exists $result $name]} {
             fail "ngspice gave no $name"
         }
     }
     dict with result {
-        if {$flip_first < 0 || ($repeat && $flip_again < 0)} {
+        if {$flip_first < 0 || ($directed && $flip_again < 0)} {
             fail "the user cell did not flip at code [expr {int($final)}]"
         }
-        if {$repeat && $flip_first != $flip_again} {
+        if {$directed && $flip_first != $flip_again} {
             fail "code [expr {int($final)}] run twice gave $flip_first and $flip_again s"
         }
         if {$trim_flip < 0 && !$trim_fail} {
@@ -495,7 +501,9 @@ proc main {arguments} {
     if {$trim_flip >= 0} {
         puts [format "trim_flip_ns = %.4f" [expr {$trim_flip * 1e9}]]
     }
-    puts [format "user_code = %d" [expr {int($user_code)}]]
+    if {[info exists user_code]} {
+        puts [format "user_code = %d" [expr {int($user_code)}]]
+    }
     puts [format "trim_fail = %d" [expr {int($trim_fail)}]]
     puts [format "trim_pulse_ns = %.4f" [expr {$trim_pulse * 1e9}]]
     puts [format "normal_pulse_ns = %.4f" [expr {$normal_pulse * 1e9}]]

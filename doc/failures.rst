@@ -778,3 +778,61 @@ wordlines tied to vss, tried as a replacement, took the model's access only
 to 3.75 ns. The fault added in its place wires the replica's sense stage to
 rblb, which no replica cell discharges, so no read completes and the model
 bench finds no access at ss.
+
+62. Planted fault that stops every read
+=======================================
+
+In the CI run after note 61 the fault replica_sense_rblb was not counted as
+caught. Its faulted model bench at ss stopped with "read4 is not a number",
+because no read completed, and the faults check takes a bench that gives no
+value as an error, not as the model_access row gone from pass to fail. The
+fault stays in as a listed miss. A model-moving fault must slow the read and
+still let it finish, and it must leave the model bench's write-path runs
+working, because those use the column, the wordline driver and the timer
+alone.
+
+Candidates were timed on the model bench's read slice at ss, 1.08 V, -40 C
+(slice deck run by hand, clean access 2.86 ns). The clean slice puts the
+replica trip 1.74 ns and sae 2.02 ns after the clock edge, and dout
+0.71 ns after sae. The table gives the slowest timed read of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Slip
+     - Access
+   * - replica bitline wire 79.6 fF for 7.96 fF
+     - 3.31 ns
+   * - replica sense input pair with its widths swapped
+     - 3.14 ns
+   * - replica sense pull-up 2.00 um long for 0.20 um
+     - 3.57 ns
+   * - replica sense pull-up 0.15 um wide for 1.50 um
+     - 3.00 ns
+   * - replica wordline load 140 fF for 14 fF
+     - 3.94 ns
+   * - replica wordline load 1.4 pF
+     - 3 wrong bits, no access
+   * - sense-amplifier tail device 1.30 um long (extracted core edited)
+     - 3.19 ns
+   * - sense-amplifier tail device 0.15 um wide (extracted core edited)
+     - 3.66 ns
+   * - output latch enable device 1.30 um long
+     - 2.93 ns
+   * - wordline driver pull-up 0.20 um wide for 2.00 um
+     - 3.85 ns
+   * - wordline driver pull-up 3.00 um long for 0.30 um
+     - 5.22 ns, but the model's write-path run stops
+   * - qs_drv output PMOS 0.32 um wide for 3.20 um
+     - 4.18 ns
+   * - qs_drv output PMOS 2.00 um long for 0.20 um
+     - 6.68 ns
+
+The read path is robust against slips in its replica and sense stages, so
+the fault added is drv_long_pullup, the last row: the output PMOS of
+``qs_drv`` drawn 2.00 um long where 0.20 um was meant. Every rising edge of
+the clock, wl_en, rwl_en and sae drivers slows. ``signoff sim
+signoff/quell.toml model --corner ss`` on a patched copy gave a model access
+of 6.68 ns against 6.57 ns on the macro (1.69 %), so the model_access row
+goes from met to missed while the model still follows the transistors.

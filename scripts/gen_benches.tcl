@@ -571,11 +571,10 @@ set write_cycle [expr {$first + 1}]
 set cycles [expr {$first + [llength $access_pattern] + 1}]
 lassign [reset_and_enable $cycles $first] rst en
 
-# sae of each column group as the macro names it (two columns a group, as
-# in gen_macro.tcl), and the bitlines
-set sae_columns 2
+# sae of each column group as the macro names it, and the bitlines
+source [file join [file dirname [info script]] macro_shape.tcl]
 set sae_groups {}
-for {set group 0} {$group < $bits / $sae_columns} {incr group} {
+for {set group 0} {$group < $bits / $sae_group} {incr group} {
     lappend sae_groups [expr {$group ? "xm.sae$group" : "xm.sae"}]
 }
 set bitlines {}
@@ -649,7 +648,7 @@ foreach k [join $timed]
 set group 0
 foreach node $sae_groups {
     set columns {}
-    for {set c [expr {$group * $sae_columns}]} {$c < ($group + 1) * $sae_columns} {incr c} {
+    for {set c [expr {$group * $sae_group}]} {$c < ($group + 1) * $sae_group} {incr c} {
         lappend columns $c
     }
     append deck "  meas tran sae\{\$k\}_$group when v($node)=\$&half rise=1 td=\$&t

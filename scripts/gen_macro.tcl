@@ -29,9 +29,7 @@ proc write_netlist {name text} {
     close $out
 }
 
-# sae in groups of two columns: qs_ctrl drives the first (sae), the macro
-# the others (sae1 to sae7)
-set sae_group 2
+source [file join [file dirname [info script]] macro_shape.tcl]
 proc sae_of {i} {
     set group [expr {$i / $::sae_group}]
     return [expr {$group ? "sae$group" : "sae"}]

@@ -113,12 +113,15 @@ qs: points = 2900}
 set parsed [parse_results $good 1]
 check "parsed code" [dict get $parsed final] 2 0
 check "parsed flip" [dict get $parsed flip_first] 3.5e-10 0
-set sampled [string map {"qs: flip_again = 3.5E-10\n" ""} $good]
+set sampled [string map {"qs: flip_again = 3.5E-10\n" "" "qs: user_code = 1\n" ""} $good]
 check "sampled run, no repeat" [dict get [parse_results $sampled] flip_first] 3.5e-10 0
+check "sampled run, no code search" [dict exists [parse_results $sampled] user_code] 0 0
 
 refuses "garbled figure" {parse_results [string map {"= 2900" "= 29x0"} $good]} "garbled points*"
 refuses "missing figure" {parse_results [string map {"qs: trim_pulse" "qs: pulse"} $good]} "ngspice gave no trim_pulse"
-refuses "repeat missing" {parse_results $sampled 1} "ngspice gave no flip_again"
+refuses "repeat missing" {parse_results $sampled 1} "ngspice gave no user_code"
+refuses "lowest code missing" {parse_results [string map {"qs: user_code = 1\n" ""} $good] 1} "ngspice gave no user_code"
+refuses "directed repeat missing" {parse_results [string map {"qs: flip_again = 3.5E-10\n" ""} $good] 1} "ngspice gave no flip_again"
 refuses "repeat differs" {parse_results [string map {"flip_again = 3.5E-10" "flip_again = 3.6E-10"} $good] 1} "code 2 run twice*"
 refuses "user cell stuck" {parse_results [string map {"3.5E-10" "-1"} $good]} "the user cell did not flip*"
 refuses "repeat stuck" {parse_results [string map {"flip_again = 3.5E-10" "flip_again = -1"} $good] 1} "the user cell did not flip*"
