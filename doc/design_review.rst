@@ -49,8 +49,12 @@ The table gives each finding, its severity, the fix and its coverage.
      - serious
      - trim judges its writes with a shortened trim-mode wordline pulse
      - ``write`` row, each sample prints code, trim-cell flip and the user
-       cell's own lowest passing code; ``write_directed`` row, trim cell
-       40 mV strong and user cell 40 mV weak. Development runs of the write bench (two samples per corner, 40 at sf, 0.95 V) chose code 1 every time with the user cell passing at code 0, and the worst flip was 0.37 ns (ss, 0.95 V); the directed case gave 0.28 ns at sf, 0.95 V. The CI run holds all 40 samples at every corner.
+       cell's flip at that code; ``write_directed`` row, trim cell
+       40 mV strong and user cell 40 mV weak, which also prints the user
+       cell's own lowest passing code (code 0 at sf, 0.95 V in
+       ``signoff sim signoff/quell.toml write_directed --corner sf --at
+       vdd=0.95``). The samples stopped searching for the lowest code in
+       the third revision, for CI time. Development runs of the write bench (two samples per corner, 40 at sf, 0.95 V) chose code 1 every time with the user cell passing at code 0, and the worst flip was 0.37 ns (ss, 0.95 V); the directed case gave 0.28 ns at sf, 0.95 V. The CI run holds all 40 samples at every corner.
    * - R5
      - Reset falling during a write hands the decoder another address
      - serious
