@@ -836,3 +836,20 @@ the clock, wl_en, rwl_en and sae drivers slows. ``signoff sim
 signoff/quell.toml model --corner ss`` on a patched copy gave a model access
 of 6.68 ns against 6.57 ns on the macro (1.69 %), so the model_access row
 goes from met to missed while the model still follows the transistors.
+
+63. Trim mux folded into the input latch
+========================================
+
+The leakage row still missed after the sleep scheme (note 59), with the
+control, clock path and input latches the largest group at 200 nA. The trim
+mux ahead of the data and we latches was 51 two-input NAND gates. A copy of
+the macro with the mux gates removed and each pin wired to its latch gave
+162.1 nA for that group (``signoff sim signoff/quell.toml leakage --corner
+ff`` on the copy), so the gates drew about 38 nA.
+
+The data and we latches are now ``qs_mlatch``, a latch with two clocked
+input stacks of three devices each, one for the pin and one for the trim
+bus, selected by t_sel and its complement from the existing drivers. Each
+bit has 20 devices where the mux and latch had 24. The leakage bench at ff,
+85 C gives 165.5 nA for the group and 2.215 nA per bit for the macro, from
+2.349, so the row still misses by 0.71 nA per bit, about 183 nA.

@@ -141,7 +141,7 @@ set text "* [string repeat = 76]
 * The trim logic sits outside this subcircuit and connects through the
 * t_* ports, tcode0/tcode1 and rd0..rd15, so a bench can hold it static.
 * Each leakage group has a supply port of its own. vdd feeds the control,
-* the input latches, the trim mux and the sleep detector, vdd_switched the
+* the input latches and the sleep detector, vdd_switched the
 * header of the write drivers and boost banks. Every bench but the leakage
 * bench ties the seven supplies together.
 
@@ -182,43 +182,31 @@ Xhc0   tcode0 tcode0_h        vdd vss qs_hold
 Xhc1   tcode1 tcode1_h        vdd vss qs_hold
 
 [rule]
-* trim mux ahead of the input latches
+* input latches, transparent while the clock is low
 [rule]
-* t_sel comes from a register of the trim logic that changes on the falling
-* clock edge, so the mux settles while the latches are open.
+* The data and we latches take the trim bus while t_sel is high. t_sel comes
+* from a register of the trim logic that changes on the falling clock edge,
+* so the selection settles while the latches are open.
 Xtsn   t_sel_h t_sel_n        vdd vss qs_inv
 Xtpn   t_pat_h t_pat_n        vdd vss qs_inv
 Xtse   t_sel_h t_sel_b        vdd vss qs_drv
 Xtsnb  t_sel_n t_sel_nb       vdd vss qs_drv
 
-Xmwp   we t_sel_nb mwe_p      vdd vss qs_nand2
-Xmwt   t_we_h t_sel_b mwe_t   vdd vss qs_nand2
-Xmwo   mwe_p mwe_t we_m       vdd vss qs_nand2
-
-* test word: even bits take the complement of t_pat
-"
-foreach i [range 16] {
-    set pattern [expr {$i % 2 ? "t_pat_h" : "t_pat_n"}]
-    append text [format "Xmp%-3d din%-2d t_sel_nb md_p%-2d  vdd vss qs_nand2\n" $i $i $i]
-    append text [format "Xmt%-3d %-7s t_sel_b md_t%-2d  vdd vss qs_nand2\n" $i $pattern $i]
-    append text [format "Xmo%-3d md_p%-2d md_t%-2d d_m%-2d  vdd vss qs_nand2\n" $i $i $i $i]
-}
-append text "
-[rule]
-* input latches, transparent while the clock is low
-[rule]
 Xla0   a0 lat_en a0_l         vdd vss qs_latch
 Xla1   a1 lat_en a1_l         vdd vss qs_latch
 Xla2   a2 lat_en a2_l         vdd vss qs_latch
 Xla3   a3 lat_en a3_l         vdd vss qs_latch
-Xlwe   we_m lat_en we_l       vdd vss qs_latch
+Xlwe   we t_we_h t_sel_b t_sel_nb lat_en we_l vdd vss qs_mlatch
 Xlen   t_en_h lat_en en_l     vdd vss qs_latch
 Xlts   t_sel_h lat_en tsel_l  vdd vss qs_latch
 Xlc0   tcode0_h lat_en code0_l vdd vss qs_latch
 Xlc1   tcode1_h lat_en code1_l vdd vss qs_latch
 "
+
+# test word: even bits take the complement of t_pat
 foreach i [range 16] {
-    append text [format "Xld%-3d d_m%-2d lat_en d_l%-2d   vdd vss qs_latch\n" $i $i $i]
+    set pattern [expr {$i % 2 ? "t_pat_h" : "t_pat_n"}]
+    append text [format "Xld%-3d din%-2d %-7s t_sel_b t_sel_nb lat_en d_l%-2d vdd vss qs_mlatch\n" $i $i $pattern $i]
 }
 append text "
 * code lines and the output-latch gate run along all 16 columns

@@ -512,6 +512,37 @@ set cells(qs_dout) {
 }
 
 #------------------------------------------------------------------------------
+# Input latch with the trim mux folded in
+#------------------------------------------------------------------------------
+
+set cells(qs_mlatch) {
+    "Input latch of two sources, transparent while en is high"
+    {du dt sel sel_n en q vdd vss}
+    {
+        {n NE   en_n  en    vss  0.15u 0.13u "local enable inverter, as in qs_latch"}
+        {p PE   en_n  en    vdd  0.20u 0.20u "as in qs_latch"}
+        {p PUD  pu1   du    vdd  0.30u 0.20u "pin source, clocked inverter of three in series"}
+        {p PUS  pu2   sel   pu1  0.30u 0.20u "open while sel is low"}
+        {p PUE  x     en_n  pu2  0.30u 0.20u "clock device next to the storage node"}
+        {n NUE  x     en    nu2  0.20u 0.13u "clock device next to the storage node"}
+        {n NUS  nu2   sel_n nu1  0.20u 0.13u "open while sel is low"}
+        {n NUD  nu1   du    vss  0.20u 0.13u "pin source"}
+        {p PTD  pt1   dt    vdd  0.30u 0.20u "trim source, a mirror of the pin stack"}
+        {p PTS  pt2   sel_n pt1  0.30u 0.20u "open while sel is high"}
+        {p PTE  x     en_n  pt2  0.30u 0.20u "as PUE"}
+        {n NTE  x     en    nt2  0.20u 0.13u "as NUE"}
+        {n NTS  nt2   sel   nt1  0.20u 0.13u "open while sel is high"}
+        {n NTD  nt1   dt    vss  0.20u 0.13u "trim source"}
+        {p PQ   q     x     vdd  0.30u 0.20u "storage and output inverter, as in qs_latch"}
+        {n NQ   q     x     vss  0.20u 0.13u "as in qs_latch"}
+        {p PF   pf    q     vdd  0.15u 0.30u "feedback clocked inverter, weaker"}
+        {p PFE  x     en    pf   0.15u 0.30u "feedback holds x while en is low"}
+        {n NFE  x     en_n  nf   0.15u 0.13u "feedback clock device"}
+        {n NF   nf    q     vss  0.15u 0.13u "feedback"}
+    }
+}
+
+#------------------------------------------------------------------------------
 # Main
 #------------------------------------------------------------------------------
 
