@@ -80,7 +80,7 @@ proc run {image arguments} {
     return [list $status $output]
 }
 
-set good [table $cases 9]
+set good [table $cases 11]
 set refused [table $bad 3]
 
 #------------------------------------------------------------------------------
@@ -102,10 +102,11 @@ set unknowns 0
 #------------------------------------------------------------------------------
 
 foreach row $good {
-    lassign $row name params rsel reset found user other access access_other
+    lassign $row name params rsel reset found user other access access_other sleep_low sleep_high
     set arguments [list +qs_params=[file join $folder $params] +case=$name +rsel=$rsel \
                        +reset_edge=$reset +found=$found +user=$user +other=$other \
-                       +access=$access +access_other=$access_other {*}$flags]
+                       +access=$access +access_other=$access_other \
+                       +sleep_low=$sleep_low +sleep_high=$sleep_high {*}$flags]
     lassign [run $image $arguments] status output
     puts $log "=== $name\n$output"
 

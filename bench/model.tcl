@@ -409,6 +409,28 @@ proc write_path {range} {
 }
 
 #------------------------------------------------------------------------------
+# Sleep detector: the sleep timer bench at each range's supply
+#------------------------------------------------------------------------------
+
+proc detector {range} {
+    global env root supply
+    set text [read_text [file join $root bench sleep_timer.sp]]
+    set lines [list "Model sleep delay, range $range" \
+        ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ".param vr=$supply($range)"]
+    foreach line [lrange [split $text \n] 1 end] {
+        lappend lines [string map [list {{vdd}} {{vr}} {$PDK_ROOT} $env(PDK_ROOT)] $line]
+    }
+    set log [simulate sleep$range $lines]
+    set names {t_sleep_low_ns t_sleep_high_ns false_sleeps}
+    set result [modelfig::printed $log $names]
+    if {[dict get $result false_sleeps] != 0} {
+        fail "the sleep detector fired with the clock running in range $range"
+    }
+    return [dict create sleep_low_ns [dict get $result t_sleep_low_ns] \
+                        sleep_high_ns [dict get $result t_sleep_high_ns]]
+}
+
+#------------------------------------------------------------------------------
 # Transistors: the access bench's deck on the whole macro
 #------------------------------------------------------------------------------
 
@@ -484,6 +506,9 @@ proc write_params {table} {
         foreach key {access_ns standby_ua read_pj write_pj} {
             puts $f [format "%-18s %.4f" ${key}_$range [dict get $table $range $key]]
         }
+        foreach key {sleep_low_ns sleep_high_ns} {
+            puts $f [format "%-18s %.1f" ${key}_$range [dict get $table $range $key]]
+        }
         foreach code $codes {
             foreach key {bitline_mv trim_write user_write} {
                 set value [dict get $table $range ${key}_$code]
@@ -509,7 +534,7 @@ proc model_main {} {
     set loads [loads]
     set table [dict create]
     foreach range {0 1} {
-        dict set table $range [dict merge [slice $range $loads] [write_path $range]]
+        dict set table $range [dict merge [slice $range $loads] [write_path $range] [detector $range]]
     }
     write_params $table
     set measured [transistors]

@@ -1158,8 +1158,8 @@ The model's pins are given below.
      - From qs_trim
 
 The real variables ``energy_pj`` (the energy of every access so far) and
-``standby_ua`` (the standby current of the range that ``rsel`` selects) can
-be read hierarchically for power estimates.
+``standby_ua`` (the standby current of the range that ``rsel`` selects) and
+the flag ``asleep`` can be read hierarchically for power estimates.
 
 The parameter file is named by the ``PARAMS`` parameter, or by the plusarg
 ``+qs_params=PATH`` when ``PARAMS`` is empty, and is read at time 0. It holds
@@ -1195,6 +1195,10 @@ ends the simulation with ``$fatal``.
      - Energy of one read, pJ
    * - write_pj_r
      - Energy of one write, pJ
+   * - sleep_low_ns_r
+     - Delay from the last clock edge to sleep, clock stopped low, ns
+   * - sleep_high_ns_r
+     - Delay from the last clock edge to sleep, clock stopped high, ns
 
 The model holds 16 user words and the trim row, all unknown at time 0, and
 reset clears no word. Each rising clock edge starts at most one access,
@@ -1209,12 +1213,20 @@ through writes and trim accesses, and ``rst_n`` low clears it
 asynchronously. Every access adds ``read_pj_r`` or ``write_pj_r`` to
 ``energy_pj``.
 
+Every clock edge clears the model's ``asleep`` flag and restarts its sleep
+timer, which sets ``asleep`` once ``sleep_low_ns_r`` or ``sleep_high_ns_r``
+has passed without an edge, by the level that the clock stopped at and the
+range that ``rsel`` selects. An unknown level or range takes the longest
+delay. The first access after sleep takes ``access_ns_r`` like any other,
+because the after-sleep rows hold the first read within the access row;
+the wake-up itself is not modelled. ``standby_ua`` is the current in sleep.
+
 The parameters are written for each corner by the model bench in every
 sign-off run, from block runs at that corner: a read path with column 0
 alone and the other 15 columns as the charge that one column's inputs draw
 (``spice/qs_slice.spice``), and the write bench's one-column write path
 with the trim's short pulse on the trim row and the user's pulse on a user
-row. The corner's own range is simulated at the corner's supply and the
+row, and the sleep timer bench at each range's supply. The corner's own range is simulated at the corner's supply and the
 other range at its slow end (1.08 V or 0.95 V). The standby current is
 taken with the array ground at 0 V, as an access leaves it, so it is an
 upper bound of the settled standby. Energy and standby scale the one

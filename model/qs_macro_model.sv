@@ -31,6 +31,8 @@ module qs_macro_model #(parameter string PARAMS = "") (
     // standby_ua_r      range_standby_ua[r]    uA
     // read_pj_r         read_pj[r]             pJ
     // write_pj_r        write_pj[r]            pJ
+    // sleep_low_ns_r    sleep_low_ns[r]        ns
+    // sleep_high_ns_r   sleep_high_ns[r]       ns
 
     string corner;
     real   supply_v         [2];
@@ -42,6 +44,8 @@ module qs_macro_model #(parameter string PARAMS = "") (
     real   range_standby_ua [2];
     real   read_pj          [2];
     real   write_pj         [2];
+    real   sleep_low_ns     [2];
+    real   sleep_high_ns    [2];
     bit    loaded = 1'b0;
 
     // power figures and the boost depth of the latest write
@@ -164,6 +168,41 @@ module qs_macro_model #(parameter string PARAMS = "") (
                           range_standby_ua[0] : range_standby_ua[1];
 
     // ------------------------------------------------------------------------
+    // Sleep on a stopped clock
+    // ------------------------------------------------------------------------
+
+    // Every clock edge wakes the macro and restarts the detector, whose delay
+    // depends on the level that the clock stopped at. An unknown level or
+    // range takes the longest delay. standby_ua is the current in sleep.
+    logic asleep     = 1'b0;
+    int   edge_count = 0;
+
+    function automatic real sleep_delay(input logic level, input logic range);
+        real longest;
+        longest = 0.0;
+        for (int r = 0; r < 2; r++)
+            if (range === 1'(r) || unknown(range)) begin
+                if (level !== 1'b1 && sleep_low_ns[r] > longest)  longest = sleep_low_ns[r];
+                if (level !== 1'b0 && sleep_high_ns[r] > longest) longest = sleep_high_ns[r];
+            end
+        return longest;
+    endfunction
+
+    task automatic doze(input int edge_number, input real wait_ns);
+        #(wait_ns);
+        if (edge_number == edge_count) asleep = 1'b1;
+    endtask
+
+    always @(clk or posedge loaded)
+        if (loaded) begin
+            edge_count++;
+            asleep = 1'b0;
+            fork
+                doze(edge_count, sleep_delay(clk, rsel));
+            join_none
+        end
+
+    // ------------------------------------------------------------------------
     // One access at each rising edge
     // ------------------------------------------------------------------------
 
@@ -226,7 +265,7 @@ module qs_macro_model #(parameter string PARAMS = "") (
     // Parameter file reader
     // ------------------------------------------------------------------------
 
-    localparam int KEYS = 37;
+    localparam int KEYS = 41;
 
     string path;
     string key_name [KEYS];
@@ -276,6 +315,8 @@ module qs_macro_model #(parameter string PARAMS = "") (
             key_name[k++] = $sformatf("standby_ua_%0d", r);
             key_name[k++] = $sformatf("read_pj_%0d", r);
             key_name[k++] = $sformatf("write_pj_%0d", r);
+            key_name[k++] = $sformatf("sleep_low_ns_%0d", r);
+            key_name[k++] = $sformatf("sleep_high_ns_%0d", r);
             for (int c = 0; c < 4; c++) begin
                 key_name[k++] = $sformatf("bitline_mv_%0d_%0d", r, c);
                 key_name[k++] = $sformatf("trim_write_%0d_%0d", r, c);
@@ -363,6 +404,8 @@ module qs_macro_model #(parameter string PARAMS = "") (
             range_standby_ua[r] = number($sformatf("standby_ua_%0d", r));
             read_pj[r]          = number($sformatf("read_pj_%0d", r));
             write_pj[r]         = number($sformatf("write_pj_%0d", r));
+            sleep_low_ns[r]     = delay($sformatf("sleep_low_ns_%0d", r));
+            sleep_high_ns[r]    = delay($sformatf("sleep_high_ns_%0d", r));
             for (int c = 0; c < 4; c++) begin
                 bitline_mv[r][c] = number($sformatf("bitline_mv_%0d_%0d", r, c));
                 trim_write[r][c] = flag($sformatf("trim_write_%0d_%0d", r, c));

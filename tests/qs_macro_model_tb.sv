@@ -19,6 +19,8 @@ module qs_macro_model_tb;
     int    other_flips;
     real   access_trim;
     real   access_other;
+    real   sleep_low;
+    real   sleep_high;
     int    stored;
     int    done_edge;
 
@@ -37,6 +39,7 @@ module qs_macro_model_tb;
     logic        trim_fail;
     real         period = 10.0;
     bit          running = 0;
+    bit          stopped = 0;
 
     qs_macro_model dut (
         .clk       (clk),
@@ -52,7 +55,7 @@ module qs_macro_model_tb;
 
     initial begin
         wait (running);
-        forever #(period / 2.0) clk = ~clk;
+        forever #(period / 2.0) if (!stopped) clk = ~clk;
     end
 
     // ------------------------------------------------------------------------
@@ -391,6 +394,43 @@ module qs_macro_model_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Sleep
+    // ------------------------------------------------------------------------
+
+    // The clock stops after an edge of the given level. The model must fall
+    // asleep exactly the case's delay after that edge, and wake at the next.
+    task automatic check_sleep(input logic level, input real delay_ns);
+        string stop;
+        stop = level ? "high" : "low";
+        if (level) @(posedge clk);
+        else       @(negedge clk);
+        stopped = 1;
+        #(0.01);
+        if (dut.asleep !== 1'b0)
+            fail($sformatf("asleep at the last edge before a stop %s", stop));
+        #(delay_ns - 0.02);
+        if (dut.asleep !== 1'b0)
+            fail($sformatf("asleep before %0.1f ns after a stop %s", delay_ns, stop));
+        #(0.02);
+        if (dut.asleep !== 1'b1)
+            fail($sformatf("not asleep %0.1f ns after a stop %s", delay_ns, stop));
+        stopped = 0;
+        @(clk);
+        #(0.01);
+        if (dut.asleep !== 1'b0)
+            fail($sformatf("still asleep after the edge that ends a stop %s", stop));
+    endtask
+
+    // an unknown level or range takes the longest delay
+    task automatic check_sleep_worst(input int range, input real expected);
+        real got;
+        got = (range < 0) ? dut.sleep_delay(1'bx, 1'bx) : dut.sleep_delay(1'bx, 1'(range));
+        if (differs(got, expected))
+            fail($sformatf("sleep delay %0.1f ns for an unknown level in range %0d, expected %0.1f",
+                           got, range, expected));
+    endtask
+
+    // ------------------------------------------------------------------------
     // Case run
     // ------------------------------------------------------------------------
 
@@ -406,6 +446,8 @@ module qs_macro_model_tb;
         if (!$value$plusargs("other=%d", other_flips))          missing++;
         if (!$value$plusargs("access=%f", access_trim))         missing++;
         if (!$value$plusargs("access_other=%f", access_other))  missing++;
+        if (!$value$plusargs("sleep_low=%f", sleep_low))        missing++;
+        if (!$value$plusargs("sleep_high=%f", sleep_high))      missing++;
         if (missing > 0)
             $fatal(1, "qs_macro_model_tb: %0d case arguments missing", missing);
         if (user_flips == 0 && other_flips == 0)
@@ -478,6 +520,13 @@ module qs_macro_model_tb;
         read_words(0, 15);
         repeat (2) @(posedge clk);
         #(0.1);
+
+        // sleep on a clock stopped low, then high, in the trimmed range
+        check_sleep(1'b0, sleep_low);
+        check_sleep(1'b1, sleep_high);
+        check_sleep_worst(range_trim, (sleep_low > sleep_high) ? sleep_low : sleep_high);
+        // 700 ns is the longest delay of every case's parameter file
+        check_sleep_worst(-1, 700.0);
 
         if (dut.energy_pj < energy - 1e-6 || dut.energy_pj > energy + 1e-6)
             fail($sformatf("energy_pj %f, expected %f", dut.energy_pj, energy));
