@@ -700,3 +700,36 @@ Five repairs of the second revision were made with the third.
        command; ``.ci/run`` stops with the tool's name when it cannot be
        installed, and refuses an ngspice before release 45
      - the tool section of ``.ci/run`` run with an empty HOME
+
+The third revision's own changes after its first CI run are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Change
+     - Run, result
+   * - The trim mux ahead of the data and we latches leaked about 38 nA
+       in sleep (51 gates)
+     - The mux is folded into the latch, ``qs_mlatch``: two clocked input
+       stacks of three devices, selected by t_sel (note 63)
+     - ``leakage`` at ff, 85 C: 2.215 nA per bit, from 2.349 (row still
+       missed); ``function`` at tt: 0 errors, trim to code 1
+   * - The planted fault replica_sense_rblb stops every read, so its model
+       bench gives no value, which is not a row gone from pass to fail
+     - Kept as a listed miss; the fault drv_long_pullup (output PMOS of
+       ``qs_drv`` 2.00 um long) moves the model's access (note 62)
+     - ``model`` at ss on the patched copy: model access 6.68 ns against
+       6.57 ns on the macro, row model_access missed as planned
+   * - The real-number model had no sleep
+     - The model falls asleep after t_sleep without a clock edge, by the
+       stop level and range, with t_sleep from the detector bench at each
+       range's supply
+     - ``model`` at ss: sleep after 479 and 602 ns (1.08 V), 628 and
+       703 ns (0.95 V), the detector bench's figures; the logic cases
+       check both delays in every case
+   * - The write samples searched for the user cell's lowest passing code
+     - Only the directed case searches; the samples stop at the flip
+     - ``write`` at sf, 0.95 V, 2 samples: 2,156 time points a sample
+       against 2,632, same flips
