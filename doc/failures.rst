@@ -853,3 +853,13 @@ bus, selected by t_sel and its complement from the existing drivers. Each
 bit has 20 devices where the mux and latch had 24. The leakage bench at ff,
 85 C gives 165.5 nA for the group and 2.215 nA per bit for the macro, from
 2.349, so the row still misses by 0.71 nA per bit, about 183 nA.
+
+A trace of every device's channel and gate current at the end of the same
+leakage run (``show n : ids ige`` added to the bench deck and run by hand)
+puts 88 nA of the macro's 538 nA in gate tunnelling of thin-oxide devices
+that are on in sleep: the rail pull-down of ``qs_swhdr`` (2.5 nA), the
+timer clamp of ``qs_sleep`` (1.2 nA), and in every column the 1.6 um
+pull-down stack and the 5 um enable devices of the output latch (about
+2 nA a column). The rest of the output latch's 7.7 nA a column is the off
+current of its 1.6 um stack and of the pin inverter. These devices were not
+changed in this revision.
