@@ -37,7 +37,7 @@ Xdec   wl_n  wlw vdd vdd 0 sg13g2_nand2_1
 * Precharge waits for wen, the last write signal to fall, as in the macro's
 * control: wordline closed, plates back at vdd, pull-downs off.
 Xpch   pch_n start wen vdd 0 sg13g2_or2_1
-Xwld   wl_n  wl0 vdd 0 qs_wldrv
+Xwld   wl_n  vdd wl0 vdd 0 qs_wldrv
 
 * The 13 columns left out of the bench still load the shared nets: their
 * kick and wen inputs (14.1 and 1.7 fF each on the extracted core), and their

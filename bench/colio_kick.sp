@@ -30,7 +30,7 @@ Xbc    code   code_s vdd 0 sg13g2_buf_1
 Xtim   start 0 wen kick wlw vdd 0 qs_wtimer
 Xdec   wl_n  wlw vdd vdd 0 sg13g2_nand2_1
 Xpch   pch_n start wen vdd 0 sg13g2_or2_1
-Xwld   wl_n  wl0 vdd 0 qs_wldrv
+Xwld   wl_n  vdd wl0 vdd 0 qs_wldrv
 
 * the other 15 columns on kick and wen (14.1 and 1.7 fF each, extracted)
 * and on the row

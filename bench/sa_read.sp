@@ -37,9 +37,14 @@ Xrep   rwl pch_n trip vdd vdd vss_a 0 qs_replica
 Xvar   vss_a act vdd 0 qs_vssa
 
 Xg5    a5 vdd wl_en row5_n vdd 0 qs_nand3
-Xw5    row5_n wl5 vdd 0 qs_wldrv
+Xw5    row5_n close_n wl5 vdd 0 qs_wldrv
 Xg9    a9 vdd wl_en row9_n vdd 0 qs_nand3
-Xw9    row9_n wl9 vdd 0 qs_wldrv
+Xw9    row9_n close_n wl9 vdd 0 qs_wldrv
+
+* read close from the trip, as in the decoder, with the close inputs of the
+* other 15 drivers (40 fF at tt) and 6 fF of wire lumped
+Xcls   trip close_n vdd 0 qs_wlclose
+Xccl   close_n 0 cparasitic c=46f
 
 * the other 31 pass gates of each row and its wire
 Xcw5   wl5 0 cparasitic c=17f

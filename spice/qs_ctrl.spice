@@ -57,7 +57,9 @@ Xact   act_i act              vdd vss qs_drv
 * ----------------------------------------------------------------------------
 * The replica wordline stays open past the trip (below), so rbl keeps
 * falling and trip holds sae high and the data wordline closed for the rest
-* of the phase without a latch.
+* of the phase without a latch. The data row itself closes earlier, through
+* the close line that the decoder drives from trip; rd_n then follows and
+* keeps wl_en low once the close line returns.
 Xitr   trip trip_n            vdd vss qs_inv
 * two read gates side by side lift rd_n twice as fast at the trip
 Xnrw0  clk rden trip_n rd_n   vdd vss qs_nand3
@@ -93,6 +95,7 @@ Xrnwl  rrd_n vdd rwl_or       vdd vss qs_nand2
 Xrwld  rwl_or rwl_en          vdd vss qs_drv
 Xcren  rwl_en vss cparasitic c=6f
 Xrrow  vdd vdd rwl_en rrow_n  vdd vss qs_nand3
-Xrdrv  rrow_n rwl             vdd vss qs_wldrv
+* the driver's close input is tied off, so the replica row stays open
+Xrdrv  rrow_n vdd rwl         vdd vss qs_wldrv
 
 .ends qs_ctrl
