@@ -119,8 +119,8 @@ Xcen  wl_en vss cparasitic c=6f
 * read close at the replica trip
 [rule]
 * A read row closes through its driver's second stage as soon as trip rises,
-* while wl_en follows about 1 ns later through the read gates and the decode
-* gate and then holds the row closed. trip stays low through a write, so the
+* while wl_en follows about 0.7 ns later at ss through the read gates, and
+* the decode gate then holds the row closed. trip stays low through a write, so the
 * write pulse never sees the close line.
 Xcls  trip close_n vdd vss qs_wlclose
 Xccls close_n vss cparasitic c=6f

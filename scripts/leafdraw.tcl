@@ -211,11 +211,11 @@ set cells(qs_wldrv) {
         {n N1  n1  in      vss  0.30u 0.13u "first stage, one fan-in load to the decode gate"}
         {p P1  n1  in      vdd  0.30u 0.30u "off in standby, long channel for leakage"}
         {n N2  n2  n1      m2   0.40u 0.13u "off in standby, minimum channel leaks least on lv nmos"}
-        {n NC  m2  close_n vss  0.60u 0.13u "below N2, so m2 rests at vss and the row opens 20 ps later than with N2 alone"}
+        {n NC  m2  close_n vss  0.60u 0.13u "below N2, so m2 rests at vss and N2 opens the row from a grounded source"}
         {p P2  n2  n1      vdd  0.80u 0.13u "holds the row closed once the decode gate has closed"}
         {p PC  n2  close_n vdd  1.20u 0.13u "closes a read row at the trip, 0.15 ns at tt with N3"}
         {n N3  wl  n2      vss  1.20u 0.13u "closes a 20 fF row in about 50 ps at tt"}
-        {p P3  wl  n2      vdd  1.40u 0.20u "opens a 20 fF row in about 0.15 ns at ss 0.95 V; 0.2 um halves the gate load on n2 for the close, at 0.3 nA more leakage"}
+        {p P3  wl  n2      vdd  1.40u 0.20u "the W/L of the 2.0/0.30 um it replaces at half the gate load on n2, which the close must lift; 0.3 nA more leakage"}
     }
 }
 

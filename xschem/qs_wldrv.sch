@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=p18 lab=m2}
 C {devices/lab_pin.sym} 20 230 0 1 {name=p19 lab=vss}
 C {devices/lab_pin.sym} -20 200 0 0 {name=p20 lab=close_n}
 C {devices/lab_pin.sym} 20 200 0 1 {name=p21 lab=vss}
-T {below N2, so m2 rests at vss and the row opens 20 ps later than with N2 alone} 110 160 0 0 0.2 0.2 {}
+T {below N2, so m2 rests at vss and N2 opens the row from a grounded source} 110 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 200 0 0 {name=P2
 w=0.80u
 l=0.13u
@@ -114,4 +114,4 @@ C {devices/lab_pin.sym} 580 370 0 1 {name=p34 lab=vdd}
 C {devices/lab_pin.sym} 580 430 0 1 {name=p35 lab=wl}
 C {devices/lab_pin.sym} 540 400 0 0 {name=p36 lab=n2}
 C {devices/lab_pin.sym} 580 400 0 1 {name=p37 lab=vdd}
-T {opens a 20 fF row in about 0.15 ns at ss 0.95 V; 0.2 um halves the gate load on n2 for the close, at 0.3 nA more leakage} 670 360 0 0 0.2 0.2 {}
+T {the W/L of the 2.0/0.30 um it replaces at half the gate load on n2, which the close must lift; 0.3 nA more leakage} 670 360 0 0 0.2 0.2 {}
