@@ -863,3 +863,29 @@ pull-down stack and the 5 um enable devices of the output latch (about
 2 nA a column). The rest of the output latch's 7.7 nA a column is the off
 current of its 1.6 um stack and of the pin inverter. These devices were not
 changed in this revision.
+
+64. Read rows closed at the replica trip
+========================================
+
+The data wordline of a read closed 1.19 ns after the replica trip at ss,
+-40 C, 1.08 V, through nine stages from trip to the row. A close line now
+runs from one skewed inverter (``qs_wlclose``, driven by trip) along the 17
+row drivers, and the second stage of ``qs_wldrv`` became a NAND of the row
+input and the close line. The replica driver's close input is tied high, so
+rwl stays open and trip holds sae. The first sizing closed the row in
+0.40 ns at ss, because n2 carried the 2.0/0.30 um pull-up's gate and a
+0.6 um pull-down discharged the row. With N3 1.2 um, the close pull-up
+1.2 um and P3 1.4/0.20 um it closed in 0.27 ns at ss but 0.174 ns at tt,
+because the close inverter switched late on trip. A 4 um pull-down and a
+0.4 um pull-up in the inverter gave 0.243 ns at ss and 0.150 ns at tt
+(model bench read slice, run by hand).
+
+The energy per access went from 5.55 to 5.39 pJ (reads 6.11 to 5.79 pJ,
+``signoff sim signoff/quell.toml energy --corner tt``), the access at ss,
+85 C, 1.08 V from 3.05 to 3.13 ns, and the leakage rose by 23 nA for the
+macro (close inverter's off pull-down, the shorter P3 and the larger on
+devices' gate current). The read energy left sits in the sense
+amplifier's kickback, which pulls both bitlines down after sae (about
+1.2 pJ a read to restore), the amplifiers' decisions (about 2.4 pJ), the
+replica's full swing and a differential of about 430 mV at sae where
+100 mV would do, because the replica trips late.
