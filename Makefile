@@ -27,8 +27,8 @@ build/cells/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/netlist.tcl
 GENERATED := spice/qs_macro.spice spice/qs_decoder.spice bench/function.sp \
              bench/access.sp bench/leakage.sp bench/leakage_clock_high.sp \
              bench/leakage_reset.sp bench/energy.sp \
-             bench/reset_write.sp bench/standby_stop.sp bench/function_pins.sv \
-             bench/energy_pins.sv
+             bench/reset_write.sp bench/standby_stop.sp bench/after_sleep.sp \
+             bench/function_pins.sv bench/energy_pins.sv
 generated:
 	tclsh scripts/gen_macro.tcl spice
 	tclsh scripts/gen_benches.tcl bench

@@ -101,14 +101,34 @@ proc wrap {words} {
     return [string trim "$out$line"]
 }
 
-# trim port held static at code 3, enabled from the cycle that en gives
-proc static_port {en} {
-    return "* trim port held static, code 3\n[pwl t_en $en][static_sources]"
+# Node level of a bit: 0, 1, or a deck parameter of value 0 or 1 (first_write),
+# or its complement (!first_write)
+proc level {value} {
+    switch -glob -- $value {
+        0       { return 0 }
+        1       { return "{vdd}" }
+        !*      { return "{(1-[string range $value 1 end])*vdd}" }
+        default { return "{$value*vdd}" }
+    }
 }
 
-proc static_sources {} {
+proc complement {value} {
+    switch -glob -- $value {
+        0       { return 1 }
+        1       { return 0 }
+        !*      { return [string range $value 1 end] }
+        default { return "!$value" }
+    }
+}
+
+# trim port held static at a code, enabled from the cycle that en gives
+proc static_port {en {code 3}} {
+    return "* trim port held static, code $code\n[pwl t_en $en][static_sources $code]"
+}
+
+proc static_sources {{code 3}} {
     set text ""
-    foreach {name value} {t_sel 0 t_we 0 t_pat 0 tc0 {{vdd}} tc1 {{vdd}}} {
+    foreach {name value} [list t_sel 0 t_we 0 t_pat 0 tc0 [level [bit $code 0]] tc1 [level [bit $code 1]]] {
         append text "V$name ${name}_src 0 $value\n"
         append text "Xb$name $name ${name}_src vdrv vss sg13g2_buf_1\n"
     }
@@ -768,8 +788,8 @@ proc replica_initial {} {
 }
 
 # sleep state of the clock path, the detector and the header, clock low or
-# high
-proc sleep_initial {clock} {
+# high; pins gives the latched levels that differ from the defaults below
+proc sleep_initial {clock {pins {}}} {
     set high [expr {$clock ? {{vdd}} : 0}]
     set low  [expr {$clock ? 0 : {{vdd}}}]
     set line ".ic v(xm.clk_b)=$high v(xm.xckb.mid)=$low"
@@ -786,8 +806,9 @@ proc sleep_initial {clock} {
                  lts tsel_l 0 lc0 code0_l 1 lc1 code1_l 1}
     for {set i 0} {$i < 16} {incr i} { lappend latched ld$i d_l$i 0 }
     foreach {latch net value} $latched {
-        append line " v(xm.$net)=[expr {$value ? {{vdd}} : 0}]"
-        append line " v(xm.x$latch.x)=[expr {$value ? 0 : {{vdd}}}]"
+        if {[dict exists $pins $net]} { set value [dict get $pins $net] }
+        append line " v(xm.$net)=[level $value]"
+        append line " v(xm.x$latch.x)=[level [complement $value]]"
     }
     return "[wrap $line]\n"
 }
@@ -796,19 +817,19 @@ proc sleep_initial {clock} {
 # rb) gets the same bit, because an operating point without it can settle
 # with ra and rb balanced at mid-supply and draw about 15 uA a column.
 proc output_initial {column one} {
-    set high {{vdd}}
+    set zero [complement $one]
     set line ""
-    foreach {node value} [list dout_q $one dout_b [expr {!$one}] ra [expr {!$one}] rb $one] {
-        append line " v($column.xout.$node)=[expr {$value ? $high : 0}]"
+    foreach {node value} [list dout_q $one dout_b $zero ra $zero rb $one] {
+        append line " v($column.xout.$node)=[level $value]"
     }
     return $line
 }
 
-# dout holds 0x5555: even bits 1, odd bits 0
-proc dout_initial {} {
+# dout holds a word of bit levels, by default 0x5555: even bits 1, odd bits 0
+proc dout_initial {{levels {1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0}}} {
     set line ".ic"
     for {set c 0} {$c < 16} {incr c} {
-        append line [output_initial xm.xcol$c [expr {$c % 2 == 0}]]
+        append line [output_initial xm.xcol$c [lindex $levels $c]]
     }
     return "[wrap $line]\n"
 }
@@ -1280,125 +1301,215 @@ print errors compared
 write_file reset_write.sp $deck
 
 #------------------------------------------------------------------------------
-# standby_stop.sp
+# standby_stop.sp, after_sleep.sp
 #------------------------------------------------------------------------------
-# The macro idles with the clock stopped until the array ground has settled,
-# then runs two accesses to row 5, which holds 0xAAAA in the checkerboard. In
-# the normal range the first is a write of 0x5555 and the second reads it
-# back. In the retention range both are reads, so the first access after the
-# stop is a read. The trim port is held static at code 3.
-set stop_idle 40e-6
+# The macro starts asleep from the settled sleep state, clock stopped low,
+# and wakes into two accesses to row 5, which holds 0xAAAA in the
+# checkerboard: a write of 0x5555 or a read, then a read of row 5. The two
+# decks differ only in the range that writes first. standby_stop writes
+# first at 1.08 V and above and reads first below, after_sleep the other way
+# round, so the first read after sleep is taken at 1.08 V and the first write
+# at 0.95 V.
+#
+# The state comes from the operating point, which solves vss_a at the level
+# that the cells' leakage settles it at, with the header off, so the rail
+# and the plates at 0 V. The cells, the replica cells and the trim row get
+# an .ic on their high node alone. An .ic on both nodes holds every low node
+# at 0 V through the operating point, where the on pull-down clamps vss_a
+# near 0 V, and the run wakes before it rises again (milliseconds at -40 C).
+# Nodesets on both nodes let the operating point settle every cell at its
+# trip point.
 set stop_row  5
 set stop_word 0x5555
+set stop_held [lindex $checker $stop_row]
+# code 1 is the code that the trim search chose at every corner
+set stop_code 1
 
-# pin level that switches from the first to the second value at the start of
-# cycle 1, both given as deck expressions
+# the .ic statements of a text reduced to their nodes at vdd
+proc high_nodes {text} {
+    set out ""
+    foreach statement [split [string map {"\n+" ""} $text] "\n"] {
+        set nodes [regexp -all -inline {v\([^)]+\)=\{vdd\}} $statement]
+        if {[llength $nodes]} { append out "[wrap ".ic $nodes"]\n" }
+    }
+    return $out
+}
+
+# pin level of the first access and of the second, switched after the first
+# falling edge; levels as for the proc level
 proc stop_pin {name first second} {
-    return "V$name ${name}_src 0 PWL(0 {$first} {tidle+1.125*per-tr/2} {$first}
-+ {tidle+1.125*per+tr/2} {$second})
+    return "V$name ${name}_src 0 PWL(0 [level $first] {1.125*per-tr/2} [level $first]
++ {1.125*per+tr/2} [level $second])
 Xb$name $name ${name}_src vdrv vss sg13g2_buf_1
 "
 }
 
-set stop_sources ""
-for {set i 0} {$i < 4} {incr i} {
-    set level [expr {[bit $stop_row $i] ? "vdd" : "0"}]
-    append stop_sources [stop_pin a$i $level $level]
-}
-for {set i 0} {$i < 16} {incr i} {
-    set level [expr {[bit $stop_word $i] ? "vdd" : "0"}]
-    append stop_sources [stop_pin din$i $level $level]
-}
-append stop_sources [stop_pin we "vdd < 1.08 ? 0 : vdd" 0]
+proc stop_deck {name title write_range} {
+    global stop_row stop_word stop_held stop_code checker trim_row bits
 
-set deck [header "standby_stop.sp    First accesses after the array ground has settled"]
-append deck "
-.param tidle = $stop_idle
+    # pins, and the input latches that have passed them while the clock was low
+    set sources ""
+    set latched [list we_l first_write code0_l [bit $stop_code 0] code1_l [bit $stop_code 1]]
+    for {set i 0} {$i < 4} {incr i} {
+        set value [bit $stop_row $i]
+        append sources [stop_pin a$i $value $value]
+        lappend latched a${i}_l $value
+    }
+    for {set i 0} {$i < 16} {incr i} {
+        set value [bit $stop_word $i]
+        append sources [stop_pin din$i $value $value]
+        lappend latched d_l$i $value
+    }
+    append sources [stop_pin we first_write 0]
 
-* clock stopped low until the idle time is over
-Vclk clk_src 0 PULSE(0 {vdd} {tidle+per/2} {tr} {tr} {per/2-tr} {per})
-Xbclk clk clk_src vdrv vss sg13g2_buf_4
-Vrst rst_n_src 0 PWL(0 0 2n 0 2.1n {vdd})
+    # dout starts at the complement of the word that the first read returns
+    set dout {}
+    for {set c 0} {$c < 16} {incr c} {
+        lappend dout [expr {[bit $stop_held $c] ? "first_write" : "!first_write"}]
+    }
+
+    set deck [header "$name.sp    $title"]
+    append deck "
+* first access a write in the [expr {$write_range eq "normal" ? "normal" : "retention"}] range
+.param first_write = [expr {$write_range eq "normal" ? "{vdd < 1.08 ? 0 : 1}" : "{vdd < 1.08 ? 1 : 0}"}]
+
+[clock]Vrst rst_n_src 0 {vdd}
 Xbrst rst_n rst_n_src vdrv vss sg13g2_buf_1
-[static_port {1}]
+[static_port {1} $stop_code]
 * pins
-$stop_sources
+$sources
 [macro]
+* macro asleep, clock low, pins latched
+[sleep_initial 0 $latched][dout_initial $dout]
 * checkerboard, trim row as the search leaves it, replica cells
-[initial $checker][wrap $trim_row]
-[replica_initial]
-* The array ground starts at 0 V and settles during the idle time. Without a
-* step ceiling ngspice takes steps of up to 500 ns there (the print step),
-* and the edges of the accesses set their own steps. The sleep detector
-* fires within the first 2 us, and a 500 ns step across it leaves every cell
-* flipped or stops the run, so a grid of breakpoints holds the steps to 2 ns
-* for the first 3 us.
-[wrap "Vgrid grid 0 PWL([join [lmap k [numbers 1501] {format "%dn %d" [expr {2*$k}] [expr {$k % 2}]}]])"]
-.tran 500n {tidle+3*per} uic
+[high_nodes "[initial $checker][wrap $trim_row]\n[replica_initial]"]
+.tran 20p {2.5*per} 0 0.2n
 
 .control
-save vdd clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xm.vss_a xm.wl$stop_row
-[loop_lists {bits rows}][save_cells \$rows]run
+save vdd clk we xm.sleep xm.good xm.vdd_sw xm.vss_a xm.wl$stop_row xm.wen xm.kick
+save [wrap [lmap i [numbers 16] {string cat dout $i}]]
+[loop_lists {bits rows}][save_cells \$rows]foreach c \$bits
+  save v([cellqb {{$c}} $stop_row])
+end
+run
 let half = v(vdd)\[0\]/2
-[period_control]let idle = $stop_idle
-let errors = 0
+[period_control]let errors = 0
 let compared = 0
-let normal = v(vdd)\[0\] ge 1.08
+let first_write = v(we)\[0\] gt half
 
-* settled ground before the first edge, and its drift over the last tenth
-let t = idle
-meas tran va_start find v(xm.vss_a) at=\$&t
-let t = 0.9*idle
-meas tran va_before find v(xm.vss_a) at=\$&t
-let vssa_start_mv = va_start*1e3
-let vssa_drift_mv = abs(va_start - va_before)*1e3
+let asleep = v(xm.sleep)\[0\] gt half
+if asleep eq 0
+  echo \"$name: error the macro is not asleep at the start\"
+  quit 1
+end
 
-* array ground when the first wordline reaches half its swing
-let t = idle
-meas tran t_wl when v(xm.wl$stop_row)=\$&half rise=1 td=\$&t
-meas tran va_wl find v(xm.vss_a) at=t_wl
+* rail, good and array ground at the waking edge, then the rail, good and
+* the first wordline after it
+meas tran t_wake when v(clk)=\$&half rise=1
+meas tran va_wake find v(xm.vss_a) at=\$&t_wake
+meas tran rail_wake find v(xm.vdd_sw) at=\$&t_wake
+meas tran good_wake find v(xm.good) at=\$&t_wake
+let rail_level = 0.9*v(vdd)\[0\]
+meas tran t_rail when v(xm.vdd_sw)=\$&rail_level rise=1 td=\$&t_wake
+meas tran t_good when v(xm.good)=\$&half rise=1 td=\$&t_wake
+meas tran t_wl when v(xm.wl$stop_row)=\$&half rise=1 td=\$&t_wake
+meas tran va_wl find v(xm.vss_a) at=\$&t_wl
+let vssa_start_mv = v(xm.vss_a)\[0\]*1e3
+let vssa_wake_mv = va_wake*1e3
+let vssa_drift_mv = abs(va_wake - v(xm.vss_a)\[0\])*1e3
 let vssa_wl_mv = va_wl*1e3
+let rail_wake_mv = rail_wake*1e3
+let good_wake_mv = good_wake*1e3
+let rail_ns = (t_rail - t_wake)*1e9
+let good_ns = (t_good - t_wake)*1e9
+let wl_ns = (t_wl - t_wake)*1e9
 
-* Read data: the written word in the normal range, the stored word in the
-* retention range. The read of cycle 1, or of cycle 0 in the retention
-* range, is timed on the bits that rise. A write leaves dout at its reset
-* value, so cycle 0 shows nothing in the normal range.
-let read_cycle = 1 - (normal eq 0)
-let access = 0
+* wen and kick of a first write
+if first_write
+  meas tran t_wen when v(xm.wen)=\$&half rise=1 td=\$&t_wake
+  meas tran t_kick when v(xm.kick)=\$&half rise=1 td=\$&t_wake
+  let wen_ns = (t_wen - t_wake)*1e9
+  let kick_ns = (t_kick - t_wake)*1e9
+end
+
+* Read data 0.2 ns before the next rising edge: row $stop_row's stored word in
+* cycle 0, where a write leaves dout as it was, and the written word in
+* cycle 1 after a write.
 foreach k 0 1
-  let t = idle+(\{\$k\}+1.5)*per-0.2n
-  let edge = idle+(\{\$k\}+0.5)*per
+  let t = (\{\$k\}+1.5)*per-0.2n
   foreach i \$bits
     meas tran r\{\$k\}_\{\$i\} find v(dout\{\$i\}) at=\$&t
     let written = [bit_of [expr {$stop_word}] i]
-    let stored = [bit_of [expr {0xAAAA}] i]
-    let expected = normal*(\{\$k\} eq 1)*written + (normal eq 0)*stored
+    let stored = [bit_of [expr {$stop_held}] i]
+    let expected = stored + first_write*(\{\$k\} eq 1)*(written - stored)
     let errors = errors + ((r\{\$k\}_\{\$i\} gt half) ne expected)
     let compared = compared + 1
-    let timed = expected gt 0 and read_cycle eq \{\$k\}
-    if timed
-      meas tran a\{\$k\}_\{\$i\} when v(dout\{\$i\})=\$&half rise=1 td=\$&edge
-      let delay = a\{\$k\}_\{\$i\} - edge
-      let access = access + (delay - access)*(delay gt access)
-    end
   end
 end
 
 * every cell holds its word at the end
-[words_vector held $checker]let held\[$stop_row\] = normal*[expr {$stop_word}] + (normal eq 0)*[expr {[lindex $checker $stop_row]}]
-let t = idle+3*per-0.1n
+[words_vector held $checker]let held\[$stop_row\] = first_write*[expr {$stop_word}] + (1 - first_write)*[expr {$stop_held}]
+let t = 2.5*per-0.1n
 foreach r \$rows
   foreach c \$bits
 [check_cell s\{\$r\}_\{\$c\} {{$r}} {held[{$r}]}]  end
 end
 
+* The timing is taken only without errors, when every edge that it looks
+* for is there. The first read is timed on every bit, because dout starts at
+* the complement of its word. A first write gives the flip of every cell of
+* the row, from the wordline at half the supply to the later of its falling
+* node below 10 % and its rising node above 90 %.
+let access = 0
+let flip = 0
+if errors eq 0
+  let t = (first_write+0.5)*per-1n
+  meas tran edge when v(clk)=\$&half rise=1 td=\$&t
+  foreach i \$bits
+    meas tran a\{\$i\} when v(dout\{\$i\})=\$&half cross=1 td=\$&edge
+    let delay = a\{\$i\} - edge
+    let access = access + (delay - access)*(delay gt access)
+  end
+  if first_write
+    let low = 0.1*v(vdd)\[0\]
+    let high = 0.9*v(vdd)\[0\]
+"
+    foreach value {1 0} rising {q qb} falling {qb q} {
+        set columns {}
+        for {set c 0} {$c < 16} {incr c} {
+            if {[bit $stop_word $c] == $value} { lappend columns $c }
+        }
+        append deck "    foreach c $columns
+      meas tran up\{\$c\} when v(xm.xcol\{\$c\}.xcol.xc$stop_row.$rising)=\$&high rise=1 td=\$&t_wake
+      meas tran down\{\$c\} when v(xm.xcol\{\$c\}.xcol.xc$stop_row.$falling)=\$&low fall=1 td=\$&t_wake
+      let done = up\{\$c\} + (down\{\$c\} - up\{\$c\})*(down\{\$c\} gt up\{\$c\})
+      let delay = done - t_wl
+      let flip = flip + (delay - flip)*(delay gt flip)
+    end
+"
+    }
+    append deck "  end
+end
+
 let access_ns = access*1e9
+let flip_ns = flip*1e9
 let time_points = length(time)
-print errors compared vssa_start_mv vssa_drift_mv vssa_wl_mv time_points
+print errors compared first_write vssa_start_mv vssa_wake_mv vssa_drift_mv vssa_wl_mv
+print rail_wake_mv good_wake_mv rail_ns good_ns wl_ns time_points
+if first_write
+  print wen_ns kick_ns
+end
 if errors eq 0
   print access_ns
+  if first_write
+    print flip_ns
+  end
 end
 .endc
 .end
 "
-write_file standby_stop.sp $deck
+    write_file $name.sp $deck
+}
+
+stop_deck standby_stop "Accesses from sleep, writing first at 1.08 V and above" normal
+stop_deck after_sleep "Accesses from sleep, writing first below 1.08 V" retention
