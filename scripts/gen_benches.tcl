@@ -1370,10 +1370,11 @@ proc stop_deck {name title write_range} {
 
     set deck [header "$name.sp    $title"]
     append deck "
-* first access a write in the [expr {$write_range eq "normal" ? "normal" : "retention"}] range
+* first access a write in the $write_range range
 .param first_write = [expr {$write_range eq "normal" ? "{vdd < 1.08 ? 0 : 1}" : "{vdd < 1.08 ? 1 : 0}"}]
 
-[clock]Vrst rst_n_src 0 {vdd}
+[clock]* reset released
+Vrst rst_n_src 0 {vdd}
 Xbrst rst_n rst_n_src vdrv vss sg13g2_buf_1
 [static_port {1} $stop_code]
 * pins
