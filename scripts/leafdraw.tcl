@@ -318,7 +318,7 @@ set cells(qs_sleep) {
     "Clock-stop detector, raises sleep after t_sleep"
     {clk sleep vdd vss}
     {
-        {n NC   ck_n   clk    vss   0.15u 0.13u "clock input, one small load on the clock buffer"}
+        {n NC   ck_n   clk    vss   0.30u 0.13u "clock input, drops the gates of the wide rising-edge pair"}
         {p PC   ck_n   clk    vdd   0.30u 0.20u "clock input, 0.2 um channel for leakage"}
         {n ND1  e1     ck_n   vss   0.15u 0.13u "edge delay"}
         {p PD1  e1     ck_n   vdd   0.30u 0.20u "edge delay"}
@@ -331,8 +331,8 @@ set cells(qs_sleep) {
         {p PD3  ckd    e2     vdd   0.30u 0.20u "delayed clock"}
         {n ND4  ckd_n  ckd    vss   0.15u 0.13u "delayed clock, inverted"}
         {p PD4  ckd_n  ckd    vdd   0.30u 0.20u "delayed clock, inverted"}
-        {p PRA  t      ck_n   ram   2.40u 0.30u "rising edge: clk high while the delayed clock is still low; charges the timer within the pulse"}
-        {p PRB  ram    ckd    vdd   2.40u 0.30u "series pair, one of the two is off in sleep and leaks into NFB, so 0.3 um channels"}
+        {p PRA  t      ck_n   ram   4.80u 0.30u "rising edge: clk high while the delayed clock is still low; wide, because the wake-up edge waits for the timer to pass the sense"}
+        {p PRB  ram    ckd    vdd   4.80u 0.30u "series pair, one of the two is off in sleep and leaks into NFB, so 0.3 um channels"}
         {p PFA  t      clk    fam   2.40u 0.30u "falling edge: clk low while the delayed clock is still high"}
         {p PFB  fam    ckd_n  vdd   2.40u 0.30u "series pair"}
         {c CT   t      vss    6.00u 6.00u "timer capacitor, about 54 fF, small enough that one restart pulse fills it at ss -40 C"}
@@ -371,14 +371,16 @@ set cells(qs_swhdr) {
     {sleep good vdd_sw vsup vdd vss}
     {
         {n  NI   sl_n  sleep  vss   0.30u 0.13u "header driver input"}
-        {p  PI   sl_n  sleep  vdd   0.60u 0.20u "off in sleep, 0.2 um channel for leakage"}
-        {n  NG1  hg    sl_n   gm    6.00u 0.13u "turns the header on about 0.3 ns after sleep falls at ff 85 C 1.32 V"}
-        {n  NG2  gm    sl_n   vss   6.00u 0.13u "stack of two, off in sleep, a fifth of the leakage of one"}
+        {p  PI   sl_n  sleep  vdd   1.50u 0.20u "lifts the 24 um of NG gates on the wake-up path, off in sleep, 0.2 um channel for leakage"}
+        {n  NG1  hg    sl_n   gm    12.0u 0.13u "hg at half supply 0.84 ns after sleep falls, six slices, ss -40 C 0.95 V"}
+        {n  NG2  gm    sl_n   vss   12.0u 0.13u "stack of two, off in sleep, a fifth of the leakage of one"}
         {p  PG   hg    sl_n   vdd   2.00u 0.20u "turns the header off, not timed"}
-        {hp H1   vdd_sw hg    vsup  60.0u 0.45u "thick oxide, 240 um in all: 0.5 nA off per slice at ff 85 C, about 210 ohm at ss -40 C 0.95 V"}
+        {hp H1   vdd_sw hg    vsup  60.0u 0.45u "thick oxide, 360 um in all: 0.5 nA off per slice at ff 85 C, 125 uA on per slice at ss -40 C 0.95 V"}
         {hp H2   vdd_sw hg    vsup  60.0u 0.45u "second slice"}
         {hp H3   vdd_sw hg    vsup  60.0u 0.45u "third slice"}
         {hp H4   vdd_sw hg    vsup  60.0u 0.45u "fourth slice"}
+        {hp H5   vdd_sw hg    vsup  60.0u 0.45u "fifth slice: with six the rail is good 5.7 ns after the wake-up edge at ss -40 C 0.95 V, against 7.4 with four"}
+        {hp H6   vdd_sw hg    vsup  60.0u 0.45u "sixth slice"}
         {n  NR   vdd_sw sleep vss   0.15u 2.00u "takes the rail to 0 V within microseconds of sleep, so the rail detector draws no crowbar current; weak, as a fast pull-down stalls the simulator at sleep entry"}
         {n  CD1  vss   vdd_sw vss   20.0u 3.00u "decap, about 0.5 pF each, holds the rail at the kick; its gate leaks only while awake"}
         {n  CD2  vss   vdd_sw vss   20.0u 3.00u "decap"}

@@ -11,7 +11,7 @@ C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=sleep}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=NC
-w=0.15u
+w=0.30u
 l=0.13u
 ng=1
 m=1
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=p5 lab=ck_n}
 C {devices/lab_pin.sym} 20 30 0 1 {name=p6 lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p7 lab=clk}
 C {devices/lab_pin.sym} 20 0 0 1 {name=p8 lab=vss}
-T {clock input, one small load on the clock buffer} 110 -40 0 0 0.2 0.2 {}
+T {clock input, drops the gates of the wide rising-edge pair} 110 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=PC
 w=0.30u
 l=0.20u
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=p53 lab=ckd}
 C {devices/lab_pin.sym} 20 800 0 1 {name=p54 lab=vdd}
 T {delayed clock, inverted} 110 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 800 0 0 {name=PRA
-w=2.40u
+w=4.80u
 l=0.30u
 ng=1
 m=1
@@ -188,9 +188,9 @@ C {devices/lab_pin.sym} 580 770 0 1 {name=p55 lab=ram}
 C {devices/lab_pin.sym} 580 830 0 1 {name=p56 lab=t}
 C {devices/lab_pin.sym} 540 800 0 0 {name=p57 lab=ck_n}
 C {devices/lab_pin.sym} 580 800 0 1 {name=p58 lab=vdd}
-T {rising edge: clk high while the delayed clock is still low; charges the timer within the pulse} 670 760 0 0 0.2 0.2 {}
+T {rising edge: clk high while the delayed clock is still low; wide, because the wake-up edge waits for the timer to pass the sense} 670 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 800 0 0 {name=PRB
-w=2.40u
+w=4.80u
 l=0.30u
 ng=1
 m=1
