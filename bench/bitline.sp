@@ -31,7 +31,7 @@ Xbc    code   code_s vdd 0 sg13g2_buf_1
 *------------------------------------------------------------------------------
 * Write control and row 0 driver
 *------------------------------------------------------------------------------
-Xtim   start 0 wen kick wlw vdd 0 qs_wtimer
+Xtim   start 0 wen kick wlw release vdd 0 qs_wtimer
 Xdec   wl_n  wlw vdd vdd 0 sg13g2_nand2_1
 
 * Precharge waits for wen, the last write signal to fall, as in the macro's

@@ -27,7 +27,7 @@ Xbc    code   code_s vdd 0 sg13g2_buf_1
 *------------------------------------------------------------------------------
 * Write control and row 0 driver
 *------------------------------------------------------------------------------
-Xtim   start 0 wen kick wlw vdd 0 qs_wtimer
+Xtim   start 0 wen kick wlw release vdd 0 qs_wtimer
 Xdec   wl_n  wlw vdd vdd 0 sg13g2_nand2_1
 Xpch   pch_n start wen vdd 0 sg13g2_or2_1
 Xwld   wl_n  wl0 vdd 0 qs_wldrv

@@ -153,7 +153,7 @@ proc netlist {} {
     # write control and the two row drivers; the cparasitic loads stand for
     # the other 15 columns and rows on kick, wen, wlw and both wordlines, the
     # columns' kick and wen inputs at 14.1 and 1.7 fF each (extracted core)
-    lappend rows "Xtim   start tmode wen kick wlw vdd 0 qs_wtimer"
+    lappend rows "Xtim   start tmode wen kick wlw release vdd 0 qs_wtimer"
     lappend rows "Xpch   pch_n start wen vdd 0 sg13g2_or2_1"
     lappend rows "Xdect  wlt_n wlw sel_t vdd 0 sg13g2_nand2_1"
     lappend rows "Xdecu  wlu_n wlw sel_u vdd 0 sg13g2_nand2_1"

@@ -159,7 +159,8 @@ set text "* [string repeat = 76]
 * clock and reset buffers
 [rule]
 Xckb   clk clk_b              vdd vss qs_drv
-Xckn   clk_b clk_n            vdd vss qs_inv
+* the input latches stay closed while a write runs past the falling edge
+Xckn   clk_b start clk_n      vdd vss qs_nor2
 Xckl   clk_n lat_en           vdd vss qs_drv
 Xrst   rst_n rst_b            vdd vss qs_drv
 
@@ -243,7 +244,7 @@ Xusr   tsel_l user            vdd vss qs_inv
 * timing, decoder and replica
 [rule]
 Xctl   clk_b en_l we_l tsel_l trip pch_n wl_en rwl wen kick sae act sleep good
-+      vdd vdd_sw vss qs_ctrl
++      start vdd vdd_sw vss qs_ctrl
 Xdec   a0_l a1_l a2_l a3_l tsel_l wl_en
 +      [names wl 17]
 +      vdd_decoder vss qs_decoder

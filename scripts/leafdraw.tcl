@@ -223,7 +223,7 @@ set cells(qs_wldrv) {
 
 set cells(qs_wtimer) {
     "Self-timed write sequence: wen, kick, wordline"
-    {start tmode wen kick wlw vdd vss}
+    {start tmode wen kick wlw release vdd vss}
     {
         {n NA1  a1   start na1m 0.15u 0.13u "kick about 0.3 to 0.5 ns after the low bitline reaches ground, a stack in place of one long device"}
         {n NA1B na1m start vss  0.15u 0.13u "second device of the stack"}
@@ -243,13 +243,13 @@ set cells(qs_wtimer) {
         {p PK1  k1   a4    vdd  0.60u 0.13u "kick buffer"}
         {n NK2  kick k1    vss  1.00u 0.13u "kick drives 16 columns, about 40 fF"}
         {p PK2  kick k1    vdd  2.60u 0.20u "kick drives 16 columns, about 40 fF, 0.2 um channel because it is off in standby"}
-        {n NB1  b1   k1    vss  0.30u 0.13u "pulse delay, fast reset"}
-        {p PB1  b1   k1    vdd  0.15u 1.00u "pulse delay, starved rise"}
-        {c CB1  b1   vss   1.90u 1.90u "about 5.7 fF: normal pulse 2.78 ns at ff 1.32 V"}
-        {n NB2  b2   b1    nb2m 0.15u 0.13u "pulse delay, starved fall by a stack of minimum nmos"}
-        {n NB2B nb2m b1    nb2n 0.15u 0.13u "second device of the stack"}
-        {n NB2C nb2n b1    vss  0.15u 0.13u "third device of the stack"}
-        {p PB2  b2   b1    vdd  0.30u 0.13u "pulse delay, fast reset"}
+        {n NB1  release k1 vss 0.30u 0.13u "pulse delay, fast reset"}
+        {p PB1  release k1 vdd 0.15u 1.00u "pulse delay, starved rise; its rise also ends a write held past the falling clock"}
+        {c CB1  release vss 1.90u 1.90u "about 5.7 fF: normal pulse 2.78 ns at ff 1.32 V"}
+        {n NB2  b2   release nb2m 0.15u 0.13u "pulse delay, starved fall by a stack of minimum nmos"}
+        {n NB2B nb2m release nb2n 0.15u 0.13u "second device of the stack"}
+        {n NB2C nb2n release vss 0.15u 0.13u "third device of the stack"}
+        {p PB2  b2   release vdd 0.30u 0.13u "pulse delay, fast reset"}
         {c CB2  b2   vss   1.90u 1.90u "pulse delay load"}
         {n NB3  b3   b2    vss  0.30u 0.13u "pulse delay, fast reset"}
         {p PB3  b3   b2    vdd  0.15u 1.00u "pulse delay, starved rise"}

@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt qs_ctrl clk en we tsel trip pch_n wl_en rwl wen kick sae act sleep good
-+ vdd vdd_sw vss
++ start vdd vdd_sw vss
 
 * The write timer and the drivers of wen and kick sit on the switched rail.
 * Until the rail is good their lines are clamped low, and the timer's
@@ -37,10 +37,12 @@ Xiwr   wren_n wren            vdd vss qs_inv
 * precharge off for the clock-high phase of an access
 * ----------------------------------------------------------------------------
 * A slow write at 100 MHz can hold wen past the falling clock edge, so
-* precharge also waits for wen to fall.
-Xnacc  clk en go_n acc_n      vdd vss qs_nand3
+* precharge also waits for wen to fall. A write stops the precharge only
+* once the rail is good, so after sleep the rail lifts the boost plates
+* against held bitlines. A read does not wait for the rail.
+Xnacc  clk rden acc_n         vdd vss qs_nand2
 Xiwen  wen_i good wen_n       vdd vss qs_nand2
-Xnpch  acc_n wen_n pch_i      vdd vss qs_nand2
+Xnpch  acc_n set_n wen_n pch_i vdd vss qs_nand3
 Xpch   pch_i pch_n            vdd vss qs_drv
 
 * ----------------------------------------------------------------------------
@@ -69,9 +71,15 @@ Xsae0  trip sae               vdd vss qs_drv
 * write pulse
 * ----------------------------------------------------------------------------
 * A write after sleep waits for the switched rail of the write drivers.
-Xnst   clk wren good start_n  vdd vss qs_nand3
-Xist   start_n start          vdd vss qs_inv
-Xtim   start tsel wen_i kick_i wlw vdd_sw vss qs_wtimer
+* Once started, a write holds start past the falling clock edge until the
+* timer's release, one pulse stage after kick, because after sleep the
+* wordline can open after the clock has fallen. The macro keeps its input
+* latches closed while start is high.
+Xnst   clk wren good set_n    vdd vss qs_nand3
+Xirl   release release_n      vdd vss qs_inv
+Xnhd   start release_n good held_n vdd vss qs_nand3
+Xnsr   set_n held_n start     vdd vss qs_nand2
+Xtim   start tsel wen_i kick_i wlw release vdd_sw vss qs_wtimer
 Xwend  wen_i wen              vdd_sw vss qs_drv
 Xkicd  kick_i kick            vdd_sw vss qs_drv
 

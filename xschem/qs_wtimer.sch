@@ -11,8 +11,9 @@ C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=tmode}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=wen}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=kick}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=wlw}
-C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=vss}
+C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=release}
+C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -400 -190 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=NA1
 w=0.15u
 l=0.13u
@@ -21,10 +22,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=p8 lab=a1}
-C {devices/lab_pin.sym} 20 30 0 1 {name=p9 lab=na1m}
-C {devices/lab_pin.sym} -20 0 0 0 {name=p10 lab=start}
-C {devices/lab_pin.sym} 20 0 0 1 {name=p11 lab=vss}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=p9 lab=a1}
+C {devices/lab_pin.sym} 20 30 0 1 {name=p10 lab=na1m}
+C {devices/lab_pin.sym} -20 0 0 0 {name=p11 lab=start}
+C {devices/lab_pin.sym} 20 0 0 1 {name=p12 lab=vss}
 T {kick about 0.3 to 0.5 ns after the low bitline reaches ground, a stack in place of one long device} 110 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=NA1B
 w=0.15u
@@ -34,10 +35,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 -30 0 1 {name=p12 lab=na1m}
-C {devices/lab_pin.sym} 580 30 0 1 {name=p13 lab=vss}
-C {devices/lab_pin.sym} 540 0 0 0 {name=p14 lab=start}
-C {devices/lab_pin.sym} 580 0 0 1 {name=p15 lab=vss}
+C {devices/lab_pin.sym} 580 -30 0 1 {name=p13 lab=na1m}
+C {devices/lab_pin.sym} 580 30 0 1 {name=p14 lab=vss}
+C {devices/lab_pin.sym} 540 0 0 0 {name=p15 lab=start}
+C {devices/lab_pin.sym} 580 0 0 1 {name=p16 lab=vss}
 T {second device of the stack} 670 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 0 0 0 {name=PA1
 w=0.30u
@@ -47,10 +48,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 -30 0 1 {name=p16 lab=vdd}
-C {devices/lab_pin.sym} 1140 30 0 1 {name=p17 lab=a1}
-C {devices/lab_pin.sym} 1100 0 0 0 {name=p18 lab=start}
-C {devices/lab_pin.sym} 1140 0 0 1 {name=p19 lab=vdd}
+C {devices/lab_pin.sym} 1140 -30 0 1 {name=p17 lab=vdd}
+C {devices/lab_pin.sym} 1140 30 0 1 {name=p18 lab=a1}
+C {devices/lab_pin.sym} 1100 0 0 0 {name=p19 lab=start}
+C {devices/lab_pin.sym} 1140 0 0 1 {name=p20 lab=vdd}
 T {kick delay} 1230 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CA1
 model=cap_cmim
@@ -59,8 +60,8 @@ l=1.14u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 170 0 1 {name=p20 lab=a1}
-C {devices/lab_pin.sym} 0 230 0 1 {name=p21 lab=vss}
+C {devices/lab_pin.sym} 0 170 0 1 {name=p21 lab=a1}
+C {devices/lab_pin.sym} 0 230 0 1 {name=p22 lab=vss}
 T {kick delay load, one minimum unit} 110 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 200 0 0 {name=NA2
 w=0.15u
@@ -70,10 +71,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 170 0 1 {name=p22 lab=a2}
-C {devices/lab_pin.sym} 580 230 0 1 {name=p23 lab=vss}
-C {devices/lab_pin.sym} 540 200 0 0 {name=p24 lab=a1}
-C {devices/lab_pin.sym} 580 200 0 1 {name=p25 lab=vss}
+C {devices/lab_pin.sym} 580 170 0 1 {name=p23 lab=a2}
+C {devices/lab_pin.sym} 580 230 0 1 {name=p24 lab=vss}
+C {devices/lab_pin.sym} 540 200 0 0 {name=p25 lab=a1}
+C {devices/lab_pin.sym} 580 200 0 1 {name=p26 lab=vss}
 T {kick delay} 670 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 200 0 0 {name=PA2
 w=0.30u
@@ -83,10 +84,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 170 0 1 {name=p26 lab=vdd}
-C {devices/lab_pin.sym} 1140 230 0 1 {name=p27 lab=a2}
-C {devices/lab_pin.sym} 1100 200 0 0 {name=p28 lab=a1}
-C {devices/lab_pin.sym} 1140 200 0 1 {name=p29 lab=vdd}
+C {devices/lab_pin.sym} 1140 170 0 1 {name=p27 lab=vdd}
+C {devices/lab_pin.sym} 1140 230 0 1 {name=p28 lab=a2}
+C {devices/lab_pin.sym} 1100 200 0 0 {name=p29 lab=a1}
+C {devices/lab_pin.sym} 1140 200 0 1 {name=p30 lab=vdd}
 T {kick delay} 1230 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CA2
 model=cap_cmim
@@ -95,8 +96,8 @@ l=1.14u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 370 0 1 {name=p30 lab=a2}
-C {devices/lab_pin.sym} 0 430 0 1 {name=p31 lab=vss}
+C {devices/lab_pin.sym} 0 370 0 1 {name=p31 lab=a2}
+C {devices/lab_pin.sym} 0 430 0 1 {name=p32 lab=vss}
 T {kick delay load} 110 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 400 0 0 {name=NA3
 w=0.15u
@@ -106,10 +107,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 370 0 1 {name=p32 lab=a3}
-C {devices/lab_pin.sym} 580 430 0 1 {name=p33 lab=na3m}
-C {devices/lab_pin.sym} 540 400 0 0 {name=p34 lab=a2}
-C {devices/lab_pin.sym} 580 400 0 1 {name=p35 lab=vss}
+C {devices/lab_pin.sym} 580 370 0 1 {name=p33 lab=a3}
+C {devices/lab_pin.sym} 580 430 0 1 {name=p34 lab=na3m}
+C {devices/lab_pin.sym} 540 400 0 0 {name=p35 lab=a2}
+C {devices/lab_pin.sym} 580 400 0 1 {name=p36 lab=vss}
 T {kick delay, starved fall by a stack of minimum nmos} 670 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 400 0 0 {name=NA3B
 w=0.15u
@@ -119,10 +120,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 370 0 1 {name=p36 lab=na3m}
-C {devices/lab_pin.sym} 1140 430 0 1 {name=p37 lab=vss}
-C {devices/lab_pin.sym} 1100 400 0 0 {name=p38 lab=a2}
-C {devices/lab_pin.sym} 1140 400 0 1 {name=p39 lab=vss}
+C {devices/lab_pin.sym} 1140 370 0 1 {name=p37 lab=na3m}
+C {devices/lab_pin.sym} 1140 430 0 1 {name=p38 lab=vss}
+C {devices/lab_pin.sym} 1100 400 0 0 {name=p39 lab=a2}
+C {devices/lab_pin.sym} 1140 400 0 1 {name=p40 lab=vss}
 T {second device of the stack} 1230 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=PA3
 w=0.30u
@@ -132,10 +133,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 570 0 1 {name=p40 lab=vdd}
-C {devices/lab_pin.sym} 20 630 0 1 {name=p41 lab=a3}
-C {devices/lab_pin.sym} -20 600 0 0 {name=p42 lab=a2}
-C {devices/lab_pin.sym} 20 600 0 1 {name=p43 lab=vdd}
+C {devices/lab_pin.sym} 20 570 0 1 {name=p41 lab=vdd}
+C {devices/lab_pin.sym} 20 630 0 1 {name=p42 lab=a3}
+C {devices/lab_pin.sym} -20 600 0 0 {name=p43 lab=a2}
+C {devices/lab_pin.sym} 20 600 0 1 {name=p44 lab=vdd}
 T {fast rise, so kick falls early after start} 110 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 560 600 0 0 {name=CA3
 model=cap_cmim
@@ -144,8 +145,8 @@ l=1.14u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 570 0 1 {name=p44 lab=a3}
-C {devices/lab_pin.sym} 560 630 0 1 {name=p45 lab=vss}
+C {devices/lab_pin.sym} 560 570 0 1 {name=p45 lab=a3}
+C {devices/lab_pin.sym} 560 630 0 1 {name=p46 lab=vss}
 T {kick delay load} 670 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 600 0 0 {name=NA4
 w=0.30u
@@ -155,10 +156,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 570 0 1 {name=p46 lab=a4}
-C {devices/lab_pin.sym} 1140 630 0 1 {name=p47 lab=vss}
-C {devices/lab_pin.sym} 1100 600 0 0 {name=p48 lab=a3}
-C {devices/lab_pin.sym} 1140 600 0 1 {name=p49 lab=vss}
+C {devices/lab_pin.sym} 1140 570 0 1 {name=p47 lab=a4}
+C {devices/lab_pin.sym} 1140 630 0 1 {name=p48 lab=vss}
+C {devices/lab_pin.sym} 1100 600 0 0 {name=p49 lab=a3}
+C {devices/lab_pin.sym} 1140 600 0 1 {name=p50 lab=vss}
 T {fast fall, so kick falls early after start} 1230 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=PA4
 w=0.30u
@@ -168,10 +169,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 770 0 1 {name=p50 lab=vdd}
-C {devices/lab_pin.sym} 20 830 0 1 {name=p51 lab=a4}
-C {devices/lab_pin.sym} -20 800 0 0 {name=p52 lab=a3}
-C {devices/lab_pin.sym} 20 800 0 1 {name=p53 lab=vdd}
+C {devices/lab_pin.sym} 20 770 0 1 {name=p51 lab=vdd}
+C {devices/lab_pin.sym} 20 830 0 1 {name=p52 lab=a4}
+C {devices/lab_pin.sym} -20 800 0 0 {name=p53 lab=a3}
+C {devices/lab_pin.sym} 20 800 0 1 {name=p54 lab=vdd}
 T {kick delay, starved rise} 110 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 560 800 0 0 {name=CA4
 model=cap_cmim
@@ -180,8 +181,8 @@ l=1.14u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 770 0 1 {name=p54 lab=a4}
-C {devices/lab_pin.sym} 560 830 0 1 {name=p55 lab=vss}
+C {devices/lab_pin.sym} 560 770 0 1 {name=p55 lab=a4}
+C {devices/lab_pin.sym} 560 830 0 1 {name=p56 lab=vss}
 T {kick delay load} 670 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 800 0 0 {name=NK1
 w=0.30u
@@ -191,10 +192,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 770 0 1 {name=p56 lab=k1}
-C {devices/lab_pin.sym} 1140 830 0 1 {name=p57 lab=vss}
-C {devices/lab_pin.sym} 1100 800 0 0 {name=p58 lab=a4}
-C {devices/lab_pin.sym} 1140 800 0 1 {name=p59 lab=vss}
+C {devices/lab_pin.sym} 1140 770 0 1 {name=p57 lab=k1}
+C {devices/lab_pin.sym} 1140 830 0 1 {name=p58 lab=vss}
+C {devices/lab_pin.sym} 1100 800 0 0 {name=p59 lab=a4}
+C {devices/lab_pin.sym} 1140 800 0 1 {name=p60 lab=vss}
 T {kick buffer} 1230 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=PK1
 w=0.60u
@@ -204,10 +205,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 970 0 1 {name=p60 lab=vdd}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=p61 lab=k1}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=p62 lab=a4}
-C {devices/lab_pin.sym} 20 1000 0 1 {name=p63 lab=vdd}
+C {devices/lab_pin.sym} 20 970 0 1 {name=p61 lab=vdd}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=p62 lab=k1}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=p63 lab=a4}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=p64 lab=vdd}
 T {kick buffer} 110 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1000 0 0 {name=NK2
 w=1.00u
@@ -217,10 +218,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 970 0 1 {name=p64 lab=kick}
-C {devices/lab_pin.sym} 580 1030 0 1 {name=p65 lab=vss}
-C {devices/lab_pin.sym} 540 1000 0 0 {name=p66 lab=k1}
-C {devices/lab_pin.sym} 580 1000 0 1 {name=p67 lab=vss}
+C {devices/lab_pin.sym} 580 970 0 1 {name=p65 lab=kick}
+C {devices/lab_pin.sym} 580 1030 0 1 {name=p66 lab=vss}
+C {devices/lab_pin.sym} 540 1000 0 0 {name=p67 lab=k1}
+C {devices/lab_pin.sym} 580 1000 0 1 {name=p68 lab=vss}
 T {kick drives 16 columns, about 40 fF} 670 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1000 0 0 {name=PK2
 w=2.60u
@@ -230,10 +231,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 970 0 1 {name=p68 lab=vdd}
-C {devices/lab_pin.sym} 1140 1030 0 1 {name=p69 lab=kick}
-C {devices/lab_pin.sym} 1100 1000 0 0 {name=p70 lab=k1}
-C {devices/lab_pin.sym} 1140 1000 0 1 {name=p71 lab=vdd}
+C {devices/lab_pin.sym} 1140 970 0 1 {name=p69 lab=vdd}
+C {devices/lab_pin.sym} 1140 1030 0 1 {name=p70 lab=kick}
+C {devices/lab_pin.sym} 1100 1000 0 0 {name=p71 lab=k1}
+C {devices/lab_pin.sym} 1140 1000 0 1 {name=p72 lab=vdd}
 T {kick drives 16 columns, about 40 fF, 0.2 um channel because it is off in standby} 1230 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=NB1
 w=0.30u
@@ -243,10 +244,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1170 0 1 {name=p72 lab=b1}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=p73 lab=vss}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=p74 lab=k1}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=p75 lab=vss}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=p73 lab=release}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=p74 lab=vss}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=p75 lab=k1}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=p76 lab=vss}
 T {pulse delay, fast reset} 110 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 1200 0 0 {name=PB1
 w=0.15u
@@ -256,11 +257,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 1170 0 1 {name=p76 lab=vdd}
-C {devices/lab_pin.sym} 580 1230 0 1 {name=p77 lab=b1}
-C {devices/lab_pin.sym} 540 1200 0 0 {name=p78 lab=k1}
-C {devices/lab_pin.sym} 580 1200 0 1 {name=p79 lab=vdd}
-T {pulse delay, starved rise} 670 1160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 580 1170 0 1 {name=p77 lab=vdd}
+C {devices/lab_pin.sym} 580 1230 0 1 {name=p78 lab=release}
+C {devices/lab_pin.sym} 540 1200 0 0 {name=p79 lab=k1}
+C {devices/lab_pin.sym} 580 1200 0 1 {name=p80 lab=vdd}
+T {pulse delay, starved rise; its rise also ends a write held past the falling clock} 670 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 1200 0 0 {name=CB1
 model=cap_cmim
 w=1.90u
@@ -268,8 +269,8 @@ l=1.90u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 1170 0 1 {name=p80 lab=b1}
-C {devices/lab_pin.sym} 1120 1230 0 1 {name=p81 lab=vss}
+C {devices/lab_pin.sym} 1120 1170 0 1 {name=p81 lab=release}
+C {devices/lab_pin.sym} 1120 1230 0 1 {name=p82 lab=vss}
 T {about 5.7 fF: normal pulse 2.78 ns at ff 1.32 V} 1230 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=NB2
 w=0.15u
@@ -279,10 +280,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1370 0 1 {name=p82 lab=b2}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=p83 lab=nb2m}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=p84 lab=b1}
-C {devices/lab_pin.sym} 20 1400 0 1 {name=p85 lab=vss}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=p83 lab=b2}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=p84 lab=nb2m}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=p85 lab=release}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=p86 lab=vss}
 T {pulse delay, starved fall by a stack of minimum nmos} 110 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1400 0 0 {name=NB2B
 w=0.15u
@@ -292,10 +293,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 1370 0 1 {name=p86 lab=nb2m}
-C {devices/lab_pin.sym} 580 1430 0 1 {name=p87 lab=nb2n}
-C {devices/lab_pin.sym} 540 1400 0 0 {name=p88 lab=b1}
-C {devices/lab_pin.sym} 580 1400 0 1 {name=p89 lab=vss}
+C {devices/lab_pin.sym} 580 1370 0 1 {name=p87 lab=nb2m}
+C {devices/lab_pin.sym} 580 1430 0 1 {name=p88 lab=nb2n}
+C {devices/lab_pin.sym} 540 1400 0 0 {name=p89 lab=release}
+C {devices/lab_pin.sym} 580 1400 0 1 {name=p90 lab=vss}
 T {second device of the stack} 670 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1400 0 0 {name=NB2C
 w=0.15u
@@ -305,10 +306,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 1370 0 1 {name=p90 lab=nb2n}
-C {devices/lab_pin.sym} 1140 1430 0 1 {name=p91 lab=vss}
-C {devices/lab_pin.sym} 1100 1400 0 0 {name=p92 lab=b1}
-C {devices/lab_pin.sym} 1140 1400 0 1 {name=p93 lab=vss}
+C {devices/lab_pin.sym} 1140 1370 0 1 {name=p91 lab=nb2n}
+C {devices/lab_pin.sym} 1140 1430 0 1 {name=p92 lab=vss}
+C {devices/lab_pin.sym} 1100 1400 0 0 {name=p93 lab=release}
+C {devices/lab_pin.sym} 1140 1400 0 1 {name=p94 lab=vss}
 T {third device of the stack} 1230 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=PB2
 w=0.30u
@@ -318,10 +319,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1570 0 1 {name=p94 lab=vdd}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=p95 lab=b2}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=p96 lab=b1}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=p97 lab=vdd}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=p95 lab=vdd}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=p96 lab=b2}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=p97 lab=release}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=p98 lab=vdd}
 T {pulse delay, fast reset} 110 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 560 1600 0 0 {name=CB2
 model=cap_cmim
@@ -330,8 +331,8 @@ l=1.90u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 1570 0 1 {name=p98 lab=b2}
-C {devices/lab_pin.sym} 560 1630 0 1 {name=p99 lab=vss}
+C {devices/lab_pin.sym} 560 1570 0 1 {name=p99 lab=b2}
+C {devices/lab_pin.sym} 560 1630 0 1 {name=p100 lab=vss}
 T {pulse delay load} 670 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1600 0 0 {name=NB3
 w=0.30u
@@ -341,10 +342,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 1570 0 1 {name=p100 lab=b3}
-C {devices/lab_pin.sym} 1140 1630 0 1 {name=p101 lab=vss}
-C {devices/lab_pin.sym} 1100 1600 0 0 {name=p102 lab=b2}
-C {devices/lab_pin.sym} 1140 1600 0 1 {name=p103 lab=vss}
+C {devices/lab_pin.sym} 1140 1570 0 1 {name=p101 lab=b3}
+C {devices/lab_pin.sym} 1140 1630 0 1 {name=p102 lab=vss}
+C {devices/lab_pin.sym} 1100 1600 0 0 {name=p103 lab=b2}
+C {devices/lab_pin.sym} 1140 1600 0 1 {name=p104 lab=vss}
 T {pulse delay, fast reset} 1230 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=PB3
 w=0.15u
@@ -354,10 +355,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1770 0 1 {name=p104 lab=vdd}
-C {devices/lab_pin.sym} 20 1830 0 1 {name=p105 lab=b3}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=p106 lab=b2}
-C {devices/lab_pin.sym} 20 1800 0 1 {name=p107 lab=vdd}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=p105 lab=vdd}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=p106 lab=b3}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=p107 lab=b2}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=p108 lab=vdd}
 T {pulse delay, starved rise} 110 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 560 1800 0 0 {name=CB3
 model=cap_cmim
@@ -366,8 +367,8 @@ l=1.90u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 1770 0 1 {name=p108 lab=b3}
-C {devices/lab_pin.sym} 560 1830 0 1 {name=p109 lab=vss}
+C {devices/lab_pin.sym} 560 1770 0 1 {name=p109 lab=b3}
+C {devices/lab_pin.sym} 560 1830 0 1 {name=p110 lab=vss}
 T {pulse delay load} 670 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1800 0 0 {name=NB4
 w=0.15u
@@ -377,10 +378,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 1770 0 1 {name=p110 lab=b4}
-C {devices/lab_pin.sym} 1140 1830 0 1 {name=p111 lab=nb4m}
-C {devices/lab_pin.sym} 1100 1800 0 0 {name=p112 lab=b3}
-C {devices/lab_pin.sym} 1140 1800 0 1 {name=p113 lab=vss}
+C {devices/lab_pin.sym} 1140 1770 0 1 {name=p111 lab=b4}
+C {devices/lab_pin.sym} 1140 1830 0 1 {name=p112 lab=nb4m}
+C {devices/lab_pin.sym} 1100 1800 0 0 {name=p113 lab=b3}
+C {devices/lab_pin.sym} 1140 1800 0 1 {name=p114 lab=vss}
 T {as NB2} 1230 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=NB4B
 w=0.15u
@@ -390,10 +391,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1970 0 1 {name=p114 lab=nb4m}
-C {devices/lab_pin.sym} 20 2030 0 1 {name=p115 lab=nb4n}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=p116 lab=b3}
-C {devices/lab_pin.sym} 20 2000 0 1 {name=p117 lab=vss}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=p115 lab=nb4m}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=p116 lab=nb4n}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=p117 lab=b3}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=p118 lab=vss}
 T {as NB2B} 110 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 2000 0 0 {name=NB4C
 w=0.15u
@@ -403,10 +404,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 1970 0 1 {name=p118 lab=nb4n}
-C {devices/lab_pin.sym} 580 2030 0 1 {name=p119 lab=vss}
-C {devices/lab_pin.sym} 540 2000 0 0 {name=p120 lab=b3}
-C {devices/lab_pin.sym} 580 2000 0 1 {name=p121 lab=vss}
+C {devices/lab_pin.sym} 580 1970 0 1 {name=p119 lab=nb4n}
+C {devices/lab_pin.sym} 580 2030 0 1 {name=p120 lab=vss}
+C {devices/lab_pin.sym} 540 2000 0 0 {name=p121 lab=b3}
+C {devices/lab_pin.sym} 580 2000 0 1 {name=p122 lab=vss}
 T {as NB2C} 670 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2000 0 0 {name=PB4
 w=0.30u
@@ -416,10 +417,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 1970 0 1 {name=p122 lab=vdd}
-C {devices/lab_pin.sym} 1140 2030 0 1 {name=p123 lab=b4}
-C {devices/lab_pin.sym} 1100 2000 0 0 {name=p124 lab=b3}
-C {devices/lab_pin.sym} 1140 2000 0 1 {name=p125 lab=vdd}
+C {devices/lab_pin.sym} 1140 1970 0 1 {name=p123 lab=vdd}
+C {devices/lab_pin.sym} 1140 2030 0 1 {name=p124 lab=b4}
+C {devices/lab_pin.sym} 1100 2000 0 0 {name=p125 lab=b3}
+C {devices/lab_pin.sym} 1140 2000 0 1 {name=p126 lab=vdd}
 T {pulse delay, fast reset} 1230 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CB4
 model=cap_cmim
@@ -428,8 +429,8 @@ l=1.90u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 2170 0 1 {name=p126 lab=b4}
-C {devices/lab_pin.sym} 0 2230 0 1 {name=p127 lab=vss}
+C {devices/lab_pin.sym} 0 2170 0 1 {name=p127 lab=b4}
+C {devices/lab_pin.sym} 0 2230 0 1 {name=p128 lab=vss}
 T {pulse delay load} 110 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 2200 0 0 {name=NB5
 w=0.30u
@@ -439,10 +440,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 2170 0 1 {name=p128 lab=b5}
-C {devices/lab_pin.sym} 580 2230 0 1 {name=p129 lab=vss}
-C {devices/lab_pin.sym} 540 2200 0 0 {name=p130 lab=b4}
-C {devices/lab_pin.sym} 580 2200 0 1 {name=p131 lab=vss}
+C {devices/lab_pin.sym} 580 2170 0 1 {name=p129 lab=b5}
+C {devices/lab_pin.sym} 580 2230 0 1 {name=p130 lab=vss}
+C {devices/lab_pin.sym} 540 2200 0 0 {name=p131 lab=b4}
+C {devices/lab_pin.sym} 580 2200 0 1 {name=p132 lab=vss}
 T {pulse delay, fast reset} 670 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2200 0 0 {name=PB5
 w=0.15u
@@ -452,10 +453,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 2170 0 1 {name=p132 lab=vdd}
-C {devices/lab_pin.sym} 1140 2230 0 1 {name=p133 lab=b5}
-C {devices/lab_pin.sym} 1100 2200 0 0 {name=p134 lab=b4}
-C {devices/lab_pin.sym} 1140 2200 0 1 {name=p135 lab=vdd}
+C {devices/lab_pin.sym} 1140 2170 0 1 {name=p133 lab=vdd}
+C {devices/lab_pin.sym} 1140 2230 0 1 {name=p134 lab=b5}
+C {devices/lab_pin.sym} 1100 2200 0 0 {name=p135 lab=b4}
+C {devices/lab_pin.sym} 1140 2200 0 1 {name=p136 lab=vdd}
 T {pulse delay, starved rise} 1230 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=CB5
 model=cap_cmim
@@ -464,8 +465,8 @@ l=1.90u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 2370 0 1 {name=p136 lab=b5}
-C {devices/lab_pin.sym} 0 2430 0 1 {name=p137 lab=vss}
+C {devices/lab_pin.sym} 0 2370 0 1 {name=p137 lab=b5}
+C {devices/lab_pin.sym} 0 2430 0 1 {name=p138 lab=vss}
 T {pulse delay load} 110 2360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 2400 0 0 {name=NTR
 w=0.15u
@@ -475,10 +476,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 2370 0 1 {name=p138 lab=tr_n}
-C {devices/lab_pin.sym} 580 2430 0 1 {name=p139 lab=ntrm}
-C {devices/lab_pin.sym} 540 2400 0 0 {name=p140 lab=kick}
-C {devices/lab_pin.sym} 580 2400 0 1 {name=p141 lab=vss}
+C {devices/lab_pin.sym} 580 2370 0 1 {name=p139 lab=tr_n}
+C {devices/lab_pin.sym} 580 2430 0 1 {name=p140 lab=ntrm}
+C {devices/lab_pin.sym} 540 2400 0 0 {name=p141 lab=kick}
+C {devices/lab_pin.sym} 580 2400 0 1 {name=p142 lab=vss}
 T {trim delay, starved nmos stack so the pulse stretches with the slow write at sf} 670 2360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2400 0 0 {name=NTRB
 w=0.15u
@@ -488,10 +489,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 2370 0 1 {name=p142 lab=ntrm}
-C {devices/lab_pin.sym} 1140 2430 0 1 {name=p143 lab=vss}
-C {devices/lab_pin.sym} 1100 2400 0 0 {name=p144 lab=kick}
-C {devices/lab_pin.sym} 1140 2400 0 1 {name=p145 lab=vss}
+C {devices/lab_pin.sym} 1140 2370 0 1 {name=p143 lab=ntrm}
+C {devices/lab_pin.sym} 1140 2430 0 1 {name=p144 lab=vss}
+C {devices/lab_pin.sym} 1100 2400 0 0 {name=p145 lab=kick}
+C {devices/lab_pin.sym} 1140 2400 0 1 {name=p146 lab=vss}
 T {second device of the stack} 1230 2360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=PTR
 w=0.30u
@@ -501,10 +502,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2570 0 1 {name=p146 lab=vdd}
-C {devices/lab_pin.sym} 20 2630 0 1 {name=p147 lab=tr_n}
-C {devices/lab_pin.sym} -20 2600 0 0 {name=p148 lab=kick}
-C {devices/lab_pin.sym} 20 2600 0 1 {name=p149 lab=vdd}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=p147 lab=vdd}
+C {devices/lab_pin.sym} 20 2630 0 1 {name=p148 lab=tr_n}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=p149 lab=kick}
+C {devices/lab_pin.sym} 20 2600 0 1 {name=p150 lab=vdd}
 T {fast reset when kick falls} 110 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 560 2600 0 0 {name=CTR
 model=cap_cmim
@@ -513,8 +514,8 @@ l=2.60u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 2570 0 1 {name=p150 lab=tr_n}
-C {devices/lab_pin.sym} 560 2630 0 1 {name=p151 lab=vss}
+C {devices/lab_pin.sym} 560 2570 0 1 {name=p151 lab=tr_n}
+C {devices/lab_pin.sym} 560 2630 0 1 {name=p152 lab=vss}
 T {about 10.6 fF: trim pulse 0.28 ns at ff 1.32 V to 0.83 ns at ss 1.08 V} 670 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2600 0 0 {name=NTI
 w=0.30u
@@ -524,10 +525,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 2570 0 1 {name=p152 lab=tr}
-C {devices/lab_pin.sym} 1140 2630 0 1 {name=p153 lab=vss}
-C {devices/lab_pin.sym} 1100 2600 0 0 {name=p154 lab=tr_n}
-C {devices/lab_pin.sym} 1140 2600 0 1 {name=p155 lab=vss}
+C {devices/lab_pin.sym} 1140 2570 0 1 {name=p153 lab=tr}
+C {devices/lab_pin.sym} 1140 2630 0 1 {name=p154 lab=vss}
+C {devices/lab_pin.sym} 1100 2600 0 0 {name=p155 lab=tr_n}
+C {devices/lab_pin.sym} 1140 2600 0 1 {name=p156 lab=vss}
 T {squares the slow trim edge} 1230 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=PTI
 w=0.80u
@@ -537,10 +538,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2770 0 1 {name=p156 lab=vdd}
-C {devices/lab_pin.sym} 20 2830 0 1 {name=p157 lab=tr}
-C {devices/lab_pin.sym} -20 2800 0 0 {name=p158 lab=tr_n}
-C {devices/lab_pin.sym} 20 2800 0 1 {name=p159 lab=vdd}
+C {devices/lab_pin.sym} 20 2770 0 1 {name=p157 lab=vdd}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=p158 lab=tr}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=p159 lab=tr_n}
+C {devices/lab_pin.sym} 20 2800 0 1 {name=p160 lab=vdd}
 T {squares the slow trim edge, off in standby} 110 2760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 2800 0 0 {name=NDT
 w=0.30u
@@ -550,10 +551,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 2770 0 1 {name=p160 lab=dn1}
-C {devices/lab_pin.sym} 580 2830 0 1 {name=p161 lab=vss}
-C {devices/lab_pin.sym} 540 2800 0 0 {name=p162 lab=tmode}
-C {devices/lab_pin.sym} 580 2800 0 1 {name=p163 lab=vss}
+C {devices/lab_pin.sym} 580 2770 0 1 {name=p161 lab=dn1}
+C {devices/lab_pin.sym} 580 2830 0 1 {name=p162 lab=vss}
+C {devices/lab_pin.sym} 540 2800 0 0 {name=p163 lab=tmode}
+C {devices/lab_pin.sym} 580 2800 0 1 {name=p164 lab=vss}
 T {trim tap enable} 670 2760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2800 0 0 {name=NDS
 w=0.30u
@@ -563,10 +564,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 2770 0 1 {name=p164 lab=done_n}
-C {devices/lab_pin.sym} 1140 2830 0 1 {name=p165 lab=dn1}
-C {devices/lab_pin.sym} 1100 2800 0 0 {name=p166 lab=tr}
-C {devices/lab_pin.sym} 1140 2800 0 1 {name=p167 lab=vss}
+C {devices/lab_pin.sym} 1140 2770 0 1 {name=p165 lab=done_n}
+C {devices/lab_pin.sym} 1140 2830 0 1 {name=p166 lab=dn1}
+C {devices/lab_pin.sym} 1100 2800 0 0 {name=p167 lab=tr}
+C {devices/lab_pin.sym} 1140 2800 0 1 {name=p168 lab=vss}
 T {trim tap ends the short pulse} 1230 2760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=NDL
 w=0.30u
@@ -576,10 +577,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2970 0 1 {name=p168 lab=done_n}
-C {devices/lab_pin.sym} 20 3030 0 1 {name=p169 lab=vss}
-C {devices/lab_pin.sym} -20 3000 0 0 {name=p170 lab=b5}
-C {devices/lab_pin.sym} 20 3000 0 1 {name=p171 lab=vss}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=p169 lab=done_n}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=p170 lab=vss}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=p171 lab=b5}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=p172 lab=vss}
 T {normal tap ends the pulse after five stages} 110 2960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 3000 0 0 {name=PDL
 w=0.60u
@@ -589,10 +590,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 2970 0 1 {name=p172 lab=vdd}
-C {devices/lab_pin.sym} 580 3030 0 1 {name=p173 lab=dpm}
-C {devices/lab_pin.sym} 540 3000 0 0 {name=p174 lab=b5}
-C {devices/lab_pin.sym} 580 3000 0 1 {name=p175 lab=vdd}
+C {devices/lab_pin.sym} 580 2970 0 1 {name=p173 lab=vdd}
+C {devices/lab_pin.sym} 580 3030 0 1 {name=p174 lab=dpm}
+C {devices/lab_pin.sym} 540 3000 0 0 {name=p175 lab=b5}
+C {devices/lab_pin.sym} 580 3000 0 1 {name=p176 lab=vdd}
 T {series with the trim pair} 670 2960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3000 0 0 {name=PDT
 w=0.60u
@@ -602,10 +603,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 2970 0 1 {name=p176 lab=dpm}
-C {devices/lab_pin.sym} 1140 3030 0 1 {name=p177 lab=done_n}
-C {devices/lab_pin.sym} 1100 3000 0 0 {name=p178 lab=tmode}
-C {devices/lab_pin.sym} 1140 3000 0 1 {name=p179 lab=vdd}
+C {devices/lab_pin.sym} 1140 2970 0 1 {name=p177 lab=dpm}
+C {devices/lab_pin.sym} 1140 3030 0 1 {name=p178 lab=done_n}
+C {devices/lab_pin.sym} 1100 3000 0 0 {name=p179 lab=tmode}
+C {devices/lab_pin.sym} 1140 3000 0 1 {name=p180 lab=vdd}
 T {trim pair} 1230 2960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=PDS
 w=0.60u
@@ -615,10 +616,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 3170 0 1 {name=p180 lab=dpm}
-C {devices/lab_pin.sym} 20 3230 0 1 {name=p181 lab=done_n}
-C {devices/lab_pin.sym} -20 3200 0 0 {name=p182 lab=tr}
-C {devices/lab_pin.sym} 20 3200 0 1 {name=p183 lab=vdd}
+C {devices/lab_pin.sym} 20 3170 0 1 {name=p181 lab=dpm}
+C {devices/lab_pin.sym} 20 3230 0 1 {name=p182 lab=done_n}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=p183 lab=tr}
+C {devices/lab_pin.sym} 20 3200 0 1 {name=p184 lab=vdd}
 T {trim pair} 110 3160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 3200 0 0 {name=NW1
 w=0.60u
@@ -628,10 +629,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 3170 0 1 {name=p184 lab=wlw_n}
-C {devices/lab_pin.sym} 580 3230 0 1 {name=p185 lab=w1m}
-C {devices/lab_pin.sym} 540 3200 0 0 {name=p186 lab=start}
-C {devices/lab_pin.sym} 580 3200 0 1 {name=p187 lab=vss}
+C {devices/lab_pin.sym} 580 3170 0 1 {name=p185 lab=wlw_n}
+C {devices/lab_pin.sym} 580 3230 0 1 {name=p186 lab=w1m}
+C {devices/lab_pin.sym} 540 3200 0 0 {name=p187 lab=start}
+C {devices/lab_pin.sym} 580 3200 0 1 {name=p188 lab=vss}
 T {wordline enable gate, three-high stack} 670 3160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 3200 0 0 {name=NW2
 w=0.60u
@@ -641,10 +642,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 3170 0 1 {name=p188 lab=w1m}
-C {devices/lab_pin.sym} 1140 3230 0 1 {name=p189 lab=w2m}
-C {devices/lab_pin.sym} 1100 3200 0 0 {name=p190 lab=kick}
-C {devices/lab_pin.sym} 1140 3200 0 1 {name=p191 lab=vss}
+C {devices/lab_pin.sym} 1140 3170 0 1 {name=p189 lab=w1m}
+C {devices/lab_pin.sym} 1140 3230 0 1 {name=p190 lab=w2m}
+C {devices/lab_pin.sym} 1100 3200 0 0 {name=p191 lab=kick}
+C {devices/lab_pin.sym} 1140 3200 0 1 {name=p192 lab=vss}
 T {wordline enable gate} 1230 3160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=NW3
 w=0.60u
@@ -654,10 +655,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 3370 0 1 {name=p192 lab=w2m}
-C {devices/lab_pin.sym} 20 3430 0 1 {name=p193 lab=vss}
-C {devices/lab_pin.sym} -20 3400 0 0 {name=p194 lab=done_n}
-C {devices/lab_pin.sym} 20 3400 0 1 {name=p195 lab=vss}
+C {devices/lab_pin.sym} 20 3370 0 1 {name=p193 lab=w2m}
+C {devices/lab_pin.sym} 20 3430 0 1 {name=p194 lab=vss}
+C {devices/lab_pin.sym} -20 3400 0 0 {name=p195 lab=done_n}
+C {devices/lab_pin.sym} 20 3400 0 1 {name=p196 lab=vss}
 T {wordline enable gate} 110 3360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 3400 0 0 {name=PW1
 w=0.30u
@@ -667,10 +668,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 3370 0 1 {name=p196 lab=vdd}
-C {devices/lab_pin.sym} 580 3430 0 1 {name=p197 lab=wlw_n}
-C {devices/lab_pin.sym} 540 3400 0 0 {name=p198 lab=start}
-C {devices/lab_pin.sym} 580 3400 0 1 {name=p199 lab=vdd}
+C {devices/lab_pin.sym} 580 3370 0 1 {name=p197 lab=vdd}
+C {devices/lab_pin.sym} 580 3430 0 1 {name=p198 lab=wlw_n}
+C {devices/lab_pin.sym} 540 3400 0 0 {name=p199 lab=start}
+C {devices/lab_pin.sym} 580 3400 0 1 {name=p200 lab=vdd}
 T {wordline enable gate} 670 3360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3400 0 0 {name=PW2
 w=0.30u
@@ -680,10 +681,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 3370 0 1 {name=p200 lab=vdd}
-C {devices/lab_pin.sym} 1140 3430 0 1 {name=p201 lab=wlw_n}
-C {devices/lab_pin.sym} 1100 3400 0 0 {name=p202 lab=kick}
-C {devices/lab_pin.sym} 1140 3400 0 1 {name=p203 lab=vdd}
+C {devices/lab_pin.sym} 1140 3370 0 1 {name=p201 lab=vdd}
+C {devices/lab_pin.sym} 1140 3430 0 1 {name=p202 lab=wlw_n}
+C {devices/lab_pin.sym} 1100 3400 0 0 {name=p203 lab=kick}
+C {devices/lab_pin.sym} 1140 3400 0 1 {name=p204 lab=vdd}
 T {wordline enable gate} 1230 3360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=PW3
 w=0.30u
@@ -693,10 +694,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 3570 0 1 {name=p204 lab=vdd}
-C {devices/lab_pin.sym} 20 3630 0 1 {name=p205 lab=wlw_n}
-C {devices/lab_pin.sym} -20 3600 0 0 {name=p206 lab=done_n}
-C {devices/lab_pin.sym} 20 3600 0 1 {name=p207 lab=vdd}
+C {devices/lab_pin.sym} 20 3570 0 1 {name=p205 lab=vdd}
+C {devices/lab_pin.sym} 20 3630 0 1 {name=p206 lab=wlw_n}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=p207 lab=done_n}
+C {devices/lab_pin.sym} 20 3600 0 1 {name=p208 lab=vdd}
 T {wordline enable gate, off in standby} 110 3560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 3600 0 0 {name=NWO
 w=0.60u
@@ -706,10 +707,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 3570 0 1 {name=p208 lab=wlw}
-C {devices/lab_pin.sym} 580 3630 0 1 {name=p209 lab=vss}
-C {devices/lab_pin.sym} 540 3600 0 0 {name=p210 lab=wlw_n}
-C {devices/lab_pin.sym} 580 3600 0 1 {name=p211 lab=vss}
+C {devices/lab_pin.sym} 580 3570 0 1 {name=p209 lab=wlw}
+C {devices/lab_pin.sym} 580 3630 0 1 {name=p210 lab=vss}
+C {devices/lab_pin.sym} 540 3600 0 0 {name=p211 lab=wlw_n}
+C {devices/lab_pin.sym} 580 3600 0 1 {name=p212 lab=vss}
 T {drives the final decode gates of 17 rows} 670 3560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3600 0 0 {name=PWO
 w=1.60u
@@ -719,10 +720,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 3570 0 1 {name=p212 lab=vdd}
-C {devices/lab_pin.sym} 1140 3630 0 1 {name=p213 lab=wlw}
-C {devices/lab_pin.sym} 1100 3600 0 0 {name=p214 lab=wlw_n}
-C {devices/lab_pin.sym} 1140 3600 0 1 {name=p215 lab=vdd}
+C {devices/lab_pin.sym} 1140 3570 0 1 {name=p213 lab=vdd}
+C {devices/lab_pin.sym} 1140 3630 0 1 {name=p214 lab=wlw}
+C {devices/lab_pin.sym} 1100 3600 0 0 {name=p215 lab=wlw_n}
+C {devices/lab_pin.sym} 1140 3600 0 1 {name=p216 lab=vdd}
 T {drives the final decode gates of 17 rows, off in standby} 1230 3560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3800 0 0 {name=NE1
 w=0.30u
@@ -732,10 +733,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 3770 0 1 {name=p216 lab=wen_n}
-C {devices/lab_pin.sym} 20 3830 0 1 {name=p217 lab=vss}
-C {devices/lab_pin.sym} -20 3800 0 0 {name=p218 lab=start}
-C {devices/lab_pin.sym} 20 3800 0 1 {name=p219 lab=vss}
+C {devices/lab_pin.sym} 20 3770 0 1 {name=p217 lab=wen_n}
+C {devices/lab_pin.sym} 20 3830 0 1 {name=p218 lab=vss}
+C {devices/lab_pin.sym} -20 3800 0 0 {name=p219 lab=start}
+C {devices/lab_pin.sym} 20 3800 0 1 {name=p220 lab=vss}
 T {wen stays up until kick falls} 110 3760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 3800 0 0 {name=NE2
 w=0.30u
@@ -745,10 +746,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 3770 0 1 {name=p220 lab=wen_n}
-C {devices/lab_pin.sym} 580 3830 0 1 {name=p221 lab=vss}
-C {devices/lab_pin.sym} 540 3800 0 0 {name=p222 lab=kick}
-C {devices/lab_pin.sym} 580 3800 0 1 {name=p223 lab=vss}
+C {devices/lab_pin.sym} 580 3770 0 1 {name=p221 lab=wen_n}
+C {devices/lab_pin.sym} 580 3830 0 1 {name=p222 lab=vss}
+C {devices/lab_pin.sym} 540 3800 0 0 {name=p223 lab=kick}
+C {devices/lab_pin.sym} 580 3800 0 1 {name=p224 lab=vss}
 T {parallel pull-down of the NOR} 670 3760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3800 0 0 {name=PE1
 w=0.60u
@@ -758,10 +759,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 3770 0 1 {name=p224 lab=e1m}
-C {devices/lab_pin.sym} 1140 3830 0 1 {name=p225 lab=wen_n}
-C {devices/lab_pin.sym} 1100 3800 0 0 {name=p226 lab=start}
-C {devices/lab_pin.sym} 1140 3800 0 1 {name=p227 lab=vdd}
+C {devices/lab_pin.sym} 1140 3770 0 1 {name=p225 lab=e1m}
+C {devices/lab_pin.sym} 1140 3830 0 1 {name=p226 lab=wen_n}
+C {devices/lab_pin.sym} 1100 3800 0 0 {name=p227 lab=start}
+C {devices/lab_pin.sym} 1140 3800 0 1 {name=p228 lab=vdd}
 T {series pair} 1230 3760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4000 0 0 {name=PE2
 w=0.60u
@@ -771,10 +772,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 3970 0 1 {name=p228 lab=vdd}
-C {devices/lab_pin.sym} 20 4030 0 1 {name=p229 lab=e1m}
-C {devices/lab_pin.sym} -20 4000 0 0 {name=p230 lab=kick}
-C {devices/lab_pin.sym} 20 4000 0 1 {name=p231 lab=vdd}
+C {devices/lab_pin.sym} 20 3970 0 1 {name=p229 lab=vdd}
+C {devices/lab_pin.sym} 20 4030 0 1 {name=p230 lab=e1m}
+C {devices/lab_pin.sym} -20 4000 0 0 {name=p231 lab=kick}
+C {devices/lab_pin.sym} 20 4000 0 1 {name=p232 lab=vdd}
 T {series pair} 110 3960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 4000 0 0 {name=NEO
 w=0.60u
@@ -784,10 +785,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 3970 0 1 {name=p232 lab=wen}
-C {devices/lab_pin.sym} 580 4030 0 1 {name=p233 lab=vss}
-C {devices/lab_pin.sym} 540 4000 0 0 {name=p234 lab=wen_n}
-C {devices/lab_pin.sym} 580 4000 0 1 {name=p235 lab=vss}
+C {devices/lab_pin.sym} 580 3970 0 1 {name=p233 lab=wen}
+C {devices/lab_pin.sym} 580 4030 0 1 {name=p234 lab=vss}
+C {devices/lab_pin.sym} 540 4000 0 0 {name=p235 lab=wen_n}
+C {devices/lab_pin.sym} 580 4000 0 1 {name=p236 lab=vss}
 T {wen drives 16 columns} 670 3960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 4000 0 0 {name=PEO
 w=1.60u
@@ -797,8 +798,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 3970 0 1 {name=p236 lab=vdd}
-C {devices/lab_pin.sym} 1140 4030 0 1 {name=p237 lab=wen}
-C {devices/lab_pin.sym} 1100 4000 0 0 {name=p238 lab=wen_n}
-C {devices/lab_pin.sym} 1140 4000 0 1 {name=p239 lab=vdd}
+C {devices/lab_pin.sym} 1140 3970 0 1 {name=p237 lab=vdd}
+C {devices/lab_pin.sym} 1140 4030 0 1 {name=p238 lab=wen}
+C {devices/lab_pin.sym} 1100 4000 0 0 {name=p239 lab=wen_n}
+C {devices/lab_pin.sym} 1140 4000 0 1 {name=p240 lab=vdd}
 T {wen drives 16 columns, off in standby} 1230 3960 0 0 0.2 0.2 {}
