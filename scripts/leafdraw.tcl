@@ -244,7 +244,7 @@ set cells(qs_wtimer) {
         {n NK2  kick k1    vss  1.00u 0.13u "kick drives 16 columns, about 40 fF"}
         {p PK2  kick k1    vdd  2.60u 0.20u "kick drives 16 columns, about 40 fF, 0.2 um channel because it is off in standby"}
         {n NB1  release k1 vss 0.30u 0.13u "pulse delay, fast reset"}
-        {p PB1  release k1 vdd 0.15u 1.00u "pulse delay, starved rise; its rise also ends a write held past the falling clock"}
+        {p PB1  release k1 vdd 0.15u 1.00u "pulse delay, starved rise, and the end of a write held past the falling clock"}
         {c CB1  release vss 1.90u 1.90u "about 5.7 fF: normal pulse 2.78 ns at ff 1.32 V"}
         {n NB2  b2   release nb2m 0.15u 0.13u "pulse delay, starved fall by a stack of minimum nmos"}
         {n NB2B nb2m release nb2n 0.15u 0.13u "second device of the stack"}

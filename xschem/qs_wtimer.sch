@@ -261,7 +261,7 @@ C {devices/lab_pin.sym} 580 1170 0 1 {name=p77 lab=vdd}
 C {devices/lab_pin.sym} 580 1230 0 1 {name=p78 lab=release}
 C {devices/lab_pin.sym} 540 1200 0 0 {name=p79 lab=k1}
 C {devices/lab_pin.sym} 580 1200 0 1 {name=p80 lab=vdd}
-T {pulse delay, starved rise; its rise also ends a write held past the falling clock} 670 1160 0 0 0.2 0.2 {}
+T {pulse delay, starved rise, and the end of a write held past the falling clock} 670 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 1200 0 0 {name=CB1
 model=cap_cmim
 w=1.90u
