@@ -889,3 +889,31 @@ amplifier's kickback, which pulls both bitlines down after sae (about
 1.2 pJ a read to restore), the amplifiers' decisions (about 2.4 pJ), the
 replica's full swing and a differential of about 430 mV at sae where
 100 mV would do, because the replica trips late.
+
+65. First write after sleep
+===========================
+
+The after-sleep benches start the macro from the settled sleep state of an
+operating point (vss_a at the retention bench's level, rail and plates at
+0 V). Their first runs lost the first write after sleep at ss and sf,
+0.95 V, -40 C, and at ss, 1.08 V, -40 C, 100 MHz. At ss the detector let
+sleep fall 2.49 ns after the waking edge, the rail was good at 7.41 ns, wen
+rose at 8.61 ns, and the falling clock at 9.98 ns took start down before
+kick, so the wordline never opened. At sf the rail charged the boost plates
+while the precharge was already off, the plates lifted the floating
+bitlines to about 1.15 V, and the driver left the low bitline at 0.31 V at
+kick, so the cells written 1 kept 0.
+
+Three changes fixed it. A write turns the precharge off only once clock,
+write and rail good are all true, so the plates charge against held
+bitlines, while a read still turns it off from the clock. start is a latch
+held past the falling clock until the timer's first pulse stage (a new
+``release`` port of ``qs_wtimer``), and the input latches stay closed while
+start is high. The header has six slices in place of four with a stronger
+gate driver, and the detector's rising-edge pair is twice as wide, so sleep
+falls at 1.89 ns and good comes at 5.73 ns. The speed-up alone still lost
+the write at 100 MHz, so the held start is what fixes it. With the changes
+the first write flips in 0.756, 0.619 and 0.471 ns at ss, sf and fs,
+0.95 V, and the write at ss, 1.08 V, -40 C flips in 0.447 ns, with no
+wrong bit (runs on the branch before the merge). The leakage rose by
+1.9 %, mostly in the wider header and its driver.
