@@ -617,7 +617,12 @@ save vdd clk xm.trip [join $sae_groups] dout0 dout1 dout2 dout3 dout4 dout5 dout
 save [wrap $bitlines]
 [loop_lists bits][save_cells $access_rows]run
 let half = v(vdd)\[0\]/2
-[period_control]let errors = 0
+[period_control]
+* A transient that ngspice stopped early still reaches this block, so its
+* figures are printed only when the run reached its end.
+let t_last = time\[length(time)-1\]
+let finished = t_last ge [expr {$cycles}]*per - 1n
+let errors = 0
 let compared = 0
 let access = 0
 "
@@ -700,9 +705,13 @@ foreach r [join $access_rows]
 end
 
 let access_ns = access*1e9
-print errors sense_in_write read_flips trip_to_sae_ns
-if errors eq 0
-  print access_ns sae_differential_mv [join [lmap cycle $timed {string cat read $cycle _ns}]]
+if finished eq 0
+  echo \"access: error the transient stopped at $&t_last s\"
+else
+  print errors sense_in_write read_flips trip_to_sae_ns
+  if errors eq 0
+    print access_ns sae_differential_mv [join [lmap cycle $timed {string cat read $cycle _ns}]]
+  end
 end
 .endc
 .end
