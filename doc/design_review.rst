@@ -511,6 +511,73 @@ them, and at ss, -40 C, 0.95 V three, stopped with "timestep too small" at
 an internal node of the bench's kit buffers (clock and reset drivers), so no
 figure came from those runs. The case is listed in ``signoff/pending``.
 
+``make crossings`` ran again on commit ed93e5a of the third revision (the
+mux folded into the input latch, before the read close and the wake-up
+repair were merged), by the same loop with three runs at a time. Every row
+held. The worst figures are given below; the access column gives the
+nominal run and the worst finished mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Crossing
+     - read_snm mV
+     - write ns
+     - bitline mV
+     - retention mV
+     - sa_offset mV
+     - sa_read
+     - access ns
+   * - ss, -40 C, 1.32 V, wcs
+     - 206.3
+     - 0.224
+     - -233.0 to -239.0
+     - 294.0
+     - -6.4 to 6.0
+     - 0
+     - 1.71, 1.73
+   * - ff, 85 C, 0.95 V, bcs
+     - 62.4
+     - 0.351
+     - -158.8 to -162.8
+     - 246.1
+     - -13.5 to 11.7
+     - 0
+     - 2.57, 2.61
+   * - ff, 85 C, 1.08 V, bcs
+     - 68.6
+     - 0.285
+     - -180.1 to -184.4
+     - 282.7
+     - -17.2 to 12.5
+     - 0
+     - 1.99, 2.02
+   * - ss, -40 C, 0.95 V, bcs
+     - 152.9
+     - 0.466
+     - -163.1 to -168.3
+     - 171.5
+     - -6.9 to 7.2
+     - 0
+     - 4.19, 4.31 (4 of 6 samples)
+   * - ff, 85 C, 1.32 V, wcs
+     - 75.5
+     - 0.221
+     - -233.6 to -238.3
+     - 336.4
+     - -15.0 to 20.9
+     - 0
+     - 1.47, 1.49
+
+At ss, -40 C, 0.95 V two of the six access samples stopped with "timestep
+too small" at the bench's rst_n buffer 4.7 ns into the run, during the
+settling from the initial conditions, even at reltol 1e-4. The access deck
+printed errors 0 and an access of 0 ns for those aborted runs, which the
+sign-off refused because ngspice reported the stop. The deck now prints its
+figures only when the transient reached its end. The aborted samples stay
+listed in ``signoff/pending``.
+
 8 Review of the changes after the second revision
 =================================================
 
@@ -630,22 +697,29 @@ unless a CI run is named.
      - tt, 1.2 V: a sense amplifier shrunk only to a 6 sigma offset keeps
        reads near 2.5 pJ, past the 2.3 pJ read budget
      - serious
-     - Not built. The amplifier's input gates still hold the kick floor,
-       so their sizing waits for the boost units to be re-centred. The
-       offset bench prints the energy per decision (67.5 fJ at tt,
-       0.95 V)
-     - ``sa_offset`` at tt: -15.5 to 17.1 mV; listed as ``read_swing`` in
-       ``signoff/pending``
+     - The data rows now close at the replica trip through a close line
+       into the row drivers (note 64). The amplifier itself is not
+       resized: its input gates still hold the kick floor, so their sizing
+       waits for the boost units to be re-centred. The offset bench prints
+       the energy per decision (67.5 fJ at tt, 0.95 V)
+     - model bench read slice: row closes 0.243 ns after the trip at ss,
+       0.150 ns at tt; ``energy`` at tt 5.39 pJ; ``sa_offset`` at tt:
+       -15.5 to 17.1 mV; listed as ``read_swing`` in ``signoff/pending``
    * - R16
      - At -40 C the cells take milliseconds to lift vss_a, so a 40 us idle
        wakes from a state that sleep never leaves, and the first write
        after sleep runs only at sf
      - serious
-     - Not built. standby_stop still idles 40 us, now with sleep entered
-       inside the idle, and its two rows hold at ff, 85 C and ss, 85 C,
-       0.95 V
-     - ``standby_stop`` rows; the after-sleep cases are listed as
-       ``after_sleep`` in ``signoff/pending``
+     - standby_stop and the new after_sleep bench start from an operating
+       point of the settled sleep state (vss_a as the retention bench
+       settles it, rail and plates at 0 V) and print vss_a at the waking
+       edge. Their first runs lost the first write after sleep at ss and
+       sf, 0.95 V, -40 C and at ss, 1.08 V, -40 C; a faster wake, the
+       precharge held for a write until the rail is good and a write held
+       past the falling clock fixed it (note 65)
+     - ``after_sleep_read`` and ``after_sleep_write`` rows, and
+       ``standby_stop_cold`` at ss, 1.08 V, -40 C; figures in the
+       datasheet, section 9.1
    * - R17
      - Function runs of about 28 CPU minutes under load fail a 15-minute
        cap; the energy bench with its trim on transistors (17.4 CPU
