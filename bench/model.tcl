@@ -415,8 +415,12 @@ proc write_path {range} {
 proc detector {range} {
     global env root supply
     set text [read_text [file join $root bench sleep_timer.sp]]
+    # At sf, -40 C, 1.08 V the detector alone stops at reltol 1e-3 with
+    # timestep too small in the kit clock buffer as sleep sets; at 1e-4, as
+    # make crossings runs, it goes through in a few seconds.
     set lines [list "Model sleep delay, range $range" \
-        ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ".param vr=$supply($range)"]
+        ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ".param vr=$supply($range)" \
+        ".option reltol=1e-4"]
     foreach line [lrange [split $text \n] 1 end] {
         lappend lines [string map [list {{vdd}} {{vr}} {$PDK_ROOT} $env(PDK_ROOT)] $line]
     }

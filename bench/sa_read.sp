@@ -32,7 +32,10 @@ Xa9    a9 a9_src vdrv 0 sg13g2_buf_1
 *------------------------------------------------------------------------------
 * Timing, replica and two rows
 *------------------------------------------------------------------------------
-Xctrl  clk vdd 0 0 trip pch_n wl_en rwl wen kick sae act 0 vdd start vdd vdd 0 qs_ctrl
+* The rail-good input follows reset, as the macro's rail detector holds it
+* low until its rail is up. Tied high from time zero, the write-start latch
+* can power up set and write row 5 in the first cycle.
+Xctrl  clk vdd 0 0 trip pch_n wl_en rwl wen kick sae act 0 rst_n start vdd vdd 0 qs_ctrl
 Xrep   rwl pch_n trip vdd vdd vss_a 0 qs_replica
 Xvar   vss_a act vdd 0 qs_vssa
 
