@@ -338,8 +338,10 @@ its 400 samples.
 
 The table gives each row of the specification with its limit, its figure,
 where the figure was found and the view it was simulated on. The figures
-come from the CI run of commit aa1e72c (``.ci/run`` on a fresh clone,
-``signoff run`` of ``signoff/quell.toml`` and ``signoff/colio.toml``). In
+come from the CI run of commit 6e8e364 (``.ci/run`` on a fresh clone,
+``signoff run`` of ``signoff/quell.toml`` and ``signoff/colio.toml``),
+except sa_read and the model row at sf, which come from ``signoff sim``
+runs of the two bench repairs made after it (section 12). In
 every bench that holds a bitline, the column periphery ``qs_colio`` is
 simulated as its extraction from the redrawn core and the rest of the macro
 as schematic, and the sign-off table labels such figures "schematic".
@@ -369,13 +371,13 @@ Those figures are marked "core extracted" here.
      - met
    * - access
      - 4.0 ns at 1.08 V
-     - 3.05 ns
+     - 3.13 ns
      - ss, 85 C
      - core extracted
      - met
    * - access_retention
      - 10 ns at 0.95 V
-     - 4.40 ns
+     - 4.57 ns
      - ss, -40 C
      - core extracted
      - met
@@ -387,13 +389,13 @@ Those figures are marked "core extracted" here.
      - met
    * - write
      - 1.5 ns, worst of 40
-     - 0.522 ns at code 1, the code of all 400 samples
+     - 0.547 ns at code 1, the code of all 400 samples
      - ss, 0.95 V, -40 C
      - core extracted
      - met
    * - bitline
      - -300 to -150 mV at code 3
-     - -239.0 to -162.7 mV
+     - -248.3 to -166.8 mV
      - ff 0.95 V
      - core extracted
      - met
@@ -417,14 +419,14 @@ Those figures are marked "core extracted" here.
      - missed
    * - energy
      - 3 pJ per access
-     - 5.55 pJ at code 3
+     - 5.39 pJ at code 3
      - tt, 1.2 V
      - core extracted
      - missed
    * - model
      - 10 % on access
-     - 2.21 %
-     - sf, 0.95 V, -40 C
+     - 1.07 %
+     - tt, 1.2 V, 25 C
      - model against core extracted
      - met
    * - logic_bench
@@ -459,7 +461,7 @@ Those figures are marked "core extracted" here.
      - met
    * - access_stretch
      - 2.5 ns (stretch)
-     - 3.05 ns
+     - 3.13 ns
      - ss, 85 C
      - core extracted
      - missed
@@ -498,7 +500,7 @@ given below.
      - met
    * - write_directed
      - 1.5 ns
-     - 0.499 ns
+     - 0.515 ns
      - ss, 0.95 V
      - core extracted
      - met
@@ -514,9 +516,15 @@ given below.
      - ff, 1.32 V, 85 C
      - core extracted
      - met
+   * - standby_stop_cold
+     - 0 errors
+     - 0
+     - ss, 1.08 V, -40 C
+     - core extracted
+     - met
    * - standby_stop_access
      - 4.0 ns
-     - 1.57 ns
+     - 1.50 ns
      - ff, 1.32 V, 85 C
      - core extracted
      - met
@@ -528,31 +536,43 @@ given below.
      - met
    * - standby_stop_retention_access
      - 10 ns
-     - 4.50 ns
+     - 4.47 ns
      - ss, 0.95 V, 85 C
+     - core extracted
+     - met
+   * - after_sleep_read, after_sleep_read_errors
+     - 4.0 ns, 0 errors
+     - 3.17 ns, 0
+     - ss, 1.08 V, 85 C
+     - core extracted
+     - met
+   * - after_sleep_write, after_sleep_write_errors
+     - 1.5 ns, 0 errors
+     - 0.790 ns at code 1, 0
+     - ss, 0.95 V, -40 C
      - core extracted
      - met
    * - leakage_clock_high
      - 1.5 nA per bit
-     - 2.35 nA per bit
+     - 2.34 nA per bit
      - ff, 1.32 V, 85 C
      - core extracted
      - missed
    * - leakage_reset
      - 1.5 nA per bit
-     - 2.17 nA per bit
+     - 2.20 nA per bit
      - ff, 1.32 V, 85 C
      - core extracted
      - missed
    * - sleep_timer
      - at least 100 ns
-     - 292.8 ns
+     - 300.7 ns
      - ff, -40 C, 1.32 V
      - schematic
      - met
    * - sleep_timer_longest
      - at most 2 us
-     - 1150.8 ns
+     - 1173.9 ns
      - ss, 85 C, 0.95 V
      - schematic
      - met
@@ -576,41 +596,40 @@ given below.
      - met
    * - sae_differential
      - at least 70 mV
-     - 359.4 mV
+     - 330.4 mV
      - sf, 85 C, 1.08 V
      - core extracted
      - met
    * - sae_differential_retention
      - at least 70 mV
-     - 331.1 mV
+     - 303.9 mV
      - ss, 85 C, 0.95 V
      - core extracted
      - met
    * - colio_kick
      - -300 to -150 mV at code 3
-     - -231.6 to -163.4 mV
+     - -237.4 to -168.3 mV
      - fs, sf
      - extracted
      - met
    * - model_access
      - 4.0 ns
-     - 2.86 ns, normal range at 1.08 V
+     - 2.96 ns, normal range at 1.08 V
      - ss, -40 C
      - model
      - met
    * - model_access_retention
      - 10 ns
-     - 4.35 ns at 0.95 V (3.40 ns at sf)
+     - 4.53 ns at 0.95 V
      - ss, -40 C
      - model
      - met
 
 The function bench writes and reads back eight words after the trim on
-transistors at every corner. The same run reached SIGNOFF FAIL on one
-planted fault, the quarter-width ``qs_drv``, which no longer carries the
-model's access past 4 ns (3.28 ns) now that the read path is faster; it is
-kept as a listed miss, and a fault that wires the replica's sense stage to
-the wrong bitline now fails the model's access row.
+transistors at every corner. In the same run the planted fault
+drv_long_pullup took the model's access at ss to 6.86 ns and was caught;
+the quarter-width ``qs_drv`` (3.39 ns) and the replica sense stage on the
+wrong bitline (no read completes) stay listed misses.
 
 7. Characteristics over supply and temperature
 ==============================================
@@ -901,13 +920,21 @@ control, input and output latches, the detector and the trim retention
 stay on. dout keeps its word through sleep.
 
 The first clock edge after sleep wakes the macro. The footers turn on with
-the precharge stop of that edge, and a write waits for the switched rail to
-be good before its pulse starts. A rising first edge starts its access at
-once, and that access must meet the access rows, which the standby_stop
-rows show at the two corners below. A clock that stops high ends
-the access it started, so that the precharge is on in sleep. The figures
-below are from the sleep_timer and standby_stop benches of the CI run
-of aa1e72c.
+the precharge stop of that edge. A rising first edge starts its access at
+once, and a first read meets the access rows while the rail is still
+coming up, because the decoder, control and sense path stay on the
+always-on supply. A write needs the switched rail: its precharge stays on
+until the rail is good, so the boost plates charge against held bitlines,
+and its start is held past the falling clock until the write timer has
+released the wordline pulse, with the input latches closed meanwhile. A
+clock that stops high ends the access it started, so that the precharge is
+on in sleep.
+
+The after-sleep benches start from the settled sleep state, an operating
+point with the clock stopped low in which vss_a sits at the level the
+retention bench settles at for that corner, and the rail and the plates at
+0 V. The figures below are from the sleep_timer, after_sleep and
+standby_stop benches of the CI run of 6e8e364.
 
 .. list-table::
    :header-rows: 1
@@ -917,25 +944,34 @@ of aa1e72c.
      - Value
      - Condition
    * - t_sleep, shortest
-     - 292.8 ns
+     - 300.7 ns
      - ff, -40 C, 1.32 V
    * - t_sleep, longest
-     - 1150.8 ns
+     - 1173.9 ns
      - ss, 85 C, 0.95 V
-   * - Wake-up of the detector after the first edge
-     - 0.54 to 2.09 ns
-     - every corner, 0.95 and 1.32 V
-   * - First access after a 40 us stop, write then read, 100 MHz
-     - 0 errors, read access 1.57 ns
+   * - First read after sleep, access
+     - 3.02 ns and 3.17 ns
+     - ss, 1.08 V, -40 and 85 C
+   * - First write after sleep, flip from the wordline at code 1
+     - 0.790, 0.663 and 0.512 ns
+     - ss, sf and fs, 0.95 V
+   * - Write then read back at 100 MHz after sleep
+     - 0 errors, read access 1.50 ns
      - ff, 85 C, 1.32 V
-   * - First read after a 40 us stop, retention range
-     - 0 errors, access 4.50 ns
+   * - Write then read back at 100 MHz after sleep
+     - 0 errors
+     - ss, -40 C, 1.08 V
+   * - First read after sleep, retention range
+     - 0 errors, access 4.47 ns
      - ss, 85 C, 0.95 V
 
 A stop shorter than t_sleep leaves the macro awake, so the macro can be
-relied on to sleep only from 2 us after the last clock edge. The first read and write from a fully settled
-sleep at the cold corners, where vss_a takes milliseconds to settle, are
-not yet simulated (``signoff/pending``, ``after_sleep``).
+relied on to sleep only from 2 us after the last clock edge. At ss, 0.95 V,
+-40 C the first write after sleep opens its wordline about 10.6 ns after
+the waking edge, after the clock has fallen, and completes before the next
+edge at 20 ns. In a hand run of the after_sleep deck there, before the
+read close was merged, sleep fell 1.89 ns after the edge, the rail was good
+at 5.73 ns, wen rose at 7.32 ns and kick at 9.41 ns.
 
 9.2 Leakage
 -----------
@@ -944,7 +980,7 @@ The leakage benches start asleep from an operating point that holds the
 state a trim and a stop leave: code 3 retained, trim header off, switched
 rail at 0 V, the array holding a checkerboard and dout holding 0x5555. Each
 group has its own supply. The results at ff, 1.32 V and 85 C, from the CI
-run of aa1e72c, are given below. The specification allows 1.5 nA per bit,
+run of 6e8e364, are given below. The specification allows 1.5 nA per bit,
 so the rows are missed.
 
 .. list-table::
@@ -967,36 +1003,36 @@ so the rows are missed.
      - 70.9
      - 70.9
      - 71.0
-   * - Decoder and wordline drivers
-     - 55.8
-     - 55.8
-     - 52.6
+   * - Decoder, wordline drivers and read close
+     - 78.9
+     - 78.9
+     - 75.7
    * - Control, clock path, input latches and sleep detector
-     - 199.9
-     - 200.8
-     - 190.3
+     - 176.8
+     - 174.2
+     - 172.6
    * - Output latches
      - 122.8
      - 122.8
      - 89.8
    * - Switched rail through its header
-     - 2.1
-     - 2.1
-     - 2.1
+     - 3.1
+     - 3.1
+     - 3.1
    * - Trim logic with header and retention latches
      - 29.4
      - 29.8
      - 29.2
    * - Macro
-     - 601.4
-     - 602.6
-     - 555.5
+     - 602.3
+     - 600.1
+     - 561.9
    * - Per bit
      - 2.35
-     - 2.35
-     - 2.17
+     - 2.34
+     - 2.20
 
-The switched rail settles at 0.26 mV and its header passes 2.1 nA. With reset
+The switched rail settles at 0.3 mV and its header passes 3.1 nA. With reset
 held the trim header stays off, so the kit-cell logic draws its off
 current alone.
 
@@ -1006,8 +1042,8 @@ current alone.
 The energy bench starts from the retained trim state at code 3, the deepest
 kick and so the upper bound of every code that a trim can choose. After a
 warm-up read it alternates two writes and two reads of complementary words
-at changing addresses. At tt and 1.2 V the CI run of aa1e72c gives
-5.55 pJ per access, 5.00 pJ per write and 6.11 pJ per read, against
+at changing addresses. At tt and 1.2 V the CI run of 6e8e364 gives
+5.39 pJ per access, 4.99 pJ per write and 5.80 pJ per read, against
 the specification's 3 pJ. The split is given below.
 
 .. list-table::
@@ -1019,13 +1055,13 @@ the specification's 3 pJ. The split is given below.
      - Write
      - Read
    * - Column periphery (core extracted)
-     - 3.73
-     - 3.75
+     - 3.51
      - 3.71
+     - 3.32
    * - Control and replica
+     - 0.85
+     - 0.87
      - 0.83
-     - 0.84
-     - 0.81
    * - Output latches
      - 0.33
      - 0.00
@@ -1033,21 +1069,21 @@ the specification's 3 pJ. The split is given below.
    * - sae drivers and lines
      - 0.30
      - 0.00
-     - 0.61
-   * - Input latches and trim mux
-     - 0.20
-     - 0.23
-     - 0.17
-   * - Decoder
+     - 0.60
+   * - Input latches with the trim bus
+     - 0.19
+     - 0.22
+     - 0.16
+   * - Decoder and read close
+     - 0.15
      - 0.11
-     - 0.11
-     - 0.12
+     - 0.19
    * - Cells and array footers
      - 0.01
      - 0.02
      - 0.00
    * - Remainder on the main supply, outside the metered groups
-     - 0.05
+     - 0.06
      - not split
      - not split
    * - Gated trim logic
@@ -1055,14 +1091,17 @@ the specification's 3 pJ. The split is given below.
      - 0.0001
      - 0.0001
    * - Total
-     - 5.55
-     - 5.00
-     - 6.11
+     - 5.39
+     - 4.99
+     - 5.80
 
-Reads cost more than writes because the data wordline closes about 1 ns
-after the replica trip, so every read swings the bitlines nearly to ground
-(``doc/failures.rst``, note 60). The sense amplifier spends 67.5 fJ per
-decision at tt and 0.95 V (``sa_offset`` bench).
+The data rows of a read close 0.15 ns after the replica trip at tt, but the
+sense amplifier's input pair still pulls both bitlines down after sae (in a
+hand run at tt, the low bitline from 0.75 to 0.43 V and the high one from
+1.18 to 0.73 V), and the precharge restores that swing in every column
+(``doc/failures.rst``, note 64).
+The sense amplifier spends 67.5 fJ per decision at tt and 0.95 V
+(``sa_offset`` bench).
 
 10. Drawn core
 ==============
@@ -1238,9 +1277,9 @@ compared with the transistors only at sf, whose supply lies in that range.
 
 The table gives the parameters that the model bench wrote at each corner in
 the CI run of commit a765ff5, before the third revision, and the model's
-agreement with the whole macro. In the CI run of aa1e72c the agreement was
-0.47 to 2.21 % and the model's access at ss 2.86 ns (section 6); its
-parameters were not copied into this table. Range 0 is the normal range and range 1 the retention range; the
+agreement with the whole macro. In the CI run of 6e8e364 the agreement was
+0.36 to 1.07 % at tt, ss, ff and fs and the model's access at ss 2.96 ns
+(section 6); its parameters were not copied into this table. Range 0 is the normal range and range 1 the retention range; the
 bitline minima are in mV, the energies in pJ.
 
 .. list-table::
@@ -1339,39 +1378,42 @@ written. The sign-off prints each of them in every run.
    * - Item
      - State
    * - leakage, leakage_clock_high, leakage_reset
-     - 2.35, 2.35 and 2.17 nA per bit (clock low, clock high, reset held) against 1.5 nA at ff, 1.32 V, 85 C. The always-on
+     - 2.35, 2.34 and 2.20 nA per bit (clock low, clock high, reset held) against 1.5 nA at ff, 1.32 V, 85 C. The always-on
        control, clock path, input and output latches and decoder hold the
        rows. Attempts are recorded in ``doc/failures.rst`` (notes 30, 31,
-       33 and 59)
+       33, 59 and 63)
    * - energy
-     - 5.55 pJ per access against 3 pJ at tt, 1.2 V. The data wordline closes about
-       1 ns after the replica trip, so reads still swing the bitlines nearly
-       to ground (note 60)
-   * - after_sleep
-     - The first read and write from a fully settled sleep at the cold
-       corners are not simulated
+     - 5.39 pJ per access against 3 pJ at tt, 1.2 V. The rows of a read now
+       close at the trip, but the sense amplifier's kickback still pulls
+       both bitlines down (notes 60 and 64)
    * - read_swing
-     - sae follows the trip within 0.24 to 0.30 ns, but the swing is not
-       yet limited. The sense amplifier is not yet sized for offset and
-       energy together, and its input gates still hold the kick floor
+     - The sense amplifier is not yet sized for offset and energy
+       together, and its input gates still hold the kick floor
    * - sleep_scope
      - Decoder and read control stay on the always-on supply, and only
        wen, kick and the code lines carry clamps
    * - core_wiring
      - The redrawn core cut the bitline wiring by about a fifth, not by
        half
-   * - model_sleep
-     - The real-number model does not model sleep or the range tag
    * - crossings
-     - The block benches have not been run at the crossings since the
-       sleep scheme. The cold access samples that stopped now finish at
-       reltol 1e-4 (note 48)
+     - Run once in the third revision before its last two changes; at ss,
+       0.95 V, -40 C two of six access samples stopped with timestep too
+       small at the bench's reset buffer
    * - array_pitch
      - The drawn core is 14.8 um wide while the array is not drawn, and the
        bitline wire estimate assumes a logic-rule cell. The cell has to be
        drawn at the core's pitch, or the core narrowed, before the two agree
    * - ci_cost
-     - The whole CI run of aa1e72c took 71.9 minutes and 497 CPU minutes on 8 cores, against 60 minutes and 420 CPU minutes, and the function runs took 28 to 32 minutes each under load
+     - The whole CI run of 6e8e364 took 76.0 minutes and 540.5 CPU minutes on 8 cores, against 60 minutes and 420 CPU minutes, and the function runs took 30 to 35 minutes each under load
+
+The planted faults drv_quarter_width and replica_sense_rblb are listed
+misses. The CI run of 6e8e364 reached SIGNOFF FAIL on two bench faults that
+were repaired after it and run again with ``signoff sim``: the sa_read bench
+held the rail-good input high from time zero, so the write-start latch
+could power up set and write a cell (3 of 10 samples), and the model
+bench's sleep-detector run stopped with timestep too small at sf, 1.08 V,
+-40 C, which reltol 1e-4 cures. The whole CI was not run again after these
+repairs.
 
 The access_stretch and leakage_stretch rows are missed and gate nothing.
 Input setup and hold times at the pins, and the kick depth and the write

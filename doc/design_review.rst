@@ -187,9 +187,9 @@ run, ahead of the five function runs and the five model runs. The whole
 run is within the 60 minutes of the plan but above its 300 CPU minutes; the
 write samples and the extracted core's wiring are the next places to cut.
 
-The table below gives each bench's runs in the CI run of aa1e72c, after the
-third revision, from the start and end of each run's log: wall time of one
-thread each, on 8 cores loaded by the run itself.
+The table below gives each bench's runs in the CI run of 6e8e364, the last
+whole run of the third revision, from the start and end of each run's log:
+wall time of one thread each, on 8 cores loaded by the run itself.
 
 .. list-table::
    :header-rows: 1
@@ -199,64 +199,73 @@ thread each, on 8 cores loaded by the run itself.
      - Runs
      - Sum
      - Longest run
-   * - write
-     - 400
-     - 149.3 min
-     - 0.6 min
    * - function
      - 5
-     - 145.5 min
-     - 31.7 min (ff); tt 29.4, ss 29.2, sf 29.3, fs 27.4
+     - 159.1 min
+     - 34.7 min (ff); tt, ss, sf and fs 30 to 31
+   * - write
+     - 400
+     - 139.2 min
+     - 0.5 min
    * - access
      - 17
-     - 58.9 min
-     - 4.4 min
+     - 71.1 min
+     - 5.4 min
    * - model
      - 5
-     - 42.3 min
-     - 8.9 min
+     - 42.9 min
+     - 10.4 min
    * - retention
      - 400
-     - 17.3 min
+     - 20.4 min
      - 0.1 min
-   * - standby_stop
-     - 2
-     - 17.0 min
-     - 8.6 min
    * - reset_write
      - 2
-     - 13.0 min
-     - 6.9 min
+     - 15.4 min
+     - 7.8 min
    * - bitline
      - 10
-     - 8.7 min
-     - 1.0 min
+     - 11.8 min
+     - 1.3 min
+   * - after_sleep
+     - 5
+     - 10.6 min
+     - 2.3 min
    * - energy
      - 1
-     - 6.4 min
-     - 6.4 min (limit 15)
+     - 8.0 min
+     - 8.0 min (limit 15)
+   * - standby_stop
+     - 3
+     - 6.2 min
+     - 2.1 min
    * - leakage, leakage_clock_high, leakage_reset
      - 3
-     - 7.8 min
-     - 2.8 min
+     - 8.4 min
+     - 3.2 min
    * - sa_offset, sa_read, snm, sleep_timer, range_latch, write_directed,
        flow, logic
      - 281
-     - 15.5 min
-     - 2.3 min (flow)
+     - 16.7 min
+     - 2.5 min (flow)
    * - planted faults
-     - 3
-     - 6.6 min
+     - 5
+     - 10.8 min wall for the check
      - not recorded
    * - Whole CI run
      -
-     - 497 CPU min (494.9 min user, 2.0 min system)
-     - 71.9 min wall
+     - 540.5 CPU min (538.1 min user, 2.4 min system)
+     - 76.0 min wall
 
 The run is above the 60 minutes and 420 CPU minutes of the plan, and the
-function run at ff took 31.7 minutes under load against 30. The write
-samples and the function runs are nearly 300 CPU minutes together, so the
-aim of 300 cannot be reached without a cheaper write bench.
+function runs took 30 to 35 minutes under load against 30. The function
+runs and the write samples are nearly 300 CPU minutes together. The write
+samples no longer search for the lowest passing code (2,156 time points a
+sample against 2,632), and standby_stop no longer idles 40 us (about 2 CPU
+minutes a run against 8.6), but the five after-sleep runs and a fifth
+planted fault were added, and the function runs grew from 146 to 159
+minutes and the access runs from 59 to 71 minutes against the CI run of
+aa1e72c.
 
 4 Changes since the plan
 ========================

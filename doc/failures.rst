@@ -885,10 +885,11 @@ The energy per access went from 5.55 to 5.39 pJ (reads 6.11 to 5.79 pJ,
 85 C, 1.08 V from 3.05 to 3.13 ns, and the leakage rose by 23 nA for the
 macro (close inverter's off pull-down, the shorter P3 and the larger on
 devices' gate current). The read energy left sits in the sense
-amplifier's kickback, which pulls both bitlines down after sae (about
-1.2 pJ a read to restore), the amplifiers' decisions (about 2.4 pJ), the
-replica's full swing and a differential of about 430 mV at sae where
-100 mV would do, because the replica trips late.
+amplifier's kickback, which pulls both bitlines down after sae (at tt the
+low bitline from 0.75 to 0.43 V and the high one from 1.18 to 0.73 V, so
+about 1.2 pJ a read to restore by the swing and the bitline load), the
+amplifiers' decisions, the replica's full swing and a differential of
+about 430 mV at sae where 100 mV would do, because the replica trips late.
 
 65. First write after sleep
 ===========================

@@ -26,8 +26,8 @@ apart from the project and judges every row of the specification. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed
 is listed in `signoff/pending`, so the macro is not signed off while that
 list holds a row. On the 8-core machine of the last CI run, `make test`
-took 72 minutes, about 69 of them in `signoff run signoff/quell.toml`; a
-machine with fewer cores takes longer, up to the 497 CPU minutes of the
+took 76 minutes, about 73 of them in `signoff run signoff/quell.toml`; a
+machine with fewer cores takes longer, up to the 540 CPU minutes of the
 whole run on one core. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst), and chip simulations use the
 real-number model `model/qs_macro_model.sv` (section 3).
@@ -67,8 +67,9 @@ access.
 
 The table gives each row of the specification with its limit and its worst
 figure over the corners that the row names. The figures come from the CI
-run of commit aa1e72c (`.ci/run` on a fresh clone with an empty HOME,
-`signoff run signoff/quell.toml`). In every bench that holds a bitline the
+run of commit 6e8e364 (`.ci/run` on a fresh clone with an empty HOME,
+`signoff run signoff/quell.toml`), except sa_read and the model row at sf,
+which come from `signoff sim` runs of the two bench repairs after it. In every bench that holds a bitline the
 column periphery `qs_colio` is its extraction from the redrawn core and the
 rest of the macro is schematic (signoff labels such figures "schematic");
 the noise-margin, retention, offset, sleep-timer and range-latch benches are
@@ -79,19 +80,19 @@ core is extracted.
 |---|---|---|---|---|---|
 | function_typical | 0 errors | 0 of 256 bits, code 1 | tt | core extracted | met |
 | function | 0 errors | 0 at every corner, code 1 | all five corners | core extracted | met |
-| access | 4.0 ns at 1.08 V | 3.05 ns | ss, 85 C | core extracted | met |
-| access_retention | 10 ns at 0.95 V | 4.40 ns | ss, -40 C | core extracted | met |
+| access | 4.0 ns at 1.08 V | 3.13 ns | ss, 85 C | core extracted | met |
+| access_retention | 10 ns at 0.95 V | 4.57 ns | ss, -40 C | core extracted | met |
 | read_snm | 50 mV, mean - 3 sigma of 40 | 74.8 mV | fs, 0.95 V | schematic | met |
-| write | 1.5 ns, worst of 40 | 0.522 ns, code 1 in all 400 samples | ss, 0.95 V | core extracted | met |
-| bitline | -300 to -150 mV | -162.7 to -239.0 mV | ff 0.95 V | core extracted | met |
+| write | 1.5 ns, worst of 40 | 0.547 ns, code 1 in all 400 samples | ss, 0.95 V | core extracted | met |
+| bitline | -300 to -150 mV | -166.8 to -248.3 mV | ff 0.95 V | core extracted | met |
 | half_select | 0 flips | 0 | all | core extracted | met |
 | read_disturb | 0 flips | 0 | all | core extracted | met |
 | leakage | 1.5 nA per bit | 2.35 nA, in sleep | ff, 85 C | core extracted | missed, pending |
-| energy | 3 pJ | 5.55 pJ at code 3 | tt | core extracted | missed, pending |
-| model | 10 % | 2.21 % | sf | model against core extracted | met |
+| energy | 3 pJ | 5.39 pJ at code 3 | tt | core extracted | missed, pending |
+| model | 10 % | 1.07 % | tt | model against core extracted | met |
 | logic_bench, logic_reset | 0 | 0, 0 | Icarus | RTL | met |
 | flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 3.09 ns, 0.052 ns | kit slow and fast | routed | met |
-| access_stretch (stretch) | 2.5 ns | 3.05 ns | ss, 85 C | core extracted | missed |
+| access_stretch (stretch) | 2.5 ns | 3.13 ns | ss, 85 C | core extracted | missed |
 | leakage_stretch (stretch) | 0.5 nA | 2.35 nA | ff, 85 C | core extracted | missed |
 
 The project's own rows hold the design review's cases, the sleep scheme and
@@ -101,28 +102,35 @@ the read timing, from the same run.
 |---|---|---|---|---|---|
 | trim_supply | 0 faulty searches | 0, the search 11 or 12 cycles to code 1 | all five corners | core extracted | met |
 | reset_write | 0 errors | 0 | tt, ff | core extracted | met |
-| write_directed | 1.5 ns | 0.50 ns | ss, 0.95 V | core extracted | met |
+| write_directed | 1.5 ns | 0.51 ns | ss, 0.95 V | core extracted | met |
 | retention | 50 mV, mean - 3 sigma of 40 | 111.4 mV | sf, 0.95 V | schematic | met |
-| standby_stop and its three access rows | 0 errors, access rows | 0 errors; access 1.57 ns at ff, 1.32 V and 4.50 ns at ss, 0.95 V | ff and ss, 85 C | core extracted | met |
-| leakage_clock_high | 1.5 nA per bit | 2.35 nA | ff, 85 C | core extracted | missed, pending |
-| leakage_reset | 1.5 nA per bit | 2.17 nA (trim logic 29 nA) | ff, 85 C | core extracted | missed, pending |
-| sleep_timer, sleep_timer_longest | at least 100 ns, at most 2 us | 292.8 ns to 1150.8 ns | ff -40 C 1.32 V, ss 85 C 0.95 V | schematic | met |
+| standby_stop, standby_stop_cold and the access rows | 0 errors, access rows | 0 errors; access 1.50 ns at ff, 1.32 V and 4.47 ns at ss, 0.95 V | ff and ss, 85 C; ss, -40 C, 1.08 V | core extracted | met |
+| after_sleep_read, after_sleep_read_errors | 4.0 ns, 0 errors | 3.17 ns, 0 | ss, 1.08 V, 85 C | core extracted | met |
+| after_sleep_write, after_sleep_write_errors | 1.5 ns, 0 errors | 0.790 ns, 0 | ss, 0.95 V, -40 C | core extracted | met |
+| leakage_clock_high | 1.5 nA per bit | 2.34 nA | ff, 85 C | core extracted | missed, pending |
+| leakage_reset | 1.5 nA per bit | 2.20 nA (trim logic 29 nA) | ff, 85 C | core extracted | missed, pending |
+| sleep_timer, sleep_timer_longest | at least 100 ns, at most 2 us | 300.7 ns to 1173.9 ns | ff -40 C 1.32 V, ss 85 C 0.95 V | schematic | met |
 | range_latch | 0 errors | 0 | all five corners | schematic | met |
 | sa_offset | +-30 mV, mean +- 3 sigma of 40 at tt | -15.5 to 17.1 mV | tt | schematic | met |
 | sa_read | 0 wrong reads, 10 samples at tt | 0 | all | core extracted | met |
-| sae_differential, sae_differential_retention | at least 70 mV | 359.4 mV at 1.08 V, 331.1 mV at 0.95 V | sf 85 C, ss 85 C | core extracted | met |
+| sae_differential, sae_differential_retention | at least 70 mV | 330.4 mV at 1.08 V, 303.9 mV at 0.95 V | sf 85 C, ss 85 C | core extracted | met |
 | colio_kick (signoff/colio.toml) | -300 to -150 mV | -163.4 to -231.6 mV | sf, fs | extracted | met |
-| model_access | 4.0 ns | 2.86 ns, normal range at 1.08 V | ss, -40 C | model | met |
-| model_access_retention | 10 ns | 4.35 ns at 0.95 V | ss, -40 C | model | met |
+| model_access | 4.0 ns | 2.96 ns, normal range at 1.08 V | ss, -40 C | model | met |
+| model_access_retention | 10 ns | 4.53 ns at 0.95 V | ss, -40 C | model | met |
 
 The drawn core passes the kit's DRC deck and LVS (`signoff run
 signoff/colio.toml`, SIGNOFF PASS), and is described in `doc/colio.rst`.
-In the same run one of the three planted faults of `signoff/quell.toml`,
-the quarter-width `qs_drv`, was no longer caught, because the faster read
-path keeps the model's access inside 4 ns with it (3.28 ns); it is listed in
-`signoff/pending`, and a fault that wires the replica's sense stage to the
-wrong bitline was added. Rows
-not met, and the parts not built yet, are listed in `signoff/pending`.
+In the same run the planted fault drv_long_pullup (the output PMOS of
+`qs_drv` drawn ten times long) took the model's access at ss to 6.86 ns and
+was caught. Two planted faults stay listed misses in `signoff/pending`: the
+quarter-width `qs_drv` (3.39 ns, inside 4 ns) and the replica sense stage on
+the wrong bitline, which stops every read, so the model bench gives no
+value. That run's SIGNOFF FAIL came from two bench faults repaired after it:
+the sa_read bench tied the rail-good input high from time zero, so the new
+write-start latch could power up set (3 of 10 samples wrote a cell), and the
+model bench's new sleep-detector run stopped with timestep too small at sf,
+1.08 V. Rows not met, and the parts not built yet, are listed in
+`signoff/pending`.
 
 ## 3 The model
 
