@@ -121,6 +121,27 @@ proc echo {names} {
     return [lmap name $names {format {echo "qs: %s = $&%s"} $name $name}]
 }
 
+# A bench deck of the project under the sign-off's header and netlist: its
+# title line replaced, the lines of extra added after the includes, every
+# line that matches a glob of skip dropped, and map applied to the rest
+# along with the project and kit roots.
+proc bench_deck {file title extra map {skip {}}} {
+    global env root
+    set text [read_text [file join $root bench $file]]
+    set lines [concat [list $title ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] $extra]
+    set map [concat $map [list {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)]]
+    foreach line [lrange [split $text \n] 1 end] {
+        set dropped 0
+        foreach pattern $skip {
+            if {[string match $pattern $line]} { set dropped 1 }
+        }
+        if {!$dropped} {
+            lappend lines [string map $map $line]
+        }
+    }
+    return $lines
+}
+
 #------------------------------------------------------------------------------
 # Loads of one column
 #------------------------------------------------------------------------------
@@ -413,17 +434,12 @@ proc write_path {range} {
 #------------------------------------------------------------------------------
 
 proc detector {range} {
-    global env root supply
-    set text [read_text [file join $root bench sleep_timer.sp]]
+    global supply
     # At sf, -40 C, 1.08 V the detector alone stops at reltol 1e-3 with
     # timestep too small in the kit clock buffer as sleep sets; at 1e-4, as
     # make crossings runs, it goes through in a few seconds.
-    set lines [list "Model sleep delay, range $range" \
-        ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ".param vr=$supply($range)" \
-        ".option reltol=1e-4"]
-    foreach line [lrange [split $text \n] 1 end] {
-        lappend lines [string map [list {{vdd}} {{vr}} {$PDK_ROOT} $env(PDK_ROOT)] $line]
-    }
+    set lines [bench_deck sleep_timer.sp "Model sleep delay, range $range" \
+        [list ".param vr=$supply($range)" ".option reltol=1e-4"] [list {{vdd}} {{vr}}]]
     set log [simulate sleep$range $lines]
     set names {t_sleep_low_ns t_sleep_high_ns false_sleeps}
     set result [modelfig::printed $log $names]
@@ -439,17 +455,9 @@ proc detector {range} {
 #------------------------------------------------------------------------------
 
 proc transistors {} {
-    global env root
-    set text [read_text [file join $root bench access.sp]]
-    set lines [list "Model reference: access pattern on the macro" \
-        ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
-    foreach line [lrange [split $text \n] 1 end] {
-        # the extracted core comes with the netlist
-        if {[string match {.include $ROOT/spice/qs_colio.spice} $line]} {
-            continue
-        }
-        lappend lines [string map [list {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)] $line]
-    }
+    # the extracted core comes with the netlist
+    set lines [bench_deck access.sp "Model reference: access pattern on the macro" {} {} \
+        [list {.include $ROOT/spice/qs_colio.spice}]]
     set log [simulate macro $lines]
     set errors [modelfig::printed $log errors]
     if {[dict get $errors errors] != 0} {
