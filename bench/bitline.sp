@@ -31,19 +31,25 @@ Xbc    code   code_s vdd 0 sg13g2_buf_1
 *------------------------------------------------------------------------------
 * Write control and row 0 driver
 *------------------------------------------------------------------------------
-Xtim   start 0 wen kick wlw release vdd 0 qs_wtimer
+* wen and kick reach the columns as in the macro's control, through its two
+* drivers. The 13 columns left out of the bench load them with their inputs
+* (6.0 fF of kick and 1.6 fF of wen each on the extracted core, tt, 1.2 V),
+* each line's wire with 8 fF and its sleep clamp, which is off while awake.
+Xtim   start 0 wen_i kick_i wlw release vdd 0 qs_wtimer
+Xwend  wen_i  wen  vdd 0 qs_drv
+Xkicd  kick_i kick vdd 0 qs_drv
+Xcwen  wen  0 0 qs_clamp
+Xckik  kick 0 0 qs_clamp
+Xkl    kick 0 cparasitic c=86f
+Xwl    wen  0 cparasitic c=29f
 Xdec   wl_n  wlw vdd vdd 0 sg13g2_nand2_1
 
-* Precharge waits for wen, the last write signal to fall, as in the macro's
-* control: wordline closed, plates back at vdd, pull-downs off.
-Xpch   pch_n start wen vdd 0 sg13g2_or2_1
+* Precharge waits for the timer's wen, the last write signal to fall, as in
+* the macro's control: wordline closed, plates back at vdd, pull-downs off.
+Xpch   pch_n start wen_i vdd 0 sg13g2_or2_1
 Xwld   wl_n  vdd wl0 vdd 0 qs_wldrv
 
-* The 13 columns left out of the bench still load the shared nets: their
-* kick and wen inputs (14.1 and 1.7 fF each on the extracted core), and their
-* 26 pass gates with the row wire, which make up the row's 20 fF.
-Xkl    kick   0  cparasitic c=183f
-Xwl    wen    0  cparasitic c=22f
+* the other 26 pass gates of the row and its wire make up its 20 fF
 Xrow   wl0    0  cparasitic c=18.5f
 
 * Unselected wordlines sit on vss. A real driver lets the bitlines couple

@@ -150,17 +150,23 @@ proc netlist {} {
     lappend rows "Xbsur  sel_u  su_s  vdd 0 sg13g2_buf_1"
     lappend rows ""
 
-    # write control and the two row drivers; the cparasitic loads stand for
-    # the other 15 columns and rows on kick, wen, wlw and both wordlines, the
-    # columns' kick and wen inputs at 14.1 and 1.7 fF each (extracted core)
-    lappend rows "Xtim   start tmode wen kick wlw release vdd 0 qs_wtimer"
-    lappend rows "Xpch   pch_n start wen vdd 0 sg13g2_or2_1"
+    # Write control and the two row drivers. wen and kick reach the column
+    # through the control's two drivers, as in the macro. The cparasitic
+    # loads stand for the other 15 columns and rows on kick, wen, wlw and
+    # both wordlines: the columns' kick and wen inputs at 6.0 and 1.6 fF each
+    # (extracted core, tt, 1.2 V) and 8 fF of wire on each line.
+    lappend rows "Xtim   start tmode wen_i kick_i wlw release vdd 0 qs_wtimer"
+    lappend rows "Xwend  wen_i  wen  vdd 0 qs_drv"
+    lappend rows "Xkicd  kick_i kick vdd 0 qs_drv"
+    lappend rows "Xcwen  wen  0 0 qs_clamp"
+    lappend rows "Xckik  kick 0 0 qs_clamp"
+    lappend rows "Xpch   pch_n start wen_i vdd 0 sg13g2_or2_1"
     lappend rows "Xdect  wlt_n wlw sel_t vdd 0 sg13g2_nand2_1"
     lappend rows "Xdecu  wlu_n wlw sel_u vdd 0 sg13g2_nand2_1"
     lappend rows "Xwldt  wlt_n vdd wl$trim_row vdd 0 qs_wldrv"
     lappend rows "Xwldu  wlu_n vdd wl$user_row vdd 0 qs_wldrv"
-    lappend rows "Xkl    kick  0 cparasitic c=212f"
-    lappend rows "Xwn    wen   0 cparasitic c=25f"
+    lappend rows "Xkl    kick  0 cparasitic c=98f"
+    lappend rows "Xwn    wen   0 cparasitic c=32f"
     lappend rows "Xwlw   wlw   0 cparasitic c=15f"
     lappend rows "Xrt    wl$trim_row 0 cparasitic c=19f"
     lappend rows "Xru    wl$user_row 0 cparasitic c=19f"

@@ -236,26 +236,34 @@ set cells(qs_wtimer) {
     "Self-timed write sequence: wen, kick, wordline"
     {start tmode wen kick wlw release vdd vss}
     {
-        {n NA1  a1   start na1m 0.15u 0.13u "kick about 0.3 to 0.5 ns after the low bitline reaches ground, a stack in place of one long device"}
+        {n NA1  a1   start na1m 0.15u 0.13u "kick delay, starved fall by a stack of minimum nmos, so it tracks the pull-down of the bitline"}
         {n NA1B na1m start vss  0.15u 0.13u "second device of the stack"}
         {p PA1  a1   start vdd  0.30u 0.50u "kick delay"}
-        {c CA1  a1   vss   1.14u 1.14u "kick delay load, one minimum unit"}
+        {c CA1  a1   vss   2.40u 2.40u "about 9.1 fF: kick waits until the low bitline has settled at ground through the control's drivers"}
         {n NA2  a2   a1    vss  0.15u 0.50u "kick delay"}
         {p PA2  a2   a1    vdd  0.30u 0.50u "kick delay"}
         {c CA2  a2   vss   1.14u 1.14u "kick delay load"}
         {n NA3  a3   a2    na3m 0.15u 0.13u "kick delay, starved fall by a stack of minimum nmos"}
         {n NA3B na3m a2    vss  0.15u 0.13u "second device of the stack"}
         {p PA3  a3   a2    vdd  0.30u 0.13u "fast rise, so kick falls early after start"}
-        {c CA3  a3   vss   1.14u 1.14u "kick delay load"}
+        {c CA3  a3   vss   2.40u 2.40u "kick delay load, as CA1"}
         {n NA4  a4   a3    vss  0.30u 0.13u "fast fall, so kick falls early after start"}
         {p PA4  a4   a3    vdd  0.30u 0.50u "kick delay, starved rise"}
         {c CA4  a4   vss   1.14u 1.14u "kick delay load"}
         {n NK1  k1   a4    vss  0.30u 0.13u "kick buffer"}
         {p PK1  k1   a4    vdd  0.60u 0.13u "kick buffer"}
-        {n NK2  kick k1    vss  1.00u 0.13u "kick drives 16 columns, about 40 fF"}
-        {p PK2  kick k1    vdd  2.60u 0.20u "kick drives 16 columns, about 40 fF, 0.2 um channel because it is off in standby"}
-        {n NB1  release k1 vss 0.30u 0.13u "pulse delay, fast reset"}
-        {p PB1  release k1 vdd 0.15u 1.00u "pulse delay, starved rise, and the end of a write held past the falling clock"}
+        {n NK2  kick k1    vss  1.00u 0.13u "kick output to the control's kick driver"}
+        {p PK2  kick k1    vdd  2.60u 0.20u "kick output, 0.2 um channel because it is off in standby"}
+        {n ND1  d1   k1    vss  0.15u 0.13u "wordline delay after kick"}
+        {p PD1  d1   k1    vdd  0.30u 0.13u "wordline delay after kick"}
+        {n ND2  d2   d1    nd2m 0.15u 0.13u "wordline delay, starved fall by a stack of minimum nmos, as the plates fall through nmos"}
+        {n ND2B nd2m d1    vss  0.15u 0.13u "second device of the stack"}
+        {p PD2  d2   d1    vdd  0.30u 0.13u "fast reset"}
+        {c CD2  d2   vss   3.00u 3.00u "about 14 fF: the wordline opens after the plates of the kicked bank have fallen"}
+        {n ND3  d3   d2    vss  0.30u 0.13u "kick as the columns see it, for the wordline gate and the trim tap"}
+        {p PD3  d3   d2    vdd  0.60u 0.13u "kick as the columns see it"}
+        {n NB1  release d2 vss 0.30u 0.13u "pulse delay, fast reset"}
+        {p PB1  release d2 vdd 0.15u 1.00u "pulse delay, starved rise, and the end of a write held past the falling clock"}
         {c CB1  release vss 1.90u 1.90u "about 5.7 fF: normal pulse 2.78 ns at ff 1.32 V"}
         {n NB2  b2   release nb2m 0.15u 0.13u "pulse delay, starved fall by a stack of minimum nmos"}
         {n NB2B nb2m release nb2n 0.15u 0.13u "second device of the stack"}
@@ -273,9 +281,9 @@ set cells(qs_wtimer) {
         {n NB5  b5   b4    vss  0.30u 0.13u "pulse delay, fast reset"}
         {p PB5  b5   b4    vdd  0.15u 1.00u "pulse delay, starved rise"}
         {c CB5  b5   vss   1.90u 1.90u "pulse delay load"}
-        {n NTR  tr_n kick  ntrm 0.15u 0.13u "trim delay, starved nmos stack so the pulse stretches with the slow write at sf"}
-        {n NTRB ntrm kick  vss  0.15u 0.13u "second device of the stack"}
-        {p PTR  tr_n kick  vdd  0.30u 0.13u "fast reset when kick falls"}
+        {n NTR  tr_n d3    ntrm 0.15u 0.13u "trim delay, starved nmos stack so the pulse stretches with the slow write at sf"}
+        {n NTRB ntrm d3    vss  0.15u 0.13u "second device of the stack"}
+        {p PTR  tr_n d3    vdd  0.30u 0.13u "fast reset when kick falls"}
         {c CTR  tr_n vss   2.60u 2.60u "about 10.6 fF: trim pulse 0.28 ns at ff 1.32 V to 0.83 ns at ss 1.08 V"}
         {n NTI  tr   tr_n  vss  0.30u 0.13u "squares the slow trim edge"}
         {p PTI  tr   tr_n  vdd  0.80u 0.20u "squares the slow trim edge, off in standby"}
@@ -286,10 +294,10 @@ set cells(qs_wtimer) {
         {p PDT  done_n tmode dpm 0.60u 0.13u "trim pair"}
         {p PDS  done_n tr  dpm  0.60u 0.13u "trim pair"}
         {n NW1  wlw_n start w1m 0.60u 0.13u "wordline enable gate, three-high stack"}
-        {n NW2  w1m  kick  w2m  0.60u 0.13u "wordline enable gate"}
+        {n NW2  w1m  d3    w2m  0.60u 0.13u "wordline enable gate"}
         {n NW3  w2m  done_n vss 0.60u 0.13u "wordline enable gate"}
         {p PW1  wlw_n start vdd 0.30u 0.13u "wordline enable gate"}
-        {p PW2  wlw_n kick  vdd 0.30u 0.13u "wordline enable gate"}
+        {p PW2  wlw_n d3    vdd 0.30u 0.13u "wordline enable gate"}
         {p PW3  wlw_n done_n vdd 0.30u 0.20u "wordline enable gate, off in standby"}
         {n NWO  wlw  wlw_n vss  0.60u 0.13u "drives the final decode gates of 17 rows"}
         {p PWO  wlw  wlw_n vdd  1.60u 0.20u "drives the final decode gates of 17 rows, off in standby"}

@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=p9 lab=a1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=p10 lab=na1m}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p11 lab=start}
 C {devices/lab_pin.sym} 20 0 0 1 {name=p12 lab=vss}
-T {kick about 0.3 to 0.5 ns after the low bitline reaches ground, a stack in place of one long device} 110 -40 0 0 0.2 0.2 {}
+T {kick delay, starved fall by a stack of minimum nmos, so it tracks the pull-down of the bitline} 110 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=NA1B
 w=0.15u
 l=0.13u
@@ -55,14 +55,14 @@ C {devices/lab_pin.sym} 1140 0 0 1 {name=p20 lab=vdd}
 T {kick delay} 1230 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CA1
 model=cap_cmim
-w=1.14u
-l=1.14u
+w=2.40u
+l=2.40u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 170 0 1 {name=p21 lab=a1}
 C {devices/lab_pin.sym} 0 230 0 1 {name=p22 lab=vss}
-T {kick delay load, one minimum unit} 110 160 0 0 0.2 0.2 {}
+T {about 9.1 fF: kick waits until the low bitline has settled at ground through the control's drivers} 110 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 200 0 0 {name=NA2
 w=0.15u
 l=0.50u
@@ -140,14 +140,14 @@ C {devices/lab_pin.sym} 20 600 0 1 {name=p44 lab=vdd}
 T {fast rise, so kick falls early after start} 110 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 560 600 0 0 {name=CA3
 model=cap_cmim
-w=1.14u
-l=1.14u
+w=2.40u
+l=2.40u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 560 570 0 1 {name=p45 lab=a3}
 C {devices/lab_pin.sym} 560 630 0 1 {name=p46 lab=vss}
-T {kick delay load} 670 560 0 0 0.2 0.2 {}
+T {kick delay load, as CA1} 670 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 600 0 0 {name=NA4
 w=0.30u
 l=0.13u
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 580 970 0 1 {name=p65 lab=kick}
 C {devices/lab_pin.sym} 580 1030 0 1 {name=p66 lab=vss}
 C {devices/lab_pin.sym} 540 1000 0 0 {name=p67 lab=k1}
 C {devices/lab_pin.sym} 580 1000 0 1 {name=p68 lab=vss}
-T {kick drives 16 columns, about 40 fF} 670 960 0 0 0.2 0.2 {}
+T {kick output to the control's kick driver} 670 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1000 0 0 {name=PK2
 w=2.60u
 l=0.20u
@@ -235,44 +235,34 @@ C {devices/lab_pin.sym} 1140 970 0 1 {name=p69 lab=vdd}
 C {devices/lab_pin.sym} 1140 1030 0 1 {name=p70 lab=kick}
 C {devices/lab_pin.sym} 1100 1000 0 0 {name=p71 lab=k1}
 C {devices/lab_pin.sym} 1140 1000 0 1 {name=p72 lab=vdd}
-T {kick drives 16 columns, about 40 fF, 0.2 um channel because it is off in standby} 1230 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=NB1
-w=0.30u
+T {kick output, 0.2 um channel because it is off in standby} 1230 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=ND1
+w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1170 0 1 {name=p73 lab=release}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=p73 lab=d1}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=p74 lab=vss}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=p75 lab=k1}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=p76 lab=vss}
-T {pulse delay, fast reset} 110 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1200 0 0 {name=PB1
-w=0.15u
-l=1.00u
+T {wordline delay after kick} 110 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 1200 0 0 {name=PD1
+w=0.30u
+l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 580 1170 0 1 {name=p77 lab=vdd}
-C {devices/lab_pin.sym} 580 1230 0 1 {name=p78 lab=release}
+C {devices/lab_pin.sym} 580 1230 0 1 {name=p78 lab=d1}
 C {devices/lab_pin.sym} 540 1200 0 0 {name=p79 lab=k1}
 C {devices/lab_pin.sym} 580 1200 0 1 {name=p80 lab=vdd}
-T {pulse delay, starved rise, and the end of a write held past the falling clock} 670 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1120 1200 0 0 {name=CB1
-model=cap_cmim
-w=1.90u
-l=1.90u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1120 1170 0 1 {name=p81 lab=release}
-C {devices/lab_pin.sym} 1120 1230 0 1 {name=p82 lab=vss}
-T {about 5.7 fF: normal pulse 2.78 ns at ff 1.32 V} 1230 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=NB2
+T {wordline delay after kick} 670 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1200 0 0 {name=ND2
 w=0.15u
 l=0.13u
 ng=1
@@ -280,12 +270,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1370 0 1 {name=p83 lab=b2}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=p84 lab=nb2m}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=p85 lab=release}
-C {devices/lab_pin.sym} 20 1400 0 1 {name=p86 lab=vss}
-T {pulse delay, starved fall by a stack of minimum nmos} 110 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1400 0 0 {name=NB2B
+C {devices/lab_pin.sym} 1140 1170 0 1 {name=p81 lab=d2}
+C {devices/lab_pin.sym} 1140 1230 0 1 {name=p82 lab=nd2m}
+C {devices/lab_pin.sym} 1100 1200 0 0 {name=p83 lab=d1}
+C {devices/lab_pin.sym} 1140 1200 0 1 {name=p84 lab=vss}
+T {wordline delay, starved fall by a stack of minimum nmos, as the plates fall through nmos} 1230 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=ND2B
 w=0.15u
 l=0.13u
 ng=1
@@ -293,25 +283,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 1370 0 1 {name=p87 lab=nb2m}
-C {devices/lab_pin.sym} 580 1430 0 1 {name=p88 lab=nb2n}
-C {devices/lab_pin.sym} 540 1400 0 0 {name=p89 lab=release}
-C {devices/lab_pin.sym} 580 1400 0 1 {name=p90 lab=vss}
-T {second device of the stack} 670 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1400 0 0 {name=NB2C
-w=0.15u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 1370 0 1 {name=p91 lab=nb2n}
-C {devices/lab_pin.sym} 1140 1430 0 1 {name=p92 lab=vss}
-C {devices/lab_pin.sym} 1100 1400 0 0 {name=p93 lab=release}
-C {devices/lab_pin.sym} 1140 1400 0 1 {name=p94 lab=vss}
-T {third device of the stack} 1230 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=PB2
+C {devices/lab_pin.sym} 20 1370 0 1 {name=p85 lab=nd2m}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=p86 lab=vss}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=p87 lab=d1}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=p88 lab=vss}
+T {second device of the stack} 110 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 1400 0 0 {name=PD2
 w=0.30u
 l=0.13u
 ng=1
@@ -319,22 +296,22 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1570 0 1 {name=p95 lab=vdd}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=p96 lab=b2}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=p97 lab=release}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=p98 lab=vdd}
-T {pulse delay, fast reset} 110 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 560 1600 0 0 {name=CB2
+C {devices/lab_pin.sym} 580 1370 0 1 {name=p89 lab=vdd}
+C {devices/lab_pin.sym} 580 1430 0 1 {name=p90 lab=d2}
+C {devices/lab_pin.sym} 540 1400 0 0 {name=p91 lab=d1}
+C {devices/lab_pin.sym} 580 1400 0 1 {name=p92 lab=vdd}
+T {fast reset} 670 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 1400 0 0 {name=CD2
 model=cap_cmim
-w=1.90u
-l=1.90u
+w=3.00u
+l=3.00u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 1570 0 1 {name=p99 lab=b2}
-C {devices/lab_pin.sym} 560 1630 0 1 {name=p100 lab=vss}
-T {pulse delay load} 670 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1600 0 0 {name=NB3
+C {devices/lab_pin.sym} 1120 1370 0 1 {name=p93 lab=d2}
+C {devices/lab_pin.sym} 1120 1430 0 1 {name=p94 lab=vss}
+T {about 14 fF: the wordline opens after the plates of the kicked bank have fallen} 1230 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=ND3
 w=0.30u
 l=0.13u
 ng=1
@@ -342,12 +319,38 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 1570 0 1 {name=p101 lab=b3}
-C {devices/lab_pin.sym} 1140 1630 0 1 {name=p102 lab=vss}
-C {devices/lab_pin.sym} 1100 1600 0 0 {name=p103 lab=b2}
-C {devices/lab_pin.sym} 1140 1600 0 1 {name=p104 lab=vss}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=p95 lab=d3}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=p96 lab=vss}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=p97 lab=d2}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=p98 lab=vss}
+T {kick as the columns see it, for the wordline gate and the trim tap} 110 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 1600 0 0 {name=PD3
+w=0.60u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 1570 0 1 {name=p99 lab=vdd}
+C {devices/lab_pin.sym} 580 1630 0 1 {name=p100 lab=d3}
+C {devices/lab_pin.sym} 540 1600 0 0 {name=p101 lab=d2}
+C {devices/lab_pin.sym} 580 1600 0 1 {name=p102 lab=vdd}
+T {kick as the columns see it} 670 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1600 0 0 {name=NB1
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 1570 0 1 {name=p103 lab=release}
+C {devices/lab_pin.sym} 1140 1630 0 1 {name=p104 lab=vss}
+C {devices/lab_pin.sym} 1100 1600 0 0 {name=p105 lab=d2}
+C {devices/lab_pin.sym} 1140 1600 0 1 {name=p106 lab=vss}
 T {pulse delay, fast reset} 1230 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=PB3
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=PB1
 w=0.15u
 l=1.00u
 ng=1
@@ -355,22 +358,22 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1770 0 1 {name=p105 lab=vdd}
-C {devices/lab_pin.sym} 20 1830 0 1 {name=p106 lab=b3}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=p107 lab=b2}
-C {devices/lab_pin.sym} 20 1800 0 1 {name=p108 lab=vdd}
-T {pulse delay, starved rise} 110 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 560 1800 0 0 {name=CB3
+C {devices/lab_pin.sym} 20 1770 0 1 {name=p107 lab=vdd}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=p108 lab=release}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=p109 lab=d2}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=p110 lab=vdd}
+T {pulse delay, starved rise, and the end of a write held past the falling clock} 110 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 560 1800 0 0 {name=CB1
 model=cap_cmim
 w=1.90u
 l=1.90u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 1770 0 1 {name=p109 lab=b3}
-C {devices/lab_pin.sym} 560 1830 0 1 {name=p110 lab=vss}
-T {pulse delay load} 670 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1800 0 0 {name=NB4
+C {devices/lab_pin.sym} 560 1770 0 1 {name=p111 lab=release}
+C {devices/lab_pin.sym} 560 1830 0 1 {name=p112 lab=vss}
+T {about 5.7 fF: normal pulse 2.78 ns at ff 1.32 V} 670 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1800 0 0 {name=NB2
 w=0.15u
 l=0.13u
 ng=1
@@ -378,12 +381,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 1770 0 1 {name=p111 lab=b4}
-C {devices/lab_pin.sym} 1140 1830 0 1 {name=p112 lab=nb4m}
-C {devices/lab_pin.sym} 1100 1800 0 0 {name=p113 lab=b3}
-C {devices/lab_pin.sym} 1140 1800 0 1 {name=p114 lab=vss}
-T {as NB2} 1230 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=NB4B
+C {devices/lab_pin.sym} 1140 1770 0 1 {name=p113 lab=b2}
+C {devices/lab_pin.sym} 1140 1830 0 1 {name=p114 lab=nb2m}
+C {devices/lab_pin.sym} 1100 1800 0 0 {name=p115 lab=release}
+C {devices/lab_pin.sym} 1140 1800 0 1 {name=p116 lab=vss}
+T {pulse delay, starved fall by a stack of minimum nmos} 1230 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=NB2B
 w=0.15u
 l=0.13u
 ng=1
@@ -391,12 +394,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1970 0 1 {name=p115 lab=nb4m}
-C {devices/lab_pin.sym} 20 2030 0 1 {name=p116 lab=nb4n}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=p117 lab=b3}
-C {devices/lab_pin.sym} 20 2000 0 1 {name=p118 lab=vss}
-T {as NB2B} 110 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 2000 0 0 {name=NB4C
+C {devices/lab_pin.sym} 20 1970 0 1 {name=p117 lab=nb2m}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=p118 lab=nb2n}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=p119 lab=release}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=p120 lab=vss}
+T {second device of the stack} 110 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2000 0 0 {name=NB2C
 w=0.15u
 l=0.13u
 ng=1
@@ -404,12 +407,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 1970 0 1 {name=p119 lab=nb4n}
-C {devices/lab_pin.sym} 580 2030 0 1 {name=p120 lab=vss}
-C {devices/lab_pin.sym} 540 2000 0 0 {name=p121 lab=b3}
-C {devices/lab_pin.sym} 580 2000 0 1 {name=p122 lab=vss}
-T {as NB2C} 670 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2000 0 0 {name=PB4
+C {devices/lab_pin.sym} 580 1970 0 1 {name=p121 lab=nb2n}
+C {devices/lab_pin.sym} 580 2030 0 1 {name=p122 lab=vss}
+C {devices/lab_pin.sym} 540 2000 0 0 {name=p123 lab=release}
+C {devices/lab_pin.sym} 580 2000 0 1 {name=p124 lab=vss}
+T {third device of the stack} 670 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2000 0 0 {name=PB2
 w=0.30u
 l=0.13u
 ng=1
@@ -417,22 +420,22 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 1970 0 1 {name=p123 lab=vdd}
-C {devices/lab_pin.sym} 1140 2030 0 1 {name=p124 lab=b4}
-C {devices/lab_pin.sym} 1100 2000 0 0 {name=p125 lab=b3}
-C {devices/lab_pin.sym} 1140 2000 0 1 {name=p126 lab=vdd}
+C {devices/lab_pin.sym} 1140 1970 0 1 {name=p125 lab=vdd}
+C {devices/lab_pin.sym} 1140 2030 0 1 {name=p126 lab=b2}
+C {devices/lab_pin.sym} 1100 2000 0 0 {name=p127 lab=release}
+C {devices/lab_pin.sym} 1140 2000 0 1 {name=p128 lab=vdd}
 T {pulse delay, fast reset} 1230 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CB4
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CB2
 model=cap_cmim
 w=1.90u
 l=1.90u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 2170 0 1 {name=p127 lab=b4}
-C {devices/lab_pin.sym} 0 2230 0 1 {name=p128 lab=vss}
+C {devices/lab_pin.sym} 0 2170 0 1 {name=p129 lab=b2}
+C {devices/lab_pin.sym} 0 2230 0 1 {name=p130 lab=vss}
 T {pulse delay load} 110 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 2200 0 0 {name=NB5
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2200 0 0 {name=NB3
 w=0.30u
 l=0.13u
 ng=1
@@ -440,12 +443,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 2170 0 1 {name=p129 lab=b5}
-C {devices/lab_pin.sym} 580 2230 0 1 {name=p130 lab=vss}
-C {devices/lab_pin.sym} 540 2200 0 0 {name=p131 lab=b4}
-C {devices/lab_pin.sym} 580 2200 0 1 {name=p132 lab=vss}
+C {devices/lab_pin.sym} 580 2170 0 1 {name=p131 lab=b3}
+C {devices/lab_pin.sym} 580 2230 0 1 {name=p132 lab=vss}
+C {devices/lab_pin.sym} 540 2200 0 0 {name=p133 lab=b2}
+C {devices/lab_pin.sym} 580 2200 0 1 {name=p134 lab=vss}
 T {pulse delay, fast reset} 670 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2200 0 0 {name=PB5
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2200 0 0 {name=PB3
 w=0.15u
 l=1.00u
 ng=1
@@ -453,22 +456,22 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 2170 0 1 {name=p133 lab=vdd}
-C {devices/lab_pin.sym} 1140 2230 0 1 {name=p134 lab=b5}
-C {devices/lab_pin.sym} 1100 2200 0 0 {name=p135 lab=b4}
-C {devices/lab_pin.sym} 1140 2200 0 1 {name=p136 lab=vdd}
+C {devices/lab_pin.sym} 1140 2170 0 1 {name=p135 lab=vdd}
+C {devices/lab_pin.sym} 1140 2230 0 1 {name=p136 lab=b3}
+C {devices/lab_pin.sym} 1100 2200 0 0 {name=p137 lab=b2}
+C {devices/lab_pin.sym} 1140 2200 0 1 {name=p138 lab=vdd}
 T {pulse delay, starved rise} 1230 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=CB5
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=CB3
 model=cap_cmim
 w=1.90u
 l=1.90u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 2370 0 1 {name=p137 lab=b5}
-C {devices/lab_pin.sym} 0 2430 0 1 {name=p138 lab=vss}
+C {devices/lab_pin.sym} 0 2370 0 1 {name=p139 lab=b3}
+C {devices/lab_pin.sym} 0 2430 0 1 {name=p140 lab=vss}
 T {pulse delay load} 110 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 2400 0 0 {name=NTR
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2400 0 0 {name=NB4
 w=0.15u
 l=0.13u
 ng=1
@@ -476,12 +479,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 2370 0 1 {name=p139 lab=tr_n}
-C {devices/lab_pin.sym} 580 2430 0 1 {name=p140 lab=ntrm}
-C {devices/lab_pin.sym} 540 2400 0 0 {name=p141 lab=kick}
-C {devices/lab_pin.sym} 580 2400 0 1 {name=p142 lab=vss}
-T {trim delay, starved nmos stack so the pulse stretches with the slow write at sf} 670 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2400 0 0 {name=NTRB
+C {devices/lab_pin.sym} 580 2370 0 1 {name=p141 lab=b4}
+C {devices/lab_pin.sym} 580 2430 0 1 {name=p142 lab=nb4m}
+C {devices/lab_pin.sym} 540 2400 0 0 {name=p143 lab=b3}
+C {devices/lab_pin.sym} 580 2400 0 1 {name=p144 lab=vss}
+T {as NB2} 670 2360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2400 0 0 {name=NB4B
 w=0.15u
 l=0.13u
 ng=1
@@ -489,12 +492,25 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 2370 0 1 {name=p143 lab=ntrm}
-C {devices/lab_pin.sym} 1140 2430 0 1 {name=p144 lab=vss}
-C {devices/lab_pin.sym} 1100 2400 0 0 {name=p145 lab=kick}
-C {devices/lab_pin.sym} 1140 2400 0 1 {name=p146 lab=vss}
-T {second device of the stack} 1230 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=PTR
+C {devices/lab_pin.sym} 1140 2370 0 1 {name=p145 lab=nb4m}
+C {devices/lab_pin.sym} 1140 2430 0 1 {name=p146 lab=nb4n}
+C {devices/lab_pin.sym} 1100 2400 0 0 {name=p147 lab=b3}
+C {devices/lab_pin.sym} 1140 2400 0 1 {name=p148 lab=vss}
+T {as NB2B} 1230 2360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=NB4C
+w=0.15u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=p149 lab=nb4n}
+C {devices/lab_pin.sym} 20 2630 0 1 {name=p150 lab=vss}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=p151 lab=b3}
+C {devices/lab_pin.sym} 20 2600 0 1 {name=p152 lab=vss}
+T {as NB2C} 110 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 2600 0 0 {name=PB4
 w=0.30u
 l=0.13u
 ng=1
@@ -502,22 +518,107 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2570 0 1 {name=p147 lab=vdd}
-C {devices/lab_pin.sym} 20 2630 0 1 {name=p148 lab=tr_n}
-C {devices/lab_pin.sym} -20 2600 0 0 {name=p149 lab=kick}
-C {devices/lab_pin.sym} 20 2600 0 1 {name=p150 lab=vdd}
-T {fast reset when kick falls} 110 2560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 560 2600 0 0 {name=CTR
+C {devices/lab_pin.sym} 580 2570 0 1 {name=p153 lab=vdd}
+C {devices/lab_pin.sym} 580 2630 0 1 {name=p154 lab=b4}
+C {devices/lab_pin.sym} 540 2600 0 0 {name=p155 lab=b3}
+C {devices/lab_pin.sym} 580 2600 0 1 {name=p156 lab=vdd}
+T {pulse delay, fast reset} 670 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 2600 0 0 {name=CB4
+model=cap_cmim
+w=1.90u
+l=1.90u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 2570 0 1 {name=p157 lab=b4}
+C {devices/lab_pin.sym} 1120 2630 0 1 {name=p158 lab=vss}
+T {pulse delay load} 1230 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=NB5
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2770 0 1 {name=p159 lab=b5}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=p160 lab=vss}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=p161 lab=b4}
+C {devices/lab_pin.sym} 20 2800 0 1 {name=p162 lab=vss}
+T {pulse delay, fast reset} 110 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 2800 0 0 {name=PB5
+w=0.15u
+l=1.00u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 2770 0 1 {name=p163 lab=vdd}
+C {devices/lab_pin.sym} 580 2830 0 1 {name=p164 lab=b5}
+C {devices/lab_pin.sym} 540 2800 0 0 {name=p165 lab=b4}
+C {devices/lab_pin.sym} 580 2800 0 1 {name=p166 lab=vdd}
+T {pulse delay, starved rise} 670 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 2800 0 0 {name=CB5
+model=cap_cmim
+w=1.90u
+l=1.90u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 2770 0 1 {name=p167 lab=b5}
+C {devices/lab_pin.sym} 1120 2830 0 1 {name=p168 lab=vss}
+T {pulse delay load} 1230 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=NTR
+w=0.15u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=p169 lab=tr_n}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=p170 lab=ntrm}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=p171 lab=d3}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=p172 lab=vss}
+T {trim delay, starved nmos stack so the pulse stretches with the slow write at sf} 110 2960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 3000 0 0 {name=NTRB
+w=0.15u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 2970 0 1 {name=p173 lab=ntrm}
+C {devices/lab_pin.sym} 580 3030 0 1 {name=p174 lab=vss}
+C {devices/lab_pin.sym} 540 3000 0 0 {name=p175 lab=d3}
+C {devices/lab_pin.sym} 580 3000 0 1 {name=p176 lab=vss}
+T {second device of the stack} 670 2960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3000 0 0 {name=PTR
+w=0.30u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 2970 0 1 {name=p177 lab=vdd}
+C {devices/lab_pin.sym} 1140 3030 0 1 {name=p178 lab=tr_n}
+C {devices/lab_pin.sym} 1100 3000 0 0 {name=p179 lab=d3}
+C {devices/lab_pin.sym} 1140 3000 0 1 {name=p180 lab=vdd}
+T {fast reset when kick falls} 1230 2960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3200 0 0 {name=CTR
 model=cap_cmim
 w=2.60u
 l=2.60u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 2570 0 1 {name=p151 lab=tr_n}
-C {devices/lab_pin.sym} 560 2630 0 1 {name=p152 lab=vss}
-T {about 10.6 fF: trim pulse 0.28 ns at ff 1.32 V to 0.83 ns at ss 1.08 V} 670 2560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2600 0 0 {name=NTI
+C {devices/lab_pin.sym} 0 3170 0 1 {name=p181 lab=tr_n}
+C {devices/lab_pin.sym} 0 3230 0 1 {name=p182 lab=vss}
+T {about 10.6 fF: trim pulse 0.28 ns at ff 1.32 V to 0.83 ns at ss 1.08 V} 110 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 3200 0 0 {name=NTI
 w=0.30u
 l=0.13u
 ng=1
@@ -525,12 +626,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 2570 0 1 {name=p153 lab=tr}
-C {devices/lab_pin.sym} 1140 2630 0 1 {name=p154 lab=vss}
-C {devices/lab_pin.sym} 1100 2600 0 0 {name=p155 lab=tr_n}
-C {devices/lab_pin.sym} 1140 2600 0 1 {name=p156 lab=vss}
-T {squares the slow trim edge} 1230 2560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=PTI
+C {devices/lab_pin.sym} 580 3170 0 1 {name=p183 lab=tr}
+C {devices/lab_pin.sym} 580 3230 0 1 {name=p184 lab=vss}
+C {devices/lab_pin.sym} 540 3200 0 0 {name=p185 lab=tr_n}
+C {devices/lab_pin.sym} 580 3200 0 1 {name=p186 lab=vss}
+T {squares the slow trim edge} 670 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3200 0 0 {name=PTI
 w=0.80u
 l=0.20u
 ng=1
@@ -538,12 +639,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2770 0 1 {name=p157 lab=vdd}
-C {devices/lab_pin.sym} 20 2830 0 1 {name=p158 lab=tr}
-C {devices/lab_pin.sym} -20 2800 0 0 {name=p159 lab=tr_n}
-C {devices/lab_pin.sym} 20 2800 0 1 {name=p160 lab=vdd}
-T {squares the slow trim edge, off in standby} 110 2760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 2800 0 0 {name=NDT
+C {devices/lab_pin.sym} 1140 3170 0 1 {name=p187 lab=vdd}
+C {devices/lab_pin.sym} 1140 3230 0 1 {name=p188 lab=tr}
+C {devices/lab_pin.sym} 1100 3200 0 0 {name=p189 lab=tr_n}
+C {devices/lab_pin.sym} 1140 3200 0 1 {name=p190 lab=vdd}
+T {squares the slow trim edge, off in standby} 1230 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=NDT
 w=0.30u
 l=0.13u
 ng=1
@@ -551,12 +652,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 2770 0 1 {name=p161 lab=dn1}
-C {devices/lab_pin.sym} 580 2830 0 1 {name=p162 lab=vss}
-C {devices/lab_pin.sym} 540 2800 0 0 {name=p163 lab=tmode}
-C {devices/lab_pin.sym} 580 2800 0 1 {name=p164 lab=vss}
-T {trim tap enable} 670 2760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2800 0 0 {name=NDS
+C {devices/lab_pin.sym} 20 3370 0 1 {name=p191 lab=dn1}
+C {devices/lab_pin.sym} 20 3430 0 1 {name=p192 lab=vss}
+C {devices/lab_pin.sym} -20 3400 0 0 {name=p193 lab=tmode}
+C {devices/lab_pin.sym} 20 3400 0 1 {name=p194 lab=vss}
+T {trim tap enable} 110 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 3400 0 0 {name=NDS
 w=0.30u
 l=0.13u
 ng=1
@@ -564,12 +665,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 2770 0 1 {name=p165 lab=done_n}
-C {devices/lab_pin.sym} 1140 2830 0 1 {name=p166 lab=dn1}
-C {devices/lab_pin.sym} 1100 2800 0 0 {name=p167 lab=tr}
-C {devices/lab_pin.sym} 1140 2800 0 1 {name=p168 lab=vss}
-T {trim tap ends the short pulse} 1230 2760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=NDL
+C {devices/lab_pin.sym} 580 3370 0 1 {name=p195 lab=done_n}
+C {devices/lab_pin.sym} 580 3430 0 1 {name=p196 lab=dn1}
+C {devices/lab_pin.sym} 540 3400 0 0 {name=p197 lab=tr}
+C {devices/lab_pin.sym} 580 3400 0 1 {name=p198 lab=vss}
+T {trim tap ends the short pulse} 670 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 3400 0 0 {name=NDL
 w=0.30u
 l=0.13u
 ng=1
@@ -577,12 +678,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2970 0 1 {name=p169 lab=done_n}
-C {devices/lab_pin.sym} 20 3030 0 1 {name=p170 lab=vss}
-C {devices/lab_pin.sym} -20 3000 0 0 {name=p171 lab=b5}
-C {devices/lab_pin.sym} 20 3000 0 1 {name=p172 lab=vss}
-T {normal tap ends the pulse after five stages} 110 2960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 3000 0 0 {name=PDL
+C {devices/lab_pin.sym} 1140 3370 0 1 {name=p199 lab=done_n}
+C {devices/lab_pin.sym} 1140 3430 0 1 {name=p200 lab=vss}
+C {devices/lab_pin.sym} 1100 3400 0 0 {name=p201 lab=b5}
+C {devices/lab_pin.sym} 1140 3400 0 1 {name=p202 lab=vss}
+T {normal tap ends the pulse after five stages} 1230 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=PDL
 w=0.60u
 l=0.13u
 ng=1
@@ -590,12 +691,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 2970 0 1 {name=p173 lab=vdd}
-C {devices/lab_pin.sym} 580 3030 0 1 {name=p174 lab=dpm}
-C {devices/lab_pin.sym} 540 3000 0 0 {name=p175 lab=b5}
-C {devices/lab_pin.sym} 580 3000 0 1 {name=p176 lab=vdd}
-T {series with the trim pair} 670 2960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3000 0 0 {name=PDT
+C {devices/lab_pin.sym} 20 3570 0 1 {name=p203 lab=vdd}
+C {devices/lab_pin.sym} 20 3630 0 1 {name=p204 lab=dpm}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=p205 lab=b5}
+C {devices/lab_pin.sym} 20 3600 0 1 {name=p206 lab=vdd}
+T {series with the trim pair} 110 3560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 3600 0 0 {name=PDT
 w=0.60u
 l=0.13u
 ng=1
@@ -603,12 +704,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 2970 0 1 {name=p177 lab=dpm}
-C {devices/lab_pin.sym} 1140 3030 0 1 {name=p178 lab=done_n}
-C {devices/lab_pin.sym} 1100 3000 0 0 {name=p179 lab=tmode}
-C {devices/lab_pin.sym} 1140 3000 0 1 {name=p180 lab=vdd}
-T {trim pair} 1230 2960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=PDS
+C {devices/lab_pin.sym} 580 3570 0 1 {name=p207 lab=dpm}
+C {devices/lab_pin.sym} 580 3630 0 1 {name=p208 lab=done_n}
+C {devices/lab_pin.sym} 540 3600 0 0 {name=p209 lab=tmode}
+C {devices/lab_pin.sym} 580 3600 0 1 {name=p210 lab=vdd}
+T {trim pair} 670 3560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3600 0 0 {name=PDS
 w=0.60u
 l=0.13u
 ng=1
@@ -616,12 +717,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 3170 0 1 {name=p181 lab=dpm}
-C {devices/lab_pin.sym} 20 3230 0 1 {name=p182 lab=done_n}
-C {devices/lab_pin.sym} -20 3200 0 0 {name=p183 lab=tr}
-C {devices/lab_pin.sym} 20 3200 0 1 {name=p184 lab=vdd}
-T {trim pair} 110 3160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 3200 0 0 {name=NW1
+C {devices/lab_pin.sym} 1140 3570 0 1 {name=p211 lab=dpm}
+C {devices/lab_pin.sym} 1140 3630 0 1 {name=p212 lab=done_n}
+C {devices/lab_pin.sym} 1100 3600 0 0 {name=p213 lab=tr}
+C {devices/lab_pin.sym} 1140 3600 0 1 {name=p214 lab=vdd}
+T {trim pair} 1230 3560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3800 0 0 {name=NW1
 w=0.60u
 l=0.13u
 ng=1
@@ -629,12 +730,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 3170 0 1 {name=p185 lab=wlw_n}
-C {devices/lab_pin.sym} 580 3230 0 1 {name=p186 lab=w1m}
-C {devices/lab_pin.sym} 540 3200 0 0 {name=p187 lab=start}
-C {devices/lab_pin.sym} 580 3200 0 1 {name=p188 lab=vss}
-T {wordline enable gate, three-high stack} 670 3160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 3200 0 0 {name=NW2
+C {devices/lab_pin.sym} 20 3770 0 1 {name=p215 lab=wlw_n}
+C {devices/lab_pin.sym} 20 3830 0 1 {name=p216 lab=w1m}
+C {devices/lab_pin.sym} -20 3800 0 0 {name=p217 lab=start}
+C {devices/lab_pin.sym} 20 3800 0 1 {name=p218 lab=vss}
+T {wordline enable gate, three-high stack} 110 3760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 3800 0 0 {name=NW2
 w=0.60u
 l=0.13u
 ng=1
@@ -642,12 +743,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 3170 0 1 {name=p189 lab=w1m}
-C {devices/lab_pin.sym} 1140 3230 0 1 {name=p190 lab=w2m}
-C {devices/lab_pin.sym} 1100 3200 0 0 {name=p191 lab=kick}
-C {devices/lab_pin.sym} 1140 3200 0 1 {name=p192 lab=vss}
-T {wordline enable gate} 1230 3160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=NW3
+C {devices/lab_pin.sym} 580 3770 0 1 {name=p219 lab=w1m}
+C {devices/lab_pin.sym} 580 3830 0 1 {name=p220 lab=w2m}
+C {devices/lab_pin.sym} 540 3800 0 0 {name=p221 lab=d3}
+C {devices/lab_pin.sym} 580 3800 0 1 {name=p222 lab=vss}
+T {wordline enable gate} 670 3760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 3800 0 0 {name=NW3
 w=0.60u
 l=0.13u
 ng=1
@@ -655,12 +756,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 3370 0 1 {name=p193 lab=w2m}
-C {devices/lab_pin.sym} 20 3430 0 1 {name=p194 lab=vss}
-C {devices/lab_pin.sym} -20 3400 0 0 {name=p195 lab=done_n}
-C {devices/lab_pin.sym} 20 3400 0 1 {name=p196 lab=vss}
-T {wordline enable gate} 110 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 3400 0 0 {name=PW1
+C {devices/lab_pin.sym} 1140 3770 0 1 {name=p223 lab=w2m}
+C {devices/lab_pin.sym} 1140 3830 0 1 {name=p224 lab=vss}
+C {devices/lab_pin.sym} 1100 3800 0 0 {name=p225 lab=done_n}
+C {devices/lab_pin.sym} 1140 3800 0 1 {name=p226 lab=vss}
+T {wordline enable gate} 1230 3760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4000 0 0 {name=PW1
 w=0.30u
 l=0.13u
 ng=1
@@ -668,12 +769,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 3370 0 1 {name=p197 lab=vdd}
-C {devices/lab_pin.sym} 580 3430 0 1 {name=p198 lab=wlw_n}
-C {devices/lab_pin.sym} 540 3400 0 0 {name=p199 lab=start}
-C {devices/lab_pin.sym} 580 3400 0 1 {name=p200 lab=vdd}
-T {wordline enable gate} 670 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3400 0 0 {name=PW2
+C {devices/lab_pin.sym} 20 3970 0 1 {name=p227 lab=vdd}
+C {devices/lab_pin.sym} 20 4030 0 1 {name=p228 lab=wlw_n}
+C {devices/lab_pin.sym} -20 4000 0 0 {name=p229 lab=start}
+C {devices/lab_pin.sym} 20 4000 0 1 {name=p230 lab=vdd}
+T {wordline enable gate} 110 3960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 4000 0 0 {name=PW2
 w=0.30u
 l=0.13u
 ng=1
@@ -681,12 +782,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 3370 0 1 {name=p201 lab=vdd}
-C {devices/lab_pin.sym} 1140 3430 0 1 {name=p202 lab=wlw_n}
-C {devices/lab_pin.sym} 1100 3400 0 0 {name=p203 lab=kick}
-C {devices/lab_pin.sym} 1140 3400 0 1 {name=p204 lab=vdd}
-T {wordline enable gate} 1230 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=PW3
+C {devices/lab_pin.sym} 580 3970 0 1 {name=p231 lab=vdd}
+C {devices/lab_pin.sym} 580 4030 0 1 {name=p232 lab=wlw_n}
+C {devices/lab_pin.sym} 540 4000 0 0 {name=p233 lab=d3}
+C {devices/lab_pin.sym} 580 4000 0 1 {name=p234 lab=vdd}
+T {wordline enable gate} 670 3960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 4000 0 0 {name=PW3
 w=0.30u
 l=0.20u
 ng=1
@@ -694,12 +795,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 3570 0 1 {name=p205 lab=vdd}
-C {devices/lab_pin.sym} 20 3630 0 1 {name=p206 lab=wlw_n}
-C {devices/lab_pin.sym} -20 3600 0 0 {name=p207 lab=done_n}
-C {devices/lab_pin.sym} 20 3600 0 1 {name=p208 lab=vdd}
-T {wordline enable gate, off in standby} 110 3560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 3600 0 0 {name=NWO
+C {devices/lab_pin.sym} 1140 3970 0 1 {name=p235 lab=vdd}
+C {devices/lab_pin.sym} 1140 4030 0 1 {name=p236 lab=wlw_n}
+C {devices/lab_pin.sym} 1100 4000 0 0 {name=p237 lab=done_n}
+C {devices/lab_pin.sym} 1140 4000 0 1 {name=p238 lab=vdd}
+T {wordline enable gate, off in standby} 1230 3960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=NWO
 w=0.60u
 l=0.13u
 ng=1
@@ -707,12 +808,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 3570 0 1 {name=p209 lab=wlw}
-C {devices/lab_pin.sym} 580 3630 0 1 {name=p210 lab=vss}
-C {devices/lab_pin.sym} 540 3600 0 0 {name=p211 lab=wlw_n}
-C {devices/lab_pin.sym} 580 3600 0 1 {name=p212 lab=vss}
-T {drives the final decode gates of 17 rows} 670 3560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3600 0 0 {name=PWO
+C {devices/lab_pin.sym} 20 4170 0 1 {name=p239 lab=wlw}
+C {devices/lab_pin.sym} 20 4230 0 1 {name=p240 lab=vss}
+C {devices/lab_pin.sym} -20 4200 0 0 {name=p241 lab=wlw_n}
+C {devices/lab_pin.sym} 20 4200 0 1 {name=p242 lab=vss}
+T {drives the final decode gates of 17 rows} 110 4160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 4200 0 0 {name=PWO
 w=1.60u
 l=0.20u
 ng=1
@@ -720,12 +821,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 3570 0 1 {name=p213 lab=vdd}
-C {devices/lab_pin.sym} 1140 3630 0 1 {name=p214 lab=wlw}
-C {devices/lab_pin.sym} 1100 3600 0 0 {name=p215 lab=wlw_n}
-C {devices/lab_pin.sym} 1140 3600 0 1 {name=p216 lab=vdd}
-T {drives the final decode gates of 17 rows, off in standby} 1230 3560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3800 0 0 {name=NE1
+C {devices/lab_pin.sym} 580 4170 0 1 {name=p243 lab=vdd}
+C {devices/lab_pin.sym} 580 4230 0 1 {name=p244 lab=wlw}
+C {devices/lab_pin.sym} 540 4200 0 0 {name=p245 lab=wlw_n}
+C {devices/lab_pin.sym} 580 4200 0 1 {name=p246 lab=vdd}
+T {drives the final decode gates of 17 rows, off in standby} 670 4160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 4200 0 0 {name=NE1
 w=0.30u
 l=0.13u
 ng=1
@@ -733,12 +834,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 3770 0 1 {name=p217 lab=wen_n}
-C {devices/lab_pin.sym} 20 3830 0 1 {name=p218 lab=vss}
-C {devices/lab_pin.sym} -20 3800 0 0 {name=p219 lab=start}
-C {devices/lab_pin.sym} 20 3800 0 1 {name=p220 lab=vss}
-T {wen stays up until kick falls} 110 3760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 3800 0 0 {name=NE2
+C {devices/lab_pin.sym} 1140 4170 0 1 {name=p247 lab=wen_n}
+C {devices/lab_pin.sym} 1140 4230 0 1 {name=p248 lab=vss}
+C {devices/lab_pin.sym} 1100 4200 0 0 {name=p249 lab=start}
+C {devices/lab_pin.sym} 1140 4200 0 1 {name=p250 lab=vss}
+T {wen stays up until kick falls} 1230 4160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4400 0 0 {name=NE2
 w=0.30u
 l=0.13u
 ng=1
@@ -746,12 +847,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 3770 0 1 {name=p221 lab=wen_n}
-C {devices/lab_pin.sym} 580 3830 0 1 {name=p222 lab=vss}
-C {devices/lab_pin.sym} 540 3800 0 0 {name=p223 lab=kick}
-C {devices/lab_pin.sym} 580 3800 0 1 {name=p224 lab=vss}
-T {parallel pull-down of the NOR} 670 3760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 3800 0 0 {name=PE1
+C {devices/lab_pin.sym} 20 4370 0 1 {name=p251 lab=wen_n}
+C {devices/lab_pin.sym} 20 4430 0 1 {name=p252 lab=vss}
+C {devices/lab_pin.sym} -20 4400 0 0 {name=p253 lab=kick}
+C {devices/lab_pin.sym} 20 4400 0 1 {name=p254 lab=vss}
+T {parallel pull-down of the NOR} 110 4360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 4400 0 0 {name=PE1
 w=0.60u
 l=0.13u
 ng=1
@@ -759,12 +860,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 3770 0 1 {name=p225 lab=e1m}
-C {devices/lab_pin.sym} 1140 3830 0 1 {name=p226 lab=wen_n}
-C {devices/lab_pin.sym} 1100 3800 0 0 {name=p227 lab=start}
-C {devices/lab_pin.sym} 1140 3800 0 1 {name=p228 lab=vdd}
-T {series pair} 1230 3760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4000 0 0 {name=PE2
+C {devices/lab_pin.sym} 580 4370 0 1 {name=p255 lab=e1m}
+C {devices/lab_pin.sym} 580 4430 0 1 {name=p256 lab=wen_n}
+C {devices/lab_pin.sym} 540 4400 0 0 {name=p257 lab=start}
+C {devices/lab_pin.sym} 580 4400 0 1 {name=p258 lab=vdd}
+T {series pair} 670 4360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 4400 0 0 {name=PE2
 w=0.60u
 l=0.13u
 ng=1
@@ -772,12 +873,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 3970 0 1 {name=p229 lab=vdd}
-C {devices/lab_pin.sym} 20 4030 0 1 {name=p230 lab=e1m}
-C {devices/lab_pin.sym} -20 4000 0 0 {name=p231 lab=kick}
-C {devices/lab_pin.sym} 20 4000 0 1 {name=p232 lab=vdd}
-T {series pair} 110 3960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 4000 0 0 {name=NEO
+C {devices/lab_pin.sym} 1140 4370 0 1 {name=p259 lab=vdd}
+C {devices/lab_pin.sym} 1140 4430 0 1 {name=p260 lab=e1m}
+C {devices/lab_pin.sym} 1100 4400 0 0 {name=p261 lab=kick}
+C {devices/lab_pin.sym} 1140 4400 0 1 {name=p262 lab=vdd}
+T {series pair} 1230 4360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4600 0 0 {name=NEO
 w=0.60u
 l=0.13u
 ng=1
@@ -785,12 +886,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 3970 0 1 {name=p233 lab=wen}
-C {devices/lab_pin.sym} 580 4030 0 1 {name=p234 lab=vss}
-C {devices/lab_pin.sym} 540 4000 0 0 {name=p235 lab=wen_n}
-C {devices/lab_pin.sym} 580 4000 0 1 {name=p236 lab=vss}
-T {wen drives 16 columns} 670 3960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 4000 0 0 {name=PEO
+C {devices/lab_pin.sym} 20 4570 0 1 {name=p263 lab=wen}
+C {devices/lab_pin.sym} 20 4630 0 1 {name=p264 lab=vss}
+C {devices/lab_pin.sym} -20 4600 0 0 {name=p265 lab=wen_n}
+C {devices/lab_pin.sym} 20 4600 0 1 {name=p266 lab=vss}
+T {wen drives 16 columns} 110 4560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 4600 0 0 {name=PEO
 w=1.60u
 l=0.20u
 ng=1
@@ -798,8 +899,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 3970 0 1 {name=p237 lab=vdd}
-C {devices/lab_pin.sym} 1140 4030 0 1 {name=p238 lab=wen}
-C {devices/lab_pin.sym} 1100 4000 0 0 {name=p239 lab=wen_n}
-C {devices/lab_pin.sym} 1140 4000 0 1 {name=p240 lab=vdd}
-T {wen drives 16 columns, off in standby} 1230 3960 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 580 4570 0 1 {name=p267 lab=vdd}
+C {devices/lab_pin.sym} 580 4630 0 1 {name=p268 lab=wen}
+C {devices/lab_pin.sym} 540 4600 0 0 {name=p269 lab=wen_n}
+C {devices/lab_pin.sym} 580 4600 0 1 {name=p270 lab=vdd}
+T {wen drives 16 columns, off in standby} 670 4560 0 0 0.2 0.2 {}
