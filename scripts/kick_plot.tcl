@@ -76,7 +76,7 @@ chart::limit chart -150 "-150 mV at code 3" #888888 left
 chart::limit chart -300 "-300 mV at any code"
 
 set colour [dict create 0.95 #1f4e9c 1.32 #c0392b]
-puts [format "%-6s %-5s %s" supply code "deepest bl, shallowest blb over the corners (mV)"]
+puts [format "%-6s %-5s %s" supply code "deepest to shallowest of bl and blb over the corners (mV)"]
 foreach supply {0.95 1.32} {
     set deep {}
     set shallow {}

@@ -236,32 +236,38 @@ set cells(qs_wtimer) {
     "Self-timed write sequence: wen, kick, wordline"
     {start tmode wen kick wlw release vdd vss}
     {
+        {n NSI  start_n start vss 0.15u 0.13u "fast inverse of start for the power-up hold"}
+        {p PSI  start_n start vdd 0.30u 0.13u "fast inverse of start for the power-up hold"}
         {n NA1  a1   start na1m 0.15u 0.13u "kick delay, starved fall by a stack of minimum nmos, so it tracks the pull-down of the bitline"}
         {n NA1B na1m start vss  0.15u 0.13u "second device of the stack"}
-        {p PA1  a1   start vdd  0.30u 0.50u "kick delay"}
+        {p PA1  a1   start vdd  0.30u 0.13u "fast reset, so a1 is at rest before start after a wake-up"}
         {c CA1  a1   vss   2.40u 2.40u "about 9.1 fF: kick waits until the low bitline has settled at ground through the control's drivers"}
         {n NA2  a2   a1    vss  0.15u 0.50u "kick delay"}
-        {p PA2  a2   a1    vdd  0.30u 0.50u "kick delay"}
+        {p PA2H a2m  start_n vdd 0.30u 0.13u "holds a2 low while start is low, so the chain comes up with the rail at rest and fires no false kick"}
+        {p PA2  a2   a1    a2m  0.30u 0.50u "kick delay"}
         {c CA2  a2   vss   1.14u 1.14u "kick delay load"}
         {n NA3  a3   a2    na3m 0.15u 0.13u "kick delay, starved fall by a stack of minimum nmos"}
         {n NA3B na3m a2    vss  0.15u 0.13u "second device of the stack"}
         {p PA3  a3   a2    vdd  0.30u 0.13u "fast rise, so kick falls early after start"}
         {c CA3  a3   vss   2.40u 2.40u "kick delay load, as CA1"}
         {n NA4  a4   a3    vss  0.30u 0.13u "fast fall, so kick falls early after start"}
-        {p PA4  a4   a3    vdd  0.30u 0.50u "kick delay, starved rise"}
+        {p PA4H a4m  start_n vdd 0.30u 0.13u "holds a4 low while start is low, as PA2H"}
+        {p PA4  a4   a3    a4m  0.30u 0.50u "kick delay, starved rise"}
         {c CA4  a4   vss   1.14u 1.14u "kick delay load"}
         {n NK1  k1   a4    vss  0.30u 0.13u "kick buffer"}
         {p PK1  k1   a4    vdd  0.60u 0.13u "kick buffer"}
         {n NK2  kick k1    vss  1.00u 0.13u "kick output to the control's kick driver"}
         {p PK2  kick k1    vdd  2.60u 0.20u "kick output, 0.2 um channel because it is off in standby"}
         {n ND1  d1   k1    vss  0.15u 0.13u "wordline delay after kick"}
-        {p PD1  d1   k1    vdd  0.30u 0.13u "wordline delay after kick"}
+        {p PD1H d1m  start_n vdd 0.30u 0.13u "holds d1 low while start is low, as PA2H"}
+        {p PD1  d1   k1    d1m  0.30u 0.13u "wordline delay after kick"}
         {n ND2  d2   d1    nd2m 0.15u 0.13u "wordline delay, starved fall by a stack of minimum nmos, as the plates fall through nmos"}
         {n ND2B nd2m d1    vss  0.15u 0.13u "second device of the stack"}
         {p PD2  d2   d1    vdd  0.30u 0.13u "fast reset"}
         {c CD2  d2   vss   3.00u 3.00u "about 14 fF: the wordline opens after the plates of the kicked bank have fallen"}
         {n ND3  d3   d2    vss  0.30u 0.13u "kick as the columns see it, for the wordline gate and the trim tap"}
-        {p PD3  d3   d2    vdd  0.60u 0.13u "kick as the columns see it"}
+        {p PD3H d3m  start_n vdd 0.60u 0.13u "holds d3 low while start is low, so no wordline opens before kick after a wake-up"}
+        {p PD3  d3   d2    d3m  0.60u 0.13u "kick as the columns see it"}
         {n NB1  release d2 vss 0.30u 0.13u "pulse delay, fast reset"}
         {p PB1  release d2 vdd 0.15u 1.00u "pulse delay, starved rise, and the end of a write held past the falling clock"}
         {c CB1  release vss 1.90u 1.90u "about 5.7 fF: normal pulse 2.78 ns at ff 1.32 V"}
