@@ -101,18 +101,22 @@ Order  Port      Function
 ``signoff/colio.toml`` holds the core to the kit's KLayout deck, LVS against
 ``spice/qs_colio.spice``, Magic's capacitance extraction and one row, the
 bitline minimum at the top code on one column for both data values
-(``bench/colio_kick.sp``), at tt and the two kick extremes. The results below
-are from ``signoff run signoff/colio.toml`` on the layout of 8b3910e (about
-25 s).
+(``bench/colio_kick.sp``), at tt and the two kick extremes, with kick and wen
+driven through the control's drivers as in the macro. The results below are
+from the colio sign-off of the CI run of 25de0a1, on the layout of 8b3910e,
+which has not changed since, and the fault boost_unit_side from a
+``signoff run signoff/colio.toml`` of the work tree after it.
 
 ==========================  ================================================
 Check                       Result
 ==========================  ================================================
 DRC, kit deck               no violation
 LVS                         circuits match uniquely, 14 ports
-colio_kick, extracted       -205 and -211 mV at tt, -163 and -168 mV at sf,
-                            -226 and -232 mV at fs (bl, then blb kicked)
+colio_kick, extracted       -225 and -231 mV at tt, -173 and -178 mV at sf,
+                            -250 and -255 mV at fs (bl, then blb kicked)
 Planted fault               live end dummies in the input row, caught by LVS
+Planted fault               two-unit boost weight drawn with twice the side,
+                            caught by colio_kick (-349 mV at fs)
 ==========================  ================================================
 
 ``make wiring`` extracts the core flat with Magic, as sign-off does, and
@@ -133,14 +137,17 @@ Own plates into bl, blb     3.6, 2.3 fF      2.15, 2.16 fF
 colio_kick, shallowest      -165 mV at sf    -163 mV at sf
 ==========================  ===============  ===============
 
+The colio_kick figures of this table were taken with kick driven from the
+write timer alone, before the bench drove it through the control's driver.
+
 The bitline wiring falls by less than the kick input's. Seven rows lie between
 the lowest bitline connection and the top edge. The bitline's trunk carries
 about 5 fF over its 64 um, and its tracks at the precharge and the sense
 amplifier's inputs, the write driver's bitline row and its own plates about
 2 to 3 fF each. The plate coupling acts in parallel with the boost units,
 which were sized with it. Cutting it would make the kick shallower, and the
-kick at sf, 0.95 V, -40 C is only 13 mV inside the row. Both bitlines now see the same plate coupling, so bl and
-blb are kicked within 6 mV of each other.
+kick at sf, 0.95 V, -40 C is only 23 mV inside the row. Both bitlines see
+the same plate coupling, so bl and blb are kicked within 6 mV of each other.
 
 The boost bank's kick path is sized for its drawn wiring (``doc/failures.rst``,
 notes 36 and 37). With the kick inverter beside the go stage, kick_n and the

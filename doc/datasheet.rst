@@ -136,12 +136,13 @@ is measured from the clock edge to valid ``dout``, with each pin loaded by
 ---------
 
 At the clock edge precharge stops and the write drivers pull the low
-bitline of every column to ground with the wordlines still closed. One kick
-edge per column then turns the pull-down off and drops the bottom plates of
-the selected boost units, so the bitline is below ground before any cell
-connects. The wordline opens at the kick, and its own pulse timer closes it.
-The plates then return to vdd and precharge waits for the write enable to
-fall. The replica and the sense amplifiers do not fire on a write, so
+bitline of every column to ground with the wordlines still closed. Once the
+bitline has settled at ground, one kick edge per column turns the pull-down
+off and drops the bottom plates of the selected boost units, so the bitline
+is below ground before any cell connects. The write timer opens the
+wordline after a delay that covers the fall of the plates, and its own
+pulse timer closes it. The plates then return to vdd and precharge waits
+for the write enable to fall. The replica and the sense amplifiers do not fire on a write, so
 ``dout`` keeps the last read word.
 
 3.3 Timing diagram
@@ -275,8 +276,8 @@ cap_cmim (1.23 um squares, about 2.5 fF a unit). Code bit 0 fires the
 one-unit weight and bit 1 the two-unit weight, on the low side of the write
 only. The codes are listed below with the bitline minimum that each gives on
 the drawn core (``make kick-code``, one column with the extracted
-``qs_colio`` at tt, sf and fs, both data values). The range spans the three
-corners and both bitlines, and bl is always the deeper side.
+``qs_colio`` at tt, sf and fs, both data values, with kick and wen driven
+as in the macro). The range spans the three corners and both bitlines.
 
 .. list-table::
    :header-rows: 1
@@ -289,23 +290,23 @@ corners and both bitlines, and bl is always the deeper side.
      - Use
    * - 0
      - 0
-     - -13.3 to -5.5 mV
-     - -19.7 to -8.2 mV
+     - -11.5 to -9.6 mV
+     - -17.3 to -13.7 mV
      - Pull-down release only
    * - 1
      - 1
-     - -86.5 to -62.5 mV
-     - -121.0 to -89.0 mV
+     - -72.3 to -65.7 mV
+     - -100.8 to -93.6 mV
      - Chosen by the trim in every recorded function, energy and write run
    * - 2
      - 2
-     - -138.5 to -111.8 mV
-     - -192.3 to -156.8 mV
+     - -128.7 to -118.3 mV
+     - -178.6 to -165.5 mV
      -
    * - 3
      - 3
-     - -200.7 to -165.4 mV
-     - -276.0 to -230.1 mV
+     - -186.3 to -173.0 mV
+     - -255.5 to -240.5 mV
      - Reset value of both code registers, the code of an untrimmed range
        and the code after trim_fail. Its depth is the bitline row
 
@@ -338,10 +339,8 @@ its 400 samples.
 
 The table gives each row of the specification with its limit, its figure,
 where the figure was found and the view it was simulated on. The figures
-come from the CI run of commit 6e8e364 (``.ci/run`` on a fresh clone,
-``signoff run`` of ``signoff/quell.toml`` and ``signoff/colio.toml``),
-except sa_read and the model row at sf, which come from ``signoff sim``
-runs of the two bench repairs made after it (section 12). In
+come from the CI run of commit 25de0a1 (``.ci/run`` on a fresh clone,
+``signoff run`` of ``signoff/quell.toml`` and ``signoff/colio.toml``). In
 every bench that holds a bitline, the column periphery ``qs_colio`` is
 simulated as its extraction from the redrawn core and the rest of the macro
 as schematic, and the sign-off table labels such figures "schematic".
@@ -377,7 +376,7 @@ Those figures are marked "core extracted" here.
      - met
    * - access_retention
      - 10 ns at 0.95 V
-     - 4.57 ns
+     - 4.54 ns
      - ss, -40 C
      - core extracted
      - met
@@ -389,20 +388,20 @@ Those figures are marked "core extracted" here.
      - met
    * - write
      - 1.5 ns, worst of 40
-     - 0.547 ns at code 1, the code of all 400 samples
+     - 0.552 ns at code 1, the code of all 400 samples
      - ss, 0.95 V, -40 C
      - core extracted
      - met
    * - bitline
      - -300 to -150 mV at code 3
-     - -248.3 to -166.8 mV
-     - ff 0.95 V
+     - -264.6 to -167.9 mV
+     - ff, 0.95 V, 85 C
      - core extracted
      - met
    * - half_select
      - 0 flips
      - 0
-     - every corner, 0.95 and 1.32 V
+     - every corner, 0.95 and 1.32 V, -40 and 85 C
      - core extracted
      - met
    * - read_disturb
@@ -419,7 +418,7 @@ Those figures are marked "core extracted" here.
      - missed
    * - energy
      - 3 pJ per access
-     - 5.39 pJ at code 3
+     - 5.42 pJ at code 3
      - tt, 1.2 V
      - core extracted
      - missed
@@ -500,7 +499,7 @@ given below.
      - met
    * - write_directed
      - 1.5 ns
-     - 0.515 ns
+     - 0.516 ns
      - ss, 0.95 V
      - core extracted
      - met
@@ -548,7 +547,7 @@ given below.
      - met
    * - after_sleep_write, after_sleep_write_errors
      - 1.5 ns, 0 errors
-     - 0.790 ns at code 1, 0
+     - 0.524 ns at code 1, 0
      - ss, 0.95 V, -40 C
      - core extracted
      - met
@@ -572,7 +571,7 @@ given below.
      - met
    * - sleep_timer_longest
      - at most 2 us
-     - 1173.9 ns
+     - 1174.1 ns
      - ss, 85 C, 0.95 V
      - schematic
      - met
@@ -608,7 +607,7 @@ given below.
      - met
    * - colio_kick
      - -300 to -150 mV at code 3
-     - -237.4 to -168.3 mV
+     - -255.5 to -173.0 mV
      - fs, sf
      - extracted
      - met
@@ -627,17 +626,19 @@ given below.
 
 The function bench writes and reads back eight words after the trim on
 transistors at every corner. In the same run the planted fault
-drv_long_pullup took the model's access at ss to 6.86 ns and was caught;
+drv_long_pullup took the model's access at ss to 6.87 ns and was caught;
 the quarter-width ``qs_drv`` (3.39 ns) and the replica sense stage on the
 wrong bitline (no read completes) stay listed misses.
 
 7. Characteristics over supply and temperature
 ==============================================
 
-The figures in this section come from the CI run of bfe54d7 unless they
-name a make target. They were taken before the third revision (the sleep
-scheme, the read timing and the redrawn core) and have not been taken
-again, so section 6 gives the figures of the present design. The corner
+The figures of sections 7.1 and 7.4 come from the CI run of bfe54d7 unless
+they name a make target. They were taken before the third revision (the
+sleep scheme, the read timing and the redrawn core) and have not been taken
+again, so section 6 gives the figures of the present design. Sections 7.2
+and 7.3 come from the CI run of 25de0a1 and from ``make kick-code`` on the
+same design. The corner
 sets the devices, passives and temperature
 (tt 25 C, ss, ff and sf -40 C, fs 85 C) unless a temperature is named.
 
@@ -708,20 +709,22 @@ extracted.
      - sf
      - fs
    * - 0.95 V
-     - 0.432
-     - 0.516
-     - 0.307
-     - 0.394
-     - 0.470
+     - 0.445
+     - 0.552
+     - 0.316
+     - 0.410
+     - 0.476
    * - 1.08 V
-     - 0.327
-     - 0.356
-     - 0.240
-     - 0.294
+     - 0.334
+     - 0.375
+     - 0.241
+     - 0.300
      - 0.360
 
 The sign-off table holds the flip at the chosen code only, code 1 in every
-sample, and the figure shows those 40 samples at each point.
+sample, and the figure shows those 40 samples at each point. The trim-mode
+wordline pulse of the same samples lasts 0.18 ns (ff, 1.08 V) to 0.73 ns
+(ss, 0.95 V).
 
 .. image:: write.png
 
@@ -742,15 +745,15 @@ than the nominal cell.
      - Code 2
      - Code 3
    * - 0.95 V
-     - 389 to 473
-     - 332 to 419
-     - 297 to 377
-     - 261 to 338
+     - 398 to 470
+     - 347 to 418
+     - 308 to 374
+     - 275 to 335
    * - 1.32 V
-     - 203 to 260
-     - 181 to 237
-     - 166 to 218
-     - 151 to 201
+     - 204 to 257
+     - 185 to 235
+     - 169 to 216
+     - 155 to 199
 
 .. image:: write_code.png
 
@@ -758,33 +761,54 @@ than the nominal cell.
 -----------------
 
 The bitline bench writes three columns at code 3 with the four data patterns
-and reports the minimum of the middle column's bitlines. The table gives the
-deeper and the shallower of the two bitlines, in mV. The bl side is kicked
-about 30 mV deeper than blb, because its boost plates couple more strongly
-to it in the drawn core.
+and reports the minimum of the middle column's bitlines, with wen and kick
+driven through the control's own drivers into the loads of the other
+columns, as in the macro. The table gives the deeper and the shallower of
+the two bitlines, in mV, at each end of the supply and temperature ranges.
+The two bitlines are kicked within 5 mV of each other.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 14 14 14 14 16
+   :widths: 20 20 20 20 20
 
-   * - Supply
-     - tt
-     - ss
-     - ff
-     - sf
-     - fs
-   * - 0.95 V
-     - -199.1, -170.9
-     - -205.4, -178.0
-     - -194.6, -165.2
-     - -194.7, -165.4
-     - -200.8, -174.4
-   * - 1.32 V
-     - -276.1, -237.6
-     - -285.2, -247.3
-     - -269.8, -229.7
-     - -270.8, -230.0
-     - -274.1, -240.8
+   * - Corner
+     - 0.95 V, -40 C
+     - 0.95 V, 85 C
+     - 1.32 V, -40 C
+     - 1.32 V, 85 C
+   * - tt
+     - -184.1, -179.5
+     - -181.2, -176.8
+     - -255.8, -249.6
+     - -250.2, -244.4
+   * - ss
+     - -190.4, -185.8
+     - -188.0, -183.5
+     - -264.6, -258.2
+     - -260.6, -254.4
+   * - ff
+     - -177.1, -172.6
+     - -172.0, -167.9
+     - -245.5, -239.6
+     - -234.7, -229.7
+   * - sf
+     - -177.6, -173.0
+     - -175.1, -170.7
+     - -246.7, -240.4
+     - -242.4, -236.5
+   * - fs
+     - -190.3, -185.6
+     - -186.3, -182.0
+     - -264.2, -257.9
+     - -255.5, -250.1
+
+The write driver lets go of the low bitline only once it has settled at
+ground, and the wordline opens only once the plates have fallen. In the same
+runs the sum of the two bitlines less the supply is -12 to -29 mV at the
+release, and the wordline reaches half supply 0.16 to 0.82 ns after the
+plates have fallen through half supply. At sf, 0.95 V,
+-40 C the release comes 2.98 ns after the clock edge, the plates 3.40 ns
+and the wordline 3.93 ns.
 
 The figure shows the top code at both ends of the supply range, with the
 drawn core's own kick bench (``colio_kick``) at the supply of its corner.
@@ -793,8 +817,8 @@ drawn core's own kick bench (``colio_kick``) at the supply of its corner.
 
 The sign-off benches hold code 3 only. The depth at every code comes from
 ``make kick-code`` (section 5), which runs one column with the extracted
-core at tt, sf and fs, the corners of ``signoff/colio.toml``. Its code-3
-figures agree with the three-column bitline bench at tt within 0.2 mV.
+core at tt, sf and fs, the corners of ``signoff/colio.toml``, each at the
+temperature of its corner.
 
 .. image:: kick_code.png
 
@@ -934,7 +958,7 @@ The after-sleep benches start from the settled sleep state, an operating
 point with the clock stopped low in which vss_a sits at the level the
 retention bench settles at for that corner, and the rail and the plates at
 0 V. The figures below are from the sleep_timer, after_sleep and
-standby_stop benches of the CI run of 6e8e364.
+standby_stop benches of the CI run of 25de0a1.
 
 .. list-table::
    :header-rows: 1
@@ -947,13 +971,13 @@ standby_stop benches of the CI run of 6e8e364.
      - 300.7 ns
      - ff, -40 C, 1.32 V
    * - t_sleep, longest
-     - 1173.9 ns
+     - 1174.1 ns
      - ss, 85 C, 0.95 V
    * - First read after sleep, access
      - 3.02 ns and 3.17 ns
      - ss, 1.08 V, -40 and 85 C
    * - First write after sleep, flip from the wordline at code 1
-     - 0.790, 0.663 and 0.512 ns
+     - 0.524, 0.413 and 0.507 ns
      - ss, sf and fs, 0.95 V
    * - Write then read back at 100 MHz after sleep
      - 0 errors, read access 1.50 ns
@@ -967,11 +991,12 @@ standby_stop benches of the CI run of 6e8e364.
 
 A stop shorter than t_sleep leaves the macro awake, so the macro can be
 relied on to sleep only from 2 us after the last clock edge. At ss, 0.95 V,
--40 C the first write after sleep opens its wordline about 10.6 ns after
-the waking edge, after the clock has fallen, and completes before the next
-edge at 20 ns. In a hand run of the after_sleep deck there, before the
-read close was merged, sleep fell 1.89 ns after the edge, the rail was good
-at 5.73 ns, wen rose at 7.32 ns and kick at 9.41 ns.
+-40 C the first write after sleep opens its wordline 13.4 ns after the
+waking edge, after the clock has fallen, and completes before the next edge
+at 20 ns. In the same run the rail was good at 5.73 ns, wen rose at
+7.32 ns and kick at 10.56 ns. The write timer sits on the switched rail,
+and while start is low it holds its delay chains at rest, so the chain
+comes up with the rail without a false kick.
 
 9.2 Leakage
 -----------
@@ -1276,10 +1301,8 @@ the corner's own supply, word by word. The retention entries are therefore
 compared with the transistors only at sf, whose supply lies in that range.
 
 The table gives the parameters that the model bench wrote at each corner in
-the CI run of commit a765ff5, before the third revision, and the model's
-agreement with the whole macro. In the CI run of 6e8e364 the agreement was
-0.36 to 1.07 % at tt, ss, ff and fs and the model's access at ss 2.96 ns
-(section 6); its parameters were not copied into this table. Range 0 is the normal range and range 1 the retention range; the
+the CI run of commit 25de0a1, and the model's agreement with the whole
+macro. Range 0 is the normal range and range 1 the retention range; the
 bitline minima are in mV, the energies in pJ.
 
 .. list-table::
@@ -1299,29 +1322,29 @@ bitline minima are in mV, the energies in pJ.
      - 1.08, 0.95
      - 1.32, 0.95
    * - access_ns_0
-     - 2.20
-     - 3.33
-     - 1.45
-     - 2.66
-     - 2.00
+     - 1.96
+     - 2.96
+     - 1.30
+     - 2.41
+     - 1.76
    * - access_ns_1
-     - 3.83
-     - 5.06
-     - 2.93
-     - 3.87
-     - 3.87
+     - 3.40
+     - 4.53
+     - 2.64
+     - 3.53
+     - 3.41
    * - bitline_mv_0_c, codes 0 to 3
-     - -20, -103, -173, -253
-     - -14, -96, -160, -235
-     - -22, -111, -185, -272
-     - -18, -91, -151, -223
-     - -22, -115, -195, -279
+     - -18, -85, -160, -233
+     - -14, -80, -150, -218
+     - -19, -90, -170, -247
+     - -16, -75, -140, -203
+     - -20, -95, -180, -257
    * - bitline_mv_1_c, codes 0 to 3
-     - -16, -82, -137, -201
-     - -16, -84, -141, -207
-     - -16, -80, -133, -196
-     - -16, -80, -132, -197
-     - -15, -83, -140, -203
+     - -14, -68, -127, -185
+     - -14, -71, -132, -192
+     - -14, -66, -123, -179
+     - -13, -66, -123, -179
+     - -14, -69, -130, -188
    * - trim_write, lowest passing code, ranges 0 and 1
      - 0, 0
      - 0, 0
@@ -1335,35 +1358,42 @@ bitline minima are in mV, the energies in pJ.
      - 0, 0
      - 0, 0
    * - standby_ua_0, standby_ua_1
-     - 19.6 nA, 10.7 nA
-     - 1.4 nA, 0.8 nA
-     - 42.7 nA, 9.7 nA
-     - 5.7 nA, 3.4 nA
-     - 282.6 nA, 213.1 nA
+     - 17.8 nA, 9.3 nA
+     - 1.3 nA, 0.7 nA
+     - 41.3 nA, 8.8 nA
+     - 4.9 nA, 2.9 nA
+     - 246.1 nA, 24.9 uA
    * - read_pj_0, write_pj_0
-     - 5.93, 5.16
-     - 4.69, 4.71
-     - 7.22, 6.33
-     - 4.56, 4.04
-     - 7.49, 6.55
+     - 6.32, 12.70
+     - 5.00, 11.24
+     - 7.82, 15.74
+     - 4.76, 9.64
+     - 8.17, 16.32
    * - read_pj_1, write_pj_1
-     - 3.64, 3.19
-     - 3.57, 3.16
-     - 3.65, 3.17
-     - 3.48, 3.13
-     - 3.81, 3.29
+     - 3.87, 7.91
+     - 3.79, 7.86
+     - 3.91, 7.84
+     - 3.65, 7.57
+     - 4.14, 8.24
    * - Access against the macro, worst word
-     - 0.73 %
-     - 1.33 %
-     - 1.62 %
-     - 1.92 %
-     - 2.18 %
+     - 1.07 %
+     - 0.84 %
+     - 0.37 %
+     - 0.98 %
+     - 0.53 %
 
 Every write passes at every code in both ranges at the nominal corners, so
 the trim in the model stops at code 0 and keeps code 1, as the transistors
-do in the function bench. The model's energy at tt, 1.2 V (5.93 pJ a read,
-5.16 pJ a write, 5.55 pJ for the pair's mean) lies within 2 % of the energy
-bench's 5.48 pJ. The standby figures are the upper bounds described above.
+do in the function bench. The model's write energy is not yet right. At tt,
+1.2 V it gives 6.32 pJ a read and 12.70 pJ a write, where the energy bench
+gives 5.80 and 5.04 pJ. The slice feeds the control's switched rail, which
+carries the write timer and its wen, kick and code drivers with the loads
+of all 16 columns, from the column group that the model scales by sixteen.
+On 4bb7e5e, before the present write timer, the same bench gave 11.84 pJ a
+write at tt. The standby current of the retention range at fs, 24.9 uA, is
+drawn by the output group of the slice in the short standby transient
+(1.55 uA in its one column), against 1.25 nA in the normal range. The
+standby figures are the upper bounds described above.
 
 12. Known limits
 ================
@@ -1383,7 +1413,7 @@ written. The sign-off prints each of them in every run.
        rows. Attempts are recorded in ``doc/failures.rst`` (notes 30, 31,
        33, 59 and 63)
    * - energy
-     - 5.39 pJ per access against 3 pJ at tt, 1.2 V. The rows of a read now
+     - 5.42 pJ per access against 3 pJ at tt, 1.2 V. The rows of a read now
        close at the trip, but the sense amplifier's kickback still pulls
        both bitlines down (notes 60 and 64)
    * - read_swing
@@ -1404,20 +1434,20 @@ written. The sign-off prints each of them in every run.
        bitline wire estimate assumes a logic-rule cell. The cell has to be
        drawn at the core's pitch, or the core narrowed, before the two agree
    * - ci_cost
-     - The whole CI run of 6e8e364 took 76.0 minutes and 540.5 CPU minutes on 8 cores, against 60 minutes and 420 CPU minutes, and the function runs took 30 to 35 minutes each under load
+     - The whole CI run of 25de0a1 took 102.6 minutes and 651 CPU minutes
+       on 8 cores, against 60 minutes and 420 CPU minutes, and the function
+       runs took 35 to 39 minutes each under load
 
 The planted faults drv_quarter_width and replica_sense_rblb are listed
-misses. The CI run of 6e8e364 reached SIGNOFF FAIL on two bench faults that
-were repaired after it and run again with ``signoff sim``: the sa_read bench
-held the rail-good input high from time zero, so the write-start latch
-could power up set and write a cell (3 of 10 samples), and the model
-bench's sleep-detector run stopped with timestep too small at sf, 1.08 V,
--40 C, which reltol 1e-4 cures. The whole CI was not run again after these
-repairs.
+misses. The CI run of 25de0a1 ended SIGNOFF OPEN for ``signoff/quell.toml``
+and SIGNOFF PASS for ``signoff/colio.toml``. The planted fault
+boost_unit_side was moved from the bitline row to the drawn core's kick row
+after that run, and was caught there in a ``signoff run`` of
+``signoff/colio.toml``; the whole CI was not run again after the move.
 
 The access_stretch and leakage_stretch rows are missed and gate nothing.
 Input setup and hold times at the pins, and the kick depth and the write
 flip at codes 0 to 2 at the ss and ff corners and with mismatch, have not
-been simulated. The charts of section 7 and the timing diagram were drawn
-from the CI run of bfe54d7, before the sleep scheme, the read timing and
-the redrawn core, and have not been drawn again.
+been simulated. The charts of sections 7.1 and 7.4 were drawn from the CI
+run of bfe54d7, before the sleep scheme, the read timing and the redrawn
+core, and have not been drawn again.

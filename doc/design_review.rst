@@ -40,9 +40,16 @@ The table gives each finding, its severity, the fix and its coverage.
        charge the floating bitline
      - serious
      - one local kick edge releases the pull-down and drops the plates
-       before the wordline opens
-     - ``bitline`` bench prints the release, kick and wordline times and
-       ``kick_before_wl``. In the same run kick, release and plate drop come 0.6 to 0.8 ns before the wordline at every corner (sf, 0.95 V: release 1.75 ns, wordline 2.30 ns after the clock), and ``kick_before_wl`` is 1 everywhere.
+       before the wordline opens; the write timer holds kick until the
+       low bitline has settled at ground and the wordline until the plates
+       have fallen
+     - ``bitline`` bench, with wen and kick through the control's drivers
+       as in the macro, prints the release, kick, plate and wordline times
+       and ``kick_before_wl``. CI run of 25de0a1: ``kick_before_wl`` 1 at
+       all 20 points, the wordline 0.16 to 0.82 ns after the plates (sf,
+       0.95 V, -40 C: release 2.98 ns, plates 3.40 ns, wordline 3.93 ns).
+       Benches that drove kick without the control's driver had hidden an
+       early release and wordline (``doc/failures.rst``, note 66).
    * - R4
      - One code step is no larger than the spread between trim cell and
        user cell
@@ -187,7 +194,7 @@ run, ahead of the five function runs and the five model runs. The whole
 run is within the 60 minutes of the plan but above its 300 CPU minutes; the
 write samples and the extracted core's wiring are the next places to cut.
 
-The table below gives each bench's runs in the CI run of 6e8e364, the last
+The table below gives each bench's runs in the CI run of 25de0a1, the last
 whole run of the third revision, from the start and end of each run's log:
 wall time of one thread each, on 8 cores loaded by the run itself.
 
@@ -201,71 +208,74 @@ wall time of one thread each, on 8 cores loaded by the run itself.
      - Longest run
    * - function
      - 5
-     - 159.1 min
-     - 34.7 min (ff); tt, ss, sf and fs 30 to 31
+     - 184.0 min
+     - 39.4 min (ff); tt, ss, sf and fs 35 to 37
    * - write
      - 400
-     - 139.2 min
-     - 0.5 min
+     - 166.0 min
+     - 0.6 min
    * - access
      - 17
-     - 71.1 min
+     - 77.1 min
      - 5.4 min
    * - model
      - 5
-     - 42.9 min
-     - 10.4 min
+     - 55.6 min
+     - 11.6 min
    * - retention
      - 400
-     - 20.4 min
+     - 25.5 min
      - 0.1 min
+   * - bitline
+     - 20
+     - 20.6 min
+     - 1.3 min
    * - reset_write
      - 2
-     - 15.4 min
-     - 7.8 min
-   * - bitline
-     - 10
-     - 11.8 min
-     - 1.3 min
+     - 17.5 min
+     - 8.8 min
    * - after_sleep
      - 5
-     - 10.6 min
-     - 2.3 min
+     - 12.9 min
+     - 2.8 min
    * - energy
      - 1
-     - 8.0 min
-     - 8.0 min (limit 15)
+     - 8.3 min
+     - 8.3 min (limit 15)
    * - standby_stop
      - 3
-     - 6.2 min
-     - 2.1 min
+     - 7.8 min
+     - 2.6 min
    * - leakage, leakage_clock_high, leakage_reset
      - 3
-     - 8.4 min
+     - 8.5 min
      - 3.2 min
    * - sa_offset, sa_read, snm, sleep_timer, range_latch, write_directed,
        flow, logic
      - 281
-     - 16.7 min
-     - 2.5 min (flow)
+     - 20.2 min
+     - 2.6 min (flow)
    * - planted faults
      - 5
-     - 10.8 min wall for the check
-     - not recorded
+     - 25.6 min wall for the check
+     - the 20 bitline runs of boost_unit_side
    * - Whole CI run
      -
-     - 540.5 CPU min (538.1 min user, 2.4 min system)
-     - 76.0 min wall
+     - 651.1 CPU min (648.3 min user, 2.7 min system)
+     - 102.6 min wall
 
 The run is above the 60 minutes and 420 CPU minutes of the plan, and the
-function runs took 30 to 35 minutes under load against 30. The function
-runs and the write samples are nearly 300 CPU minutes together. The write
-samples no longer search for the lowest passing code (2,156 time points a
-sample against 2,632), and standby_stop no longer idles 40 us (about 2 CPU
-minutes a run against 8.6), but the five after-sleep runs and a fifth
-planted fault were added, and the function runs grew from 146 to 159
-minutes and the access runs from 59 to 71 minutes against the CI run of
-aa1e72c.
+function runs took 35 to 39 minutes under load against 30. The bitline and
+half_select rows now hold at both ends of the temperature range, which
+doubled the bitline runs, and the planted fault boost_unit_side reran all 20
+of them after the rows, for 25.6 minutes at the end of the run. That fault
+is now held to the drawn core's own kick row in ``signoff/colio.toml``,
+three runs that took 22 s for both of that configuration's faults in a
+``signoff run signoff/colio.toml`` of the work tree, so the planted faults
+are left with the model runs of about 11 minutes. The function runs grew
+from 159 to 184 minutes, the write samples from 139 to 166 minutes
+(24.8 CPU s and 2,196 time points a sample against 20.9 s and 2,156) and the
+model runs from 43 to 56 minutes against the CI run of 6e8e364.
 
 4 Changes since the plan
 ========================

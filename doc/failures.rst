@@ -918,3 +918,75 @@ the first write flips in 0.756, 0.619 and 0.471 ns at ss, sf and fs,
 0.95 V, and the write at ss, 1.08 V, -40 C flips in 0.447 ns, with no
 wrong bit (runs on the branch before the merge). The leakage rose by
 1.9 %, mostly in the wider header and its driver.
+
+66. Kick released above ground in the macro
+===========================================
+
+In the macro the write timer's kick reaches the 16 columns through the
+control's kick driver, a ``qs_drv`` with a fast edge into about 104 fF (16
+kick inputs of the redrawn core at 6.0 fF and 8 fF of wire). The write,
+bitline and kick benches drove kick straight from the timer into 183 to
+212 fF, the kick input of the core before its redraw, and that slow edge
+delayed the release and the wordline by about 0.45 ns. Driven as in the
+macro, the pull-down let go of the low bitline while it was still 68 to
+92 mV above ground at sf, 0.95 V, -40 C. The wordline, which the timer
+opens from its own kick, rose 0.3 to 0.5 ns before the plates of the kicked
+units had fallen, so the cell's pull-up charged the floating bitline. The
+bitline bench then gave -6.6 mV at sf, 0.95 V, -40 C, -33 mV at ff, 0.95 V,
+-40 C, and -100 to -135 mV at ss and fs, against -150 mV.
+
+The benches now drive wen and kick through the control's two drivers into
+the measured inputs of the other columns. In ``qs_wtimer`` the two
+starved-fall stages of the kick delay drive 9.1 fF in place of 2.1 fF, so
+the release follows the nmos pull-down of the bitline. Three new stages
+after kick, the middle one a starved nmos stack into 14 fF, delay the
+wordline gate, the trim tap and the pulse delay together, so the wordline
+opens after the plates have fallen and both pulses keep their length.
+Hand runs of the bitline deck over the 20 crossings of corner, supply and
+temperature set the two capacitors (squares of side a on the kick delay
+and d on the wordline delay):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - a, d
+     - Result
+   * - 2.0, 2.0 um
+     - -149 mV at ff, 0.95 V, -40 C, the wordline rising as the plates
+       reached 10 % of the supply
+   * - 1.6, 3.0 um
+     - -142 mV at sf, 0.95 V, -40 C, the bitline not yet settled at
+       release
+   * - 2.0, 3.0 um
+     - -166 to -261 mV
+   * - 2.0, 4.0 um
+     - no deeper than 2.0, 3.0 um at the shallow corners
+   * - 2.4, 4.0 um
+     - 5 to 8 mV deeper than 2.0, 3.0 um at the shallow corners
+
+The shallow end is now set by the divider, so 2.4 and 3.0 um were taken.
+With the repair below, the CI run of 25de0a1 gave -167.9 mV (ff, 0.95 V,
+85 C) to -264.6 mV (ss, 1.32 V, -40 C) in the bitline row, with the
+wordline after the plates and no half-selected cell flipped at any of the
+20 points. At sf, 0.95 V, -40 C the release now comes 2.98 ns after the
+clock edge, the plates 3.40 ns and the wordline 3.93 ns, against 2.24, 2.65
+and 2.34 ns before. The drawn core did not change.
+
+The first form of this fix lost the first write after sleep at ss, 1.08 V,
+-40 C, 100 MHz (32 wrong bits in standby_stop_cold) and slowed it to
+1.46 ns at ss, 0.95 V, -40 C (after_sleep). The timer sits on the switched
+rail and comes up from 0 V at a wake-up, with every pull-up on at first.
+The rest-low nodes a2 and a4, with 2.1 fF each, rose ahead of the rest-high
+a1 and a3 with 9.1 fF, so the chain sent a false kick that was still high
+when start rose, and wen and kick reached the columns together with no
+pull-down in between. A fast pull-up on a1 removed the false kick at ss,
+0.95 V, -40 C, but the new wordline stages still came up with d3 high, so
+the wordline opened 2 ns before kick and the cell flipped 5.17 ns after it.
+Series pmos gated by a fast inverse of start now hold a2, a4, d1 and d3 low
+while start is low, so the chain comes up at rest. The first write after
+sleep then flipped in 0.524 and 0.413 ns at ss and sf, 0.95 V, -40 C, and
+0.507 ns at fs, 0.95 V, 85 C (0.345 ns at fs, -40 C), against 0.790, 0.663
+and 0.512 ns at the same three points before this fault was found, and
+standby_stop_cold met with no wrong bit (``signoff sim`` of after_sleep and
+standby_stop at those points, and the CI run of 25de0a1).

@@ -290,7 +290,7 @@ set cells(qs_wtimer) {
         {n NTR  tr_n d3    ntrm 0.15u 0.13u "trim delay, starved nmos stack so the pulse stretches with the slow write at sf"}
         {n NTRB ntrm d3    vss  0.15u 0.13u "second device of the stack"}
         {p PTR  tr_n d3    vdd  0.30u 0.13u "fast reset when kick falls"}
-        {c CTR  tr_n vss   2.60u 2.60u "about 10.6 fF: trim pulse 0.28 ns at ff 1.32 V to 0.83 ns at ss 1.08 V"}
+        {c CTR  tr_n vss   2.60u 2.60u "about 10.6 fF: trim pulse 0.18 ns at ff 1.08 V to 0.73 ns at ss 0.95 V"}
         {n NTI  tr   tr_n  vss  0.30u 0.13u "squares the slow trim edge"}
         {p PTI  tr   tr_n  vdd  0.80u 0.20u "squares the slow trim edge, off in standby"}
         {n NDT  dn1  tmode vss  0.30u 0.13u "trim tap enable"}

@@ -695,7 +695,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 3570 0 1 {name=p205 lab=tr_n}
 C {devices/lab_pin.sym} 0 3630 0 1 {name=p206 lab=vss}
-T {about 10.6 fF: trim pulse 0.28 ns at ff 1.32 V to 0.83 ns at ss 1.08 V} 110 3560 0 0 0.2 0.2 {}
+T {about 10.6 fF: trim pulse 0.18 ns at ff 1.08 V to 0.73 ns at ss 0.95 V} 110 3560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 3600 0 0 {name=NTI
 w=0.30u
 l=0.13u

@@ -67,9 +67,8 @@ access.
 
 The table gives each row of the specification with its limit and its worst
 figure over the corners that the row names. The figures come from the CI
-run of commit 6e8e364 (`.ci/run` on a fresh clone with an empty HOME,
-`signoff run signoff/quell.toml`), except sa_read and the model row at sf,
-which come from `signoff sim` runs of the two bench repairs after it. In every bench that holds a bitline the
+run of commit 25de0a1 (`.ci/run` on a fresh clone with an empty HOME,
+`signoff run signoff/quell.toml`). In every bench that holds a bitline the
 column periphery `qs_colio` is its extraction from the redrawn core and the
 rest of the macro is schematic (signoff labels such figures "schematic");
 the noise-margin, retention, offset, sleep-timer and range-latch benches are
@@ -81,14 +80,14 @@ core is extracted.
 | function_typical | 0 errors | 0 of 256 bits, code 1 | tt | core extracted | met |
 | function | 0 errors | 0 at every corner, code 1 | all five corners | core extracted | met |
 | access | 4.0 ns at 1.08 V | 3.13 ns | ss, 85 C | core extracted | met |
-| access_retention | 10 ns at 0.95 V | 4.57 ns | ss, -40 C | core extracted | met |
+| access_retention | 10 ns at 0.95 V | 4.54 ns | ss, -40 C | core extracted | met |
 | read_snm | 50 mV, mean - 3 sigma of 40 | 74.8 mV | fs, 0.95 V | schematic | met |
-| write | 1.5 ns, worst of 40 | 0.547 ns, code 1 in all 400 samples | ss, 0.95 V | core extracted | met |
-| bitline | -300 to -150 mV | -166.8 to -248.3 mV | ff 0.95 V | core extracted | met |
-| half_select | 0 flips | 0 | all | core extracted | met |
+| write | 1.5 ns, worst of 40 | 0.552 ns, code 1 in all 400 samples | ss, 0.95 V | core extracted | met |
+| bitline | -300 to -150 mV | -167.9 to -264.6 mV, 20 crossings of corner, supply and temperature | ff, 0.95 V, 85 C | core extracted | met |
+| half_select | 0 flips | 0 | all 20 crossings | core extracted | met |
 | read_disturb | 0 flips | 0 | all | core extracted | met |
 | leakage | 1.5 nA per bit | 2.35 nA, in sleep | ff, 85 C | core extracted | missed, pending |
-| energy | 3 pJ | 5.39 pJ at code 3 | tt | core extracted | missed, pending |
+| energy | 3 pJ | 5.42 pJ at code 3 | tt | core extracted | missed, pending |
 | model | 10 % | 1.07 % | tt | model against core extracted | met |
 | logic_bench, logic_reset | 0 | 0, 0 | Icarus | RTL | met |
 | flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 3.09 ns, 0.052 ns | kit slow and fast | routed | met |
@@ -102,34 +101,34 @@ the read timing, from the same run.
 |---|---|---|---|---|---|
 | trim_supply | 0 faulty searches | 0, the search 11 or 12 cycles to code 1 | all five corners | core extracted | met |
 | reset_write | 0 errors | 0 | tt, ff | core extracted | met |
-| write_directed | 1.5 ns | 0.51 ns | ss, 0.95 V | core extracted | met |
+| write_directed | 1.5 ns | 0.516 ns | ss, 0.95 V | core extracted | met |
 | retention | 50 mV, mean - 3 sigma of 40 | 111.4 mV | sf, 0.95 V | schematic | met |
 | standby_stop, standby_stop_cold and the access rows | 0 errors, access rows | 0 errors; access 1.50 ns at ff, 1.32 V and 4.47 ns at ss, 0.95 V | ff and ss, 85 C; ss, -40 C, 1.08 V | core extracted | met |
 | after_sleep_read, after_sleep_read_errors | 4.0 ns, 0 errors | 3.17 ns, 0 | ss, 1.08 V, 85 C | core extracted | met |
-| after_sleep_write, after_sleep_write_errors | 1.5 ns, 0 errors | 0.790 ns, 0 | ss, 0.95 V, -40 C | core extracted | met |
+| after_sleep_write, after_sleep_write_errors | 1.5 ns, 0 errors | 0.524 ns, 0 | ss, 0.95 V, -40 C | core extracted | met |
 | leakage_clock_high | 1.5 nA per bit | 2.34 nA | ff, 85 C | core extracted | missed, pending |
 | leakage_reset | 1.5 nA per bit | 2.20 nA (trim logic 29 nA) | ff, 85 C | core extracted | missed, pending |
-| sleep_timer, sleep_timer_longest | at least 100 ns, at most 2 us | 300.7 ns to 1173.9 ns | ff -40 C 1.32 V, ss 85 C 0.95 V | schematic | met |
+| sleep_timer, sleep_timer_longest | at least 100 ns, at most 2 us | 300.7 ns to 1174.1 ns | ff -40 C 1.32 V, ss 85 C 0.95 V | schematic | met |
 | range_latch | 0 errors | 0 | all five corners | schematic | met |
 | sa_offset | +-30 mV, mean +- 3 sigma of 40 at tt | -15.5 to 17.1 mV | tt | schematic | met |
 | sa_read | 0 wrong reads, 10 samples at tt | 0 | all | core extracted | met |
 | sae_differential, sae_differential_retention | at least 70 mV | 330.4 mV at 1.08 V, 303.9 mV at 0.95 V | sf 85 C, ss 85 C | core extracted | met |
-| colio_kick (signoff/colio.toml) | -300 to -150 mV | -163.4 to -231.6 mV | sf, fs | extracted | met |
+| colio_kick (signoff/colio.toml) | -300 to -150 mV | -173.0 to -255.5 mV | sf, fs | extracted | met |
 | model_access | 4.0 ns | 2.96 ns, normal range at 1.08 V | ss, -40 C | model | met |
 | model_access_retention | 10 ns | 4.53 ns at 0.95 V | ss, -40 C | model | met |
 
 The drawn core passes the kit's DRC deck and LVS (`signoff run
 signoff/colio.toml`, SIGNOFF PASS), and is described in `doc/colio.rst`.
 In the same run the planted fault drv_long_pullup (the output PMOS of
-`qs_drv` drawn ten times long) took the model's access at ss to 6.86 ns and
-was caught. Two planted faults stay listed misses in `signoff/pending`: the
-quarter-width `qs_drv` (3.39 ns, inside 4 ns) and the replica sense stage on
-the wrong bitline, which stops every read, so the model bench gives no
-value. That run's SIGNOFF FAIL came from two bench faults repaired after it:
-the sa_read bench tied the rail-good input high from time zero, so the new
-write-start latch could power up set (3 of 10 samples wrote a cell), and the
-model bench's new sleep-detector run stopped with timestep too small at sf,
-1.08 V. Rows not met, and the parts not built yet, are listed in
+`qs_drv` drawn ten times long) took the model's access at ss to 6.87 ns and
+was caught, and boost_unit_side (a boost weight drawn too large) took the
+bitline to -394.8 mV and was caught; it is now held to the drawn core's
+kick row, where a `signoff run signoff/colio.toml` of the work tree caught
+it at -349.2 mV. Two planted faults stay listed misses in `signoff/pending`:
+the quarter-width `qs_drv` (3.39 ns, inside 4 ns) and the replica sense
+stage on the wrong bitline, which stops every read, so the model bench
+gives no value. The run ended SIGNOFF OPEN for `signoff/quell.toml`. Rows
+not met, and the parts not built yet, are listed in
 `signoff/pending`.
 
 ## 3 The model
