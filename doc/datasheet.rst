@@ -152,10 +152,11 @@ The figure shows the last write of the main job's first group and the two
 reads after it (``make function-tt``, then ``make timing``). It is drawn
 from the recorded waveforms of the whole macro at tt, 1.2 V and 25 C with
 the column periphery extracted and the rest of the macro as schematic,
-after the trim on transistors chose code 1. The write fires kick and holds
-wl_en for about 4.4 ns, and the reads fire sae instead. The first read
-returns 0x5555, which ``dout`` already holds, and the second returns 0xAAAA,
-which reaches ``dout`` 2.2 ns after its clock edge.
+after the trim on transistors chose code 1. The write fires kick 2.1 ns
+after its clock edge, opens wl_en 0.57 ns after kick, once the plates have
+fallen, and holds it for 3.3 ns, and the reads fire sae instead. The first
+read returns 0x5555, which ``dout`` already holds, and the second returns
+0xAAAA, which reaches ``dout`` 1.9 ns after its clock edge.
 
 .. image:: timing.png
 
@@ -1392,8 +1393,9 @@ of all 16 columns, from the column group that the model scales by sixteen.
 On 4bb7e5e, before the present write timer, the same bench gave 11.84 pJ a
 write at tt. The standby current of the retention range at fs, 24.9 uA, is
 drawn by the output group of the slice in the short standby transient
-(1.55 uA in its one column), against 1.25 nA in the normal range. The
-standby figures are the upper bounds described above.
+(1.55 uA in its one column), against 1.25 nA in the normal range, and the
+same bench on 4bb7e5e gave the same figure. The standby figures are the
+upper bounds described above.
 
 12. Known limits
 ================
@@ -1433,6 +1435,10 @@ written. The sign-off prints each of them in every run.
      - The drawn core is 14.8 um wide while the array is not drawn, and the
        bitline wire estimate assumes a logic-rule cell. The cell has to be
        drawn at the core's pitch, or the core narrowed, before the two agree
+   * - model_energy
+     - The model's write energy is 12.70 pJ at tt, 1.2 V against the
+       energy bench's 5.04 pJ, and the model bench counts the control's
+       switched rail with the sixteen columns (section 11)
    * - ci_cost
      - The whole CI run of 25de0a1 took 102.6 minutes and 651 CPU minutes
        on 8 cores, against 60 minutes and 420 CPU minutes, and the function

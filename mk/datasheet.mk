@@ -29,7 +29,7 @@ butterfly: cells scripts/butterfly.tcl scripts/chart.tcl scripts/snm.tcl
 # The fourth write of the main job's pattern and the two reads after it,
 # from make function-tt. At tt the pattern starts on the cycle after
 # trim_done, and the second read is the first to change dout.
-TIMING_WINDOW := 133 165
+TIMING_WINDOW := 143 175
 
 timing: scripts/plot.tcl
 	@test -s $(WAVES) || { echo "timing: no waveforms, run make function-tt first"; exit 1; }
