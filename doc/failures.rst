@@ -971,7 +971,11 @@ With the repair below, the CI run of 25de0a1 gave -167.9 mV (ff, 0.95 V,
 wordline after the plates and no half-selected cell flipped at any of the
 20 points. At sf, 0.95 V, -40 C the release now comes 2.98 ns after the
 clock edge, the plates 3.40 ns and the wordline 3.93 ns, against 2.24, 2.65
-and 2.34 ns before. The drawn core did not change.
+and 2.34 ns before. The drawn core did not change. Because the wordline opens
+later, the falling clock at ss, 1.08 V, 100 MHz now ends the user wordline
+1.82 to 2.13 ns after it opens (write bench of the same run), below the
+2.5 ns that the plan gives a normal pulse. The worst flip there is
+0.375 ns.
 
 The first form of this fix lost the first write after sleep at ss, 1.08 V,
 -40 C, 100 MHz (32 wrong bits in standby_stop_cold) and slowed it to

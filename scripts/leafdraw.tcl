@@ -270,7 +270,7 @@ set cells(qs_wtimer) {
         {p PD3  d3   d2    d3m  0.60u 0.13u "kick as the columns see it"}
         {n NB1  release d2 vss 0.30u 0.13u "pulse delay, fast reset"}
         {p PB1  release d2 vdd 0.15u 1.00u "pulse delay, starved rise, and the end of a write held past the falling clock"}
-        {c CB1  release vss 1.90u 1.90u "about 5.7 fF: normal pulse 2.78 ns at ff 1.32 V"}
+        {c CB1  release vss 1.90u 1.90u "about 5.7 fF: normal pulse 3.2 to 3.3 ns at ff 1.08 V in the write bench"}
         {n NB2  b2   release nb2m 0.15u 0.13u "pulse delay, starved fall by a stack of minimum nmos"}
         {n NB2B nb2m release nb2n 0.15u 0.13u "second device of the stack"}
         {n NB2C nb2n release vss 0.15u 0.13u "third device of the stack"}

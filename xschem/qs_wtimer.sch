@@ -450,7 +450,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 560 2170 0 1 {name=p135 lab=release}
 C {devices/lab_pin.sym} 560 2230 0 1 {name=p136 lab=vss}
-T {about 5.7 fF: normal pulse 2.78 ns at ff 1.32 V} 670 2160 0 0 0.2 0.2 {}
+T {about 5.7 fF: normal pulse 3.2 to 3.3 ns at ff 1.08 V in the write bench} 670 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2200 0 0 {name=NB2
 w=0.15u
 l=0.13u
