@@ -5,6 +5,7 @@ Negative bitline depth and half-select disturb, three columns at code 3
 
 .include $ROOT/spice/qs_bitcol.spice
 .include $ROOT/spice/qs_colio.spice
+.include $ROOT/spice/qs_write_drive.spice
 
 .param period = {vdd < 1.08 ? 20n : 10n}
 .param t_edge = 0.5n
@@ -31,17 +32,8 @@ Xbc    code   code_s vdd 0 sg13g2_buf_1
 *------------------------------------------------------------------------------
 * Write control and row 0 driver
 *------------------------------------------------------------------------------
-* wen and kick reach the columns as in the macro's control, through its two
-* drivers. The 13 columns left out of the bench load them with their inputs
-* (6.0 fF of kick and 1.6 fF of wen each on the extracted core, tt, 1.2 V),
-* each line's wire with 8 fF and its sleep clamp, which is off while awake.
-Xtim   start 0 wen_i kick_i wlw release vdd 0 qs_wtimer
-Xwend  wen_i  wen  vdd 0 qs_drv
-Xkicd  kick_i kick vdd 0 qs_drv
-Xcwen  wen  0 0 qs_clamp
-Xckik  kick 0 0 qs_clamp
-Xkl    kick 0 cparasitic c=86f
-Xwl    wen  0 cparasitic c=29f
+* the 13 columns left out of the bench load wen and kick
+Xwdr   start 0 wen_i wen kick wlw release vdd 0 qs_write_drive columns=13
 Xdec   wl_n  wlw vdd vdd 0 sg13g2_nand2_1
 
 * Precharge waits for the timer's wen, the last write signal to fall, as in

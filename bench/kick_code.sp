@@ -5,6 +5,7 @@ Bitline depth of one column at each boost code, drawn core
 
 .include $ROOT/spice/qs_bitcol.spice
 .include $ROOT/spice/qs_colio.spice
+.include $ROOT/spice/qs_write_drive.spice
 
 .param period = {vdd < 1.08 ? 20n : 10n}
 .param t_edge = 0.5n
@@ -31,20 +32,11 @@ Xbc1   code1  code1_s vdd 0 sg13g2_buf_1
 *------------------------------------------------------------------------------
 * Write control and row 0 driver
 *------------------------------------------------------------------------------
-* wen and kick reach the column through the control's two drivers, as in
-* the macro; the other 15 columns load them with their inputs (6.0 and
-* 1.6 fF each, extracted core, tt, 1.2 V), each line's wire adds 8 fF, and
-* the row carries the other columns' pass gates and wire
-Xtim   start 0 wen_i kick_i wlw release vdd 0 qs_wtimer
-Xwend  wen_i  wen  vdd 0 qs_drv
-Xkicd  kick_i kick vdd 0 qs_drv
-Xcwen  wen  0 0 qs_clamp
-Xckik  kick 0 0 qs_clamp
+* the other 15 columns load wen, kick and the row
+Xwdr   start 0 wen_i wen kick wlw release vdd 0 qs_write_drive columns=15
 Xdec   wl_n  wlw vdd vdd 0 sg13g2_nand2_1
 Xpch   pch_n start wen_i vdd 0 sg13g2_or2_1
 Xwld   wl_n  vdd wl0 vdd 0 qs_wldrv
-Xkl    kick   0  cparasitic c=98f
-Xwl    wen    0  cparasitic c=32f
 Xrow   wl0    0  cparasitic c=19f
 
 *------------------------------------------------------------------------------

@@ -100,6 +100,7 @@ proc netlist {} {
     global env column period t_edge trim_row user_row max_cycles
     set rows [list "Write trim search and flip"]
     lappend rows ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ".include $column"
+    lappend rows ".include [file join [file dirname $column] qs_write_drive.spice]"
 
     # At -40 C the off stacks leave nodes with femtoamps to settle on, and
     # some samples then find no operating point. A 1 Tohm shunt on every
@@ -150,23 +151,14 @@ proc netlist {} {
     lappend rows "Xbsur  sel_u  su_s  vdd 0 sg13g2_buf_1"
     lappend rows ""
 
-    # Write control and the two row drivers. wen and kick reach the column
-    # through the control's two drivers, as in the macro. The cparasitic
-    # loads stand for the other 15 columns and rows on kick, wen, wlw and
-    # both wordlines: the columns' kick and wen inputs at 6.0 and 1.6 fF each
-    # (extracted core, tt, 1.2 V) and 8 fF of wire on each line.
-    lappend rows "Xtim   start tmode wen_i kick_i wlw release vdd 0 qs_wtimer"
-    lappend rows "Xwend  wen_i  wen  vdd 0 qs_drv"
-    lappend rows "Xkicd  kick_i kick vdd 0 qs_drv"
-    lappend rows "Xcwen  wen  0 0 qs_clamp"
-    lappend rows "Xckik  kick 0 0 qs_clamp"
+    # write control and the two row drivers; the other 15 columns and rows
+    # load wen and kick in the write drive and wlw and both wordlines here
+    lappend rows "Xwdr   start tmode wen_i wen kick wlw release vdd 0 qs_write_drive columns=15"
     lappend rows "Xpch   pch_n start wen_i vdd 0 sg13g2_or2_1"
     lappend rows "Xdect  wlt_n wlw sel_t vdd 0 sg13g2_nand2_1"
     lappend rows "Xdecu  wlu_n wlw sel_u vdd 0 sg13g2_nand2_1"
     lappend rows "Xwldt  wlt_n vdd wl$trim_row vdd 0 qs_wldrv"
     lappend rows "Xwldu  wlu_n vdd wl$user_row vdd 0 qs_wldrv"
-    lappend rows "Xkl    kick  0 cparasitic c=98f"
-    lappend rows "Xwn    wen   0 cparasitic c=32f"
     lappend rows "Xwlw   wlw   0 cparasitic c=15f"
     lappend rows "Xrt    wl$trim_row 0 cparasitic c=19f"
     lappend rows "Xru    wl$user_row 0 cparasitic c=19f"
